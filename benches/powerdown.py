@@ -1,0 +1,52 @@
+#!/usr/bin/env python3
+"""Power-down current: from the operating point with en low, and after a run and a real stop."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from hurla import converter, spice  # noqa: E402
+
+STOP_AT = 201e-9
+END = 801e-9
+WINDOW = 200e-9
+
+# leakage hardly moves with the codes, so the middle ones serve and no trim is run
+HYS = 4
+R1 = 4
+
+
+def main():
+    corner = spice.Corner.from_environment()
+    events = [(1e-9, 1), (STOP_AT, 0)]
+    circuit = converter.converter_circuit(corner.vdd, 0.0, HYS, R1, events)
+    control = (f"save pwmp php_0 phn_0 vsupply#branch\nop\nwrdata operating.txt i(vsupply)\ndestroy all\n"
+               f"tran 20p {END:g}\nwrdata stopped.txt v(pwmp) v(php_0) v(phn_0) i(vsupply)\n")
+    folder = corner.directory / "powerdown"
+    spice.run(spice.deck("power-down", corner.header.read_text(), corner.netlist, circuit, control),
+              folder)
+
+    operating = converter.read(folder / "operating.txt")
+    idle_operating = -float(operating["i(vsupply)"][0])
+
+    data = converter.read(folder / "stopped.txt")
+    converter.asdm_frequency(data, corner.vdd, 50e-9)
+    time = data["time"]
+    running = (time > 50e-9) & (time < STOP_AT)
+    for node in ("php_0", "phn_0"):
+        converter.ring_frequency({"time": time[running], f"v({node})": data[f"v({node})"][running]},
+                                 node, corner.vdd, 50e-9)
+    keep = time >= END - WINDOW
+    idle_stopped = -np.trapezoid(data["i(vsupply)"][keep], time[keep]) / (time[keep][-1] - time[keep][0])
+
+    converter.note(f"idle from the operating point {idle_operating * 1e6:.3f} uA, "
+                   f"after a stop {idle_stopped * 1e6:.3f} uA")
+    converter.figure("idle_ua", max(idle_operating, idle_stopped) * 1e6)
+    converter.figure("idle_stopped_ua", idle_stopped * 1e6)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,84 @@
+Design failures
+===============
+
+Each entry is a failure met while the design was built, with its cause and the
+fix that went in. Entries are grouped by block.
+
+ASDM
+----
+
+Preamplifier gain of 2 to 3
+   The lvt NMOS pair at low overdrive has a gm/Id of about 23, against 10 to 15
+   for the lvt PMOS loads, so the gain stayed at 2 to 3 even with a small
+   cross-coupled weight. Fixed with a res_high_po degeneration resistor
+   between the two halves of a split tail, which brings the gain to 1.28.
+
+Schmitt hysteresis of about 10 mV at the filter node
+   The Schmitt pair ran in weak inversion, where the cross-coupled loads trip
+   after a few tens of millivolts. Fixed with source degeneration in the
+   Schmitt as well.
+
+Loop delay of 1.7 ns at tt
+   The Schmitt switches over softly because its high side is held by the
+   cross-coupled device in triode, and the differential-to-rail mirror adds
+   0.3 ns. More Schmitt current and a larger cross-coupled ratio left the
+   delay unchanged. Not fixed in the first cut; the duty-cycle slope is 3.8%
+   low at tt because of it.
+
+"could not find a valid modelname" in the driver
+   A pfet of W = 0.40 um has no model bin. Fixed by keeping every pfet at
+   0.42 um or wider.
+
+Driver output stuck near 0.9 V on paper
+   A five-transistor differential stage only pulls its output down to its tail
+   node. Avoided before simulation with a mirror-type differential-to-rail
+   stage.
+
+Schmitt trip points invisible in a DC sweep
+   A DC sweep of the Schmitt lands on its metastable point and shows no
+   hysteresis. Trip points are taken from slow transient ramps instead.
+
+VCO
+---
+
+Ring too slow for 400 MHz
+   With standard-Vt devices the 15-stage ring, with its phase buffer, hold
+   device and wire load on every node, peaked at 382 MHz unstarved. Fixed with
+   lvt NMOS inverters and starving devices and lvt PMOS starving devices.
+
+f2 insensitive to R1
+   With f2 close to the unstarved limit, a 42% change in R1 moved f2 by only
+   3.5%. Fixed with the faster ring and a larger R1, so that f2 sits at about
+   70% of the ring's maximum.
+
+Power-down leakage of 0.79 uA at ff_hot
+   pfet_01v8 at L = 0.15 um leaks about 40 nA per um at 85 C, which hit M1, the
+   R2 enable switch, the ring PMOS on low-resting nodes and the second phase
+   buffers. Fixed with standard PMOS at L = 0.18 um in the input network and
+   the ring inverter PMOS as three 0.42 um fingers. The VCO now leaks 85 nA at
+   ff_hot.
+
+Longer ring PMOS slowed the ring
+   Ring PMOS at L = 0.18 um cut f2 from 399 to 346 MHz, and a wider device was
+   slower still because the ring is limited by gate capacitance. Fixed with the
+   three-finger device above.
+
+Readout
+-------
+
+Counts off by up to 30 in the logic testbench
+   The testbench stopped its rings mid-cycle, not with stage 0 low. The
+   readout relies on that rest state to keep its two counters in step, so the
+   testbench was fixed to stop as the ring does.
+
+Non-integer accumulated counts
+   Integrating the dac_bridge outputs over time under-resolved their edges.
+   The cosimulation deck now samples dout in the middle of each clock period.
+
+Testbenches
+-----------
+
+Trim bench found no live r1 code
+   The ring sweep measured over 20 ns with five whole cycles required, which a
+   200 MHz ring does not give. The ring runs were lengthened to 40 ns with a
+   20 ns settling time and three cycles required.

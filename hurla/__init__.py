@@ -1,0 +1,1 @@
+"""Measurement and production-trim code of the HURLA converter."""

@@ -1,0 +1,140 @@
+"""Waveform measurements shared by the HURLA benches."""
+
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """A trace or file that cannot give the figure asked for."""
+
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise MeasurementError(f"{path}: empty file")
+
+    names = lines[0].split()
+    if len(set(names)) != len(names):
+        raise MeasurementError(f"{path}: repeated vector name in header")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} columns, header has {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        if not all(np.isfinite(values)):
+            raise MeasurementError(f"{path}:{number}: non-finite value")
+        rows.append(values)
+    if not rows:
+        raise MeasurementError(f"{path}: header but no data")
+
+    table = np.array(rows)
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise MeasurementError(f"{path}: scale '{names[0]}' goes backwards")
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def _trace(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise MeasurementError("time and value must be 1-D arrays of one length")
+    return t, v
+
+
+def crossings(t, v, level, edge="rise"):
+    """Linearly interpolated times at which v crosses level on the given edge."""
+    t, v = _trace(t, v)
+    before, after = v[:-1], v[1:]
+    if edge == "rise":
+        index = np.nonzero((before < level) & (after >= level))[0]
+    elif edge == "fall":
+        index = np.nonzero((before > level) & (after <= level))[0]
+    else:
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    share = (level - before[index]) / (after[index] - before[index])
+    return t[index] + share * (t[index + 1] - t[index])
+
+
+def frequency(t, v, level, min_cycles=3):
+    """Frequency over the whole cycles between the first and last rising crossing."""
+    rises = crossings(t, v, level, "rise")
+    cycles = len(rises) - 1
+    if cycles < min_cycles:
+        raise MeasurementError(f"{max(cycles, 0)} whole cycles at {level}, at least {min_cycles} needed")
+    return cycles / (rises[-1] - rises[0])
+
+
+def duty_cycle(t, v, level, min_cycles=1):
+    """Share of time above level, over the whole periods between rising crossings."""
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    if len(rises) - 1 < min_cycles:
+        raise MeasurementError(f"{max(len(rises) - 1, 0)} whole periods at {level}, at least {min_cycles} needed")
+
+    # first fall after each rise that opens a whole period
+    after = np.searchsorted(falls, rises[:-1], side="right")
+    if np.any(after >= len(falls)) or np.any(falls[np.minimum(after, len(falls) - 1)] > rises[1:]):
+        raise MeasurementError("a period without a falling crossing")
+    high = falls[after] - rises[:-1]
+    return float(np.sum(high) / (rises[-1] - rises[0]))
+
+
+def mean_frequency(t, v, level, t_start, t_stop):
+    """Mean frequency between two instants, counting the part cycles at both ends.
+
+    The phase is the count of rising crossings, interpolated linearly in time
+    between them, so both instants must lie between two rising crossings.
+    """
+    if not t_stop > t_start:
+        raise MeasurementError("the window must end after it starts")
+    rises = crossings(t, v, level, "rise")
+    if len(rises) < 2 or t_start < rises[0] or t_stop > rises[-1]:
+        raise MeasurementError("the window is not inside the rising crossings of the trace")
+    phase = np.interp([t_start, t_stop], rises, np.arange(len(rises)))
+    return float((phase[1] - phase[0]) / (t_stop - t_start))
+
+
+def fit_line(x, y):
+    """Least-squares line through the points: slope, intercept."""
+    x, y = _points(x, y)
+    slope, intercept = np.polyfit(x, y, 1)
+    return float(slope), float(intercept)
+
+
+def best_fit_error(x, y):
+    """Largest absolute residual from the least-squares line."""
+    x, y = _points(x, y)
+    slope, intercept = np.polyfit(x, y, 1)
+    return float(np.max(np.abs(y - (slope * x + intercept))))
+
+
+def accumulated_slope(values, x=None):
+    """Least-squares slope of the running sum of values, against x or the sample index.
+
+    For readout samples this is the mean count per sample (or per unit of x),
+    and it is far less sensitive to the ripple at the window's ends than a mean.
+    """
+    values = np.asarray(values, dtype=float)
+    x = np.arange(len(values), dtype=float) if x is None else np.asarray(x, dtype=float)
+    return fit_line(x, np.cumsum(values))[0]
+
+
+def _points(x, y):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape:
+        raise MeasurementError("x and y must be 1-D arrays of one length")
+    if len(x) < 3 or np.ptp(x) == 0:
+        raise MeasurementError("a line fit needs at least three points at two or more x")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasurementError("non-finite point")
+    return x, y

@@ -1,0 +1,118 @@
+"""ngspice runs for the command testbenches, one folder and one thread each."""
+
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# hand-written levels above the xschem leaves, children first
+LEVELS = ["hurla_asdm_core", "hurla_asdm", "hurla_vco", "hurla"]
+
+# ngspice prints these for a broken deck but may still exit 0
+FATAL = re.compile(r"^(Error|ERROR)\b|fatal error|Timestep too small|singular matrix|"
+                   r"Could not find include file|unknown subckt|could not find a valid modelname",
+                   re.IGNORECASE | re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    """The corner that signoff hands a command bench through its environment."""
+
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    directory: Path
+    seed: str = ""
+    params: dict = field(default_factory=dict)
+
+    @classmethod
+    def from_environment(cls):
+        required = ["SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+                    "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+        missing = [name for name in required if not os.environ.get(name)]
+        if missing:
+            raise SimulationError("not run by signoff, missing " + " ".join(missing))
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        for path in (header, netlist):
+            if not path.is_file():
+                raise SimulationError(f"missing {path}")
+        return cls(name=os.environ["SIGNOFF_CORNER"],
+                   process=os.environ["SIGNOFF_PROCESS"],
+                   vdd=float(os.environ["SIGNOFF_VDD"]),
+                   temp=float(os.environ["SIGNOFF_TEMP"]),
+                   header=header, netlist=netlist,
+                   directory=Path(os.environ["SIGNOFF_DIR"]),
+                   seed=os.environ.get("SIGNOFF_SEED", ""))
+
+    @property
+    def mismatch(self):
+        return self.seed != ""
+
+    def header_at(self, vdd=None, temp=None):
+        """The corner's header, moved to another supply or temperature.
+
+        Only the .temp and vdd lines change, so the devices and the seed stay
+        the same and a trim run sees the same mismatch draw as its measurement.
+        """
+        text = self.header.read_text()
+        if vdd is not None:
+            text, count = re.subn(r"^\.param vdd=.*$", f".param vdd={vdd:g}", text, flags=re.M)
+            if count != 1:
+                raise SimulationError("header has no single .param vdd line")
+        if temp is not None:
+            text, count = re.subn(r"^\.temp .*$", f".temp {temp:g}", text, flags=re.M)
+            if count != 1:
+                raise SimulationError("header has no single .temp line")
+        return text
+
+
+def levels_text():
+    return "".join(f".include {ROOT / 'spice' / (cell + '.spice')}\n" for cell in LEVELS)
+
+
+def deck(title, header_text, netlist, circuit, control):
+    """A whole deck: header, leaf cells, hand-written levels, circuit and control."""
+    return (f"{title}\n{header_text}\n.include {netlist}\n{levels_text()}\n{circuit}\n"
+            f".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            f"{control}\necho hurla_run_complete\nquit\n.endc\n.end\n")
+
+
+def run(text, folder):
+    """Run one deck in its own folder; raise unless it ran to the end cleanly."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path = folder / "run.sp"
+    log_path = folder / "run.log"
+    deck_path.write_text(text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, env=environment)
+    output = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exit {result.returncode}, see {log_path}")
+    problem = FATAL.search(output)
+    if problem:
+        raise SimulationError(f"{problem.group(0)!r} in {log_path}")
+    if "hurla_run_complete" not in output:
+        raise SimulationError(f"run did not finish, see {log_path}")
+    return folder
+
+
+def run_all(jobs, workers):
+    """Run (text, folder) pairs with a fixed number of workers, in order of the list."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run, text, folder) for text, folder in jobs]
+        return [future.result() for future in futures]

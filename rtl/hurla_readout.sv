@@ -1,0 +1,184 @@
+`timescale 1ps / 1ps
+
+// Readout of the two rings. Each ring clocks a pair of Johnson counters from
+// its stage 0 buffer, and at every clk edge we sample the 15 phases and both
+// counters, rebuild the ring phase modulo 480 (16 cycles of 30 steps), and
+// output the first difference of ring P minus that of ring N.
+
+module hurla_readout (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        en,
+    input  logic [14:0] php,
+    input  logic [14:0] phn,
+    output logic [7:0]  dout,
+    output logic        valid,
+    output logic        testp,
+    output logic        testn
+);
+
+  logic       en_meta, en_sync;
+  logic       counter_clear_n;
+  logic       sample_en, phase_en, previous_en;
+  logic [8:0] phase_p, phase_n, previous_p, previous_n;
+  logic [8:0] step_p, step_n;
+  logic [9:0] difference;
+
+  // Enable synchroniser
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) {en_sync, en_meta} <= 2'b00;
+    else {en_sync, en_meta} <= {en_meta, en};
+
+  // The counters are cleared only once en has been low for two clk edges, so
+  // the ring has come to rest with stage 0 low first, and samples taken while
+  // it coasts down still see counters that agree with the phases. The clear
+  // is released by en itself because the ring starts at once.
+  assign counter_clear_n = rst_n & (en | en_sync);
+
+  hurla_readout_ring ring_p (
+      .clk            (clk),
+      .rst_n          (rst_n),
+      .counter_clear_n(counter_clear_n),
+      .phases         (php),
+      .phase          (phase_p),
+      .divided        (testp)
+  );
+
+  hurla_readout_ring ring_n (
+      .clk            (clk),
+      .rst_n          (rst_n),
+      .counter_clear_n(counter_clear_n),
+      .phases         (phn),
+      .phase          (phase_n),
+      .divided        (testn)
+  );
+
+  // Sample tags
+  // en is sampled on the same edge as the phases, so a tag marks a sample
+  // taken while the ring ran and its counters were live.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) {previous_en, phase_en, sample_en} <= 3'b000;
+    else {previous_en, phase_en, sample_en} <= {phase_en, sample_en, en};
+
+  // First difference
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      previous_p <= '0;
+      previous_n <= '0;
+    end else begin
+      previous_p <= phase_p;
+      previous_n <= phase_n;
+    end
+
+  // Rings only advance, so each step is wrapped into 0 to 479.
+  assign step_p = wrap_step(phase_p, previous_p);
+  assign step_n = wrap_step(phase_n, previous_n);
+  assign difference = {1'b0, step_p} - {1'b0, step_n};
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      dout  <= '0;
+      valid <= 1'b0;
+    end else begin
+      dout  <= saturate(difference);
+      valid <= phase_en & previous_en;
+    end
+
+  function automatic logic [8:0] wrap_step(input logic [8:0] later, input logic [8:0] earlier);
+    logic [9:0] raw;
+    raw = {1'b0, later} - {1'b0, earlier};
+    wrap_step = raw[9] ? 9'(raw + 10'd480) : raw[8:0];
+  endfunction
+
+  function automatic logic [7:0] saturate(input logic [9:0] value);
+    if (!value[9] && value[8:7] != 2'b00) saturate = 8'h7f;
+    else if (value[9] && value[8:7] != 2'b11) saturate = 8'h80;
+    else saturate = value[7:0];
+  endfunction
+
+endmodule
+
+
+// One ring: its two cycle counters in the ring's own clock domain, the
+// sampling flops and the phase decoder in the clk domain.
+module hurla_readout_ring (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        counter_clear_n,
+    input  logic [14:0] phases,
+    output logic [8:0]  phase,
+    output logic        divided
+);
+
+  logic [7:0]  rise_count, fall_count;
+  logic [14:0] sampled_phases;
+  logic [7:0]  sampled_rise, sampled_fall;
+  logic [3:0]  ones, cycles;
+  logic [8:0]  coarse;
+  logic [9:0]  total;
+
+  // Cycle counters
+  // Johnson counters, so a sample caught mid-count is off by one count and
+  // never by a random code.
+  always_ff @(posedge phases[0] or negedge counter_clear_n)
+    if (!counter_clear_n) rise_count <= '0;
+    else rise_count <= {rise_count[6:0], ~rise_count[7]};
+
+  always_ff @(negedge phases[0] or negedge counter_clear_n)
+    if (!counter_clear_n) fall_count <= '0;
+    else fall_count <= {fall_count[6:0], ~fall_count[7]};
+
+  assign divided = rise_count[7];
+
+  // Sampling flops
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      sampled_phases <= 15'h2aaa;
+      sampled_rise   <= '0;
+      sampled_fall   <= '0;
+    end else begin
+      sampled_phases <= phases;
+      sampled_rise   <= rise_count;
+      sampled_fall   <= fall_count;
+    end
+
+  // Fine phase
+  // At rest the odd stages are high. Counting the stages that differ from
+  // rest gives the fine phase whatever the order of the flipped bits, so a
+  // bubble near the wavefront moves the result by a step at most. While
+  // stage 0 is high the wavefront is in its first half cycle (steps 1 to
+  // 15), while it is low in its second (16 to 30, 30 being step 0).
+  assign ones = count_ones(sampled_phases ^ 15'h2aaa);
+
+  // Coarse count
+  // The counter clocked by the last edge of stage 0 can be caught mid-change,
+  // so we read the other one. Its last edge lies half a period to a period
+  // back, which leaves the counter's clock-to-output delay and the sampling
+  // flops' setup inside half a period (1.25 ns at 400 MHz), and its next edge
+  // cannot reach the sampling flops before clock-to-output has passed.
+  // Stage 0 high: the rise is fresh, the fall counter holds the cycles done.
+  // Stage 0 low: the fall is fresh, the rise counter holds the cycles begun.
+  assign cycles = sampled_phases[0] ? johnson_count(sampled_fall) : johnson_count(sampled_rise);
+  assign coarse = {cycles, 5'b00000} - {4'b0000, cycles, 1'b0};
+  assign total  = sampled_phases[0] ? {1'b0, coarse} + {6'd0, ones}
+                : (coarse == 9'd0 ? 10'd480 : {1'b0, coarse}) - {6'd0, ones};
+
+  // Ring phase, modulo 480
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) phase <= '0;
+    else phase <= total >= 10'd480 ? 9'(total - 10'd480) : total[8:0];
+
+  function automatic logic [3:0] count_ones(input logic [14:0] bits);
+    count_ones = '0;
+    for (int i = 0; i < 15; i++) count_ones += {3'b000, bits[i]};
+  endfunction
+
+  // Johnson state to count: 0 to 7 fill ones from bit 0, 8 to 15 empty them.
+  function automatic logic [3:0] johnson_count(input logic [7:0] state);
+    logic [3:0] filled;
+    filled = '0;
+    for (int i = 0; i < 8; i++) filled += {3'b000, state[i]};
+    johnson_count = state[7] ? 4'(5'd16 - {1'b0, filled}) : filled;
+  endfunction
+
+endmodule

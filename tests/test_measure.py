@@ -1,0 +1,148 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hurla import measure
+from hurla.measure import MeasurementError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def sine(f, cycles=20.3, points_per_cycle=200, phase=0.1):
+    t = np.linspace(0, cycles / f, int(cycles * points_per_cycle) + 1)
+    return t, np.sin(2 * np.pi * (f * t - phase))
+
+
+def pulse(f, duty, cycles=10, points_per_cycle=400):
+    t = np.linspace(0, cycles / f, cycles * points_per_cycle + 1)
+    fraction = (f * t + 0.37) % 1.0
+    return t, np.where(fraction < duty, 1.8, 0.0)
+
+
+# wrdata reading
+
+def test_read_wrdata_case():
+    # ngspice PULSE(0 1.8 1n 100p 100p 1.1n 4n) as v(a), and v(b) = -v(a)
+    data = measure.read_wrdata(CASES / "pulse_250mhz.txt")
+    assert list(data) == ["time", "v(a)", "v(b)"]
+    assert len(data["time"]) == 152
+    assert np.allclose(data["v(b)"], -data["v(a)"])
+    assert measure.frequency(data["time"], data["v(a)"], 0.9) == pytest.approx(250e6, rel=1e-9)
+    assert measure.duty_cycle(data["time"], data["v(a)"], 0.9) == pytest.approx(0.30, abs=1e-6)
+    assert measure.duty_cycle(data["time"], data["v(b)"], -0.9) == pytest.approx(0.70, abs=1e-6)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " time v(a)\n",
+    " time v(a)\n 0 1\n 1e-9\n",
+    " time v(a)\n 0 1\n 1e-9 abc\n",
+    " time v(a)\n 0 1\n 1e-9 nan\n",
+    " time v(a)\n 1e-9 1\n 0 1\n",
+    " time time\n 0 1\n",
+])
+def test_read_wrdata_rejects_bad_files(tmp_path, text):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        measure.read_wrdata(path)
+
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(MeasurementError):
+        measure.read_wrdata(tmp_path / "absent.txt")
+
+
+# Crossings and frequency
+
+def test_crossings_rise_and_fall():
+    f = 137e6
+    t, v = sine(f)
+    rises = measure.crossings(t, v, 0.0, "rise")
+    falls = measure.crossings(t, v, 0.0, "fall")
+    assert rises[:3] == pytest.approx(np.array([0.1, 1.1, 2.1]) / f, rel=1e-4)
+    assert falls[:3] == pytest.approx(np.array([0.6, 1.6, 2.6]) / f, rel=1e-4)
+    with pytest.raises(ValueError):
+        measure.crossings(t, v, 0.0, "both")
+
+
+def test_frequency():
+    for f in (200e6, 401.7e6):
+        t, v = sine(f)
+        assert measure.frequency(t, v, 0.0) == pytest.approx(f, rel=1e-6)
+
+
+def test_frequency_dead_trace():
+    t = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(MeasurementError):
+        measure.frequency(t, np.full_like(t, 0.9), 0.9)
+    t, v = sine(200e6, cycles=2.5)
+    with pytest.raises(MeasurementError):
+        measure.frequency(t, v, 0.0, min_cycles=3)
+
+
+def test_duty_cycle_both_ways():
+    for duty in (0.3, 0.7):
+        t, v = pulse(80e6, duty)
+        assert measure.duty_cycle(t, v, 0.9) == pytest.approx(duty, abs=2e-3)
+
+
+def test_duty_cycle_dead_trace():
+    t = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(MeasurementError):
+        measure.duty_cycle(t, np.zeros_like(t), 0.9)
+
+
+def test_mean_frequency_counts_part_cycles():
+    # 200 MHz up to the rising crossing at 10 ns, then 400 MHz
+    t = np.linspace(0, 40e-9, 40001)
+    phase = np.where(t < 10e-9, 200e6 * t, 2.0 + 400e6 * (t - 10e-9))
+    v = np.sin(2 * np.pi * (phase - 0.25)) + 0.0
+    t_start, t_stop = 3.1e-9, 27.35e-9
+    cycles = 200e6 * (10e-9 - t_start) + 400e6 * (t_stop - 10e-9)
+    expected = cycles / (t_stop - t_start)
+    assert measure.mean_frequency(t, v, 0.0, t_start, t_stop) == pytest.approx(expected, rel=1e-4)
+
+
+def test_mean_frequency_window_outside_trace():
+    t, v = sine(300e6, cycles=10)
+    with pytest.raises(MeasurementError):
+        measure.mean_frequency(t, v, 0.0, 0.0, 20e-9)
+    with pytest.raises(MeasurementError):
+        measure.mean_frequency(t, v, 0.0, 10e-9, 5e-9)
+
+
+# Line fits
+
+def test_fit_line_sign():
+    x = np.linspace(-0.5, 0.5, 9)
+    for slope in (33.0, -33.0):
+        assert measure.fit_line(x, slope * x + 7.0) == pytest.approx((slope, 7.0))
+
+
+def test_best_fit_error_largest_residual_either_sign():
+    x = np.array([-2.0, -1.0, 0.0, 1.0, 2.0])
+    # residuals orthogonal to 1 and x, so the fitted line stays 3x + 1
+    residual = (x**2 - 2) + 0.5 * (x**3 - 3.4 * x)
+    assert np.max(np.abs(residual)) == pytest.approx(2.6)
+    for sign in (1, -1):
+        y = 3 * x + 1 + sign * residual
+        assert measure.best_fit_error(x, y) == pytest.approx(2.6)
+        assert measure.best_fit_error(x[::-1], y[::-1]) == pytest.approx(2.6)
+
+
+def test_fit_needs_points():
+    with pytest.raises(MeasurementError):
+        measure.fit_line([1.0, 2.0], [1.0, 2.0])
+    with pytest.raises(MeasurementError):
+        measure.fit_line([1.0, 1.0, 1.0], [1.0, 2.0, 3.0])
+
+
+def test_accumulated_slope():
+    ripple = np.tile([9.0, -4.0, -5.0], 40)
+    for mean in (17.0, -23.0):
+        counts = mean + ripple
+        assert measure.accumulated_slope(counts) == pytest.approx(mean, abs=0.05)
+        time = 10e-9 * np.arange(len(counts))
+        assert measure.accumulated_slope(counts, time) == pytest.approx(mean / 10e-9, rel=5e-3)

@@ -1,0 +1,97 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from hurla import trim
+from hurla.trim import TrimError
+
+CASES = Path(__file__).parent / "cases"
+
+FALLING = [101e6, 94e6, 88e6, 82.6e6, 77.9e6, 73e6, 69e6, 65e6]
+
+
+def test_hys_nearest_either_order():
+    assert trim.pick_hys(FALLING).code == 4
+    assert trim.pick_hys(FALLING[::-1]).code == 3
+    assert trim.pick_hys(FALLING).value == 77.9e6
+
+
+def test_hys_drops_dead_codes():
+    entries = list(FALLING)
+    entries[4] = 0.0
+    assert trim.pick_hys(entries).code == 3
+    entries[3] = None
+    entries[4] = -1.0
+    choice = trim.pick_hys(entries)
+    assert choice.code == 5
+    assert choice.dropped == (3, 4)
+    assert trim.pick_hys({"2": 79e6, "6": 95e6}).code == 2
+
+
+def test_end_code_reported():
+    high = [x + 60e6 for x in FALLING]
+    choice = trim.pick_hys(high)
+    assert (choice.code, choice.end_code) == (7, True)
+    choice = trim.pick_hys([x - 40e6 for x in FALLING])
+    assert (choice.code, choice.end_code) == (0, True)
+    assert not trim.pick_hys(FALLING).end_code
+
+
+def test_r1_nearest_ratio_either_order():
+    f1 = [200e6] * 8
+    f2 = [372e6, 381e6, 390e6, 397e6, 405e6, 412e6, 419e6, 426e6]
+    choice = trim.pick_r1(f1, f2)
+    assert choice.code == 3
+    assert choice.value == pytest.approx(1.985)
+    assert trim.pick_r1(f1[::-1], f2[::-1]).code == 4
+
+
+def test_r1_needs_both_rings():
+    f1 = [200e6, 200e6, None, 200e6]
+    f2 = [380e6, 0.0, 400e6, 390e6]
+    assert trim.pick_r1(f1, f2).code == 3
+
+
+def test_nothing_oscillates():
+    with pytest.raises(TrimError):
+        trim.pick_hys([0.0] * 8)
+    with pytest.raises(TrimError):
+        trim.pick_r1([None] * 8, [400e6] * 8)
+
+
+@pytest.mark.parametrize("entries", [
+    ["80e6"],
+    [True],
+    [80e6] * 9,
+    {"8": 80e6},
+    {"low": 80e6},
+    80e6,
+])
+def test_garbled_entries(entries):
+    with pytest.raises(TrimError):
+        trim.pick_hys(entries)
+
+
+def test_command_on_case(capsys):
+    assert trim.main([str(CASES / "trim_typical.json")]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert figures["hys_code"] == "4"
+    assert float(figures["asdm_freq_mhz"]) == pytest.approx(77.9)
+    assert figures["hys_end_code"] == "0"
+    assert figures["r1_code"] == "3"
+    assert float(figures["f2_f1_ratio"]) == pytest.approx(397.1 / 199.9, abs=1e-5)
+
+
+def test_command_fails_on_bad_input(tmp_path, capsys):
+    assert trim.main([str(tmp_path / "absent.json")]) == 1
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"asdm_hz": [80e6,')
+    assert trim.main([str(garbled)]) == 1
+    partial = tmp_path / "partial.json"
+    partial.write_text(json.dumps({"asdm_hz": [80e6]}))
+    assert trim.main([str(partial)]) == 1
+    dead = tmp_path / "dead.json"
+    dead.write_text(json.dumps({"asdm_hz": [0] * 8, "f1_hz": [2e8] * 8, "f2_hz": [4e8] * 8}))
+    assert trim.main([str(dead)]) == 1
+    assert capsys.readouterr().out == ""
