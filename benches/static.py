@@ -11,8 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from hurla import converter, measure, spice  # noqa: E402
 
 LEVELS = np.linspace(-0.5, 0.5, 9)
-SETTLE = 150e-9
-STOP = 400e-9
+SETTLE = 100e-9
+STOP = 300e-9
 WORKERS = 3
 
 

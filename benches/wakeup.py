@@ -11,9 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from hurla import converter, measure, spice  # noqa: E402
 
 FIRST_START = 1e-9
-STOP_AT = 601e-9
+STOP_AT = 301e-9
 RESTART_AT = STOP_AT + 1e-6
-END = RESTART_AT + 1.2e-6
+END = RESTART_AT + 0.9e-6
 FINAL_WINDOW = 300e-9
 BAND = 0.01
 

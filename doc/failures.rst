@@ -19,11 +19,23 @@ Schmitt hysteresis of about 10 mV at the filter node
    Schmitt as well.
 
 Loop delay of 1.7 ns at tt
-   The Schmitt switches over softly because its high side is held by the
-   cross-coupled device in triode, and the differential-to-rail mirror adds
-   0.3 ns. More Schmitt current and a larger cross-coupled ratio left the
-   delay unchanged. Not fixed in the first cut; the duty-cycle slope is 3.8%
-   low at tt because of it.
+   The Schmitt switches over softly: at its fold the output node's net
+   conductance goes to zero, so its time constant is set by C/gm, which
+   headroom limits and current does not change. With 3, 4, 6 and 8 tail units
+   the Schmitt alone took 0.79, 0.99, 0.72 and 0.74 ns. A second pass removed
+   one driver stage, halved the preamplifier delay and resized the Schmitt,
+   and reached 1.2 to 1.4 ns at tt, but it narrowed the hys trim range from
+   1.64:1 to 1.36:1, so it was not taken. Only a faster input ramp (a preamp
+   gain of 1.88, 0.50 ns) helped, and that puts the Schmitt's trip points
+   outside its pair's linear range. Not fixed; the duty-cycle slope is 3.8%
+   low at tt because of it, and the 0.6 ns budget stays open.
+
+Latch-like first driver stage
+   A level shifter with a weak cross-coupled NMOS, tried as the driver's first
+   stage, took 1.1 to 1.7 ns because its falling node is slow. Abandoned.
+
+lvt PMOS at L = 0.15 um
+   pfet_01v8_lvt has no model bin at L = 0.15 um. Its loads stay at 0.35 um.
 
 "could not find a valid modelname" in the driver
    A pfet of W = 0.40 um has no model bin. Fixed by keeping every pfet at
@@ -62,6 +74,18 @@ Longer ring PMOS slowed the ring
    Ring PMOS at L = 0.18 um cut f2 from 399 to 346 MHz, and a wider device was
    slower still because the ring is limited by gate capacitance. Fixed with the
    three-finger device above.
+
+Converter gain 9% low at tt
+   The first whole-converter run gave 29.4 counts per volt against 32.4 from
+   the design equation. The duty cycle of pwmp accounted for 3.1% (the loop
+   delay above). The rest came from the rings: with a 9 x 9 um capacitor on
+   ctrl (a 2 to 2.9 ns time constant) ctrl never settled within a PWM half
+   period, so the ring visited intermediate frequencies where its compressive
+   frequency-to-current curve lowered the slope of mean frequency against duty
+   cycle to 0.94 of f2 - f1. With 4 x 4 um (1.1 ns rising, 1.9 ns falling) the
+   slope is 1.03, and with no capacitor 1.01, measured at 77.5 MHz and duty
+   cycles of 0.43 and 0.57. The capacitor is now 4 x 4 um, which filters the
+   PWM harmonics less than the plan's 2 ns.
 
 Readout
 -------

@@ -1,0 +1,71 @@
+import pytest
+
+from hurla import converter, spice
+
+HEADER = "* tt\n.option seed=1\n.temp 27\n.param vdd=1.8\n"
+
+
+def corner(tmp_path, header=HEADER):
+    path = tmp_path / "header.spice"
+    path.write_text(header)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    return spice.Corner("tt", "tt", 1.8, 27.0, path, netlist, tmp_path)
+
+
+def test_header_moves_supply_and_temperature_only(tmp_path):
+    text = corner(tmp_path).header_at(vdd=1.62, temp=-40)
+    assert ".param vdd=1.62\n" in text
+    assert ".temp -40\n" in text
+    assert ".option seed=1\n" in text
+    assert "1.8" not in text
+
+
+def test_header_without_vdd_line_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        corner(tmp_path, "* tt\n.temp 27\n").header_at(vdd=1.62)
+
+
+def test_environment_must_come_from_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(spice.SimulationError):
+        spice.Corner.from_environment()
+
+
+def divider(control):
+    return (f"divider\nv1 a 0 dc 1.8\nr1 a b 1k\nr2 b 0 3k\n.control\nset num_threads=1\n"
+            f"{control}\necho hurla_run_complete\nquit\n.endc\n.end\n")
+
+
+def test_clean_run_passes(tmp_path):
+    spice.run(divider("op\nprint v(b)"), tmp_path / "run")
+    assert "v(b) = 1.35" in (tmp_path / "run" / "run.log").read_text()
+
+
+def test_error_in_log_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.run(divider("op\nprint v(nowhere)\nmeas tran x find v(b) at=1n"), tmp_path / "run")
+
+
+def test_unfinished_run_fails(tmp_path):
+    deck = divider("op").replace("echo hurla_run_complete\n", "")
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck, tmp_path / "run")
+
+
+def test_time_reversal_notice_is_not_an_error():
+    log = "ok\nError: time reversal (3.45059e-07->3.450579423e-07) in Icarus Shim VPI!\ndone\n"
+    assert spice.FATAL.search(spice.TIME_REVERSAL.sub("", log)) is None
+    assert spice.FATAL.search(log.replace("time reversal", "time")) is not None
+
+
+def test_code_bits_are_msb_first():
+    assert converter.bits(4) == [1, 0, 0]
+    assert converter.bits(1) == [0, 0, 1]
+    assert converter.bits(6) == [1, 1, 0]
+
+
+def test_count_gain_matches_hand_value():
+    # 200 MHz of tuning range at 1.8 V: 30 x 10 ns x 200 MHz x 20k / 20.1k / 1.8 V
+    assert converter.count_gain(200e6, 1.8) == pytest.approx(33.167, rel=1e-4)
+    assert converter.frequency_gain(200e6, 1.8) == pytest.approx(110.56e6, rel=1e-4)
