@@ -85,7 +85,8 @@ Converter gain 9% low at tt
    cycle to 0.94 of f2 - f1. With 4 x 4 um (1.1 ns rising, 1.9 ns falling) the
    slope is 1.03, and with no capacitor 1.01, measured at 77.5 MHz and duty
    cycles of 0.43 and 0.57. The capacitor is now 4 x 4 um, which filters the
-   PWM harmonics less than the plan's 2 ns.
+   PWM harmonics less than the 2 ns planned in the HURLA architecture
+   (section Aliasing of the PWM harmonics).
 
 Readout
 -------

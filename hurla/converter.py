@@ -23,7 +23,7 @@ STAGE0_LOAD = "40f"
 ASDM_SETTLE = 30e-9
 ASDM_STOP = 150e-9
 RING_SETTLE = 20e-9
-RING_STOP = 40e-9
+RING_STOP = 50e-9
 
 # bands that tell a live converter from a dead one
 ASDM_BAND = (30e6, 200e6)
