@@ -27,8 +27,13 @@ Loop delay of 1.7 ns at tt
    and reached 1.2 to 1.4 ns at tt, but it narrowed the hys trim range from
    1.64:1 to 1.36:1, so it was not taken. Only a faster input ramp (a preamp
    gain of 1.88, 0.50 ns) helped, and that puts the Schmitt's trip points
-   outside its pair's linear range. Not fixed; the duty-cycle slope is 3.8%
-   low at tt because of it, and the 0.6 ns budget stays open.
+   outside its pair's linear range. A third pass on scratch copies combined a
+   6 pF filter capacitor (tau about 60 ns), preamplifiers of gain 1.6 and the
+   shorter driver: td fell to 1.0 to 1.1 ns at tt and the duty-slope error to
+   -1.84%, but h became so small that td set most of the period, the codes
+   spread 2.1:1 between the ss and ff trim points and the ss trim point fell
+   between two codes (88.2 and 74.2 MHz). Not taken either. The duty-cycle
+   slope stays 3.1% low at tt, and the 0.6 ns budget stays open.
 
 Latch-like first driver stage
    A level shifter with a weak cross-coupled NMOS, tried as the driver's first

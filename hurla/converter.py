@@ -25,6 +25,10 @@ ASDM_STOP = 150e-9
 RING_SETTLE = 20e-9
 RING_STOP = 50e-9
 
+# a corner run must hold a few cycles of a 110 MHz ring at ss_cold, which also wakes slower
+CORNER_RING_SETTLE = 40e-9
+CORNER_RING_STOP = 90e-9
+
 # bands that tell a live converter from a dead one
 ASDM_BAND = (30e6, 200e6)
 RING_BAND = (60e6, 800e6)
@@ -226,13 +230,13 @@ def fmt(values):
 def ring_band_at_corner(corner, folder, r1):
     """f1 and f2 of both rings at the corner with the held r1 code."""
     folder = Path(folder)
-    control = vco_sweep_control(corner.vdd, [r1])
+    control = vco_sweep_control(corner.vdd, [r1], stop=CORNER_RING_STOP)
     spice.run(spice.deck("vco at corner", corner.header.read_text(), corner.netlist,
                          vco_circuit(corner.vdd, r1, 1), control), folder)
     low = read(folder / "vco_f1.txt")
     high = read(folder / f"vco_f2_{r1}.txt")
-    f1 = {node: ring_frequency(low, node, corner.vdd, RING_SETTLE) for node in ("php_0", "phn_0")}
-    f2 = {node: ring_frequency(high, node, corner.vdd, RING_SETTLE) for node in ("php_0", "phn_0")}
+    f1 = {node: ring_frequency(low, node, corner.vdd, CORNER_RING_SETTLE) for node in ("php_0", "phn_0")}
+    f2 = {node: ring_frequency(high, node, corner.vdd, CORNER_RING_SETTLE) for node in ("php_0", "phn_0")}
     return f1, f2
 
 
