@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Whole converter with its readout in d_cosim: DC gain at -0.25 and +0.25 V against the design equation."""
 
+import shutil
 import sys
 from pathlib import Path
 
@@ -11,6 +12,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from hurla import converter, measure, spice  # noqa: E402
 
 READOUT = spice.ROOT / "build" / "readout" / "hurla_readout.vvp"
+
+# ngspice folds the deck to lower case, so the design is copied into each run folder under a
+# lower-case name; an absolute path with capitals would load nothing and leave dout at zero
+READOUT_COPY = "readout.vvp"
 LEVELS = (-0.25, 0.25)
 SETTLE = 150e-9
 STOP = 460e-9
@@ -31,7 +36,7 @@ def readout(vdd):
         f"rreset reset_source reset_n 100\n"
         f".model to_logic adc_bridge in_low={half:g} in_high={half:g} rise_delay=2p fall_delay=2p\n"
         f".model to_analog dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=10p t_fall=10p\n"
-        f".model readout d_cosim simulation=\"ivlng\" sim_args=[\"{READOUT}\"] delay=10p\n"
+        f".model readout d_cosim simulation=\"ivlng\" sim_args=[\"{READOUT_COPY}\"] delay=10p\n"
         f"abridge_control [clock reset_n en] [dclock dreset_n den] to_logic\n"
         f"abridge_p [{php}] [{dphp}] to_logic\n"
         f"abridge_n [{phn}] [{dphn}] to_logic\n"
@@ -71,8 +76,11 @@ def main():
     for index, level in enumerate(LEVELS):
         circuit = converter.converter_circuit(corner.vdd, level, codes.hys, codes.r1) + readout(corner.vdd)
         control = f"{saves}\ntran 20p {STOP:g}\nwrdata convert.txt {vectors}\n"
+        folder = corner.directory / f"level_{index}"
+        folder.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(READOUT, folder / READOUT_COPY)
         jobs.append((spice.deck(f"convert at {level:+.3f} V", corner.header.read_text(), corner.netlist,
-                                circuit, control), corner.directory / f"level_{index}"))
+                                circuit, control), folder))
     folders = spice.run_all(jobs, workers=2)
 
     rates = []

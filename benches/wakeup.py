@@ -23,6 +23,7 @@ def settle_time(data, vdd, start, stop, final):
     time = data["time"]
     window = (time >= start) & (time <= stop)
     edges = measure.crossings(time[window], data["v(pwmp)"][window], vdd / 2, "rise")
+    edges = edges[edges <= min(stop, time[-1]) - converter.RING_MARGIN]
     if len(edges) < 10:
         raise converter.DeadCircuit(f"ASDM gave {len(edges)} periods after {start * 1e9:.0f} ns")
     settled_at = start
@@ -54,6 +55,7 @@ def main():
     time = data["time"]
     final_edges = measure.crossings(time[time >= END - FINAL_WINDOW],
                                     data["v(pwmp)"][time >= END - FINAL_WINDOW], corner.vdd / 2, "rise")
+    final_edges = final_edges[final_edges <= time[-1] - converter.RING_MARGIN]
     if len(final_edges) < 5:
         raise converter.DeadCircuit("ASDM dead at the end of the run")
     final = {}

@@ -29,6 +29,10 @@ RING_STOP = 50e-9
 CORNER_RING_SETTLE = 40e-9
 CORNER_RING_STOP = 90e-9
 
+# ASDM periods used for ring means end this long before the run, so that a 110 MHz
+# ring still has a rising edge after them
+RING_MARGIN = 12e-9
+
 # bands that tell a live converter from a dead one
 ASDM_BAND = (30e6, 200e6)
 RING_BAND = (60e6, 800e6)

@@ -15,7 +15,8 @@ LEVELS = ["hurla_asdm_core", "hurla_asdm", "hurla_vco", "hurla"]
 
 # ngspice prints these for a broken deck but may still exit 0
 FATAL = re.compile(r"^(Error|ERROR)\b.*$|fatal error|Timestep too small|singular matrix|"
-                   r"Could not find include file|unknown subckt|could not find a valid modelname",
+                   r"Could not find include file|unknown subckt|could not find a valid modelname|"
+                   r"mismatched XSPICE/co-simulator",
                    re.IGNORECASE | re.MULTILINE)
 
 # Icarus cannot step back when ngspice rejects a time point, so the shim reports the

@@ -69,3 +69,8 @@ def test_count_gain_matches_hand_value():
     # 200 MHz of tuning range at 1.8 V: 30 x 10 ns x 200 MHz x 20k / 20.1k / 1.8 V
     assert converter.count_gain(200e6, 1.8) == pytest.approx(33.167, rel=1e-4)
     assert converter.frequency_gain(200e6, 1.8) == pytest.approx(110.56e6, rel=1e-4)
+
+
+def test_cosimulation_without_its_design_fails():
+    log = "Instance: areadout   Message: Warning: mismatched XSPICE/co-simulator input counts: 33/0.\n"
+    assert spice.FATAL.search(log) is not None
