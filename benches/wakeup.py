@@ -17,9 +17,13 @@ END = RESTART_AT + 0.9e-6
 FINAL_WINDOW = 300e-9
 BAND = 0.01
 
+# The ring phase is read from stage 0's rising edges, interpolated in between, which at
+# ss_cold misreads a single ASDM period's mean by up to 1%; four periods bring that to 0.25%.
+PERIODS = 4
+
 
 def settle_time(data, vdd, start, stop, final):
-    """Time from start to the end of the last ASDM period whose mean frequency is off by over 1%."""
+    """Time from start to the end of the last four ASDM periods whose mean frequency is off by over 1%."""
     time = data["time"]
     window = (time >= start) & (time <= stop)
     edges = measure.crossings(time[window], data["v(pwmp)"][window], vdd / 2, "rise")
@@ -29,7 +33,12 @@ def settle_time(data, vdd, start, stop, final):
     settled_at = start
     for node in ("php_0", "phn_0"):
         wave = data[f"v({node})"]
-        for begin, end in zip(edges[:-1], edges[1:]):
+        rises = measure.crossings(time, wave, vdd / 2, "rise")
+        for begin, end in zip(edges[:-PERIODS], edges[PERIODS:]):
+            # an ASDM period that starts before the ring's first edge is not settled
+            if begin < rises[0]:
+                settled_at = max(settled_at, end)
+                continue
             mean = measure.mean_frequency(time, wave, vdd / 2, begin, end)
             if abs(mean / final[node] - 1) > BAND:
                 settled_at = max(settled_at, end)

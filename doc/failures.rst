@@ -112,3 +112,20 @@ Trim bench found no live r1 code
    The ring sweep measured over 20 ns with five whole cycles required, which a
    200 MHz ring does not give. The ring runs were lengthened to 40 ns with a
    20 ns settling time and three cycles required.
+
+Readout silent in the converter runs outside the work tree
+   ngspice folds a deck to lower case, so the absolute path of the readout's
+   compiled design was changed wherever it held capitals, Icarus loaded
+   nothing, and dout stayed at zero with only a warning. The design is now
+   copied into each run folder under a lower-case name, and a warning of
+   mismatched co-simulator ports fails the run.
+
+Ring mean outside the run at ss_cold
+   The static and wake-up benches averaged the rings up to the last ASDM edge
+   of the run, after the last rising edge of a 110 MHz ring. Periods used for
+   ring means now end 12 ns before the run does.
+
+Corner ring run too short at ss_cold
+   A 50 ns run held only two whole cycles of the 110 MHz ring at ss_cold. The
+   f1 and f2 runs at the corner now last 90 ns and settle for 40 ns.
+

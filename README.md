@@ -14,7 +14,23 @@ HURLA is a pseudo-differential VCO ADC for a 2 MHz baseband channel on the SKY13
 
 This is the first cut of every block, simulated as transistor-level schematics with the kit's device models, junction areas and estimated wire loads. The ASDM core is not drawn yet, so no figure here comes from an extracted layout. The behavioural model, the SNDR row, the readout's own testbench and flow, and the planted faults are not built yet. Every row that is unmet or not built stands in `signoff/pending` with its reason.
 
-RESULTS_TABLE
+The figures below come from one run of `signoff run signoff/hurla.toml` by `.ci/run` on a clean clone of commit 9e8f0a6, on 2026-12-20 (8 cores). Every figure is from the transistor-level schematics ("schematic"); none is from an extracted layout or from the behavioural model yet.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| Converter gain against the design equation (convert) | within +-5% | -4.37% | -2.87% | -3.51% | schematic | met |
+| ASDM frequency at zero input after trim (trim) | 72 to 88 MHz | 78.7 | 83.2 | 80.7 | schematic | met |
+| ASDM frequency after trim, eight mismatch samples at tt | 72 to 88 MHz | 77.5 to 82.2 | | | schematic | met |
+| Static transfer, best-fit error as a share of f2 - f1 (static) | at most 0.5% | 0.082% | 0.101% | 0.048% | schematic | met |
+| Wake-up to within 1% of the final ring frequency (wakeup) | at most 1000 ns | WAKE_TT | WAKE_SS | WAKE_FF | schematic | WAKE_STATUS |
+| Supply power (power) | at most 1.6 mW | 1.30 mW | | | schematic | met |
+| Power-down current (powerdown) | at most 2 uA | | | 0.77 uA | schematic | met |
+| SNDR at -6 dBFS, 200 kHz, in 2 MHz (sndr) | at least 50 dB | | | | model | not built |
+| Model against transistors on the static transfer | at most 1% | | | | model | not built |
+| Readout bench, reset test and flow | | | | | | not built |
+| Trimmed f2/f1, stretch | 1.9 to 2.1 | 2.00 | 2.31 | 1.96 | schematic | missed at ss_cold |
+
+The codes picked by the production trim were hys 4 and r1 4 at tt, hys 0 and r1 4 at ss, and hys 7 and r1 2 at ff. Note that the ss and ff parts need the end codes of the hys trim. In the mismatch samples the two rings of one part trim to f2/f1 between 1.72 and 2.33, because the minimum-size ctrl diode lets f1 move by up to 12%. The static slope is 2.8 to 4.3% below the design gain at the three corners, mostly from the ASDM's 1.67 ns loop delay. The readout, run in ngspice through d_cosim against ideal rings, gives the accumulated count within 0.84 counts of 30 (fP - fN) N Ts for four frequency pairs, and testp and testn at the ring frequency divided by 16.
 
 ## Tools
 
