@@ -129,3 +129,11 @@ Corner ring run too short at ss_cold
    A 50 ns run held only two whole cycles of the 110 MHz ring at ss_cold. The
    f1 and f2 runs at the corner now last 90 ns and settle for 40 ns.
 
+Wake-up bench stopped at every corner
+   Its mean ring frequency over each ASDM period began with periods that
+   started before the ring's first edge, which the estimator refuses. Such
+   periods now count as not settled. At ss_cold the per-period mean still
+   swung by 1% in steady state, because the ring phase is interpolated between
+   stage 0's rising edges only, and a 110 to 276 MHz ring gives about two of
+   them per period. The mean is now taken over four ASDM periods.
+
