@@ -152,8 +152,6 @@ def ring_frequency(data, node, vdd, t_start):
 class Trim:
     hys: int
     r1: int
-    hys_end: bool
-    r1_end: bool
 
 
 def asdm_sweep_control(vdd, codes, stop=ASDM_STOP):
@@ -216,7 +214,10 @@ def trim_part(corner, folder):
     note(f"trim asdm MHz: {fmt(asdm)}")
     note(f"trim f1 MHz: {fmt({0: slow})}")
     note(f"trim f2 MHz: {fmt(f2)}")
-    return Trim(hys=hys.code, r1=r1.code, hys_end=hys.end_code, r1_end=r1.end_code)
+    for name, choice in (("hys", hys), ("r1", r1)):
+        if choice.end_code:
+            note(f"trim took end code {choice.code} for {name}")
+    return Trim(hys=hys.code, r1=r1.code)
 
 
 def read(path):
