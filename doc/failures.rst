@@ -2,7 +2,11 @@ Design failures
 ===============
 
 Each entry is a failure met while the design was built, with its cause and the
-fix that went in. Entries are grouped by block.
+fix that went in. Entries are grouped by block. The figures come from
+design-mode runs (``signoff sim``) at tt unless a corner is named. Most of them
+were block decks written for the purpose and not kept; the converter figures
+come from the ``convert`` and ``static`` benches, and the ring-gain figures from
+a deck that drove the VCO with a fixed-duty PWM at 77.5 MHz.
 
 ASDM
 ----
