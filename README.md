@@ -22,7 +22,7 @@ The figures below come from one run of `signoff run signoff/hurla.toml` by `.ci/
 | ASDM frequency at zero input after trim (trim) | 72 to 88 MHz | 78.7 | 83.2 | 80.7 | schematic | met |
 | ASDM frequency after trim, eight mismatch samples at tt | 72 to 88 MHz | 77.5 to 82.2 | | | schematic | met |
 | Static transfer, best-fit error as a share of f2 - f1 (static) | at most 0.5% | 0.082% | 0.101% | 0.048% | schematic | met |
-| Wake-up to within 1% of the final ring frequency (wakeup) | at most 1000 ns | 58 ns | 74 ns | 53 ns | schematic | pending, see below |
+| Wake-up to within 1% of the final ring frequency (wakeup) | at most 1000 ns | 58 ns | 74 ns | 53 ns | schematic | met, see below |
 | Supply power (power) | at most 1.6 mW | 1.30 mW | | | schematic | met |
 | Power-down current (powerdown) | at most 2 uA | | | 0.77 uA | schematic | met |
 | SNDR at -6 dBFS, 200 kHz, in 2 MHz (sndr) | at least 50 dB | | | | model | not built |
@@ -30,7 +30,7 @@ The figures below come from one run of `signoff run signoff/hurla.toml` by `.ci/
 | Readout bench, reset test and flow | | | | | | not built |
 | Trimmed f2/f1, stretch | 1.9 to 2.1 | 2.00 | 2.31 | 1.96 | schematic | missed at ss_cold |
 
-In that run the wake-up bench stopped with an error at every corner, because its mean over one ASDM period started before the ring's first edge. The wake-up figures above were measured again from that run's own simulations with the bench as it is now committed: the mean ring frequency is taken over four ASDM periods, because stage 0's edges alone misread a single period's mean by up to 1% at ss_cold. The first wake from the operating point with en low and the restart after a 1 us stop give the same figure within 1 ns. The bench has not yet run whole in its committed form at every corner, so its row stays on the pending list.
+In that run the wake-up bench stopped with an error at every corner, because its mean over one ASDM period started before the ring's first edge. The bench now takes the mean ring frequency over four ASDM periods, because stage 0's edges alone misread a single period's mean by up to 1% at ss_cold, and counts periods that start before the ring's first edge as not settled. The wake-up figures above come from design-mode runs of that bench (`signoff sim signoff/hurla.toml wakeup --corner C`) at each corner, with the bench of commit 26be9df, on the same day. The first wake from the operating point with en low and the restart after a 1 us stop agree within 1 ns.
 
 The codes picked by the production trim were hys 4 and r1 4 at tt, hys 0 and r1 4 at ss, and hys 7 and r1 2 at ff. Note that the ss and ff parts need the end codes of the hys trim. In the mismatch samples the two rings of one part trim to f2/f1 between 1.72 and 2.33, because the minimum-size ctrl diode lets f1 move by up to 12%. The static slope is 2.8 to 4.3% below the design gain at the three corners, mostly from the ASDM's 1.67 ns loop delay. The readout, run in ngspice through d_cosim against ideal rings, gives the accumulated count within 0.84 counts of 30 (fP - fN) N Ts for four frequency pairs, and testp and testn at the ring frequency divided by 16.
 
