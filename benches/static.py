@@ -21,8 +21,7 @@ def ring_means(data, vdd):
     time = data["time"]
     keep = time >= SETTLE
     converter.asdm_frequency({"time": time[keep], "v(pwmp)": data["v(pwmp)"][keep]}, vdd, SETTLE)
-    edges = measure.crossings(time[keep], data["v(pwmp)"][keep], vdd / 2, "rise")
-    edges = edges[edges <= time[-1] - converter.RING_MARGIN]
+    edges = converter.asdm_edges(data, vdd, SETTLE)
     start, stop = edges[0], edges[-1]
     means = []
     for node in ("php_0", "phn_0"):

@@ -25,9 +25,7 @@ PERIODS = 4
 def settle_time(data, vdd, start, stop, final):
     """Time from start to the end of the last four ASDM periods whose mean frequency is off by over 1%."""
     time = data["time"]
-    window = (time >= start) & (time <= stop)
-    edges = measure.crossings(time[window], data["v(pwmp)"][window], vdd / 2, "rise")
-    edges = edges[edges <= min(stop, time[-1]) - converter.RING_MARGIN]
+    edges = converter.asdm_edges(data, vdd, start, stop)
     if len(edges) < 10:
         raise converter.DeadCircuit(f"ASDM gave {len(edges)} periods after {start * 1e9:.0f} ns")
     settled_at = start
@@ -62,9 +60,7 @@ def main():
     data = converter.read(folder / "wake.txt")
 
     time = data["time"]
-    final_edges = measure.crossings(time[time >= END - FINAL_WINDOW],
-                                    data["v(pwmp)"][time >= END - FINAL_WINDOW], corner.vdd / 2, "rise")
-    final_edges = final_edges[final_edges <= time[-1] - converter.RING_MARGIN]
+    final_edges = converter.asdm_edges(data, corner.vdd, END - FINAL_WINDOW)
     if len(final_edges) < 5:
         raise converter.DeadCircuit("ASDM dead at the end of the run")
     final = {}

@@ -137,6 +137,15 @@ def asdm_frequency(data, vdd, t_start):
     return frequency
 
 
+def asdm_edges(data, vdd, start, stop=None):
+    """pwmp's rising edges from start to stop, ending early enough for a ring mean."""
+    time = data["time"]
+    end = time[-1] if stop is None else min(stop, time[-1])
+    window = (time >= start) & (time <= end)
+    edges = measure.crossings(time[window], data["v(pwmp)"][window], vdd / 2, "rise")
+    return edges[edges <= end - RING_MARGIN]
+
+
 def ring_frequency(data, node, vdd, t_start):
     time, phase = data["time"], data[f"v({node})"]
     keep = time >= t_start
