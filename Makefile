@@ -3,7 +3,7 @@ LEAVES := $(basename $(notdir $(wildcard schematic/*.sch)))
 CONFIG := signoff/hurla.toml
 PYTHON ?= python3
 
-.PHONY: all deps netlist readout test check typical clean
+.PHONY: all deps netlist readout test check typical timestep crossings clean
 
 all: netlist readout
 
@@ -37,6 +37,18 @@ check: test
 # the converter at the typical corner
 typical: deps all
 	signoff sim $(CONFIG) convert --corner tt
+
+# time-step study at tt, outside CI; its figures are recorded in the README
+timestep: deps all
+	signoff sim $(CONFIG) timestep --corner tt
+
+# each block's shortest bench at the crossings of the ranges, outside CI; recorded in doc/corners.rst
+CROSSINGS := ff_lowv_hot ss_lowrc_cold ff_highrc_hot
+crossings: deps all
+	for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml trim --corner $$corner || status=1; \
+	  signoff sim benches/crossings.toml powerdown --corner $$corner || status=1; \
+	done; exit $${status:-0}
 
 clean:
 	rm -rf build

@@ -13,37 +13,11 @@ from hurla import converter, measure, spice  # noqa: E402
 
 READOUT = spice.ROOT / "build" / "readout" / "hurla_readout.vvp"
 
-# ngspice folds the deck to lower case, so the design is copied into each run folder under a
-# lower-case name; an absolute path with capitals would load nothing and leave dout at zero
 READOUT_COPY = "readout.vvp"
 LEVELS = (-0.25, 0.25)
-SETTLE = 150e-9
-STOP = 460e-9
+SETTLE = 100e-9
+STOP = 400e-9
 CLOCK_DELAY = 5e-9
-
-
-def readout(vdd):
-    """Readout in Icarus, fed through bridges at half the supply."""
-    php = " ".join(f"php_{k}" for k in reversed(range(15)))
-    phn = " ".join(f"phn_{k}" for k in reversed(range(15)))
-    dphp = " ".join(f"dphp_{k}" for k in reversed(range(15)))
-    dphn = " ".join(f"dphn_{k}" for k in reversed(range(15)))
-    half = vdd / 2
-    return (
-        f"vclock clock_source 0 pulse(0 {vdd:g} {CLOCK_DELAY:g} 100p 100p 4.9n 10n)\n"
-        f"rclock clock_source clock 100\n"
-        f"vreset reset_source 0 pwl(0 0 3n 0 3.1n {vdd:g})\n"
-        f"rreset reset_source reset_n 100\n"
-        f".model to_logic adc_bridge in_low={half:g} in_high={half:g} rise_delay=2p fall_delay=2p\n"
-        f".model to_analog dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=10p t_fall=10p\n"
-        f".model readout d_cosim simulation=\"ivlng\" sim_args=[\"{READOUT_COPY}\"] delay=10p\n"
-        f"abridge_control [clock reset_n en] [dclock dreset_n den] to_logic\n"
-        f"abridge_p [{php}] [{dphp}] to_logic\n"
-        f"abridge_n [{phn}] [{dphn}] to_logic\n"
-        f"areadout [dclock dreset_n den {dphp} {dphn}]\n"
-        f"+ [dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dvalid dtestp dtestn] readout\n"
-        f"abridge_out [dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dvalid dtestp dtestn]\n"
-        f"+ [q7 q6 q5 q4 q3 q2 q1 q0 valid testp testn] to_analog\n")
 
 
 def samples(data):
@@ -68,24 +42,21 @@ def main():
         raise spice.SimulationError(f"missing {READOUT}, run make readout")
     codes = converter.trim_part(corner, corner.directory)
     f1, f2 = converter.ring_band_at_corner(corner, corner.directory / "vco_corner", codes.r1)
-    span = np.mean([f2[node] - f1[node] for node in f1])
+    span = f2 - f1
 
-    vectors = "v(pwmp) v(php_0) v(phn_0) " + " ".join(f"v(q{bit})" for bit in range(8)) + " v(valid)"
-    saves = "save pwmp php_0 phn_0 " + " ".join(f"q{bit}" for bit in range(8)) + " valid"
-    jobs = []
-    for index, level in enumerate(LEVELS):
-        circuit = converter.converter_circuit(corner.vdd, level, codes.hys, codes.r1) + readout(corner.vdd)
-        control = f"{saves}\ntran 20p {STOP:g}\nwrdata convert.txt {vectors}\n"
-        folder = corner.directory / f"level_{index}"
+    vectors = ["v(pwmp)", "v(php_0)", "v(phn_0)"] + [f"v(q{bit})" for bit in range(8)] + ["v(valid)"]
+    folders = [corner.directory / f"level_{index}" for index in range(len(LEVELS))]
+    for folder in folders:
         folder.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(READOUT, folder / READOUT_COPY)
-        jobs.append((spice.deck(f"convert at {level:+.3f} V", corner.header.read_text(), corner.netlist,
-                                circuit, control), folder))
-    folders = spice.run_all(jobs, workers=2)
+    jobs = [(f"convert at {level:+.3f} V",
+             converter.circuit("converter", diff=level, hys=codes.hys, r1=codes.r1)
+             + converter.circuit("readout", tclock=CLOCK_DELAY), vectors, STOP, folder)
+            for level, folder in zip(LEVELS, folders)]
+    results = converter.simulate_all(corner.header.read_text(), corner.netlist, jobs, len(jobs))
 
     rates = []
-    for level, folder in zip(LEVELS, folders):
-        data = converter.read(folder / "convert.txt")
+    for level, data in zip(LEVELS, results):
         converter.asdm_frequency(data, corner.vdd, SETTLE)
         for node in ("php_0", "phn_0"):
             converter.ring_frequency(data, node, corner.vdd, SETTLE)
@@ -99,6 +70,7 @@ def main():
     converter.note(f"gain {gain:.3f} counts/V against {expected:.3f} (f2 - f1 = {span / 1e6:.1f} MHz)")
     converter.figure("gain_counts_per_volt", gain)
     converter.figure("gain_error_pct", 100 * (gain / expected - 1))
+    converter.cost()
 
 
 if __name__ == "__main__":

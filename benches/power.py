@@ -18,17 +18,15 @@ def main():
     corner = spice.Corner.from_environment()
     codes = converter.trim_part(corner, corner.directory)
 
-    jobs = []
-    for name, level in (("zero", 0.0), ("full", 0.5)):
-        circuit = converter.converter_circuit(corner.vdd, level, codes.hys, codes.r1)
-        control = f"save pwmp php_0 phn_0 vsupply#branch\ntran 20p {STOP:g}\nwrdata supply.txt v(pwmp) v(php_0) v(phn_0) i(vsupply)\n"
-        jobs.append((spice.deck(f"power at {name} input", corner.header.read_text(), corner.netlist,
-                                circuit, control), corner.directory / name))
-    folders = spice.run_all(jobs, workers=2)
+    levels = {"zero": 0.0, "full": 0.5}
+    jobs = [(f"power at {name} input", converter.circuit("converter", diff=level, hys=codes.hys, r1=codes.r1),
+             ["v(pwmp)", "v(php_0)", "v(phn_0)", "i(vsupply)"], STOP, corner.directory / name)
+            for name, level in levels.items()]
+    results = converter.simulate_all(corner.header.read_text(), corner.netlist, jobs, len(jobs),
+                                     step=converter.COARSE_STEP)
 
     powers = []
-    for folder in folders:
-        data = converter.read(folder / "supply.txt")
+    for name, data in zip(levels, results):
         converter.asdm_frequency(data, corner.vdd, SETTLE)
         for node in ("php_0", "phn_0"):
             converter.ring_frequency(data, node, corner.vdd, SETTLE)
@@ -37,8 +35,9 @@ def main():
         # supply current flows out of the source's positive node, so it reads negative
         current = -np.trapezoid(data["i(vsupply)"][keep], time[keep]) / (time[keep][-1] - time[keep][0])
         powers.append(current * corner.vdd)
-        converter.note(f"{folder.name}: {current * 1e6:.1f} uA")
+        converter.note(f"{name}: {current * 1e6:.1f} uA")
     converter.figure("power_mw", max(powers) * 1e3)
+    converter.cost()
 
 
 if __name__ == "__main__":

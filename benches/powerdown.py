@@ -21,18 +21,15 @@ R1 = 4
 
 def main():
     corner = spice.Corner.from_environment()
-    events = [(1e-9, 1), (STOP_AT, 0)]
-    circuit = converter.converter_circuit(corner.vdd, 0.0, HYS, R1, events)
-    control = (f"save pwmp php_0 phn_0 vsupply#branch\nop\nwrdata operating.txt i(vsupply)\ndestroy all\n"
-               f"tran 20p {END:g}\nwrdata stopped.txt v(pwmp) v(php_0) v(phn_0) i(vsupply)\n")
     folder = corner.directory / "powerdown"
-    spice.run(spice.deck("power-down", corner.header.read_text(), corner.netlist, circuit, control),
-              folder)
-
+    data = converter.simulate("power-down", corner.header.read_text(), corner.netlist,
+                              converter.circuit("converter", hys=HYS, r1=R1, toff=STOP_AT),
+                              ["v(pwmp)", "v(php_0)", "v(phn_0)", "i(vsupply)"], END, folder,
+                              extra="op\nwrdata operating.txt i(vsupply)\ndestroy all\n",
+                              step=converter.COARSE_STEP)
     operating = converter.read(folder / "operating.txt")
     idle_operating = -float(operating["i(vsupply)"][0])
 
-    data = converter.read(folder / "stopped.txt")
     converter.asdm_frequency(data, corner.vdd, 50e-9)
     time = data["time"]
     running = (time > 50e-9) & (time < STOP_AT)
@@ -46,6 +43,7 @@ def main():
                    f"after a stop {idle_stopped * 1e6:.3f} uA")
     converter.figure("idle_ua", max(idle_operating, idle_stopped) * 1e6)
     converter.figure("idle_stopped_ua", idle_stopped * 1e6)
+    converter.cost()
 
 
 if __name__ == "__main__":

@@ -11,8 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from hurla import converter, measure, spice  # noqa: E402
 
 LEVELS = np.linspace(-0.5, 0.5, 9)
-SETTLE = 100e-9
-STOP = 300e-9
+SETTLE = 80e-9
+STOP = 220e-9
 WORKERS = 3
 
 
@@ -22,11 +22,10 @@ def ring_means(data, vdd):
     keep = time >= SETTLE
     converter.asdm_frequency({"time": time[keep], "v(pwmp)": data["v(pwmp)"][keep]}, vdd, SETTLE)
     edges = converter.asdm_edges(data, vdd, SETTLE)
-    start, stop = edges[0], edges[-1]
     means = []
     for node in ("php_0", "phn_0"):
         converter.ring_frequency(data, node, vdd, SETTLE)
-        means.append(measure.mean_frequency(time, data[f"v({node})"], vdd / 2, start, stop))
+        means.append(converter.ring_mean(data, node, vdd, edges[0], edges[-1]))
     return means
 
 
@@ -36,20 +35,18 @@ def main():
         raise spice.SimulationError("mismatch samples need the trim on the whole converter netlist")
     codes = converter.trim_part(corner, corner.directory)
     f1, f2 = converter.ring_band_at_corner(corner, corner.directory / "vco_corner", codes.r1)
-    span = np.mean([f2[node] - f1[node] for node in f1])
+    span = f2 - f1
 
-    jobs = []
-    for index, level in enumerate(LEVELS):
-        circuit = converter.converter_circuit(corner.vdd, level, codes.hys, codes.r1)
-        control = f"save pwmp php_0 phn_0\ntran 20p {STOP:g}\nwrdata level.txt v(pwmp) v(php_0) v(phn_0)\n"
-        jobs.append((spice.deck(f"static level {level:+.3f} V", corner.header.read_text(),
-                                corner.netlist, circuit, control),
-                     corner.directory / f"level_{index}"))
-    folders = spice.run_all(jobs, workers=WORKERS)
+    jobs = [(f"static level {level:+.3f} V",
+             converter.circuit("converter", diff=level, hys=codes.hys, r1=codes.r1),
+             ["v(pwmp)"] + converter.phases("php_0") + converter.phases("phn_0"), STOP,
+             corner.directory / f"level_{index}")
+            for index, level in enumerate(LEVELS)]
+    results = converter.simulate_all(corner.header.read_text(), corner.netlist, jobs, WORKERS)
 
     half_difference = []
-    for level, folder in zip(LEVELS, folders):
-        p, n = ring_means(converter.read(folder / "level.txt"), corner.vdd)
+    for level, data in zip(LEVELS, results):
+        p, n = ring_means(data, corner.vdd)
         half_difference.append((p - n) / 2)
         converter.note(f"level {level:+.3f} V: fP {p / 1e6:.3f} MHz, fN {n / 1e6:.3f} MHz")
     half_difference = np.array(half_difference)
@@ -63,6 +60,7 @@ def main():
     error = measure.best_fit_error(LEVELS, half_difference)
     converter.figure("error_pct", 100 * error / span)
     converter.figure("slope_ratio", slope / expected)
+    converter.cost()
 
 
 if __name__ == "__main__":

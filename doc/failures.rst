@@ -141,3 +141,35 @@ Wake-up bench stopped at every corner
    stage 0's rising edges only, and a 110 to 276 MHz ring gives about two of
    them per period. The mean is now taken over four ASDM periods.
 
+
+Converter gain read 0.75% high at a 20 ps step
+   The time-step study (``make timestep``, README section Simulation cost)
+   found that a 20 ps maximum step reads the rings 0.12% slow at f1 and 0.39%
+   slow at f2, so the span f2 - f1 from the corner runs came out 0.65% low
+   while the converter's own P minus N moved by only 0.09%. The function row
+   therefore read about 0.75% more positive than a converged run. Every run
+   whose ring frequencies are compared now steps at 10 ps (0.02 to 0.07% slow,
+   0.1% on the gain). The ASDM alone is within 0.01% at 20 ps and keeps it.
+
+Ring means over a few ASDM periods off by up to 0.8%
+   The ring phase was interpolated between stage 0's rising edges, two to four
+   per ASDM period, and the ring runs at f1 and f2 in turn within each period,
+   so the interpolation misread short means. The phase now comes from all 30
+   crossings a cycle of the 15 stages. Some of the scatter is real, because
+   single ASDM periods vary by up to 0.8% in the ring mean even at a DC input,
+   so the wake-up bench still averages over four periods.
+
+Trim found no f1 after its ring run was shortened
+   With a 25 ns settling time a 45 ns run holds only two whole cycles of a
+   200 MHz ring, fewer than the three the measurement asks for. The f1 runs
+   last 55 ns.
+
+Testbench run by hand found no device models
+   ngspice ignores a ``.lib`` line inside an included file, so the deck that
+   includes the cells found no transistor model. The by-hand decks in
+   ``benches/tb`` carry their ``.lib`` line themselves.
+
+Enable source with time points out of order
+   The testbench's enable ramps are parameters, and with the stop and restart
+   both parked at 1 s the PWL had equal time points, which ngspice warns
+   about. The restart now defaults to 2 s.

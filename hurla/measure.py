@@ -103,6 +103,37 @@ def mean_frequency(t, v, level, t_start, t_stop):
     return float((phase[1] - phase[0]) / (t_stop - t_start))
 
 
+def ring_phase(t, stages, level):
+    """Ring phase in cycles at each stage crossing, from every stage of the ring.
+
+    A ring of N inverting stages makes 2N crossings a cycle, one per stage and
+    edge, so each crossing advances the phase by 1/(2N) of a cycle. Between
+    crossings the phase is interpolated over a thirtieth of a cycle rather than
+    a whole one, which is what lets a mean over a few ASDM periods resolve 0.01%.
+    Returns the crossing times and the phase at each, in cycles from the first.
+    """
+    if len(stages) < 3:
+        raise MeasurementError("a ring needs three or more stages")
+    events = []
+    for wave in stages:
+        t_stage, v_stage = _trace(t, wave)
+        events.append(crossings(t_stage, v_stage, level, "rise"))
+        events.append(crossings(t_stage, v_stage, level, "fall"))
+    events = np.sort(np.concatenate(events))
+    return events, np.arange(len(events)) / (2 * len(stages))
+
+
+def mean_ring_frequency(t, stages, level, t_start, t_stop):
+    """Mean frequency of a ring between two instants, from all its stages."""
+    if not t_stop > t_start:
+        raise MeasurementError("the window must end after it starts")
+    events, phase = ring_phase(t, stages, level)
+    if len(events) < 2 * len(stages) or t_start < events[0] or t_stop > events[-1]:
+        raise MeasurementError("the window is not inside the crossings of the ring")
+    start, stop = np.interp([t_start, t_stop], events, phase)
+    return float((stop - start) / (t_stop - t_start))
+
+
 def fit_line(x, y):
     """Least-squares line through the points: slope, intercept."""
     x, y = _points(x, y)

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -27,6 +28,27 @@ TIME_REVERSAL = re.compile(r"^Error: time reversal \([^)]*\) in Icarus Shim VPI!
 
 class SimulationError(RuntimeError):
     pass
+
+
+class CpuTime:
+    """User CPU seconds of every ngspice run of this process, from the OS's rusage.
+
+    ngspice 45's own rusage command reports elapsed time here, even under its
+    cputime keyword, so the cost is taken from wait4 instead.
+    """
+
+    def __init__(self):
+        self.seconds = 0.0
+        self.runs = 0
+        self._lock = threading.Lock()
+
+    def add(self, seconds):
+        with self._lock:
+            self.seconds += seconds
+            self.runs += 1
+
+
+CPU = CpuTime()
 
 
 @dataclass
@@ -90,8 +112,14 @@ def levels_text():
 
 
 def deck(title, header_text, netlist, circuit, control):
-    """A whole deck: header, leaf cells, hand-written levels, circuit and control."""
-    return (f"{title}\n{header_text}\n.include {netlist}\n{levels_text()}\n{circuit}\n"
+    """A whole deck: header, leaf cells, hand-written levels, circuit and control.
+
+    KLU takes about a fifth less CPU than the default solver on the converter, but it
+    breaks .noise, so a deck with a noise analysis must not be built here.
+    """
+    if re.search(r"^\s*noise\b", control, re.M):
+        raise SimulationError("KLU breaks .noise, so a noise deck needs the default solver")
+    return (f"{title}\n{header_text}\n.option klu\n.include {netlist}\n{levels_text()}\n{circuit}\n"
             f".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
             f"{control}\necho hurla_run_complete\nquit\n.endc\n.end\n")
 
@@ -105,11 +133,15 @@ def run(text, folder):
     deck_path.write_text(text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, env=environment)
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, env=environment)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    CPU.add(usage.ru_utime)
+    print(f"{folder.name}: {usage.ru_utime:.1f} s of CPU", file=sys.stderr, flush=True)
     output = log_path.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exit {result.returncode}, see {log_path}")
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exit {process.returncode}, see {log_path}")
     reversals = len(TIME_REVERSAL.findall(output))
     problem = FATAL.search(TIME_REVERSAL.sub("", output))
     if problem:

@@ -2,8 +2,9 @@
 
 The input is a JSON object with asdm_hz (the ASDM frequency at zero input for
 each hys code) and f1_hz and f2_hz (the ring frequencies with ftest for each
-r1 code). Each is a list indexed by code or an object keyed by code, and a
-missing, null or non-positive entry marks a code that does not oscillate.
+r1 code). Each is a list indexed by code or an object keyed by code. A null or
+non-positive entry marks a code that does not oscillate, and a missing one a
+code that was not measured.
 
     python3 -m hurla.trim FILE.json
 """
@@ -34,16 +35,50 @@ class Choice:
 
 def pick_hys(asdm_hz):
     """The hys code whose zero-input ASDM frequency is nearest 80 MHz."""
-    running = _oscillating(asdm_hz, "asdm_hz")
-    return _nearest(running, ASDM_TARGET_HZ, "hys")
+    running, dead = _oscillating(asdm_hz, "asdm_hz")
+    return _nearest(running, dead, ASDM_TARGET_HZ, "hys")
 
 
 def pick_r1(f1_hz, f2_hz):
     """The r1 code whose f2/f1 is nearest 2. A code needs both rings running."""
-    slow = _oscillating(f1_hz, "f1_hz")
-    fast = _oscillating(f2_hz, "f2_hz")
+    slow, slow_dead = _oscillating(f1_hz, "f1_hz")
+    fast, fast_dead = _oscillating(f2_hz, "f2_hz")
     ratios = {code: fast[code] / slow[code] for code in CODES if code in slow and code in fast}
-    return _nearest(ratios, RATIO_TARGET, "r1")
+    return _nearest(ratios, tuple(sorted(set(slow_dead) | set(fast_dead))), RATIO_TARGET, "r1")
+
+
+def search(measure, target, falling=True):
+    """Measure a monotonic trim until the code nearest target is bracketed.
+
+    measure(code) gives the figure at a code, or None where nothing oscillates.
+    We bisect for the first code past the target and measure it and the code
+    before it, three to five runs in all. A dead code breaks the bisection, so
+    then every code is measured. Returns {code: value} of the measured codes.
+    """
+    values = {}
+
+    def value(code):
+        if code not in values:
+            values[code] = measure(code)
+        return values[code]
+
+    low, high = CODES[0], CODES[-1] + 1
+    while low < high:
+        middle = (low + high) // 2
+        figure = value(middle)
+        if figure is None:
+            break
+        if (figure > target) == falling:
+            low = middle + 1
+        else:
+            high = middle
+    for code in (low - 1, low):
+        if code in CODES:
+            value(code)
+    if any(figure is None for figure in values.values()):
+        for code in CODES:
+            value(code)
+    return values
 
 
 def trim(measured):
@@ -87,24 +122,27 @@ def _oscillating(entries, name):
         raise TrimError(f"{name}: a list or an object of codes is needed")
 
     running = {}
+    dead = []
     for code, value in entries.items():
         if code not in CODES:
             raise TrimError(f"{name}: code {code} is outside 0 to 7")
         if value is None:
+            dead.append(code)
             continue
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise TrimError(f"{name}[{code}]: {value!r} is not a number")
         # a failed measurement may be written as NaN, which we read as a dead code
         if math.isfinite(value) and value > 0:
             running[code] = float(value)
-    return running
+        else:
+            dead.append(code)
+    return running, tuple(sorted(dead))
 
 
-def _nearest(values, target, name):
+def _nearest(values, dropped, target, name):
     if not values:
         raise TrimError(f"no {name} code oscillates")
     code = min(values, key=lambda code: (abs(values[code] - target), code))
-    dropped = tuple(other for other in CODES if other not in values)
     return Choice(code, values[code], code in END_CODES, dropped)
 
 

@@ -146,3 +146,56 @@ def test_accumulated_slope():
         assert measure.accumulated_slope(counts) == pytest.approx(mean, abs=0.05)
         time = 10e-9 * np.arange(len(counts))
         assert measure.accumulated_slope(counts, time) == pytest.approx(mean / 10e-9, rel=5e-3)
+
+
+# ring phase from every stage
+
+def ring(phase, stages=15):
+    """Stage k of an inverting ring is high for half a cycle from k / (2N) of a cycle."""
+    return [np.where(((phase - k / (2 * stages)) % 1.0) < 0.5, 1.8, 0.0) for k in range(stages)]
+
+
+def stepped_phase(t, f1, f2, t_step):
+    return np.where(t < t_step, f1 * t, f1 * t_step + f2 * (t - t_step))
+
+
+def test_ring_mean_over_a_frequency_step():
+    t = np.linspace(0, 100e-9, 400001)
+    phase = stepped_phase(t, 200e6, 400e6, 43.21e-9)
+    stages = ring(phase)
+    start, stop = 20.123e-9, 44.0e-9
+    exact = (np.interp(stop, t, phase) - np.interp(start, t, phase)) / (stop - start)
+    assert measure.mean_ring_frequency(t, stages, 0.9, start, stop) == pytest.approx(exact, rel=2e-4)
+    # stage 0 alone misreads the same window by far more
+    assert abs(measure.mean_frequency(t, stages[0], 0.9, start, stop) / exact - 1) > 2e-3
+
+
+def test_ring_mean_is_the_frequency_not_its_double():
+    t = np.linspace(0, 50e-9, 200001)
+    stages = ring(300e6 * t)
+    assert measure.mean_ring_frequency(t, stages, 0.9, 10e-9, 40e-9) == pytest.approx(300e6, rel=1e-4)
+    events, phase = measure.ring_phase(t, stages, 0.9)
+    assert np.diff(phase)[0] == pytest.approx(1 / 30)
+    assert np.allclose(np.diff(events), 1 / 300e6 / 30, rtol=1e-3)
+
+
+def test_ring_mean_refuses_a_window_outside_the_trace():
+    t = np.linspace(0, 50e-9, 20001)
+    stages = ring(300e6 * t)
+    with pytest.raises(MeasurementError):
+        measure.mean_ring_frequency(t, stages, 0.9, 10e-9, 60e-9)
+    with pytest.raises(MeasurementError):
+        measure.mean_ring_frequency(t, stages, 0.9, 20e-9, 10e-9)
+
+
+def test_ring_mean_refuses_garbled_stages():
+    t = np.linspace(0, 50e-9, 20001)
+    stages = ring(300e6 * t)
+    with pytest.raises(MeasurementError):
+        measure.mean_ring_frequency(t, stages[:2], 0.9, 10e-9, 40e-9)
+    stages[3] = stages[3][:-5]
+    with pytest.raises(MeasurementError):
+        measure.mean_ring_frequency(t, stages, 0.9, 10e-9, 40e-9)
+    flat = [np.zeros_like(t) for _ in range(15)]
+    with pytest.raises(MeasurementError):
+        measure.mean_ring_frequency(t, flat, 0.9, 10e-9, 40e-9)

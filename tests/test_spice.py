@@ -59,10 +59,27 @@ def test_time_reversal_notice_is_not_an_error():
     assert spice.FATAL.search(log.replace("time reversal", "time")) is not None
 
 
-def test_code_bits_are_msb_first():
-    assert converter.bits(4) == [1, 0, 0]
-    assert converter.bits(1) == [0, 0, 1]
-    assert converter.bits(6) == [1, 1, 0]
+def test_testbench_codes_are_msb_first(tmp_path):
+    nodes = ["hys_2", "hys_1", "hys_0", "r1_2", "r1_1", "r1_0", "ftest_1", "ftest_0"]
+    loads = "".join(f"rload_{node} {node} 0 1k\n" for node in nodes)
+    text = (converter.circuit("asdm", hys=6, r1=1, ftest=2).splitlines()[1] + "\n"
+            + f".include {converter.TESTBENCHES / 'supplies.sp'}\n" + loads)
+    deck = (f"codes\n.param vdd=1.8 hys=4 r1=4 ftest=0 diff=0 ton=1n toff=1 tback=1 rsource=100\n{text}"
+            f".control\nset num_threads=1\nop\nprint {' '.join(f'v({node})' for node in nodes)}\n"
+            f"echo hurla_run_complete\nquit\n.endc\n.end\n")
+    spice.run(deck, tmp_path / "run")
+    log = (tmp_path / "run" / "run.log").read_text()
+    expected = {"hys_2": 1.8, "hys_1": 1.8, "hys_0": 0, "r1_2": 0, "r1_1": 0, "r1_0": 1.8,
+                "ftest_1": 1.8, "ftest_0": 0}
+    for node, volts in expected.items():
+        value = float(log.split(f"v({node}) = ")[1].split()[0])
+        assert value == pytest.approx(volts, abs=1e-6), node
+
+
+def test_circuit_sets_its_parameters():
+    text = converter.circuit("converter", diff=-0.25, hys=3)
+    assert text.splitlines()[0].endswith("benches/tb/converter.cir")
+    assert text.splitlines()[1] == ".param diff=-0.25 hys=3"
 
 
 def test_count_gain_matches_hand_value():

@@ -95,3 +95,59 @@ def test_command_fails_on_bad_input(tmp_path, capsys):
     dead.write_text(json.dumps({"asdm_hz": [0] * 8, "f1_hz": [2e8] * 8, "f2_hz": [4e8] * 8}))
     assert trim.main([str(dead)]) == 1
     assert capsys.readouterr().out == ""
+
+
+# search of a monotonic trim
+
+def nearest(values, target):
+    return min(values, key=lambda code: (abs(values[code] - target), code))
+
+
+def counting(values):
+    calls = []
+
+    def measure(code):
+        calls.append(code)
+        return values[code]
+    return measure, calls
+
+
+@pytest.mark.parametrize("target", [66e6, 71e6, 77.9e6, 80e6, 85e6, 91e6, 99e6])
+def test_search_finds_the_sweep_answer(target):
+    measure, calls = counting(FALLING)
+    found = trim.search(measure, target)
+    assert nearest(found, target) == nearest(dict(enumerate(FALLING)), target)
+    assert len(calls) <= 5
+    assert len(set(calls)) == len(calls)
+
+
+def test_search_rising_trim():
+    rising = FALLING[::-1]
+    measure, calls = counting(rising)
+    found = trim.search(measure, 80e6, falling=False)
+    assert trim.pick_hys(found).code == 3
+    assert len(calls) <= 5
+
+
+def test_search_past_either_end_gives_the_end_code():
+    measure, _ = counting(FALLING)
+    assert nearest(trim.search(measure, 150e6), 150e6) == 0
+    measure, _ = counting(FALLING)
+    assert nearest(trim.search(measure, 20e6), 20e6) == 7
+
+
+def test_search_with_a_dead_code_measures_all():
+    entries = list(FALLING)
+    entries[4] = None
+    measure, calls = counting(entries)
+    found = trim.search(measure, 80e6)
+    assert sorted(calls) == list(range(8))
+    choice = trim.pick_hys(found)
+    assert choice.code == 3
+    assert choice.dropped == (4,)
+
+
+def test_unmeasured_codes_are_not_dead():
+    choice = trim.pick_hys({"3": 82.6e6, "4": 77.9e6})
+    assert choice.code == 4
+    assert choice.dropped == ()

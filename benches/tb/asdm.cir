@@ -1,0 +1,8 @@
+* HURLA ASDM testbench circuit: bias and ASDM, loaded by both VCO input networks
+.param hys=4 r1=4 ftest=0 diff=0 ton=1n toff=1 tback=2 rsource=100
+.include supplies.sp
+
+xbias vdd 0 en nbias hurla_bias
+xasdm vdd 0 inp inn en hys_2 hys_1 hys_0 nbias pwmp pwmn hurla_asdm
+xinputp vdd 0 pwmn en ftest_1 ftest_0 r1_2 r1_1 r1_0 ctrlp hurla_vco_input
+xinputn vdd 0 pwmp en ftest_1 ftest_0 r1_2 r1_1 r1_0 ctrln hurla_vco_input
