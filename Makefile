@@ -2,10 +2,11 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard schematic/*.sch)))
 CONFIG := signoff/hurla.toml
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps netlist readout test check typical clean
+.PHONY: all deps netlist readout layout lvs picture test check typical clean
 
-all: netlist readout
+all: netlist readout layout lvs
 
 deps:
 	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
@@ -19,6 +20,29 @@ build/xschem/%.spice: schematic/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_LEAVES := hurla_preamp hurla_schmitt hurla_driver
+
+layout: build/layout/hurla_asdm_core.gds
+
+build/layout/hurla_asdm_core.gds: layout/hurla_asdm_core.tcl
+	@mkdir -p build/layout
+	$(MAGIC) layout/hurla_asdm_core.tcl </dev/null >build/layout/hurla_asdm_core.log 2>&1
+	@grep "um by" build/layout/hurla_asdm_core.log
+	@test -s $@
+
+# the drawn core's netlist for LVS: its leaves and the core without wire estimates
+lvs: build/lvs/hurla_asdm_core.spice
+
+build/lvs/hurla_asdm_core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) spice/hurla_asdm_core.lvs.spice
+	@mkdir -p build/lvs
+	cat $^ >$@
+
+picture: doc/hurla_asdm_core_layout.png
+
+doc/hurla_asdm_core_layout.png: build/layout/hurla_asdm_core.gds layout/picture.py
+	$(KLAYOUT_PYTHON) layout/picture.py $< $@
 
 readout: build/readout/hurla_readout.vvp
 
