@@ -31,14 +31,15 @@ set drv_out_p_w 20;     set drv_out_n_w 8;   set drv_out_nf 4
 # drawing rules (um)
 set finger_max 2.5
 set sd 0.34
-set gap_same 1.0
-set gap_type 1.4
+set gap_same 0.35
+set gap_type 1.0
 set gap_res 1.6
 set track_w 0.3
-set track_pitch 0.5
+set track_pitch 0.8
 set riser_w 0.26
-set spine_w 0.4
-set spine_pitch 0.9
+set wire_w 0.14
+set stack_w 0.34
+set stack_pitch 0.66
 
 if {![info exists out]} { set out build/layout/hurla_asdm_core.gds }
 
@@ -105,41 +106,56 @@ proc pair {row flavour w l fpu m a b} {
     island $row $type $wf $l [list $r $r] $r
 }
 
-proc preamp {name inp inn outp outn nbias} {
-    global pre_in_w pre_in_l pre_in_fpu pre_tail_w pre_tail_l pre_tail_m pre_tail_fpu pre_deg_l
+# preamplifier parts: input pair, bias (tails and degeneration), loads
+proc preamp_input {name inp inn outp outn} {
+    global pre_in_w pre_in_l pre_in_fpu
+    pair n lvt $pre_in_w $pre_in_l $pre_in_fpu 1 [list $outn $inp ${name}_srcn] [list $outp $inn ${name}_srcp]
+}
+
+proc preamp_bias {name nbias} {
+    global pre_tail_w pre_tail_l pre_tail_m pre_tail_fpu pre_deg_l
+    pair n std $pre_tail_w $pre_tail_l $pre_tail_fpu $pre_tail_m [list ${name}_srcn $nbias vss] [list ${name}_srcp $nbias vss]
+    resistor n $pre_deg_l ${name}_srcp ${name}_srcn
+}
+
+proc preamp_loads {name outp outn} {
     global pre_diode_w pre_diode_l pre_diode_fpu pre_cross_w pre_cross_l pre_cross_fpu
-    set srcn ${name}_srcn
-    set srcp ${name}_srcp
-    align
-    pair n lvt $pre_in_w $pre_in_l $pre_in_fpu 1 [list $outn $inp $srcn] [list $outp $inn $srcp]
-    resistor n $pre_deg_l $srcp $srcn
-    pair n std $pre_tail_w $pre_tail_l $pre_tail_fpu $pre_tail_m [list $srcn $nbias vss] [list $srcp $nbias vss]
     pair p lvt $pre_diode_w $pre_diode_l $pre_diode_fpu 1 [list $outn $outn vdd] [list $outp $outp vdd]
     pair p lvt $pre_cross_w $pre_cross_l $pre_cross_fpu 1 [list $outn $outp vdd] [list $outp $outn vdd]
 }
 
-proc schmitt {name inp inn outp outn nbias en hys} {
-    global sch_in_w sch_in_l sch_in_fpu sch_tail_w sch_tail_l sch_tail_m sch_tail_fpu sch_deg_l
-    global sch_diode_w sch_diode_l sch_diode_fpu sch_cross_w sch_cross_l sch_cross_fpu
-    global sch_switch_w sch_branch_w sch_code_n_w sch_code_p_w sch_enable_w
-    set srcn ${name}_srcn
-    set srcp ${name}_srcp
-    align
-    pair n lvt $sch_in_w $sch_in_l $sch_in_fpu 1 [list $outn $inp $srcn] [list $outp $inn $srcp]
-    resistor n $sch_deg_l $srcp $srcn
-    pair n std $sch_tail_w $sch_tail_l $sch_tail_fpu $sch_tail_m [list $srcn $nbias vss] [list $srcp $nbias vss]
+# Schmitt trigger parts, the hysteresis branches listed from code bit 0 to bit 2
+proc schmitt_input {name inp inn outp outn} {
+    global sch_in_w sch_in_l sch_in_fpu
+    pair n lvt $sch_in_w $sch_in_l $sch_in_fpu 1 [list $outn $inp ${name}_srcn] [list $outp $inn ${name}_srcp]
+}
+
+proc schmitt_bias {name nbias} {
+    global sch_tail_w sch_tail_l sch_tail_m sch_tail_fpu sch_deg_l
+    pair n std $sch_tail_w $sch_tail_l $sch_tail_fpu $sch_tail_m [list ${name}_srcn $nbias vss] [list ${name}_srcp $nbias vss]
+    resistor n $sch_deg_l ${name}_srcp ${name}_srcn
+}
+
+proc schmitt_loads {name outp outn en} {
+    global sch_diode_w sch_diode_l sch_diode_fpu sch_cross_w sch_cross_l sch_cross_fpu sch_enable_w sch_branch_w
     pair p std $sch_diode_w $sch_diode_l $sch_diode_fpu 1 [list $outn $outn vdd] [list $outp $outp vdd]
     pair p std $sch_cross_w $sch_cross_l $sch_cross_fpu 1 [list $outn $outp vdd] [list $outp $outn vdd]
     device p std $sch_enable_w 0.15 $outp $en vdd
     device p std $sch_enable_w 0.15 $outn $en vdd
+    foreach bit {0 1 2} {
+        device p std [lindex $sch_branch_w $bit] 0.15 $outn $outp ${name}_src${bit}n
+        device p std [lindex $sch_branch_w $bit] 0.15 $outp $outn ${name}_src${bit}p
+    }
+}
+
+proc schmitt_code {name hys} {
+    global sch_switch_w sch_code_n_w sch_code_p_w
     foreach bit {0 1 2} {
         set code [lindex $hys [expr {2 - $bit}]]
         set code_b ${name}_hys_b$bit
         device n std $sch_code_n_w 0.15 $code_b $code vss
         device p std $sch_code_p_w 0.15 $code_b $code vdd
         device p std [lindex $sch_switch_w $bit] 0.15 ${name}_src${bit}n $code_b vdd
-        device p std [lindex $sch_branch_w $bit] 0.15 $outn $outp ${name}_src${bit}n
-        device p std [lindex $sch_branch_w $bit] 0.15 $outp $outn ${name}_src${bit}p
         device p std [lindex $sch_switch_w $bit] 0.15 ${name}_src${bit}p $code_b vdd
     }
 }
@@ -148,19 +164,9 @@ proc driver {name inp inn en pwmp pwmn} {
     global drv_en_n_w drv_en_p_w drv_level_p_w drv_level_n_w drv_off_w drv_inv_n_w drv_inv_p_w
     global drv_nand_w drv_nor_p_w drv_nor_n_w drv_out_p_w drv_out_n_w drv_out_nf
     set en_b ${name}_en_b
-    align
-    device n std $drv_en_n_w 0.15 $en_b $en vss
-    device p std $drv_en_p_w 0.15 $en_b $en vdd
-    foreach side {a b} in [list $inp $inn] other [list $inn $inp] out [list $pwmp $pwmn] {
+    foreach side {a b} in [list $inp $inn] other [list $inn $inp] {
         set m ${name}_m$side
         set o ${name}_o$side
-        set x ${name}_x$side
-        set gp ${name}_gp$side
-        set gn ${name}_gn$side
-        set nn ${name}_n$side
-        set q ${name}_q$side
-
-        # level shift into a rail-to-rail inverter
         device p std $drv_level_p_w 0.15 $m $in vdd
         device n std $drv_level_n_w 0.15 $m $m vss
         device p std $drv_level_p_w 0.15 $o $other vdd
@@ -170,10 +176,21 @@ proc driver {name inp inn en pwmp pwmn} {
         } else {
             device p std $drv_off_w 0.15 $o $en vdd
         }
+    }
+    device n std $drv_en_n_w 0.15 $en_b $en vss
+    device p std $drv_en_p_w 0.15 $en_b $en vdd
+    foreach side {a b} out [list $pwmp $pwmn] {
+        set o ${name}_o$side
+        set x ${name}_x$side
+        set gp ${name}_gp$side
+        set gn ${name}_gn$side
+        set nn ${name}_n$side
+        set q ${name}_q$side
+        align
+
+        # inverter, then the nand and nor that tristate the output stage
         device n std $drv_inv_n_w 0.15 $x $o vss
         device p std $drv_inv_p_w 0.15 $x $o vdd
-
-        # nand and nor that tristate the output stage
         device p std $drv_nand_w 0.15 $gp $x vdd
         device p std $drv_nand_w 0.15 $gp $en vdd
         device n std $drv_nand_w 0.15 $gp $x $nn
@@ -182,40 +199,64 @@ proc driver {name inp inn en pwmp pwmn} {
         device p std $drv_nor_p_w 0.15 $gn $x $q
         device n std $drv_nor_n_w 0.15 $gn $x vss
         device n std $drv_nor_n_w 0.15 $gn $en_b vss
-
         device p std $drv_out_p_w 0.15 $out $gp vdd $drv_out_nf
         device n std $drv_out_n_w 0.15 $out $gn vss $drv_out_nf
     }
 }
 
-# the core
-preamp xpre1 xp xn a1p a1n nbias
-preamp xpre2 a1p a1n a2p a2n nbias
-schmitt xschmitt a2p a2n sp sn nbias en {hys_2 hys_1 hys_0}
+# floorplan: bias and trim code devices on the left, then each stage's input pair under
+# its loads, so that the signal nets between stages stay short
+preamp_bias xpre1 nbias
+preamp_bias xpre2 nbias
+schmitt_bias xschmitt nbias
+schmitt_code xschmitt {hys_2 hys_1 hys_0}
+align
+preamp_input xpre1 xp xn a1p a1n
+preamp_loads xpre1 a1p a1n
+align
+preamp_input xpre2 a1p a1n a2p a2n
+preamp_loads xpre2 a2p a2n
+align
+schmitt_input xschmitt a2p a2n sp sn
+schmitt_loads xschmitt sp sn en
+align
 driver xdriver sp sn en pwmp pwmn
 
-# placement in x: terminals are {net x} for the channel, rails are painted later
+# PMOS terminals rise on metal3 from via stacks, so their pitch must hold a stack
+proc sd_width {item} {
+    global sd stack_pitch
+    if {[dict get $item row] eq "p"} { return [expr {max($sd, $stack_pitch - [dict get $item l])}] }
+    return $sd
+}
+
+proc contact_offset {row} { return [expr {$row eq "n" ? 0.4 : 0.45}] }
+
 proc island_width {item} {
-    global sd
     if {[dict get $item kind] eq "res"} {
         return [expr {4.32 + [dict get $item l] - 0.16}]
     }
     set nf [expr {[llength [dict get $item nets]] - 1}]
-    return [expr {($nf + 1) * $sd + $nf * [dict get $item l]}]
+    set width [sd_width $item]
+    return [expr {($nf + 1) * $width + $nf * [dict get $item l]}]
 }
 
-set cursor(n) 0.0
-set cursor(p) 0.0
-set last(n) ""
-set last(p) ""
-set index(n) 0
-set index(p) 0
-set length(n) [llength $rows(n)]
-set length(p) [llength $rows(p)]
-set placed(n) {}
-set placed(p) {}
+proc stripe_x {item i} {
+    set width [sd_width $item]
+    return [expr {[dict get $item x] + $i * ($width + [dict get $item l]) + $width / 2}]
+}
 
-# walk both rows together so that every leaf starts at the same x in both
+proc gate_x {item} {
+    return [expr {[dict get $item x] + [island_width $item] + [contact_offset [dict get $item row]]}]
+}
+
+# placement in x, both rows walked together so that every part starts at the same x in both
+foreach row {n p} {
+    set cursor($row) 0.0
+    set last($row) ""
+    set index($row) 0
+    set length($row) [llength $rows($row)]
+    set placed($row) {}
+}
 while {$index(n) < $length(n) || $index(p) < $length(p)} {
     set waiting 0
     foreach row {n p} {
@@ -230,14 +271,13 @@ while {$index(n) < $length(n) || $index(p) < $length(p)} {
             } elseif {$type ne $last($row)} {
                 set gap $gap_type
             } else {
-                set gap $gap_same
+                set gap [expr {$row eq "n" ? $gap_same : $gap_same + 0.15}]
             }
-            # the previous island's gate contact sits right of its diffusion
-            if {$last($row) ne "" && $last($row) ne "res"} { set gap [expr {$gap + 0.4}] }
-            set x [grid [expr {$cursor($row) + $gap}]]
-            dict set item x $x
+            if {$last($row) ne "" && $last($row) ne "res"} { set gap [expr {$gap + [contact_offset $row]}] }
+            dict set item row $row
+            dict set item x [grid [expr {$cursor($row) + $gap}]]
             lappend placed($row) $item
-            set cursor($row) [expr {$x + [island_width $item]}]
+            set cursor($row) [expr {[dict get $item x] + [island_width $item]}]
             set last($row) $type
             incr index($row)
         }
@@ -254,79 +294,74 @@ while {$index(n) < $length(n) || $index(p) < $length(p)} {
     }
 }
 
-# terminals of each row: risers to the channel and drops to the rail
-set terminals(n) {}
-set terminals(p) {}
+# channel terminals: {net x row}; rail terminals are drawn with the devices
+set terminals {}
 foreach row {n p} {
     set r [rail $row]
     foreach item $placed($row) {
         set x [dict get $item x]
         if {[dict get $item kind] eq "res"} {
-            set width [island_width $item]
-            lappend terminals($row) [list [lindex [dict get $item nets] 0] [expr {$x + 1.08}]]
-            lappend terminals($row) [list [lindex [dict get $item nets] 1] [expr {$x + $width - 1.08}]]
+            lassign [dict get $item nets] a b
+            lappend terminals [list $a [expr {$x + 1.08}] $row]
+            lappend terminals [list $b [expr {$x + [island_width $item] - 1.08}] $row]
             continue
         }
-        set pitch [expr {$sd + [dict get $item l]}]
         set i 0
         foreach net [dict get $item nets] {
-            if {$net ne $r} { lappend terminals($row) [list $net [expr {$x + $i * $pitch + $sd / 2}]] }
+            if {$net ne $r} { lappend terminals [list $net [stripe_x $item $i] $row] }
             incr i
         }
-        set gate [dict get $item gate]
-        if {$gate ne $r} { lappend terminals($row) [list $gate [expr {$x + [island_width $item] + 0.4}]] }
+        if {[dict get $item gate] ne $r} { lappend terminals [list [dict get $item gate] [gate_x $item] $row] }
     }
 }
 
-# nets in both channels get a metal3 spine across the PMOS row
-foreach row {n p} {
-    foreach terminal $terminals($row) {
-        lassign $terminal net x
-        dict lappend spread($row) $net $x
-    }
+# tracks: a net with more NMOS terminals takes the free track nearest the NMOS row, one
+# with more PMOS terminals the free track nearest the PMOS row, busiest nets first
+set spread [dict create]
+set weight [dict create]
+foreach terminal $terminals {
+    lassign $terminal net x row
+    dict lappend spread $net $x
+    if {![dict exists $weight $net]} { dict set weight $net {0 0} }
+    set counts [dict get $weight $net]
+    lset counts [expr {$row eq "n" ? 0 : 1}] [expr {[lindex $counts [expr {$row eq "n" ? 0 : 1}]] + 1}]
+    dict set weight $net $counts
 }
-set spines {}
-foreach net [dict keys $spread(n)] {
-    if {![dict exists $spread(p) $net]} continue
-    set xs [concat [dict get $spread(n) $net] [dict get $spread(p) $net]]
-    set centre [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]
-    set step 0
-    while 1 {
-        set candidate [grid [expr {$centre + (($step % 2) ? 1 : -1) * (($step + 1) / 2) * $spine_pitch}]]
+set order {}
+dict for {net xs} $spread {
+    lassign [dict get $weight $net] count_n count_p
+    lappend order [list $net [expr {$count_n + $count_p}] [expr {$count_p > $count_n ? "p" : "n"}]]
+}
+set stacks(n) {}
+set stacks(p) {}
+set assigned [dict create]
+foreach entry [lsort -integer -decreasing -index 1 $order] {
+    lassign $entry net count side
+    set xs [dict get $spread $net]
+    set left [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+    set right [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
+    set chosen -1
+    for {set k 0} {$k < [llength $stacks($side)]} {incr k} {
         set free 1
-        foreach spine $spines {
-            if {abs([lindex $spine 1] - $candidate) < $spine_pitch - 1e-6} { set free 0; break }
+        foreach span [lindex $stacks($side) $k] {
+            lassign $span a b
+            if {$left < $b + 0.3 && $a < $right + 0.3} { set free 0; break }
         }
-        if {$free} break
-        incr step
+        if {$free} { set chosen $k; break }
     }
-    lappend spines [list $net $candidate]
-    dict lappend spread(n) $net $candidate
-    dict lappend spread(p) $net $candidate
+    if {$chosen < 0} { set chosen [llength $stacks($side)]; lappend stacks($side) {} }
+    set spans [lindex $stacks($side) $chosen]
+    lappend spans [list $left $right]
+    lset stacks($side) $chosen $spans
+    dict set assigned $net [list $side $chosen $left $right]
+}
+set tracks [expr {[llength $stacks(n)] + [llength $stacks(p)]}]
+set track [dict create]
+dict for {net entry} $assigned {
+    lassign $entry side k left right
+    dict set track $net [list [expr {$side eq "n" ? $k : $tracks - 1 - $k}] $left $right]
 }
 
-# tracks: left-edge assignment of each net's span
-foreach row {n p} {
-    set segments {}
-    dict for {net xs} $spread($row) {
-        lappend segments [list $net [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]]
-    }
-    set segments [lsort -real -index 1 $segments]
-    set ends {}
-    set track($row) [dict create]
-    foreach segment $segments {
-        lassign $segment net left right
-        set chosen -1
-        for {set k 0} {$k < [llength $ends]} {incr k} {
-            if {[lindex $ends $k] + 0.3 < $left} { set chosen $k; break }
-        }
-        if {$chosen < 0} { set chosen [llength $ends]; lappend ends $right } else { lset ends $chosen $right }
-        dict set track($row) $net [list $chosen $left $right]
-    }
-    set tracks($row) [llength $ends]
-}
-
-# heights
 proc row_height {row} {
     global placed
     set height 0.69
@@ -336,23 +371,23 @@ proc row_height {row} {
     return $height
 }
 
+# heights: NMOS row, its ring, the channel, then the PMOS row facing it inside the well
 set ring_w 0.42
 set base(n) 0.0
-set body(n) [expr {$base(n) + 1.1}]
-set ring_top(n) [expr {$body(n) + [row_height n] + 0.2 + 0.33 + 0.35}]
-set channel(n) [expr {$ring_top(n) + $ring_w + 0.75}]
-set well_bottom [expr {$channel(n) + ($tracks(n) - 1) * $track_pitch + 0.9}]
+set body(n) 1.1
+set ring_top(n) [expr {$body(n) + [row_height n] + 0.53 + 0.35}]
+set channel [expr {$ring_top(n) + $ring_w + 0.5 + $track_w / 2}]
+set well_bottom [expr {$channel + ($tracks - 1) * $track_pitch + $track_w / 2 + 0.5}]
 set base(p) [expr {$well_bottom + 0.3}]
-set body(p) [expr {$base(p) + 1.1}]
-set ring_top(p) [expr {$body(p) + [row_height p] + 0.2 + 0.33 + 0.35}]
+set body(p) [expr {$base(p) + $ring_w + 0.35 + 0.53}]
+set ring_top(p) [expr {$body(p) + [row_height p] + 0.6}]
 set well_top [expr {$ring_top(p) + $ring_w + 0.3}]
-set channel(p) [expr {$well_top + 0.75}]
 set right_edge [expr {max($cursor(n), $cursor(p)) + 1.4}]
 set left_edge -1.2
 
-proc track_y {row net} {
+proc track_y {net} {
     global track channel track_pitch
-    return [expr {$channel($row) + [lindex [dict get $track($row) $net] 0] * $track_pitch}]
+    return [expr {$channel + [lindex [dict get $track $net] 0] * $track_pitch}]
 }
 
 load hurla_asdm_core
@@ -360,32 +395,46 @@ box values 0 0 0 0
 select top cell
 erase
 
-# guard rings: substrate taps around the NMOS row, well taps around the PMOS row
+# guard rings: substrate taps around the NMOS row, well taps around the PMOS row, each
+# tied to its rail on the side away from the channel
 foreach row {n p} tap {psd nsd} contact {psc nsc} {
     set y1 $base($row)
     set y2 [expr {$ring_top($row) + $ring_w}]
     set x1 $left_edge
     set x2 $right_edge
-    rect $tap $x1 $y1 $x2 [expr {$y1 + $ring_w}]
-    rect $tap $x1 [expr {$y2 - $ring_w}] $x2 $y2
-    rect $tap $x1 $y1 [expr {$x1 + $ring_w}] $y2
-    rect $tap [expr {$x2 - $ring_w}] $y1 $x2 $y2
-    rect locali $x1 $y1 $x2 [expr {$y1 + $ring_w}]
-    rect locali $x1 [expr {$y2 - $ring_w}] $x2 $y2
-    rect locali $x1 $y1 [expr {$x1 + $ring_w}] $y2
-    rect locali [expr {$x2 - $ring_w}] $y1 $x2 $y2
     set c1 [expr {($ring_w - 0.17) / 2}]
     set c2 [expr {$c1 + 0.17}]
+    foreach layer [list $tap locali] {
+        rect $layer $x1 $y1 $x2 [expr {$y1 + $ring_w}]
+        rect $layer $x1 [expr {$y2 - $ring_w}] $x2 $y2
+        rect $layer $x1 $y1 [expr {$x1 + $ring_w}] $y2
+        rect $layer [expr {$x2 - $ring_w}] $y1 $x2 $y2
+    }
     rect $contact [expr {$x1 + $c1}] [expr {$y1 + $c1}] [expr {$x2 - $c1}] [expr {$y1 + $c2}]
     rect $contact [expr {$x1 + $c1}] [expr {$y2 - $c2}] [expr {$x2 - $c1}] [expr {$y2 - $c1}]
     rect $contact [expr {$x1 + $c1}] [expr {$y1 + $c1}] [expr {$x1 + $c2}] [expr {$y2 - $c1}]
     rect $contact [expr {$x2 - $c2}] [expr {$y1 + $c1}] [expr {$x2 - $c1}] [expr {$y2 - $c1}]
-    rect viali [expr {$x1 + $c1}] [expr {$y1 + $c1}] [expr {$x2 - $c1}] [expr {$y1 + $c2}]
-    rect metal1 $x1 [expr {$y1 - 0.1}] $x2 [expr {$y1 + 0.5}]
+    if {$row eq "n"} {
+        rect viali [expr {$x1 + $c1}] [expr {$y1 + $c1}] [expr {$x2 - $c1}] [expr {$y1 + $c2}]
+        rect metal1 $x1 [expr {$y1 - 0.1}] $x2 [expr {$y1 + 0.5}]
+        set rail_edge(n) [expr {$y1 + 0.5}]
+    } else {
+        rect viali [expr {$x1 + $c1}] [expr {$y2 - $c2}] [expr {$x2 - $c1}] [expr {$y2 - $c1}]
+        rect metal1 $x1 [expr {$y2 - 0.5}] $x2 [expr {$y2 + 0.1}]
+        set rail_edge(p) [expr {$y2 - 0.5}]
+    }
 }
 rect nwell [expr {$left_edge - 0.3}] $well_bottom [expr {$right_edge + 0.3}] $well_top
 
-# devices
+# via stack from metal1 to metal3, centred at x y
+proc stack {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# devices: NMOS straps above the diffusion, PMOS straps below it, both facing the channel
 set diff(n) ndiff
 set diff(p) pdiff
 set diffc(n) ndiffc
@@ -393,7 +442,6 @@ set diffc(p) pdiffc
 set risers {}
 foreach row {n p} {
     set r [rail $row]
-    set rail_top [expr {$base($row) + 0.5}]
     set y0 $body($row)
     foreach item $placed($row) {
         set x [dict get $item x]
@@ -415,64 +463,101 @@ foreach row {n p} {
         set nets [dict get $item nets]
         set nf [expr {[llength $nets] - 1}]
         set width [island_width $item]
+        set pitch [expr {[sd_width $item] + $l}]
         set top [expr {$y0 + $wf}]
-        set strap [expr {$top + 0.2}]
-        set xc [expr {$x + $width + 0.4}]
+        if {$row eq "n"} {
+            set strap [expr {$top + 0.2}]
+            set near $top
+            set far [expr {$y0 - 0.13}]
+        } else {
+            set strap [expr {$y0 - 0.53}]
+            set near $y0
+            set far [expr {$top + 0.13}]
+        }
+        set xc [gate_x $item]
         rect $diff($row) $x $y0 [expr {$x + $width}] $top
         for {set i 0} {$i < $nf} {incr i} {
-            set xg [expr {$x + $sd + $i * ($sd + $l)}]
-            rect poly $xg [expr {$y0 - 0.13}] [expr {$xg + $l}] $y0
-            rect poly $xg $top [expr {$xg + $l}] $strap
+            set xg [expr {$x + [sd_width $item] + $i * $pitch}]
+            rect poly $xg [expr {min($far, $y0)}] [expr {$xg + $l}] [expr {max($far, $top)}]
+            if {$row eq "n"} {
+                rect poly $xg $top [expr {$xg + $l}] $strap
+            } else {
+                rect poly $xg [expr {$strap + 0.33}] [expr {$xg + $l}] $y0
+            }
             rect [dict get $item type] $xg $y0 [expr {$xg + $l}] $top
         }
-        rect poly [expr {$x + $sd}] $strap [expr {$xc + 0.165}] [expr {$strap + 0.33}]
+        rect poly [expr {$x + [sd_width $item]}] $strap [expr {$xc + 0.165}] [expr {$strap + 0.33}]
         rect pc [expr {$xc - 0.085}] [expr {$strap + 0.08}] [expr {$xc + 0.085}] [expr {$strap + 0.25}]
         rect locali [expr {$xc - 0.165}] [expr {$strap + 0.04}] [expr {$xc + 0.165}] [expr {$strap + 0.29}]
         rect viali [expr {$xc - 0.085}] [expr {$strap + 0.08}] [expr {$xc + 0.085}] [expr {$strap + 0.25}]
         rect metal1 [expr {$xc - 0.145}] [expr {$strap + 0.05}] [expr {$xc + 0.145}] [expr {$strap + 0.28}]
         set gate [dict get $item gate]
+        set pad [expr {$strap + 0.165}]
         if {$gate eq $r} {
-            rect metal1 [expr {$xc - $riser_w / 2}] $rail_top [expr {$xc + $riser_w / 2}] [expr {$strap + 0.28}]
+            rect metal1 [expr {$xc - $riser_w / 2}] [expr {min($rail_edge($row), $pad)}] [expr {$xc + $riser_w / 2}] [expr {max($rail_edge($row), $pad)}]
+        } elseif {$row eq "n"} {
+            lappend risers [list n $gate $xc [expr {$strap + 0.05}]]
         } else {
-            lappend risers [list $row $gate $xc [expr {$strap + 0.05}]]
+            lappend risers [list p $gate $xc $pad]
         }
         set i 0
         foreach net $nets {
-            set xs [expr {$x + $i * ($sd + $l) + $sd / 2}]
+            set xs [stripe_x $item $i]
             rect $diffc($row) [expr {$xs - 0.085}] [expr {$y0 + 0.06}] [expr {$xs + 0.085}] [expr {$top - 0.06}]
             rect locali [expr {$xs - 0.085}] [expr {$y0 - 0.02}] [expr {$xs + 0.085}] [expr {$top + 0.02}]
             rect viali [expr {$xs - 0.085}] [expr {$y0 + 0.06}] [expr {$xs + 0.085}] [expr {$top - 0.06}]
+            rect metal1 [expr {$xs - 0.115}] $y0 [expr {$xs + 0.115}] $top
             if {$net eq $r} {
-                rect metal1 [expr {$xs - $riser_w / 2}] $rail_top [expr {$xs + $riser_w / 2}] $top
+                rect metal1 [expr {$xs - $riser_w / 2}] [expr {min($rail_edge($row), $y0)}] [expr {$xs + $riser_w / 2}] [expr {max($rail_edge($row), $top)}]
+            } elseif {$row eq "n"} {
+                lappend risers [list n $net $xs $y0]
             } else {
-                lappend risers [list $row $net $xs $y0]
+                set y [expr {$y0 - 0.25}]
+                rect metal1 [expr {$xs - 0.115}] $y [expr {$xs + 0.115}] $y0
+                lappend risers [list p $net $xs $y]
             }
             incr i
         }
     }
 }
 
-# channels
-foreach row {n p} {
-    dict for {net span} $track($row) {
-        lassign $span k left right
-        set y [track_y $row $net]
-        rect metal2 $left [expr {$y - $track_w / 2}] $right [expr {$y + $track_w / 2}]
-    }
+# channel: metal2 tracks, metal1 risers from the NMOS row, metal3 drops from the PMOS row
+dict for {net span} $track {
+    lassign $span k left right
+    set y [track_y $net]
+    rect metal2 $left [expr {$y - $track_w / 2}] $right [expr {$y + $track_w / 2}]
+}
+# A PMOS drop stays on metal1 unless an NMOS riser at the same x climbs past its track,
+# where it changes to metal3 through a via stack.
+set climbs {}
+set blocked_count 0
+foreach riser $risers {
+    lassign $riser row net x y
+    if {$row eq "n"} { lappend climbs [list $x [track_y $net]] }
 }
 foreach riser $risers {
     lassign $riser row net x y
-    set yt [track_y $row $net]
-    rect metal1 [expr {$x - $riser_w / 2}] $y [expr {$x + $riser_w / 2}] [expr {$yt + 0.2}]
-    rect via1 [expr {$x - 0.13}] [expr {$yt - 0.13}] [expr {$x + 0.13}] [expr {$yt + 0.13}]
-}
-foreach spine $spines {
-    lassign $spine net x
-    set y1 [track_y n $net]
-    set y2 [track_y p $net]
-    rect metal3 [expr {$x - $spine_w / 2}] [expr {$y1 - 0.2}] [expr {$x + $spine_w / 2}] [expr {$y2 + 0.2}]
-    foreach y [list $y1 $y2] {
-        rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    set yt [track_y $net]
+    if {$row eq "n"} {
+        rect metal1 [expr {$x - $wire_w / 2}] $y [expr {$x + $wire_w / 2}] [expr {$yt + 0.2}]
+        rect metal1 [expr {$x - 0.13}] [expr {$yt - 0.16}] [expr {$x + 0.13}] [expr {$yt + 0.16}]
+        rect via1 [expr {$x - 0.13}] [expr {$yt - 0.13}] [expr {$x + 0.13}] [expr {$yt + 0.13}]
+        continue
+    }
+    set blocked 0
+    foreach climb $climbs {
+        lassign $climb xn yn
+        if {abs($xn - $x) < 0.45 && $yn > $yt - 0.5} { set blocked 1; break }
+    }
+    if {$blocked} {
+        incr blocked_count
+        stack $x $y
+        rect metal3 [expr {$x - $stack_w / 2}] [expr {$yt - 0.2}] [expr {$x + $stack_w / 2}] [expr {$y + 0.17}]
+        rect via2 [expr {$x - 0.14}] [expr {$yt - 0.14}] [expr {$x + 0.14}] [expr {$yt + 0.14}]
+    } else {
+        rect metal1 [expr {$x - $wire_w / 2}] [expr {$yt - 0.2}] [expr {$x + $wire_w / 2}] $y
+        rect metal1 [expr {$x - 0.13}] [expr {$yt - 0.16}] [expr {$x + 0.13}] [expr {$yt + 0.16}]
+        rect via1 [expr {$x - 0.13}] [expr {$yt - 0.13}] [expr {$x + 0.13}] [expr {$yt + 0.13}]
     }
 }
 
@@ -486,17 +571,16 @@ foreach name {vdd vss xp xn en hys_2 hys_1 hys_0 nbias pwmp pwmn} {
     if {$name eq "vss"} {
         port_label vss metal1 [expr {$left_edge + 0.5}] [expr {$base(n) + 0.43}]
     } elseif {$name eq "vdd"} {
-        port_label vdd metal1 [expr {$left_edge + 0.5}] [expr {$base(p) + 0.43}]
+        port_label vdd metal1 [expr {$left_edge + 0.5}] [expr {$well_top - 0.3 - 0.03}]
     } else {
-        set row [expr {[dict exists $track(n) $name] ? "n" : "p"}]
-        port_label $name metal2 [expr {[lindex [dict get $track($row) $name] 1] + 0.03}] [track_y $row $name]
+        port_label $name metal2 [expr {[lindex [dict get $track $name] 1] + 0.03}] [track_y $name]
     }
     port make $order
     incr order
 }
 
 select top cell
-puts "hurla_asdm_core: [format %.2f [expr {$right_edge - $left_edge}]] um by [format %.2f [expr {[track_y p [lindex [dict keys $track(p)] end]] - $base(n)}]] um, tracks $tracks(n) and $tracks(p), spines [llength $spines]"
+puts "hurla_asdm_core: [format %.2f [expr {$right_edge - $left_edge}]] um by [format %.2f [expr {$well_top - $base(n) + 0.1}]] um, $tracks tracks, $blocked_count stacks of [llength $risers] drops"
 file mkdir [file dirname $out]
 gds write $out
 quit -noprompt
