@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Zero-input ASDM frequency of the drawn core in its loop, hys trimmed at 1.8 V and 27 C."""
 
+import resource
 import sys
 from pathlib import Path
 
@@ -23,9 +24,19 @@ def circuit(vdd, hys):
             + "xinputn vdd 0 pwmp en ftest_1 ftest_0 r1_2 r1_1 r1_0 ctrln hurla_vco_input\n")
 
 
+# the loop around the core stays schematic: it has no layout yet
+SURROUNDINGS = ["hurla_bias", "hurla_filter", "hurla_vco_input"]
+
+# Runs are longer than the converter trim's, so that a loop near 40 MHz still gives the
+# five cycles that a frequency needs and reads as slow rather than dead.
+STOP = 250e-9
+
+
 def deck(title, header, netlist, text, control):
     """A deck on the netlist that signoff hands over, with no hand-written level of its own."""
-    return (f"{title}\n{header}\n.include {netlist}\n{text}\n"
+    around = "".join(f".include {spice.ROOT / 'build' / 'xschem' / (cell + '.spice')}\n"
+                     for cell in SURROUNDINGS)
+    return (f"{title}\n{header}\n.include {netlist}\n{around}{text}\n"
             f".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
             f"{control}\necho hurla_run_complete\nquit\n.endc\n.end\n")
 
@@ -37,7 +48,7 @@ def main():
     folder = corner.directory / "trim_core"
     header = corner.header_at(vdd=converter.TRIM_VDD, temp=converter.TRIM_TEMP)
     spice.run(deck("core trim", header, corner.netlist, circuit(converter.TRIM_VDD, 4),
-                   converter.asdm_sweep_control(converter.TRIM_VDD, converter.CODES)), folder)
+                   converter.asdm_sweep_control(converter.TRIM_VDD, converter.CODES, stop=STOP)), folder)
     swept = {}
     for code in converter.CODES:
         try:
@@ -52,12 +63,14 @@ def main():
 
     # held code at the corner
     folder = corner.directory / "core_corner"
-    control = f"save pwmp\ntran 50p {converter.ASDM_STOP:g}\nwrdata asdm.txt v(pwmp)\n"
+    control = f"save pwmp\ntran 50p {STOP:g}\nwrdata asdm.txt v(pwmp)\n"
     spice.run(deck("core at corner", corner.header.read_text(), corner.netlist,
                    circuit(corner.vdd, choice.code), control), folder)
     frequency = converter.asdm_frequency(converter.read(folder / "asdm.txt"), corner.vdd,
                                          converter.ASDM_SETTLE)
 
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    converter.note(f"ngspice CPU {used.ru_utime + used.ru_stime:.0f} s")
     converter.figure("hys_code", choice.code)
     converter.figure("asdm_freq_mhz", frequency / 1e6)
 

@@ -35,7 +35,7 @@ set gap_same 0.35
 set gap_type 1.0
 set gap_res 1.6
 set track_w 0.3
-set track_pitch 0.8
+set track_pitch 0.6
 set riser_w 0.26
 set wire_w 0.14
 set stack_w 0.34
@@ -160,45 +160,52 @@ proc schmitt_code {name hys} {
     }
 }
 
+# each gate's NMOS faces its PMOS across the channel, so every group starts aligned
 proc driver {name inp inn en pwmp pwmn} {
     global drv_en_n_w drv_en_p_w drv_level_p_w drv_level_n_w drv_off_w drv_inv_n_w drv_inv_p_w
     global drv_nand_w drv_nor_p_w drv_nor_n_w drv_out_p_w drv_out_n_w drv_out_nf
     set en_b ${name}_en_b
-    foreach side {a b} in [list $inp $inn] other [list $inn $inp] {
-        set m ${name}_m$side
-        set o ${name}_o$side
-        device p std $drv_level_p_w 0.15 $m $in vdd
-        device n std $drv_level_n_w 0.15 $m $m vss
-        device p std $drv_level_p_w 0.15 $o $other vdd
-        device n std $drv_level_n_w 0.15 $o $m vss
-        if {$side eq "a"} {
-            device n std $drv_off_w 0.15 $o $en_b vss
-        } else {
-            device p std $drv_off_w 0.15 $o $en vdd
-        }
-    }
+    align
     device n std $drv_en_n_w 0.15 $en_b $en vss
     device p std $drv_en_p_w 0.15 $en_b $en vdd
-    foreach side {a b} out [list $pwmp $pwmn] {
+    foreach side {a b} in [list $inp $inn] other [list $inn $inp] out [list $pwmp $pwmn] {
+        set m ${name}_m$side
         set o ${name}_o$side
         set x ${name}_x$side
         set gp ${name}_gp$side
         set gn ${name}_gn$side
         set nn ${name}_n$side
         set q ${name}_q$side
-        align
 
-        # inverter, then the nand and nor that tristate the output stage
+        # level shift
+        align
+        device p std $drv_level_p_w 0.15 $m $in vdd
+        device p std $drv_level_p_w 0.15 $o $other vdd
+        device n std $drv_level_n_w 0.15 $m $m vss
+        device n std $drv_level_n_w 0.15 $o $m vss
+        if {$side eq "a"} {
+            device n std $drv_off_w 0.15 $o $en_b vss
+        } else {
+            device p std $drv_off_w 0.15 $o $en vdd
+        }
+
+        # inverter
+        align
         device n std $drv_inv_n_w 0.15 $x $o vss
         device p std $drv_inv_p_w 0.15 $x $o vdd
+
+        # nand and nor that tristate the output stage
+        align
         device p std $drv_nand_w 0.15 $gp $x vdd
         device p std $drv_nand_w 0.15 $gp $en vdd
         device n std $drv_nand_w 0.15 $gp $x $nn
         device n std $drv_nand_w 0.15 $nn $en vss
+        align
         device p std $drv_nor_p_w 0.15 $q $en_b vdd
         device p std $drv_nor_p_w 0.15 $gn $x $q
         device n std $drv_nor_n_w 0.15 $gn $x vss
         device n std $drv_nor_n_w 0.15 $gn $en_b vss
+        align
         device p std $drv_out_p_w 0.15 $out $gp vdd $drv_out_nf
         device n std $drv_out_n_w 0.15 $out $gn vss $drv_out_nf
     }
@@ -219,7 +226,6 @@ preamp_loads xpre2 a2p a2n
 align
 schmitt_input xschmitt a2p a2n sp sn
 schmitt_loads xschmitt sp sn en
-align
 driver xdriver sp sn en pwmp pwmn
 
 # PMOS terminals rise on metal3 from via stacks, so their pitch must hold a stack
@@ -580,7 +586,7 @@ foreach name {vdd vss xp xn en hys_2 hys_1 hys_0 nbias pwmp pwmn} {
 }
 
 select top cell
-puts "hurla_asdm_core: [format %.2f [expr {$right_edge - $left_edge}]] um by [format %.2f [expr {$well_top - $base(n) + 0.1}]] um, $tracks tracks, $blocked_count stacks of [llength $risers] drops"
+puts "hurla_asdm_core: [format %.2f [expr {$right_edge - $left_edge}]] um by [format %.2f [expr {$well_top - $base(n) + 0.1}]] um, $tracks tracks, $blocked_count PMOS drops on metal3"
 file mkdir [file dirname $out]
 gds write $out
 quit -noprompt
