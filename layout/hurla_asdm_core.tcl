@@ -18,6 +18,7 @@ set sch_branch_w {0.42 0.84 1.68}
 set sch_code_n_w 0.42
 set sch_code_p_w 0.84
 set sch_enable_w 0.42
+set sch_logic_l 0.15
 
 # driver, one side; the output stage keeps its drawn finger count
 set drv_en_n_w 0.42;    set drv_en_p_w 0.84
@@ -27,6 +28,7 @@ set drv_inv_n_w 0.42;   set drv_inv_p_w 0.84
 set drv_nand_w 2
 set drv_nor_p_w 4;      set drv_nor_n_w 1
 set drv_out_p_w 20;     set drv_out_n_w 8;   set drv_out_nf 4
+set drv_l 0.15
 
 # drawing rules (um)
 set finger_max 2.5
@@ -137,37 +139,37 @@ proc schmitt_bias {name nbias} {
 }
 
 proc schmitt_loads {name outp outn en} {
-    global sch_diode_w sch_diode_l sch_diode_fpu sch_cross_w sch_cross_l sch_cross_fpu sch_enable_w sch_branch_w
+    global sch_diode_w sch_diode_l sch_diode_fpu sch_cross_w sch_cross_l sch_cross_fpu sch_enable_w sch_branch_w sch_logic_l
     pair p std $sch_diode_w $sch_diode_l $sch_diode_fpu 1 [list $outn $outn vdd] [list $outp $outp vdd]
     pair p std $sch_cross_w $sch_cross_l $sch_cross_fpu 1 [list $outn $outp vdd] [list $outp $outn vdd]
-    device p std $sch_enable_w 0.15 $outp $en vdd
-    device p std $sch_enable_w 0.15 $outn $en vdd
+    device p std $sch_enable_w $sch_logic_l $outp $en vdd
+    device p std $sch_enable_w $sch_logic_l $outn $en vdd
     foreach bit {0 1 2} {
-        device p std [lindex $sch_branch_w $bit] 0.15 $outn $outp ${name}_src${bit}n
-        device p std [lindex $sch_branch_w $bit] 0.15 $outp $outn ${name}_src${bit}p
+        device p std [lindex $sch_branch_w $bit] $sch_logic_l $outn $outp ${name}_src${bit}n
+        device p std [lindex $sch_branch_w $bit] $sch_logic_l $outp $outn ${name}_src${bit}p
     }
 }
 
 proc schmitt_code {name hys} {
-    global sch_switch_w sch_code_n_w sch_code_p_w
+    global sch_switch_w sch_code_n_w sch_code_p_w sch_logic_l
     foreach bit {0 1 2} {
         set code [lindex $hys [expr {2 - $bit}]]
         set code_b ${name}_hys_b$bit
-        device n std $sch_code_n_w 0.15 $code_b $code vss
-        device p std $sch_code_p_w 0.15 $code_b $code vdd
-        device p std [lindex $sch_switch_w $bit] 0.15 ${name}_src${bit}n $code_b vdd
-        device p std [lindex $sch_switch_w $bit] 0.15 ${name}_src${bit}p $code_b vdd
+        device n std $sch_code_n_w $sch_logic_l $code_b $code vss
+        device p std $sch_code_p_w $sch_logic_l $code_b $code vdd
+        device p std [lindex $sch_switch_w $bit] $sch_logic_l ${name}_src${bit}n $code_b vdd
+        device p std [lindex $sch_switch_w $bit] $sch_logic_l ${name}_src${bit}p $code_b vdd
     }
 }
 
 # each gate's NMOS faces its PMOS across the channel, so every group starts aligned
 proc driver {name inp inn en pwmp pwmn} {
     global drv_en_n_w drv_en_p_w drv_level_p_w drv_level_n_w drv_off_w drv_inv_n_w drv_inv_p_w
-    global drv_nand_w drv_nor_p_w drv_nor_n_w drv_out_p_w drv_out_n_w drv_out_nf
+    global drv_nand_w drv_nor_p_w drv_nor_n_w drv_out_p_w drv_out_n_w drv_out_nf drv_l
     set en_b ${name}_en_b
     align
-    device n std $drv_en_n_w 0.15 $en_b $en vss
-    device p std $drv_en_p_w 0.15 $en_b $en vdd
+    device n std $drv_en_n_w $drv_l $en_b $en vss
+    device p std $drv_en_p_w $drv_l $en_b $en vdd
     foreach side {a b} in [list $inp $inn] other [list $inn $inp] out [list $pwmp $pwmn] {
         set m ${name}_m$side
         set o ${name}_o$side
@@ -179,35 +181,35 @@ proc driver {name inp inn en pwmp pwmn} {
 
         # level shift
         align
-        device p std $drv_level_p_w 0.15 $m $in vdd
-        device p std $drv_level_p_w 0.15 $o $other vdd
-        device n std $drv_level_n_w 0.15 $m $m vss
-        device n std $drv_level_n_w 0.15 $o $m vss
+        device p std $drv_level_p_w $drv_l $m $in vdd
+        device p std $drv_level_p_w $drv_l $o $other vdd
+        device n std $drv_level_n_w $drv_l $m $m vss
+        device n std $drv_level_n_w $drv_l $o $m vss
         if {$side eq "a"} {
-            device n std $drv_off_w 0.15 $o $en_b vss
+            device n std $drv_off_w $drv_l $o $en_b vss
         } else {
-            device p std $drv_off_w 0.15 $o $en vdd
+            device p std $drv_off_w $drv_l $o $en vdd
         }
 
         # inverter
         align
-        device n std $drv_inv_n_w 0.15 $x $o vss
-        device p std $drv_inv_p_w 0.15 $x $o vdd
+        device n std $drv_inv_n_w $drv_l $x $o vss
+        device p std $drv_inv_p_w $drv_l $x $o vdd
 
         # nand and nor that tristate the output stage
         align
-        device p std $drv_nand_w 0.15 $gp $x vdd
-        device p std $drv_nand_w 0.15 $gp $en vdd
-        device n std $drv_nand_w 0.15 $gp $x $nn
-        device n std $drv_nand_w 0.15 $nn $en vss
+        device p std $drv_nand_w $drv_l $gp $x vdd
+        device p std $drv_nand_w $drv_l $gp $en vdd
+        device n std $drv_nand_w $drv_l $gp $x $nn
+        device n std $drv_nand_w $drv_l $nn $en vss
         align
-        device p std $drv_nor_p_w 0.15 $q $en_b vdd
-        device p std $drv_nor_p_w 0.15 $gn $x $q
-        device n std $drv_nor_n_w 0.15 $gn $x vss
-        device n std $drv_nor_n_w 0.15 $gn $en_b vss
+        device p std $drv_nor_p_w $drv_l $q $en_b vdd
+        device p std $drv_nor_p_w $drv_l $gn $x $q
+        device n std $drv_nor_n_w $drv_l $gn $x vss
+        device n std $drv_nor_n_w $drv_l $gn $en_b vss
         align
-        device p std $drv_out_p_w 0.15 $out $gp vdd $drv_out_nf
-        device n std $drv_out_n_w 0.15 $out $gn vss $drv_out_nf
+        device p std $drv_out_p_w $drv_l $out $gp vdd $drv_out_nf
+        device n std $drv_out_n_w $drv_l $out $gn vss $drv_out_nf
     }
 }
 
