@@ -19,6 +19,7 @@ def main():
     box = view.active_cellview().cell.dbbox()
     height = max(200, int(WIDTH * box.height() / box.width()) + 40)
     view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
     view.save_image(target, WIDTH, height)
 
 

@@ -45,7 +45,7 @@ The project needs these tools on the path: ngspice 45 (with XSPICE and its Icaru
 | `make typical` | Installs what is missing, netlists the schematics, builds the readout, and runs the whole converter with its readout at the typical corner, printing its figures |
 | `make check` | The test command. Unit tests, then `signoff run signoff/hurla.toml` over every corner, then the pending list. `.ci/run` calls it |
 
-Other targets: `make netlist` (xschem netlists into `build/xschem`), `make readout` (the readout for Icarus), `make test` (unit tests only). Single benches run with `signoff sim signoff/hurla.toml BENCH --corner tt --samples 0`.
+Other targets: `make netlist` (xschem netlists into `build/xschem`), `make readout` (the readout for Icarus), `make layout` (the drawn ASDM core from its Magic script into `build/layout`), `make lvs` (the core's netlist for LVS), `make picture` (the core's layout as a PNG in `doc/`), `make test` (unit tests only). The drawn core has its own sign-off, `signoff run signoff/hurla_asdm_core.toml`. Single benches run with `signoff sim signoff/hurla.toml BENCH --corner tt --samples 0`.
 
 ## Repository
 
@@ -56,9 +56,10 @@ Other targets: `make netlist` (xschem netlists into `build/xschem`), `make reado
 | `rtl/` | `hurla_readout.sv`, the readout |
 | `hurla/` | Python: measurement code, the production-trim script (`python3 -m hurla.trim FILE.json`), testbench circuits and ngspice runs |
 | `benches/` | Testbenches: one command per locked figure, plus block and cosimulation decks |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `layout/` | The Magic script that draws the ASDM core, and the script for its picture |
+| `signoff/` | The sign-off configurations, the locked limits and the pending list |
 | `tests/` | Unit tests; inputs written for them are in `tests/cases/` |
-| `doc/` | Design review and design failures |
+| `doc/` | Design review, design failures and a picture of the core's layout |
 
 ## Simulation cost
 
