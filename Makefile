@@ -53,9 +53,10 @@ build/readout/hurla_readout.vvp: $(wildcard rtl/*.sv)
 test: deps all
 	$(PYTHON) -m pytest -q tests
 
-# the whole sign-off, then what is still open
+# the whole sign-off of every configuration, then what is still open
 check: test
 	signoff run $(CONFIG)
+	signoff run signoff/hurla_asdm_core.toml
 	@echo "pending:"; cat signoff/pending
 
 # the converter at the typical corner
