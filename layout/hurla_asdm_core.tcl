@@ -475,11 +475,9 @@ foreach row {n p} {
         set top [expr {$y0 + $wf}]
         if {$row eq "n"} {
             set strap [expr {$top + 0.2}]
-            set near $top
             set far [expr {$y0 - 0.13}]
         } else {
             set strap [expr {$y0 - 0.53}]
-            set near $y0
             set far [expr {$top + 0.13}]
         }
         set xc [gate_x $item]
