@@ -2,14 +2,15 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard schematic/*.sch)))
 CONFIG := signoff/hurla.toml
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps netlist readout test check typical timestep crossings clean
+.PHONY: all deps netlist readout layout lvs picture test check typical timestep crossings clean
 
-all: netlist readout
+all: netlist readout layout lvs
 
 deps:
 	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
-	@for tool in ngspice xschem iverilog signoff; do \
+	@for tool in ngspice xschem iverilog magic signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 netlist: $(LEAVES:%=build/xschem/%.spice)
@@ -20,6 +21,29 @@ build/xschem/%.spice: schematic/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@
 
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_LEAVES := hurla_preamp hurla_schmitt hurla_driver
+
+layout: build/layout/hurla_asdm_core.gds
+
+build/layout/hurla_asdm_core.gds: layout/hurla_asdm_core.tcl
+	@mkdir -p build/layout
+	$(MAGIC) layout/hurla_asdm_core.tcl </dev/null >build/layout/hurla_asdm_core.log 2>&1
+	@grep "um by" build/layout/hurla_asdm_core.log
+	@test -s $@
+
+# the drawn core's netlist for LVS: its leaves and the core without wire estimates
+lvs: build/lvs/hurla_asdm_core.spice
+
+build/lvs/hurla_asdm_core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) spice/hurla_asdm_core.lvs.spice
+	@mkdir -p build/lvs
+	cat $^ >$@
+
+picture: doc/hurla_asdm_core_layout.png
+
+doc/hurla_asdm_core_layout.png: build/layout/hurla_asdm_core.gds layout/picture.py
+	$(KLAYOUT_PYTHON) layout/picture.py $< $@
+
 readout: build/readout/hurla_readout.vvp
 
 build/readout/hurla_readout.vvp: $(wildcard rtl/*.sv)
@@ -29,9 +53,10 @@ build/readout/hurla_readout.vvp: $(wildcard rtl/*.sv)
 test: deps all
 	$(PYTHON) -m pytest -q tests
 
-# the whole sign-off, then what is still open
+# the whole sign-off of every configuration, then what is still open
 check: test
 	signoff run $(CONFIG)
+	signoff run signoff/hurla_asdm_core.toml
 	@echo "pending:"; cat signoff/pending
 
 # the converter at the typical corner
