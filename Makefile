@@ -32,10 +32,10 @@ build/layout/hurla_asdm_core.gds: layout/hurla_asdm_core.tcl
 	@grep "um by" build/layout/hurla_asdm_core.log
 	@test -s $@
 
-# the drawn core's netlist for LVS: its leaves and the core without wire estimates
+# the drawn core's schematic netlist, for LVS and schematic runs: its leaves and its own level
 lvs: build/lvs/hurla_asdm_core.spice
 
-build/lvs/hurla_asdm_core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) spice/hurla_asdm_core.lvs.spice
+build/lvs/hurla_asdm_core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) spice/hurla_asdm_core.spice
 	@mkdir -p build/lvs
 	cat $^ >$@
 

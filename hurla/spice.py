@@ -11,8 +11,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# hand-written levels above the xschem leaves, children first
-LEVELS = ["hurla_asdm_core", "hurla_asdm", "hurla_vco", "hurla"]
+# hand-written levels above the listed cells, children first; the drawn core is a listed cell
+LEVELS = ["hurla_asdm", "hurla_vco", "hurla"]
 
 # ngspice prints these for a broken deck but may still exit 0
 FATAL = re.compile(r"^(Error|ERROR)\b.*$|fatal error|Timestep too small|singular matrix|"

@@ -4,17 +4,4 @@ xpre1 vdd vss xp xn a1p a1n nbias hurla_preamp
 xpre2 vdd vss a1p a1n a2p a2n nbias hurla_preamp
 xschmitt vdd vss a2p a2n sp sn nbias en hys_2 hys_1 hys_0 hurla_schmitt
 xdriver vdd vss sp sn en pwmp pwmn hurla_driver
-
-* wire estimates, removed once the core is drawn
-cw_xp xp vss 3f
-cw_xn xn vss 3f
-cw_a1p a1p vss 2f
-cw_a1n a1n vss 2f
-cw_a2p a2p vss 2f
-cw_a2n a2n vss 2f
-cw_sp sp vss 3f
-cw_sn sn vss 3f
-cw_pwmp pwmp vss 5f
-cw_pwmn pwmn vss 5f
-cw_nbias nbias vss 5f
 .ends
