@@ -173,3 +173,9 @@ Enable source with time points out of order
    The testbench's enable ramps are parameters, and with the stop and restart
    both parked at 1 s the PWL had equal time points, which ngspice warns
    about. The restart now defaults to 2 s.
+
+Slow hys codes read as dead at the ss trim point
+   With 90 ns ASDM runs the trim search found codes 2 to 7 of the ss trim
+   point dead, because at 55 to 70 MHz they gave fewer than four whole periods
+   after settling. A dead code makes the search measure every code, so the
+   right code was still found, at twice the cost. The ASDM runs last 130 ns.

@@ -25,8 +25,10 @@ COARSE_STEP = 20e-12
 # Run lengths of the trim and corner runs, from their measured settling. At tt a ring
 # settles to 0.01% within 25 ns at f1 and 15 ns at f2, and each run then needs three
 # whole cycles; the corner runs allow for the 110 MHz f1 of ss_cold, which wakes slower.
+# An ASDM run must give four whole periods at the slowest code of the ss trim point
+# (about 45 MHz), or a slow code reads as dead.
 ASDM_SETTLE = 30e-9
-ASDM_STOP = 90e-9
+ASDM_STOP = 130e-9
 RING_RUNS = {1: (25e-9, 55e-9), 2: (15e-9, 32e-9)}
 CORNER_RING_RUNS = {1: (40e-9, 90e-9), 2: (25e-9, 55e-9)}
 
