@@ -12,7 +12,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 -250 0 0 {name=MPen W=0.84 L=0.15 nf=1 mult=1 m
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MNen W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -250 0 0 {name=MPS W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 320 -100 0 0 {name=R1 W=0.69 L=124 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 300 150 0 0 {name=MND W=8 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 150 0 0 {name=MND W=12 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 500 150 0 1 {name=MNOFF W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -250 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 -250 0 0 {name=l2 sig_type=std_logic lab=vdd}
@@ -56,5 +56,5 @@ N 480 60 700 60 {lab=nbias}
 T {enable inverter} -180 -190 0 0 0.2 0.2 {}
 T {supply switch, drop well under VGS} 340 -280 0 0 0.2 0.2 {}
 T {(Vdd - VGS)/R reference} 340 -120 0 0 0.2 0.2 {}
-T {mirror diode, same unit as the tails} 100 220 0 0 0.2 0.2 {}
+T {mirror diode, same unit as the tails, low Vdsat} 100 220 0 0 0.2 0.2 {}
 T {holds nbias at vss when off} 540 110 0 0 0.2 0.2 {}

@@ -15,11 +15,11 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -300 0 0 {name=MA1 W=8 L=0.35 nf=1 mult=
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -120 -300 0 0 {name=MB1 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -300 0 1 {name=MB2 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 1 {name=MA2 W=8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 -50 0 0 {name=M1 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -50 0 1 {name=M2 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 -50 0 0 {name=M1 W=12 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -50 0 1 {name=M2 W=12 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 0 80 0 0 {name=RDEG W=0.69 L=6 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} -200 250 0 0 {name=MT1 W=8 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 200 250 0 1 {name=MT2 W=8 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 250 0 0 {name=MT1 W=12 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 250 0 1 {name=MT2 W=12 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 -300 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -100 -300 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 100 -300 0 0 {name=l3 sig_type=std_logic lab=vdd}
@@ -85,6 +85,6 @@ N -220 320 220 320 {lab=nbias}
 N -420 320 -220 320 {lab=nbias}
 T {diode load A, lvt for headroom} -500 -330 0 0 0.2 0.2 {}
 T {cross load B < A, sets the gain} -150 -370 0 0 0.2 0.2 {}
-T {lvt pair, low overdrive for ss_cold headroom} -440 -110 0 0 0.2 0.2 {}
+T {lvt pair, wide for low VGS, 100 mV headroom at ss_cold} -440 -110 0 0 0.2 0.2 {}
 T {degeneration, gain near 1.3} 20 140 0 0 0.2 0.2 {}
-T {tail half, two bias units} -440 200 0 0 0.2 0.2 {}
+T {tail half, two bias units, low Vdsat} -440 200 0 0 0.2 0.2 {}
