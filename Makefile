@@ -4,7 +4,7 @@ CONFIG := signoff/hurla.toml
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps netlist readout layout lvs picture test check typical timestep crossings clean
+.PHONY: all deps netlist readout layout lvs picture test check typical timestep core-sweep crossings clean
 
 all: netlist readout layout lvs
 
@@ -66,6 +66,12 @@ typical: deps all
 # time-step study at tt, outside CI; its figures are recorded in the README
 timestep: deps all
 	signoff sim $(CONFIG) timestep --corner tt
+
+# ASDM over its codes at the three trim points, held over supply and temperature, nominal and
+# with 8 mismatch samples, outside CI; recorded in doc/corners.rst
+core-sweep: deps all
+	signoff sim $(CONFIG) core_sweep --corner tt,ss_cold,ff_hot --samples 0 --out build/core_sweep/nominal
+	signoff sim $(CONFIG) core_sweep --corner tt,ss_cold,ff_hot --samples 8 -j 8 --out build/core_sweep/mismatch
 
 # each block's shortest bench at the crossings of the ranges, outside CI; recorded in doc/corners.rst
 CROSSINGS := ff_lowv_hot ss_lowrc_cold ff_highrc_hot

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """ASDM frequency over the hys codes at the trim point, then held over supply and temperature."""
 
-import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +14,7 @@ from hurla import converter, measure, spice  # noqa: E402
 SETTLE = 25e-9
 STOP = 100e-9
 HELD_POINTS = [(1.62, -40.0), (1.62, 85.0), (1.98, -40.0), (1.98, 85.0)]
-WORKERS = int(os.environ.get("CORE_SWEEP_WORKERS", "3"))
+WORKERS = 3
 
 # Schmitt trip from a slow ramp of the core's input, 1.5 mV/ns, up then down
 RAMP_SPAN = 0.3
@@ -30,18 +30,18 @@ STAGES = {
 NFET = {"xm1": "sky130_fd_pr__nfet_01v8_lvt", "xmt1": "sky130_fd_pr__nfet_01v8"}
 
 
-def loop_run(vdd, hys):
+def loop_run(header, netlist, folder, hys):
     """Closed loop at zero input: pwmp and the differential filter node."""
-    control = ("save pwmp xasdm.xp xasdm.xn\n"
-               f"tran 50p {STOP:g}\nwrdata loop.txt v(pwmp) v(xasdm.xp) v(xasdm.xn)\n")
-    return converter.asdm_circuit(vdd, hys), control
+    return converter.simulate(f"core sweep loop at hys {hys}", header, netlist, converter.circuit("asdm", hys=hys),
+                              ["v(pwmp)", "v(xasdm.xp)", "v(xasdm.xn)"], STOP, folder,
+                              step=converter.COARSE_STEP)
 
 
-def op_run(vdd, hys):
-    """The core's balanced operating point, inputs at the loop's common mode and en high."""
-    circuit = core_circuit(vdd, hys, "0")
-    enable = converter.enable_source(vdd, [(1e-9, 1)]).splitlines()[0]
-    return circuit.replace(enable, f"ven en_source 0 dc {vdd:g}"), "op\n" + "".join(headroom_prints())
+def op_run(header, netlist, folder, hys):
+    """The core's balanced operating point, inputs at Vdd/2 and en high."""
+    text = converter.circuit("core_ramp", hys=hys, rampspan=0, en0=1)
+    spice.run(spice.deck("core sweep operating point", header, netlist, text, "op\n" + "".join(headroom_prints())),
+              folder)
 
 
 def headroom_prints():
@@ -58,37 +58,16 @@ def headroom_prints():
     return lines
 
 
-def ramp_run(vdd, hys):
+def ramp_run(header, netlist, folder, hys):
     """Core alone, filter on its outputs, input ramped slowly through both trip points."""
-    half = RAMP_SPAN / 2
-    points = (f"0 {-half:g} {RAMP_START:g} {-half:g} {RAMP_START + RAMP_TIME:g} {half:g} "
-              f"{RAMP_START + 2 * RAMP_TIME:g} {-half:g}")
-    circuit = core_circuit(vdd, hys, f"pwl({points})")
-    control = (f"save pwmp ramp\ntran 50p {RAMP_START + 2 * RAMP_TIME:g}\n"
-               "wrdata ramp.txt v(pwmp) v(ramp)\n")
-    return circuit, control
+    return converter.simulate("core sweep ramp", header, netlist,
+                              converter.circuit("core_ramp", hys=hys, rampstart=RAMP_START, ramptime=RAMP_TIME,
+                                                rampspan=RAMP_SPAN),
+                              ["v(pwmp)", "v(ramp)"], RAMP_START + 2 * RAMP_TIME, folder,
+                              step=converter.COARSE_STEP)
 
 
-def core_circuit(vdd, hys, ramp):
-    """Bias and core, the core's input driven differentially around Vdd/2."""
-    return (converter.supply(vdd) + converter.enable_source(vdd, [(1e-9, 1)])
-            + converter.static_sources("c", converter.HYS, hys, vdd)
-            + converter.input_sources(vdd, 0.0)
-            + f"vramp ramp 0 {ramp}\n"
-            + f"bxp xp 0 v={vdd / 2:g}+v(ramp)/2\n"
-            + f"bxn xn 0 v={vdd / 2:g}-v(ramp)/2\n"
-            + "xbias vdd 0 en nbias hurla_bias\n"
-            + "xcore vdd 0 xp xn en hys_2 hys_1 hys_0 nbias pwmp pwmn hurla_asdm_core\n"
-            + "xfilter inp inn pwmp pwmn xfp xfn 0 hurla_filter\n")
-
-
-def deck(title, header, corner, circuit_control):
-    circuit, control = circuit_control
-    return spice.deck(title, header, corner.netlist, circuit, control)
-
-
-def frequency(folder, vdd):
-    data = converter.read(Path(folder) / "loop.txt")
+def frequency(data, vdd):
     time = data["time"]
     keep = time >= SETTLE
     value = measure.frequency(time[keep], data["v(pwmp)"][keep], vdd / 2, min_cycles=3)
@@ -97,9 +76,8 @@ def frequency(folder, vdd):
     return value
 
 
-def trip_points(folder, vdd):
+def trip_points(data, vdd):
     """Differential input at which pwmp switches on the slow ramp: up trip, down trip."""
-    data = converter.read(Path(folder) / "ramp.txt")
     time, pwmp, ramp = data["time"], data["v(pwmp)"], data["v(ramp)"]
     keep = time > RAMP_START
     falls = measure.crossings(time[keep], pwmp[keep], vdd / 2, "fall")
@@ -109,9 +87,8 @@ def trip_points(folder, vdd):
     return float(np.interp(falls[0], time, ramp)), float(np.interp(rises[0], time, ramp))
 
 
-def loop_delay(folder, vdd, trips):
+def loop_delay(data, vdd, trips):
     """Mean time from the filter node crossing a trip point to pwmp crossing Vdd/2."""
-    data = converter.read(Path(folder) / "loop.txt")
     time = data["time"]
     keep = time >= SETTLE
     time = time[keep]
@@ -138,13 +115,14 @@ def main():
     trim_header = corner.header_at(vdd=vdd, temp=converter.TRIM_TEMP)
 
     # all codes at the trim point
-    jobs = [(deck(f"core sweep code {code}", trim_header, corner, loop_run(vdd, code)),
-             root / f"trim_{code}") for code in converter.CODES]
-    spice.run_all(jobs, workers=WORKERS)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = {code: pool.submit(loop_run, trim_header, corner.netlist, root / f"trim_{code}", code)
+                for code in converter.CODES}
+        loops = {code: run.result() for code, run in runs.items()}
     fc = {}
     for code in converter.CODES:
         try:
-            fc[code] = frequency(root / f"trim_{code}", vdd)
+            fc[code] = frequency(loops[code], vdd)
         except (converter.DeadCircuit, measure.MeasurementError) as error:
             converter.note(f"code {code}: {error}")
             fc[code] = None
@@ -155,21 +133,20 @@ def main():
     converter.note("trim MHz: " + converter.fmt(fc))
 
     # held code over supply and temperature, delay at the trim point
-    jobs = []
-    for supply, temp in HELD_POINTS:
-        header = corner.header_at(vdd=supply, temp=temp)
-        jobs.append((deck(f"core sweep held {supply:g} V {temp:g} C", header, corner,
-                          loop_run(supply, code)), root / f"held_{supply:g}_{temp:g}"))
-    jobs.append((deck("core sweep operating point", corner.header.read_text(), corner,
-                      op_run(corner.vdd, code)), root / "op"))
-    jobs.append((deck("core sweep ramp", trim_header, corner, ramp_run(vdd, code)), root / "ramp"))
-    spice.run_all(jobs, workers=WORKERS)
-
-    held = {}
-    for supply, temp in HELD_POINTS:
-        held[(supply, temp)] = frequency(root / f"held_{supply:g}_{temp:g}", supply)
-    trips = trip_points(root / "ramp", vdd)
-    delay, difference = loop_delay(root / f"trim_{code}", vdd, trips)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = {(supply, temp): pool.submit(loop_run, corner.header_at(vdd=supply, temp=temp), corner.netlist,
+                                            root / f"held_{supply:g}_{temp:g}", code)
+                for supply, temp in HELD_POINTS}
+        ramp = pool.submit(ramp_run, trim_header, corner.netlist, root / "ramp", code)
+        # the headroom probes name schematic devices, which an extracted core renames
+        schematic = "extracted by Magic" not in Path(corner.netlist).read_text(errors="replace")
+        if schematic:
+            operating = pool.submit(op_run, corner.header.read_text(), corner.netlist, root / "op", code)
+        held = {point: frequency(run.result(), point[0]) for point, run in runs.items()}
+        trips = trip_points(ramp.result(), vdd)
+        if schematic:
+            operating.result()
+    delay, difference = loop_delay(loops[code], vdd, trips)
 
     # figures
     converter.figure("trim_code", code)
@@ -190,7 +167,11 @@ def main():
     converter.figure("trip_down_mv", 1e3 * trips[1])
     converter.figure("filter_swing_mv", 1e3 * np.ptp(difference))
     converter.figure("loop_delay_ns", delay * 1e9)
-    headroom(root / "op")
+    if schematic:
+        headroom(root / "op")
+    else:
+        converter.note("headroom not read: it is read on the schematic core (signoff sim --schematic)")
+    converter.cost()
 
 
 def headroom(folder):

@@ -1,5 +1,5 @@
 * HURLA testbench sources shared by the circuits in this folder
-* parameters: vdd, hys, r1, ftest (codes), diff (differential input, V), ton, toff, tback (en edges, s)
+* parameters: vdd, hys, r1, ftest (codes), diff (differential input, V), en0, ton, toff, tback (en, s)
 
 vsupply vdd 0 dc {vdd}
 
@@ -9,8 +9,8 @@ vinn inn_source 0 dc {vdd/2 - diff/2}
 rsinp inp_source inp {rsource}
 rsinn inn_source inn {rsource}
 
-* enable with 100 ps edges: up at ton, down at toff, up again at tback
-ven en_source 0 pwl(0 0 {ton} 0 {ton + 100p} {vdd} {toff} {vdd} {toff + 100p} 0
+* enable with 100 ps edges: up at ton, down at toff, up again at tback; en0 = 1 holds it up from the start
+ven en_source 0 pwl(0 {en0 * vdd} {ton} {en0 * vdd} {ton + 100p} {vdd} {toff} {vdd} {toff + 100p} 0
 + {tback} 0 {tback + 100p} {vdd})
 ren en_source en 100
 
