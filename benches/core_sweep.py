@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hurla import converter, measure, spice  # noqa: E402
+from hurla import converter, measure, spice, trim  # noqa: E402
 
 SETTLE = 25e-9
 STOP = 100e-9
@@ -117,10 +117,10 @@ def main():
     # all codes at the trim point
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         runs = {code: pool.submit(loop_run, trim_header, corner.netlist, root / f"trim_{code}", code)
-                for code in converter.CODES}
+                for code in trim.CODES}
         loops = {code: run.result() for code, run in runs.items()}
     fc = {}
-    for code in converter.CODES:
+    for code in trim.CODES:
         try:
             fc[code] = frequency(loops[code], vdd)
         except (converter.DeadCircuit, measure.MeasurementError) as error:
@@ -158,7 +158,7 @@ def main():
     for each, value in fc.items():
         converter.figure(f"fc_code{each}_mhz", 0 if value is None else value / 1e6)
     if len(live) == len(fc):
-        values = [fc[c] for c in converter.CODES]
+        values = [fc[c] for c in trim.CODES]
         steps = [100 * (values[k] / values[k + 1] - 1) for k in range(len(values) - 1)]
         converter.figure("code_span", max(values) / min(values))
         converter.figure("largest_step_pct", max(steps))
