@@ -20,12 +20,13 @@ FINAL_WINDOW = 150e-9
 STOPPED_AFTER = 50e-9
 BAND = 0.01
 
-# ring means over each single ASDM period, with the ring phase from all 15 stages
-PERIODS = 1
+# Ring means over four ASDM periods, with the ring phase from all 15 stages. Single periods
+# differ by up to 1% in steady state, because the ASDM's periods themselves vary.
+PERIODS = 4
 
 
 def settle_time(data, vdd, start, stop, final):
-    """Time from start to the end of the last ASDM period whose mean ring frequency is off by over 1%."""
+    """Time from start to the end of the last four ASDM periods whose mean ring frequency is off by over 1%."""
     time = data["time"]
     edges = converter.asdm_edges(data, vdd, start, stop)
     if len(edges) < 10:
