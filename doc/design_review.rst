@@ -29,7 +29,8 @@ First reading
      - Trim target at 80 MHz, the centre of the window, with +-4.5% residual
        and +-5% drift budgeted.
      - ``trim`` bench at every corner (asdm_frequency) and its mismatch
-       samples (asdm_frequency_mismatch).
+       samples (asdm_frequency_mismatch); the core sweep over supply and
+       temperature at the three trim points (``doc/corners.rst``).
    * - 2
      - Three hys bits in 7% steps span 1.61:1, short of the 1.96:1 of
        hysteresis that the ss and ff trim points need.
@@ -37,8 +38,9 @@ First reading
      - Bias currents from res_high_po so that the untrimmed hysteresis tracks
        R. The trim script reports an end code.
      - ``trim`` bench at ss_cold and ff_hot; trim script tests with end-code
-       and dead-code cases (``tests/test_trim.py``). Step sizing from
-       mismatch runs at the ss and ff trim points waits for the corner work.
+       and dead-code cases (``tests/test_trim.py``); the core sweep with 8
+       mismatch samples at each trim point. Not met: the steps reach 15% and
+       the ff trim point still takes the end code (hys_trim_steps pending).
    * - 3
      - With codes held, the drift over supply and temperature is -11% to +12%
        under any single law for h, so asdm_frequency fails at ss_cold or
@@ -46,8 +48,10 @@ First reading
      - serious
      - Bias mixes VGS/R and (Vdd - VGS)/R so that h follows Vdd and is flat in
        temperature, with no feedback loop.
-     - ``trim`` bench at every corner. The core sweep over 1.62/1.98 V and
-       -40/85 C at the ss and ff trim points waits for the corner work.
+     - ``trim`` bench at every corner and the core sweep over 1.62/1.98 V and
+       -40/85 C at the three trim points. Not met: with codes held fc moves by
+       -14 to +11%, and the loop-free mixes tried rise with temperature
+       (bias_mix and asdm_frequency_range pending).
    * - 4
      - Phase buffers on vdd fed by ring stages whose supply is ctrl never reach
        a valid low at ff_hot.
@@ -128,14 +132,17 @@ First reading
      - moderate
      - lvt PMOS diode loads, tails at Vdsat of 0.1 V or less, low pair
        overdrive.
-     - Every row at ss_cold.
+     - Every row at ss_cold, and the core sweep's operating point at
+       ss_cold: 107, 253 and 173 mV above the rule's floor at the first
+       preamplifier, the second and the Schmitt.
    * - 14
      - A preamp gain of 2.25 puts the Schmitt's trip points beyond its pair's
        linear range, so the top hys code can stick the loop.
      - moderate
      - Preamp gain about 1.2 each and tau of 30 to 40 ns, so h is 0.11 to
        0.15 V.
-     - ``trim`` bench, which runs all eight codes and drops dead ones.
+     - The core sweep, which runs all eight codes at the three trim points
+       (every code oscillates); the ``trim`` bench drops dead codes.
    * - 15
      - wakeup and sndr used middle codes; an untrimmed ss part lands near
        66.7 MHz, where the SNDR is 39 to 49 dB.
@@ -191,7 +198,9 @@ Second reading
      - Once the core is drawn, ``trim`` and ``static`` include its extracted
        netlist and fail when it is missing; schematic runs keep the wire
        estimates.
-     - Waits for the layout of hurla_asdm_core.
+     - signoff itself refuses to run ``trim`` or ``static`` when the core's
+       layout is missing ("layout of hurla_asdm_core: there is no file"),
+       tried once by hand.
    * - 5
      - The loop delay appears four times in the period (4 td / T), 19 to 32%,
        not 12%; a td drift of 0.16 ns after trim uses the whole 5% drift
@@ -200,5 +209,93 @@ Second reading
      - The share is 4 td / T. The bias is to hold the whole period, with h/Vdd
        falling as td rises; a limit on td drift from the trim point comes with
        the corner work.
-     - ``trim`` bench at ss_cold and ff_hot shows the drift; the td row waits
-       for the corner work.
+     - The core sweep prints td at the three trim points (2.0, 2.4 and
+       1.7 ns, measured from the filter node crossing the Schmitt's slow-ramp
+       trip to pwmp crossing Vdd/2). Not met; asdm_loop_delay stays pending
+       with its attempts.
+
+Third reading
+-------------
+
+After the first cut landed, the changes planned for the corner, layout and
+model work were read by one reviewer who had no part in them, by reading and
+with an ideal numerical model of the loop, without circuit simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The readout's flow timed the 575 MHz ring of ff_hot against the slow
+       library, where a flop's clock-to-output and setup with a 5% derate take
+       about 1.05 ns against half a period of 0.87 ns, so a readout that works
+       fails its slack.
+     - serious
+     - Each timing corner gets its own ring clocks: the slow library with the
+       f2 of ss_cold, the fast library with the f2 of ff_hot. The logic bench
+       sweeps the counter latency with the ring frequency that goes with it,
+       and keeps one case past the limit that must fail.
+     - Waits for the readout's flow and logic bench (flow_slack_slow,
+       flow_slack_fast, logic_bench on the pending list).
+   * - 17
+     - dout carries 25 to 47 counts peak to peak of PWM ripple at 14 to 26
+       MHz, which a rectangular window leaks into the band (38 to 50 dB
+       against 54 to 61 dB).
+     - serious
+     - Coherent tone and a window with sidelobes below about -90 dB; an
+       estimator test where a strong out-of-band tone moves the answer by at
+       most 0.5 dB.
+     - Waits for the model and the ``sndr`` bench.
+   * - 18
+     - The CI budget does not close once the extracted core, the mismatch
+       rows, the SNDR bench and four faults are added.
+     - serious
+     - Budget counted in CPU-minutes, from the OS's rusage of every ngspice
+       run; each trim searches its codes; mismatch samples of the trim row
+       run the ASDM only; ring runs simulate one ring.
+     - The README's cost table (CPU time of each bench) and the wall time of
+       the clean-clone CI run.
+   * - 19
+     - With ss and ff on end codes and five steps over a 1.64:1 range, the
+       residual is +-5.1%, which with +-5% of drift reaches 88.3 MHz.
+     - serious
+     - A spread target for the loop (fc at ff over fc at ss at one code at
+       most 1.5) and codes spanning 1.8:1 in steps of at most 9%.
+     - The core sweep (``make core-sweep``, recorded in ``doc/corners.rst``).
+       Not met: the spread is 1.86 and the steps reach 15%; the row
+       asdm_loop_delay stays on the pending list with its attempts.
+   * - 20
+     - A model fault of a wrong filter capacitor only moves fc, which the
+       SNDR sweep over fc hides.
+     - serious
+     - The model's fault must be one the sweep cannot hide, such as the ring
+       control capacitor left out.
+     - Waits for the model (fault_circuit_model). The circuit fault of this
+       work, a filter capacitor at a quarter of its area, is aimed at the
+       trim row instead, where fc is judged directly.
+   * - 21
+     - Dropping the wake-up bench's stop would leave a restart from a real
+       stop untested.
+     - moderate
+     - A stop of 100 ns and a restart are kept.
+     - ``wakeup`` bench (first wake from the operating point with en low,
+       restart after 100 ns).
+   * - 22
+     - A core row that measures delay from a step sees another delay than the
+       loop's, where the Schmitt sees a slow ramp.
+     - moderate
+     - The core's row is its closed-loop ASDM frequency with the filter's kit
+       R and C around it.
+     - Row asdm_frequency_core of ``signoff/hurla_asdm_core.toml``.
+   * - 23
+     - Corner ring runs at 10 ps against converter runs at 20 ps bias the gain
+       by the difference.
+     - moderate
+     - Every run whose ring frequencies are compared steps at 10 ps, chosen
+       from a study at 20, 10 and 5 ps.
+     - ``make timestep``; README section Simulation cost.
