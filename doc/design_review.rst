@@ -198,9 +198,9 @@ Second reading
      - Once the core is drawn, ``trim`` and ``static`` include its extracted
        netlist and fail when it is missing; schematic runs keep the wire
        estimates.
-     - signoff itself refuses to run ``trim`` or ``static`` when the core's
-       layout is missing ("layout of hurla_asdm_core: there is no file"),
-       tried once by hand.
+     - ``trim`` and ``static`` list the drawn core, and signoff refuses to run
+       a bench that lists it when its layout is missing. Tried once by hand
+       on ``trim``: "layout of hurla_asdm_core: there is no file".
    * - 5
      - The loop delay appears four times in the period (4 td / T), 19 to 32%,
        not 12%; a td drift of 0.16 ns after trim uses the whole 5% drift
