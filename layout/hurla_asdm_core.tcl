@@ -1,26 +1,26 @@
 # HURLA ASDM core drawn in Magic: run from the project root by make layout
 
 # preamplifier (two instances)
-set pre_in_w 8;      set pre_in_l 0.15;    set pre_in_fpu 2
-set pre_tail_w 8;    set pre_tail_l 0.5;   set pre_tail_m 2;   set pre_tail_fpu 4
+set pre_in_w 12;     set pre_in_l 0.15;    set pre_in_fpu 1
+set pre_tail_w 12;   set pre_tail_l 0.5;   set pre_tail_m 2;   set pre_tail_fpu 2
 set pre_deg_l 6
-set pre_diode_w 8;   set pre_diode_l 0.35; set pre_diode_fpu 2
+set pre_diode_w 8;   set pre_diode_l 0.35; set pre_diode_fpu 1
 set pre_cross_w 1;   set pre_cross_l 0.35; set pre_cross_fpu 1
 
 # Schmitt trigger, hysteresis branches listed from code bit 0 to bit 2
 set sch_in_w 4;      set sch_in_l 0.15;    set sch_in_fpu 1
-set sch_tail_w 8;    set sch_tail_l 0.5;   set sch_tail_m 3;   set sch_tail_fpu 6
+set sch_tail_w 12;   set sch_tail_l 0.5;   set sch_tail_m 3;   set sch_tail_fpu 3
 set sch_deg_l 13.9
 set sch_diode_w 3;   set sch_diode_l 0.15; set sch_diode_fpu 1
-set sch_cross_w 4.5; set sch_cross_l 0.15; set sch_cross_fpu 1
+set sch_cross_w 4.2; set sch_cross_l 0.15; set sch_cross_fpu 1
 set sch_switch_w {2 4 8}
-set sch_branch_w {0.42 0.84 1.68}
+set sch_branch_w {0.42 0.9 2.1}
 set sch_code_n_w 0.42
 set sch_code_p_w 0.84
 set sch_enable_w 0.42
 set sch_logic_l 0.15
 
-# driver, one side; the output stage keeps its drawn finger count
+# driver, one side
 set drv_en_n_w 0.42;    set drv_en_p_w 0.84
 set drv_level_p_w 1;    set drv_level_n_w 1
 set drv_off_w 0.42
@@ -31,7 +31,6 @@ set drv_out_p_w 20;     set drv_out_n_w 8;   set drv_out_nf 4
 set drv_l 0.15
 
 # drawing rules (um)
-set finger_max 2.5
 set sd 0.34
 set gap_same 0.35
 set gap_type 1.0
@@ -42,6 +41,15 @@ set riser_w 0.26
 set wire_w 0.14
 set stack_w 0.34
 set stack_pitch 0.66
+set ring_w 0.42
+
+# Rows from the bottom: degeneration resistors and tails face channel a, input pairs,
+# driver NMOS and every PMOS face channel b. The two NMOS rows share one substrate strip.
+set row_names {res tail pair p}
+array set row_kind    {res res  tail n    pair n   p p}
+array set row_facing  {res up   tail down pair up  p down}
+array set row_channel {res a    tail a    pair b   p b}
+array set finger_max  {res 1    tail 6    pair 6   p 4}
 
 if {![info exists out]} { set out build/layout/hurla_asdm_core.gds }
 
@@ -53,24 +61,24 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# device lists: each row holds islands, left to right
-set rows(n) {}
-set rows(p) {}
+# columns of parts: each column holds a list of islands per row
+set columns {}
+set column [dict create]
 
 proc island {row type wf l nets gate} {
-    global rows
-    lappend rows($row) [dict create kind mos type $type wf [grid $wf] l $l nets $nets gate $gate]
+    global column
+    dict lappend column $row [dict create kind mos type $type wf [grid $wf] l $l nets $nets gate $gate]
 }
 
-proc resistor {row l a b} {
-    global rows
-    lappend rows($row) [dict create kind res type res l $l nets [list $a $b]]
+proc resistor {l a b} {
+    global column
+    dict lappend column res [dict create kind res type res l $l nets [list $a $b]]
 }
 
-proc align {} {
-    global rows
-    lappend rows(n) [dict create kind align]
-    lappend rows(p) [dict create kind align]
+proc next_column {} {
+    global columns column
+    if {[dict size $column]} { lappend columns $column }
+    set column [dict create]
 }
 
 proc alternate {first second count} {
@@ -81,294 +89,333 @@ proc alternate {first second count} {
     return $nets
 }
 
-proc rail {row} { return [expr {$row eq "n" ? "vss" : "vdd"}] }
+proc rail {row} {
+    global row_kind
+    return [expr {$row_kind($row) eq "n" ? "vss" : "vdd"}]
+}
 
 proc fettype {row flavour} {
-    set base [expr {$row eq "n" ? "nfet" : "pfet"}]
+    global row_kind
+    set base [expr {$row_kind($row) eq "n" ? "nfet" : "pfet"}]
     return [expr {$flavour eq "lvt" ? "${base}lvt" : $base}]
 }
 
-# one device, folded into fingers no wider than finger_max
+# one device, folded into fingers no taller than its row allows
 proc device {row flavour w l d g s {nf 1}} {
     global finger_max
-    set fingers [expr {max($nf, int(ceil($w / $finger_max - 1e-9)))}]
+    set fingers [expr {max($nf, int(ceil($w / $finger_max($row) - 1e-9)))}]
     island $row [fettype $row $flavour] [expr {double($w) / $fingers}] $l [alternate $s $d $fingers] $g
 }
 
-# matched pair in ABBA with a dummy at each end, each unit folded into fpu fingers
-proc pair {row flavour w l fpu m a b} {
+# matched pairs side by side, each in ABBA, with one dummy at each end of the group
+proc pairs {row flavour l specs} {
     set type [fettype $row $flavour]
-    set wf [expr {double($w) * $m / (2 * $fpu)}]
     set r [rail $row]
-    island $row $type $wf $l [list $r $r] $r
-    foreach device [list $a $b $b $a] {
+    set units {}
+    foreach spec $specs {
+        lassign $spec w m fpu a b
+        set wf [expr {double($w) * $m / (2 * $fpu)}]
+        foreach device [list $a $b $b $a] { lappend units [list $wf $fpu $device] }
+    }
+    set first [lindex $units 0 0]
+    set last [lindex $units end 0]
+    island $row $type $first $l [list $r $r] $r
+    foreach unit $units {
+        lassign $unit wf fpu device
         lassign $device d g s
         island $row $type $wf $l [alternate $s $d $fpu] $g
     }
-    island $row $type $wf $l [list $r $r] $r
+    island $row $type $last $l [list $r $r] $r
 }
 
-# preamplifier parts: input pair, bias (tails and degeneration), loads
-proc preamp_input {name inp inn outp outn} {
-    global pre_in_w pre_in_l pre_in_fpu
-    pair n lvt $pre_in_w $pre_in_l $pre_in_fpu 1 [list $outn $inp ${name}_srcn] [list $outp $inn ${name}_srcp]
-}
-
-proc preamp_bias {name nbias} {
-    global pre_tail_w pre_tail_l pre_tail_m pre_tail_fpu pre_deg_l
-    pair n std $pre_tail_w $pre_tail_l $pre_tail_fpu $pre_tail_m [list ${name}_srcn $nbias vss] [list ${name}_srcp $nbias vss]
-    resistor n $pre_deg_l ${name}_srcp ${name}_srcn
-}
-
-proc preamp_loads {name outp outn} {
+# preamplifier: tails and degeneration under the input pair, loads above it
+proc preamp {name inp inn outp outn nbias} {
+    global pre_in_w pre_in_l pre_in_fpu pre_tail_w pre_tail_l pre_tail_m pre_tail_fpu pre_deg_l
     global pre_diode_w pre_diode_l pre_diode_fpu pre_cross_w pre_cross_l pre_cross_fpu
-    pair p lvt $pre_diode_w $pre_diode_l $pre_diode_fpu 1 [list $outn $outn vdd] [list $outp $outp vdd]
-    pair p lvt $pre_cross_w $pre_cross_l $pre_cross_fpu 1 [list $outn $outp vdd] [list $outp $outn vdd]
+    resistor $pre_deg_l ${name}_srcp ${name}_srcn
+    pairs tail std $pre_tail_l [list [list $pre_tail_w $pre_tail_m $pre_tail_fpu \
+        [list ${name}_srcn $nbias vss] [list ${name}_srcp $nbias vss]]]
+    pairs pair lvt $pre_in_l [list [list $pre_in_w 1 $pre_in_fpu \
+        [list $outn $inp ${name}_srcn] [list $outp $inn ${name}_srcp]]]
+    pairs p lvt $pre_diode_l [list \
+        [list $pre_diode_w 1 $pre_diode_fpu [list $outn $outn vdd] [list $outp $outp vdd]] \
+        [list $pre_cross_w 1 $pre_cross_fpu [list $outn $outp vdd] [list $outp $outn vdd]]]
+    next_column
 }
 
-# Schmitt trigger parts, the hysteresis branches listed from code bit 0 to bit 2
-proc schmitt_input {name inp inn outp outn} {
-    global sch_in_w sch_in_l sch_in_fpu
-    pair n lvt $sch_in_w $sch_in_l $sch_in_fpu 1 [list $outn $inp ${name}_srcn] [list $outp $inn ${name}_srcp]
-}
+# Schmitt trigger: trim code, its switches, the tail and the degeneration in one column,
+# then the input pair under the hysteresis branches and loads
+proc schmitt {name inp inn outp outn nbias en hys} {
+    global sch_in_w sch_in_l sch_in_fpu sch_tail_w sch_tail_l sch_tail_m sch_tail_fpu sch_deg_l
+    global sch_diode_w sch_diode_l sch_diode_fpu sch_cross_w sch_cross_l sch_cross_fpu
+    global sch_switch_w sch_branch_w sch_code_n_w sch_code_p_w sch_enable_w sch_logic_l
+    resistor $sch_deg_l ${name}_srcp ${name}_srcn
+    pairs tail std $sch_tail_l [list [list $sch_tail_w $sch_tail_m $sch_tail_fpu \
+        [list ${name}_srcn $nbias vss] [list ${name}_srcp $nbias vss]]]
+    foreach bit {2 1 0} {
+        set code [lindex $hys [expr {2 - $bit}]]
+        set code_b ${name}_hys_b$bit
+        device pair std $sch_code_n_w $sch_logic_l $code_b $code vss
+        device p std $sch_code_p_w $sch_logic_l $code_b $code vdd
+    }
+    foreach bit {2 1 0} {
+        device p std [lindex $sch_switch_w $bit] $sch_logic_l ${name}_src${bit}n ${name}_hys_b$bit vdd
+        device p std [lindex $sch_switch_w $bit] $sch_logic_l ${name}_src${bit}p ${name}_hys_b$bit vdd
+    }
+    next_column
 
-proc schmitt_bias {name nbias} {
-    global sch_tail_w sch_tail_l sch_tail_m sch_tail_fpu sch_deg_l
-    pair n std $sch_tail_w $sch_tail_l $sch_tail_fpu $sch_tail_m [list ${name}_srcn $nbias vss] [list ${name}_srcp $nbias vss]
-    resistor n $sch_deg_l ${name}_srcp ${name}_srcn
-}
-
-proc schmitt_loads {name outp outn en} {
-    global sch_diode_w sch_diode_l sch_diode_fpu sch_cross_w sch_cross_l sch_cross_fpu sch_enable_w sch_branch_w sch_logic_l
-    pair p std $sch_diode_w $sch_diode_l $sch_diode_fpu 1 [list $outn $outn vdd] [list $outp $outp vdd]
-    pair p std $sch_cross_w $sch_cross_l $sch_cross_fpu 1 [list $outn $outp vdd] [list $outp $outn vdd]
-    device p std $sch_enable_w $sch_logic_l $outp $en vdd
-    device p std $sch_enable_w $sch_logic_l $outn $en vdd
-    foreach bit {0 1 2} {
+    pairs pair lvt $sch_in_l [list [list $sch_in_w 1 $sch_in_fpu \
+        [list $outn $inp ${name}_srcn] [list $outp $inn ${name}_srcp]]]
+    foreach bit {2 1 0} {
         device p std [lindex $sch_branch_w $bit] $sch_logic_l $outn $outp ${name}_src${bit}n
         device p std [lindex $sch_branch_w $bit] $sch_logic_l $outp $outn ${name}_src${bit}p
     }
+    device p std $sch_enable_w $sch_logic_l $outp $en vdd
+    device p std $sch_enable_w $sch_logic_l $outn $en vdd
+    pairs p std $sch_diode_l [list \
+        [list $sch_cross_w 1 $sch_cross_fpu [list $outn $outp vdd] [list $outp $outn vdd]] \
+        [list $sch_diode_w 1 $sch_diode_fpu [list $outn $outn vdd] [list $outp $outp vdd]]]
+    next_column
 }
 
-proc schmitt_code {name hys} {
-    global sch_switch_w sch_code_n_w sch_code_p_w sch_logic_l
-    foreach bit {0 1 2} {
-        set code [lindex $hys [expr {2 - $bit}]]
-        set code_b ${name}_hys_b$bit
-        device n std $sch_code_n_w $sch_logic_l $code_b $code vss
-        device p std $sch_code_p_w $sch_logic_l $code_b $code vdd
-        device p std [lindex $sch_switch_w $bit] $sch_logic_l ${name}_src${bit}n $code_b vdd
-        device p std [lindex $sch_switch_w $bit] $sch_logic_l ${name}_src${bit}p $code_b vdd
-    }
-}
-
-# each gate's NMOS faces its PMOS across the channel, so every group starts aligned
+# driver: each column holds one gate of both sides, NMOS under PMOS
 proc driver {name inp inn en pwmp pwmn} {
     global drv_en_n_w drv_en_p_w drv_level_p_w drv_level_n_w drv_off_w drv_inv_n_w drv_inv_p_w
     global drv_nand_w drv_nor_p_w drv_nor_n_w drv_out_p_w drv_out_n_w drv_out_nf drv_l
     set en_b ${name}_en_b
-    align
-    device n std $drv_en_n_w $drv_l $en_b $en vss
-    device p std $drv_en_p_w $drv_l $en_b $en vdd
-    foreach side {a b} in [list $inp $inn] other [list $inn $inp] out [list $pwmp $pwmn] {
+    set sides [list a $inp $inn $pwmp b $inn $inp $pwmn]
+
+    # level shift
+    foreach {side in other out} $sides {
         set m ${name}_m$side
         set o ${name}_o$side
+        device p std $drv_level_p_w $drv_l $m $in vdd
+        device p std $drv_level_p_w $drv_l $o $other vdd
+        device pair std $drv_level_n_w $drv_l $m $m vss
+        device pair std $drv_level_n_w $drv_l $o $m vss
+        if {$side eq "a"} {
+            device pair std $drv_off_w $drv_l $o $en_b vss
+        } else {
+            device p std $drv_off_w $drv_l $o $en vdd
+        }
+    }
+    next_column
+
+    # inverters
+    foreach {side in other out} $sides {
+        device pair std $drv_inv_n_w $drv_l ${name}_x$side ${name}_o$side vss
+        device p std $drv_inv_p_w $drv_l ${name}_x$side ${name}_o$side vdd
+    }
+    next_column
+
+    # nand and nor that tristate the output stage, then the output stage
+    foreach {side in other out} $sides {
         set x ${name}_x$side
         set gp ${name}_gp$side
         set gn ${name}_gn$side
         set nn ${name}_n$side
         set q ${name}_q$side
-
-        # level shift
-        align
-        device p std $drv_level_p_w $drv_l $m $in vdd
-        device p std $drv_level_p_w $drv_l $o $other vdd
-        device n std $drv_level_n_w $drv_l $m $m vss
-        device n std $drv_level_n_w $drv_l $o $m vss
-        if {$side eq "a"} {
-            device n std $drv_off_w $drv_l $o $en_b vss
-        } else {
-            device p std $drv_off_w $drv_l $o $en vdd
-        }
-
-        # inverter
-        align
-        device n std $drv_inv_n_w $drv_l $x $o vss
-        device p std $drv_inv_p_w $drv_l $x $o vdd
-
-        # nand and nor that tristate the output stage
-        align
-        device p std $drv_nand_w $drv_l $gp $x vdd
         device p std $drv_nand_w $drv_l $gp $en vdd
-        device n std $drv_nand_w $drv_l $gp $x $nn
-        device n std $drv_nand_w $drv_l $nn $en vss
-        align
-        device p std $drv_nor_p_w $drv_l $q $en_b vdd
+        device p std $drv_nand_w $drv_l $gp $x vdd
+        device pair std $drv_nand_w $drv_l $nn $en vss
+        device pair std $drv_nand_w $drv_l $gp $x $nn
+        device pair std $drv_nor_n_w $drv_l $gn $x vss
+        device pair std $drv_nor_n_w $drv_l $gn $en_b vss
         device p std $drv_nor_p_w $drv_l $gn $x $q
-        device n std $drv_nor_n_w $drv_l $gn $x vss
-        device n std $drv_nor_n_w $drv_l $gn $en_b vss
-        align
+        device p std $drv_nor_p_w $drv_l $q $en_b vdd
+        next_column
         device p std $drv_out_p_w $drv_l $out $gp vdd $drv_out_nf
-        device n std $drv_out_n_w $drv_l $out $gn vss $drv_out_nf
+        device pair std $drv_out_n_w $drv_l $out $gn vss $drv_out_nf
+        next_column
     }
+
+    # enable inverter
+    device pair std $drv_en_n_w $drv_l $en_b $en vss
+    device p std $drv_en_p_w $drv_l $en_b $en vdd
+    next_column
 }
 
-# floorplan: bias and trim code devices on the left, then each stage's input pair under
-# its loads, so that the signal nets between stages stay short
-preamp_bias xpre1 nbias
-preamp_bias xpre2 nbias
-schmitt_bias xschmitt nbias
-schmitt_code xschmitt {hys_2 hys_1 hys_0}
-align
-preamp_input xpre1 xp xn a1p a1n
-preamp_loads xpre1 a1p a1n
-align
-preamp_input xpre2 a1p a1n a2p a2n
-preamp_loads xpre2 a2p a2n
-align
-schmitt_input xschmitt a2p a2n sp sn
-schmitt_loads xschmitt sp sn en
+# floorplan: stages side by side in signal order
+preamp xpre1 xp xn a1p a1n nbias
+preamp xpre2 a1p a1n a2p a2n nbias
+schmitt xschmitt a2p a2n sp sn nbias en {hys_2 hys_1 hys_0}
 driver xdriver sp sn en pwmp pwmn
 
-# PMOS terminals rise on metal3 from via stacks, so their pitch must hold a stack
-proc sd_width {item} {
-    global sd stack_pitch
-    if {[dict get $item row] eq "p"} { return [expr {max($sd, $stack_pitch - [dict get $item l])}] }
+# down-facing rows may drop on metal3 from via stacks, so their pitch must hold a stack
+proc sd_width {row l} {
+    global sd stack_pitch row_facing
+    if {$row_facing($row) eq "down"} { return [expr {max($sd, $stack_pitch - $l)}] }
     return $sd
 }
 
-proc contact_offset {row} { return [expr {$row eq "n" ? 0.4 : 0.45}] }
+# a gate drop that turns to metal3 must clear a stack on the island's last stripe
+proc contact_offset {row} {
+    global row_kind row_facing
+    if {$row_facing($row) eq "down"} { return 0.5 }
+    return [expr {$row_kind($row) eq "p" ? 0.45 : 0.4}]
+}
 
-proc island_width {item} {
+proc island_width {row item} {
     if {[dict get $item kind] eq "res"} {
         return [expr {4.32 + [dict get $item l] - 0.16}]
     }
     set nf [expr {[llength [dict get $item nets]] - 1}]
-    set width [sd_width $item]
+    set width [sd_width $row [dict get $item l]]
     return [expr {($nf + 1) * $width + $nf * [dict get $item l]}]
 }
 
-proc stripe_x {item i} {
-    set width [sd_width $item]
+proc stripe_x {row item i} {
+    set width [sd_width $row [dict get $item l]]
     return [expr {[dict get $item x] + $i * ($width + [dict get $item l]) + $width / 2}]
 }
 
-proc gate_x {item} {
-    return [expr {[dict get $item x] + [island_width $item] + [contact_offset [dict get $item row]]}]
+proc gate_x {row item} {
+    return [expr {[dict get $item x] + [island_width $row $item] + [contact_offset $row]}]
 }
 
-# placement in x, both rows walked together so that every part starts at the same x in both
-foreach row {n p} {
+proc gap {row previous type} {
+    global gap_same gap_type gap_res
+    if {$previous eq ""} { return 0.0 }
+    if {$type eq "res" || $previous eq "res"} {
+        set gap $gap_res
+    } elseif {$type ne $previous} {
+        set gap $gap_type
+    } else {
+        set gap [expr {$row eq "p" ? $gap_same + 0.15 : $gap_same}]
+    }
+    if {$previous ne "res"} { set gap [expr {$gap + [contact_offset $row]}] }
+    return $gap
+}
+
+# placement: every column starts where all rows are free, each row centred in it
+foreach row $row_names {
     set cursor($row) 0.0
     set last($row) ""
-    set index($row) 0
-    set length($row) [llength $rows($row)]
     set placed($row) {}
 }
-while {$index(n) < $length(n) || $index(p) < $length(p)} {
-    set waiting 0
-    foreach row {n p} {
-        while {$index($row) < $length($row)} {
-            set item [lindex $rows($row) $index($row)]
-            if {[dict get $item kind] eq "align"} { incr waiting; break }
-            set type [dict get $item type]
-            if {$last($row) eq ""} {
-                set gap 0.0
-            } elseif {$type eq "res" || $last($row) eq "res"} {
-                set gap $gap_res
-            } elseif {$type ne $last($row)} {
-                set gap $gap_type
-            } else {
-                set gap [expr {$row eq "n" ? $gap_same : $gap_same + 0.15}]
-            }
-            if {$last($row) ne "" && $last($row) ne "res"} { set gap [expr {$gap + [contact_offset $row]}] }
-            dict set item row $row
-            dict set item x [grid [expr {$cursor($row) + $gap}]]
-            lappend placed($row) $item
-            set cursor($row) [expr {[dict get $item x] + [island_width $item]}]
-            set last($row) $type
-            incr index($row)
+foreach part $columns {
+    set start 0.0
+    set widest 0.0
+    foreach row [dict keys $part] {
+        set items [dict get $part $row]
+        set type [dict get [lindex $items 0] type]
+        set start [expr {max($start, $cursor($row) + [gap $row $last($row) $type])}]
+        set previous ""
+        set width 0.0
+        foreach item $items {
+            set width [expr {$width + [gap $row $previous [dict get $item type]] + [island_width $row $item]}]
+            set previous [dict get $item type]
         }
-        if {$index($row) >= $length($row)} { incr waiting }
+        set row_width($row) $width
+        set widest [expr {max($widest, $width)}]
     }
-    if {$waiting == 2} {
-        set start [expr {max($cursor(n), $cursor(p))}]
-        foreach row {n p} {
-            if {$index($row) < $length($row)} {
-                set cursor($row) $start
-                incr index($row)
-            }
+    foreach row [dict keys $part] {
+        set x [expr {$start + ($widest - $row_width($row)) / 2}]
+        set previous ""
+        foreach item [dict get $part $row] {
+            set x [grid [expr {$x + [gap $row $previous [dict get $item type]]}]]
+            dict set item x $x
+            lappend placed($row) $item
+            set x [expr {$x + [island_width $row $item]}]
+            set previous [dict get $item type]
         }
+        set cursor($row) $x
+        set last($row) $previous
     }
 }
 
 # channel terminals: {net x row}; rail terminals are drawn with the devices
-set terminals {}
-foreach row {n p} {
+set terminals(a) {}
+set terminals(b) {}
+foreach row $row_names {
     set r [rail $row]
+    set side $row_channel($row)
     foreach item $placed($row) {
         set x [dict get $item x]
         if {[dict get $item kind] eq "res"} {
             lassign [dict get $item nets] a b
-            lappend terminals [list $a [expr {$x + 1.08}] $row]
-            lappend terminals [list $b [expr {$x + [island_width $item] - 1.08}] $row]
+            lappend terminals($side) [list $a [expr {$x + 1.08}] $row]
+            lappend terminals($side) [list $b [expr {$x + [island_width $row $item] - 1.08}] $row]
             continue
         }
         set i 0
         foreach net [dict get $item nets] {
-            if {$net ne $r} { lappend terminals [list $net [stripe_x $item $i] $row] }
+            if {$net ne $r} { lappend terminals($side) [list $net [stripe_x $row $item $i] $row] }
             incr i
         }
-        if {[dict get $item gate] ne $r} { lappend terminals [list [dict get $item gate] [gate_x $item] $row] }
+        if {[dict get $item gate] ne $r} { lappend terminals($side) [list [dict get $item gate] [gate_x $row $item] $row] }
     }
 }
 
-# tracks: a net with more NMOS terminals takes the free track nearest the NMOS row, one
-# with more PMOS terminals the free track nearest the PMOS row, busiest nets first
-set spread [dict create]
-set weight [dict create]
-foreach terminal $terminals {
-    lassign $terminal net x row
-    dict lappend spread $net $x
-    if {![dict exists $weight $net]} { dict set weight $net {0 0} }
-    set counts [dict get $weight $net]
-    lset counts [expr {$row eq "n" ? 0 : 1}] [expr {[lindex $counts [expr {$row eq "n" ? 0 : 1}]] + 1}]
-    dict set weight $net $counts
-}
-set order {}
-dict for {net xs} $spread {
-    lassign [dict get $weight $net] count_n count_p
-    lappend order [list $net [expr {$count_n + $count_p}] [expr {$count_p > $count_n ? "p" : "n"}]]
-}
-set stacks(n) {}
-set stacks(p) {}
-set assigned [dict create]
-foreach entry [lsort -integer -decreasing -index 1 $order] {
-    lassign $entry net count side
-    set xs [dict get $spread $net]
-    set left [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
-    set right [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
-    set chosen -1
-    for {set k 0} {$k < [llength $stacks($side)]} {incr k} {
-        set free 1
-        foreach span [lindex $stacks($side) $k] {
-            lassign $span a b
-            if {$left < $b + 0.3 && $a < $right + 0.3} { set free 0; break }
-        }
-        if {$free} { set chosen $k; break }
+# nets in both channels climb on metal3 between them; the climb lands inside the net's
+# span in channel b, as near channel a's part as it can
+foreach side {a b} {
+    set spread($side) [dict create]
+    foreach terminal $terminals($side) {
+        lassign $terminal net x row
+        dict lappend spread($side) $net $x
     }
-    if {$chosen < 0} { set chosen [llength $stacks($side)]; lappend stacks($side) {} }
-    set spans [lindex $stacks($side) $chosen]
-    lappend spans [list $left $right]
-    lset stacks($side) $chosen $spans
-    dict set assigned $net [list $side $chosen $left $right]
 }
-set tracks [expr {[llength $stacks(n)] + [llength $stacks(p)]}]
-set track [dict create]
-dict for {net entry} $assigned {
-    lassign $entry side k left right
-    dict set track $net [list [expr {$side eq "n" ? $k : $tracks - 1 - $k}] $left $right]
+set jumpers [dict create]
+dict for {net xs} $spread(a) {
+    if {![dict exists $spread(b) $net]} { continue }
+    set xb [dict get $spread(b) $net]
+    set centre [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]
+    set x [expr {min(max($centre, [tcl::mathfunc::min {*}$xb]), [tcl::mathfunc::max {*}$xb])}]
+    dict set jumpers $net $x
+    dict lappend spread(a) $net $x
 }
+
+# tracks: within a channel, a net with more terminals in the lower row takes the free
+# track nearest that row, busiest nets first
+proc assign_tracks {spread terminals lower} {
+    set weight [dict create]
+    foreach terminal $terminals {
+        lassign $terminal net x row
+        set side [expr {$row eq $lower ? 0 : 1}]
+        if {![dict exists $weight $net]} { dict set weight $net {0 0} }
+        set counts [dict get $weight $net]
+        lset counts $side [expr {[lindex $counts $side] + 1}]
+        dict set weight $net $counts
+    }
+    set order {}
+    dict for {net xs} $spread {
+        lassign [dict get $weight $net] count_low count_high
+        lappend order [list $net [expr {$count_low + $count_high}] [expr {$count_high > $count_low ? "high" : "low"}]]
+    }
+    set stacks(low) {}
+    set stacks(high) {}
+    set assigned [dict create]
+    foreach entry [lsort -integer -decreasing -index 1 $order] {
+        lassign $entry net count side
+        set xs [dict get $spread $net]
+        set left [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+        set right [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
+        set chosen -1
+        for {set k 0} {$k < [llength $stacks($side)]} {incr k} {
+            set free 1
+            foreach span [lindex $stacks($side) $k] {
+                lassign $span a b
+                if {$left < $b + 0.3 && $a < $right + 0.3} { set free 0; break }
+            }
+            if {$free} { set chosen $k; break }
+        }
+        if {$chosen < 0} { set chosen [llength $stacks($side)]; lappend stacks($side) {} }
+        set spans [lindex $stacks($side) $chosen]
+        lappend spans [list $left $right]
+        lset stacks($side) $chosen $spans
+        dict set assigned $net [list $side $chosen $left $right]
+    }
+    set count [expr {[llength $stacks(low)] + [llength $stacks(high)]}]
+    set result [dict create]
+    dict for {net entry} $assigned {
+        lassign $entry side k left right
+        dict set result $net [list [expr {$side eq "low" ? $k : $count - 1 - $k}] $left $right]
+    }
+    return [list $count $result]
+}
+lassign [assign_tracks $spread(a) $terminals(a) res] tracks(a) track(a)
+lassign [assign_tracks $spread(b) $terminals(b) pair] tracks(b) track(b)
 
 proc row_height {row} {
     global placed
@@ -379,23 +426,30 @@ proc row_height {row} {
     return $height
 }
 
-# heights: NMOS row, its ring, the channel, then the PMOS row facing it inside the well
-set ring_w 0.42
+# heights: resistors, channel a, tails, the shared substrate strip, input pairs, the
+# substrate ring, channel b, then the PMOS row inside its own well ring
 set base(n) 0.0
-set body(n) 1.1
-set ring_top(n) [expr {$body(n) + [row_height n] + 0.53 + 0.35}]
-set channel [expr {$ring_top(n) + $ring_w + 0.5 + $track_w / 2}]
-set well_bottom [expr {$channel + ($tracks - 1) * $track_pitch + $track_w / 2 + 0.5}]
+set body(res) 1.1
+set channel(a) [expr {$body(res) + [row_height res] + 1.0}]
+set body(tail) [expr {$channel(a) + ($tracks(a) - 1) * $track_pitch + 1.2}]
+set strip [expr {$body(tail) + [row_height tail] + 0.6}]
+set rail_edge(tail) [expr {$strip - 0.08}]
+set rail_edge(pair) [expr {$strip + 0.5}]
+set body(pair) [expr {$strip + 1.1}]
+set ring_top(n) [expr {$body(pair) + [row_height pair] + 0.53 + 0.35}]
+set channel(b) [expr {$ring_top(n) + $ring_w + 0.5 + $track_w / 2}]
+set well_bottom [expr {$channel(b) + ($tracks(b) - 1) * $track_pitch + $track_w / 2 + 0.5}]
 set base(p) [expr {$well_bottom + 0.3}]
 set body(p) [expr {$base(p) + $ring_w + 0.35 + 0.53}]
 set ring_top(p) [expr {$body(p) + [row_height p] + 0.6}]
 set well_top [expr {$ring_top(p) + $ring_w + 0.3}]
-set right_edge [expr {max($cursor(n), $cursor(p)) + 1.4}]
+set right_edge [expr {[tcl::mathfunc::max {*}[lmap row $row_names {set cursor($row)}]] + 1.4}]
 set left_edge -1.2
 
-proc track_y {net} {
-    global track channel track_pitch
-    return [expr {$channel + [lindex [dict get $track $net] 0] * $track_pitch}]
+proc track_y {side net} {
+    global channel track_pitch
+    upvar #0 track($side) tracks_here
+    return [expr {$channel($side) + [lindex [dict get $tracks_here $net] 0] * $track_pitch}]
 }
 
 load hurla_asdm_core
@@ -403,35 +457,39 @@ box values 0 0 0 0
 select top cell
 erase
 
-# guard rings: substrate taps around the NMOS row, well taps around the PMOS row, each
-# tied to its rail on the side away from the channel
-foreach row {n p} tap {psd nsd} contact {psc nsc} {
-    set y1 $base($row)
-    set y2 [expr {$ring_top($row) + $ring_w}]
-    set x1 $left_edge
-    set x2 $right_edge
+proc tap_bar {tap contact x1 y1 x2 y2} {
+    global ring_w
     set c1 [expr {($ring_w - 0.17) / 2}]
-    set c2 [expr {$c1 + 0.17}]
-    foreach layer [list $tap locali] {
-        rect $layer $x1 $y1 $x2 [expr {$y1 + $ring_w}]
-        rect $layer $x1 [expr {$y2 - $ring_w}] $x2 $y2
-        rect $layer $x1 $y1 [expr {$x1 + $ring_w}] $y2
-        rect $layer [expr {$x2 - $ring_w}] $y1 $x2 $y2
-    }
-    rect $contact [expr {$x1 + $c1}] [expr {$y1 + $c1}] [expr {$x2 - $c1}] [expr {$y1 + $c2}]
-    rect $contact [expr {$x1 + $c1}] [expr {$y2 - $c2}] [expr {$x2 - $c1}] [expr {$y2 - $c1}]
-    rect $contact [expr {$x1 + $c1}] [expr {$y1 + $c1}] [expr {$x1 + $c2}] [expr {$y2 - $c1}]
-    rect $contact [expr {$x2 - $c2}] [expr {$y1 + $c1}] [expr {$x2 - $c1}] [expr {$y2 - $c1}]
-    if {$row eq "n"} {
-        rect viali [expr {$x1 + $c1}] [expr {$y1 + $c1}] [expr {$x2 - $c1}] [expr {$y1 + $c2}]
-        rect metal1 $x1 [expr {$y1 - 0.1}] $x2 [expr {$y1 + 0.5}]
-        set rail_edge(n) [expr {$y1 + 0.5}]
+    rect $tap $x1 $y1 $x2 $y2
+    rect locali $x1 $y1 $x2 $y2
+    if {$x2 - $x1 > $y2 - $y1} {
+        rect $contact [expr {$x1 + $c1}] [expr {$y1 + $c1}] [expr {$x2 - $c1}] [expr {$y2 - $c1}]
     } else {
-        rect viali [expr {$x1 + $c1}] [expr {$y2 - $c2}] [expr {$x2 - $c1}] [expr {$y2 - $c1}]
-        rect metal1 $x1 [expr {$y2 - 0.5}] $x2 [expr {$y2 + 0.1}]
-        set rail_edge(p) [expr {$y2 - 0.5}]
+        rect $contact [expr {$x1 + $c1}] [expr {$y1 + $c1}] [expr {$x2 - $c1}] [expr {$y2 - $c1}]
     }
 }
+
+# guard rings: substrate taps around the NMOS rows with a strip between them, well taps
+# around the PMOS row, each tied to its rail on metal1
+set ring(n) [list $base(n) [expr {$ring_top(n) + $ring_w}]]
+set ring(p) [list $base(p) [expr {$ring_top(p) + $ring_w}]]
+foreach kind {n p} tap {psd nsd} contact {psc nsc} {
+    lassign $ring($kind) y1 y2
+    tap_bar $tap $contact $left_edge $y1 $right_edge [expr {$y1 + $ring_w}]
+    tap_bar $tap $contact $left_edge [expr {$y2 - $ring_w}] $right_edge $y2
+    tap_bar $tap $contact $left_edge $y1 [expr {$left_edge + $ring_w}] $y2
+    tap_bar $tap $contact [expr {$right_edge - $ring_w}] $y1 $right_edge $y2
+}
+tap_bar psd psc $left_edge $strip $right_edge [expr {$strip + $ring_w}]
+set c1 [expr {($ring_w - 0.17) / 2}]
+foreach {y1 y2 m1 m2} [list \
+        $base(n) [expr {$base(n) + $ring_w}] [expr {$base(n) - 0.1}] [expr {$base(n) + 0.5}] \
+        $strip [expr {$strip + $ring_w}] [expr {$strip - 0.08}] [expr {$strip + 0.5}] \
+        [expr {$ring_top(p)}] [expr {$ring_top(p) + $ring_w}] [expr {$ring_top(p) + $ring_w - 0.5}] [expr {$ring_top(p) + $ring_w + 0.1}]] {
+    rect viali [expr {$left_edge + $c1}] [expr {$y1 + $c1}] [expr {$right_edge - $c1}] [expr {$y2 - $c1}]
+    rect metal1 $left_edge $m1 $right_edge $m2
+}
+set rail_edge(p) [expr {$ring_top(p) + $ring_w - 0.5}]
 rect nwell [expr {$left_edge - 0.3}] $well_bottom [expr {$right_edge + 0.3}] $well_top
 
 # via stack from metal1 to metal3, centred at x y
@@ -442,14 +500,15 @@ proc stack {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-# devices: NMOS straps above the diffusion, PMOS straps below it, both facing the channel
-set diff(n) ndiff
-set diff(p) pdiff
-set diffc(n) ndiffc
-set diffc(p) pdiffc
+# devices: straps and terminals on the side that faces the row's channel
+array set diff  {n ndiff p pdiff}
+array set diffc {n ndiffc p pdiffc}
 set risers {}
-foreach row {n p} {
+foreach row $row_names {
     set r [rail $row]
+    set kind $row_kind($row)
+    set facing $row_facing($row)
+    set side $row_channel($row)
     set y0 $body($row)
     foreach item $placed($row) {
         set x [dict get $item x]
@@ -461,7 +520,7 @@ foreach row {n p} {
                 rect xpc $head $y0 [expr {$head + 2.16}] $y1
                 rect viali [expr {$head + 0.085}] [expr {$y0 + 0.08}] [expr {$head + 2.075}] [expr {$y1 - 0.08}]
                 rect metal1 [expr {$head + 0.025}] [expr {$y0 + 0.05}] [expr {$head + 2.135}] [expr {$y1 - 0.05}]
-                lappend risers [list $row $net [expr {$head + 1.08}] $y0]
+                lappend risers [list up $side $net [expr {$head + 1.08}] $y0]
             }
             rect xhrpoly [expr {$x + 2.16}] $y0 [expr {$x + 2.16 + $body_l}] $y1
             continue
@@ -470,29 +529,29 @@ foreach row {n p} {
         set l [dict get $item l]
         set nets [dict get $item nets]
         set nf [expr {[llength $nets] - 1}]
-        set width [island_width $item]
-        set pitch [expr {[sd_width $item] + $l}]
+        set width [island_width $row $item]
+        set pitch [expr {[sd_width $row $l] + $l}]
         set top [expr {$y0 + $wf}]
-        if {$row eq "n"} {
+        if {$facing eq "up"} {
             set strap [expr {$top + 0.2}]
             set far [expr {$y0 - 0.13}]
         } else {
             set strap [expr {$y0 - 0.53}]
             set far [expr {$top + 0.13}]
         }
-        set xc [gate_x $item]
-        rect $diff($row) $x $y0 [expr {$x + $width}] $top
+        set xc [gate_x $row $item]
+        rect $diff($kind) $x $y0 [expr {$x + $width}] $top
         for {set i 0} {$i < $nf} {incr i} {
-            set xg [expr {$x + [sd_width $item] + $i * $pitch}]
+            set xg [expr {$x + [sd_width $row $l] + $i * $pitch}]
             rect poly $xg [expr {min($far, $y0)}] [expr {$xg + $l}] [expr {max($far, $top)}]
-            if {$row eq "n"} {
+            if {$facing eq "up"} {
                 rect poly $xg $top [expr {$xg + $l}] $strap
             } else {
                 rect poly $xg [expr {$strap + 0.33}] [expr {$xg + $l}] $y0
             }
             rect [dict get $item type] $xg $y0 [expr {$xg + $l}] $top
         }
-        rect poly [expr {$x + [sd_width $item]}] $strap [expr {$xc + 0.165}] [expr {$strap + 0.33}]
+        rect poly [expr {$x + [sd_width $row $l]}] $strap [expr {$xc + 0.165}] [expr {$strap + 0.33}]
         rect pc [expr {$xc - 0.085}] [expr {$strap + 0.08}] [expr {$xc + 0.085}] [expr {$strap + 0.25}]
         rect locali [expr {$xc - 0.165}] [expr {$strap + 0.04}] [expr {$xc + 0.165}] [expr {$strap + 0.29}]
         rect viali [expr {$xc - 0.085}] [expr {$strap + 0.08}] [expr {$xc + 0.085}] [expr {$strap + 0.25}]
@@ -501,50 +560,54 @@ foreach row {n p} {
         set pad [expr {$strap + 0.165}]
         if {$gate eq $r} {
             rect metal1 [expr {$xc - $riser_w / 2}] [expr {min($rail_edge($row), $pad)}] [expr {$xc + $riser_w / 2}] [expr {max($rail_edge($row), $pad)}]
-        } elseif {$row eq "n"} {
-            lappend risers [list n $gate $xc [expr {$strap + 0.05}]]
+        } elseif {$facing eq "up"} {
+            lappend risers [list up $side $gate $xc [expr {$strap + 0.05}]]
         } else {
-            lappend risers [list p $gate $xc $pad]
+            lappend risers [list down $side $gate $xc $pad]
         }
         set i 0
         foreach net $nets {
-            set xs [stripe_x $item $i]
-            rect $diffc($row) [expr {$xs - 0.085}] [expr {$y0 + 0.06}] [expr {$xs + 0.085}] [expr {$top - 0.06}]
+            set xs [stripe_x $row $item $i]
+            rect $diffc($kind) [expr {$xs - 0.085}] [expr {$y0 + 0.06}] [expr {$xs + 0.085}] [expr {$top - 0.06}]
             rect locali [expr {$xs - 0.085}] [expr {$y0 - 0.02}] [expr {$xs + 0.085}] [expr {$top + 0.02}]
             rect viali [expr {$xs - 0.085}] [expr {$y0 + 0.06}] [expr {$xs + 0.085}] [expr {$top - 0.06}]
             rect metal1 [expr {$xs - 0.115}] $y0 [expr {$xs + 0.115}] $top
             if {$net eq $r} {
                 rect metal1 [expr {$xs - $riser_w / 2}] [expr {min($rail_edge($row), $y0)}] [expr {$xs + $riser_w / 2}] [expr {max($rail_edge($row), $top)}]
-            } elseif {$row eq "n"} {
-                lappend risers [list n $net $xs $y0]
+            } elseif {$facing eq "up"} {
+                lappend risers [list up $side $net $xs $y0]
             } else {
                 set y [expr {$y0 - 0.25}]
                 rect metal1 [expr {$xs - 0.115}] $y [expr {$xs + 0.115}] $y0
-                lappend risers [list p $net $xs $y]
+                lappend risers [list down $side $net $xs $y]
             }
             incr i
         }
     }
 }
 
-# channel: metal2 tracks, metal1 risers from the NMOS row, metal3 drops from the PMOS row
-dict for {net span} $track {
-    lassign $span k left right
-    set y [track_y $net]
-    rect metal2 $left [expr {$y - $track_w / 2}] $right [expr {$y + $track_w / 2}]
+# channels: metal2 tracks, metal1 risers from the row below, metal1 or metal3 drops from
+# the row above
+set metal3 {}
+foreach side {a b} {
+    dict for {net span} $track($side) {
+        lassign $span k left right
+        set y [track_y $side $net]
+        rect metal2 $left [expr {$y - $track_w / 2}] $right [expr {$y + $track_w / 2}]
+    }
 }
-# A PMOS drop stays on metal1 unless an NMOS riser at the same x climbs past its track,
-# where it changes to metal3 through a via stack.
+# A drop stays on metal1 unless a riser at the same x climbs past its track, where it
+# changes to metal3 through a via stack.
 set climbs {}
 set blocked_count 0
 foreach riser $risers {
-    lassign $riser row net x y
-    if {$row eq "n"} { lappend climbs [list $x [track_y $net]] }
+    lassign $riser facing side net x y
+    if {$facing eq "up"} { lappend climbs [list $side $x [track_y $side $net]] }
 }
 foreach riser $risers {
-    lassign $riser row net x y
-    set yt [track_y $net]
-    if {$row eq "n"} {
+    lassign $riser facing side net x y
+    set yt [track_y $side $net]
+    if {$facing eq "up"} {
         rect metal1 [expr {$x - $wire_w / 2}] $y [expr {$x + $wire_w / 2}] [expr {$yt + 0.2}]
         rect metal1 [expr {$x - 0.13}] [expr {$yt - 0.16}] [expr {$x + 0.13}] [expr {$yt + 0.16}]
         rect via1 [expr {$x - 0.13}] [expr {$yt - 0.13}] [expr {$x + 0.13}] [expr {$yt + 0.13}]
@@ -552,18 +615,52 @@ foreach riser $risers {
     }
     set blocked 0
     foreach climb $climbs {
-        lassign $climb xn yn
-        if {abs($xn - $x) < 0.45 && $yn > $yt - 0.5} { set blocked 1; break }
+        lassign $climb cs xn yn
+        if {$cs eq $side && abs($xn - $x) < 0.45 && $yn > $yt - 0.5} { set blocked 1; break }
     }
     if {$blocked} {
         incr blocked_count
         stack $x $y
-        rect metal3 [expr {$x - $stack_w / 2}] [expr {$yt - 0.2}] [expr {$x + $stack_w / 2}] [expr {$y + 0.17}]
+        set box [list [expr {$x - $stack_w / 2}] [expr {$yt - 0.2}] [expr {$x + $stack_w / 2}] [expr {$y + 0.17}]]
+        rect metal3 {*}$box
+        lappend metal3 $box
         rect via2 [expr {$x - 0.14}] [expr {$yt - 0.14}] [expr {$x + 0.14}] [expr {$yt + 0.14}]
     } else {
         rect metal1 [expr {$x - $wire_w / 2}] [expr {$yt - 0.2}] [expr {$x + $wire_w / 2}] $y
         rect metal1 [expr {$x - 0.13}] [expr {$yt - 0.16}] [expr {$x + 0.13}] [expr {$yt + 0.16}]
         rect via1 [expr {$x - 0.13}] [expr {$yt - 0.13}] [expr {$x + 0.13}] [expr {$yt + 0.13}]
+    }
+}
+
+# climbs between the channels on metal3, moved along the shared span until clear
+proc clear {x1 y1 x2 y2} {
+    global metal3
+    foreach shape $metal3 {
+        lassign $shape a1 b1 a2 b2
+        if {$x1 < $a2 + 0.3 && $a1 < $x2 + 0.3 && $y1 < $b2 + 0.3 && $b1 < $y2 + 0.3} { return 0 }
+    }
+    return 1
+}
+dict for {net x} $jumpers {
+    set ya [track_y a $net]
+    set yb [track_y b $net]
+    lassign [dict get $track(a) $net] k la ra
+    lassign [dict get $track(b) $net] k lb rb
+    set low [expr {max($la, $lb) + 0.2}]
+    set high [expr {min($ra, $rb) - 0.2}]
+    set found 0
+    for {set step 0} {$step < 400 && !$found} {incr step} {
+        foreach candidate [list [expr {$x + $step * 0.05}] [expr {$x - $step * 0.05}]] {
+            if {$candidate < $low || $candidate > $high} { continue }
+            set box [list [expr {$candidate - $stack_w / 2}] [expr {$ya - 0.2}] [expr {$candidate + $stack_w / 2}] [expr {$yb + 0.2}]]
+            if {[clear {*}$box]} { set found 1; break }
+        }
+    }
+    if {!$found} { puts "no clear climb for $net"; quit -noprompt }
+    rect metal3 {*}$box
+    lappend metal3 $box
+    foreach y [list $ya $yb] {
+        rect via2 [expr {$candidate - 0.14}] [expr {$y - 0.14}] [expr {$candidate + 0.14}] [expr {$y + 0.14}]
     }
 }
 
@@ -575,18 +672,21 @@ proc port_label {name layer x y} {
 set order 1
 foreach name {vdd vss xp xn en hys_2 hys_1 hys_0 nbias pwmp pwmn} {
     if {$name eq "vss"} {
-        port_label vss metal1 [expr {$left_edge + 0.5}] [expr {$base(n) + 0.43}]
+        port_label vss metal1 [expr {$left_edge + 0.5}] [expr {$base(n) + 0.2}]
     } elseif {$name eq "vdd"} {
         port_label vdd metal1 [expr {$left_edge + 0.5}] [expr {$well_top - 0.3 - 0.03}]
     } else {
-        port_label $name metal2 [expr {[lindex [dict get $track $name] 1] + 0.03}] [track_y $name]
+        set side [expr {[dict exists $track(b) $name] ? "b" : "a"}]
+        port_label $name metal2 [expr {[lindex [dict get $track($side) $name] 1] + 0.03}] [track_y $side $name]
     }
     port make $order
     incr order
 }
 
 select top cell
-puts "hurla_asdm_core: [format %.2f [expr {$right_edge - $left_edge}]] um by [format %.2f [expr {$well_top - $base(n) + 0.1}]] um, $tracks tracks, $blocked_count PMOS drops on metal3"
+set width [expr {$right_edge - $left_edge}]
+set height [expr {$well_top - $base(n) + 0.1}]
+puts "hurla_asdm_core: [format %.2f $width] um by [format %.2f $height] um, tracks $tracks(a) and $tracks(b), $blocked_count drops and [dict size $jumpers] climbs on metal3"
 file mkdir [file dirname $out]
 gds write $out
 quit -noprompt
