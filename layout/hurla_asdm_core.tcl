@@ -42,6 +42,7 @@ set wire_w 0.14
 set stack_w 0.34
 set stack_pitch 0.66
 set ring_w 0.42
+set pad_h 0.5
 
 # Rows from the bottom: degeneration resistors and tails face channel a, input pairs,
 # driver NMOS and every PMOS face channel b. The two NMOS rows share one substrate strip.
@@ -75,9 +76,9 @@ proc resistor {l a b} {
     dict lappend column res [dict create kind res type res l $l nets [list $a $b]]
 }
 
-proc next_column {} {
+proc next_column {{align centre}} {
     global columns column
-    if {[dict size $column]} { lappend columns $column }
+    if {[dict size $column]} { lappend columns [list $align $column] }
     set column [dict create]
 }
 
@@ -143,38 +144,42 @@ proc preamp {name inp inn outp outn nbias} {
     next_column
 }
 
-# Schmitt trigger: trim code, its switches, the tail and the degeneration in one column,
-# then the input pair under the hysteresis branches and loads
-proc schmitt {name inp inn outp outn nbias en hys} {
+# Schmitt trigger: input pair under its loads, left aligned to meet the preamplifier, and
+# the hysteresis branches towards the driver; the trim code and its switches are placed
+# apart, past the driver, because their nets are static or only set a branch's current
+proc schmitt {name inp inn outp outn nbias en} {
     global sch_in_w sch_in_l sch_in_fpu sch_tail_w sch_tail_l sch_tail_m sch_tail_fpu sch_deg_l
     global sch_diode_w sch_diode_l sch_diode_fpu sch_cross_w sch_cross_l sch_cross_fpu
-    global sch_switch_w sch_branch_w sch_code_n_w sch_code_p_w sch_enable_w sch_logic_l
-    resistor $sch_deg_l ${name}_srcp ${name}_srcn
+    global sch_branch_w sch_enable_w sch_logic_l
     pairs tail std $sch_tail_l [list [list $sch_tail_w $sch_tail_m $sch_tail_fpu \
         [list ${name}_srcn $nbias vss] [list ${name}_srcp $nbias vss]]]
-    foreach bit {2 1 0} {
+    resistor $sch_deg_l ${name}_srcp ${name}_srcn
+    pairs pair lvt $sch_in_l [list [list $sch_in_w 1 $sch_in_fpu \
+        [list $outn $inp ${name}_srcn] [list $outp $inn ${name}_srcp]]]
+    pairs p std $sch_diode_l [list \
+        [list $sch_diode_w 1 $sch_diode_fpu [list $outn $outn vdd] [list $outp $outp vdd]] \
+        [list $sch_cross_w 1 $sch_cross_fpu [list $outn $outp vdd] [list $outp $outn vdd]]]
+    device p std $sch_enable_w $sch_logic_l $outp $en vdd
+    device p std $sch_enable_w $sch_logic_l $outn $en vdd
+    foreach bit {0 1 2} {
+        device p std [lindex $sch_branch_w $bit] $sch_logic_l $outn $outp ${name}_src${bit}n
+        device p std [lindex $sch_branch_w $bit] $sch_logic_l $outp $outn ${name}_src${bit}p
+    }
+    next_column left
+}
+
+proc schmitt_code {name hys} {
+    global sch_switch_w sch_code_n_w sch_code_p_w sch_logic_l
+    foreach bit {0 1 2} {
+        device p std [lindex $sch_switch_w $bit] $sch_logic_l ${name}_src${bit}n ${name}_hys_b$bit vdd
+        device p std [lindex $sch_switch_w $bit] $sch_logic_l ${name}_src${bit}p ${name}_hys_b$bit vdd
+    }
+    foreach bit {0 1 2} {
         set code [lindex $hys [expr {2 - $bit}]]
         set code_b ${name}_hys_b$bit
         device pair std $sch_code_n_w $sch_logic_l $code_b $code vss
         device p std $sch_code_p_w $sch_logic_l $code_b $code vdd
     }
-    foreach bit {2 1 0} {
-        device p std [lindex $sch_switch_w $bit] $sch_logic_l ${name}_src${bit}n ${name}_hys_b$bit vdd
-        device p std [lindex $sch_switch_w $bit] $sch_logic_l ${name}_src${bit}p ${name}_hys_b$bit vdd
-    }
-    next_column
-
-    pairs pair lvt $sch_in_l [list [list $sch_in_w 1 $sch_in_fpu \
-        [list $outn $inp ${name}_srcn] [list $outp $inn ${name}_srcp]]]
-    foreach bit {2 1 0} {
-        device p std [lindex $sch_branch_w $bit] $sch_logic_l $outn $outp ${name}_src${bit}n
-        device p std [lindex $sch_branch_w $bit] $sch_logic_l $outp $outn ${name}_src${bit}p
-    }
-    device p std $sch_enable_w $sch_logic_l $outp $en vdd
-    device p std $sch_enable_w $sch_logic_l $outn $en vdd
-    pairs p std $sch_diode_l [list \
-        [list $sch_cross_w 1 $sch_cross_fpu [list $outn $outp vdd] [list $outp $outn vdd]] \
-        [list $sch_diode_w 1 $sch_diode_fpu [list $outn $outn vdd] [list $outp $outp vdd]]]
     next_column
 }
 
@@ -238,8 +243,9 @@ proc driver {name inp inn en pwmp pwmn} {
 # floorplan: stages side by side in signal order
 preamp xpre1 xp xn a1p a1n nbias
 preamp xpre2 a1p a1n a2p a2n nbias
-schmitt xschmitt a2p a2n sp sn nbias en {hys_2 hys_1 hys_0}
+schmitt xschmitt a2p a2n sp sn nbias en
 driver xdriver sp sn en pwmp pwmn
+schmitt_code xschmitt {hys_2 hys_1 hys_0}
 
 # down-facing rows may drop on metal3 from via stacks, so their pitch must hold a stack
 proc sd_width {row l} {
@@ -293,7 +299,8 @@ foreach row $row_names {
     set last($row) ""
     set placed($row) {}
 }
-foreach part $columns {
+foreach entry $columns {
+    lassign $entry align part
     set start 0.0
     set widest 0.0
     foreach row [dict keys $part] {
@@ -310,7 +317,8 @@ foreach part $columns {
         set widest [expr {max($widest, $width)}]
     }
     foreach row [dict keys $part] {
-        set x [expr {$start + ($widest - $row_width($row)) / 2}]
+        set x $start
+        if {$align eq "centre"} { set x [expr {$start + ($widest - $row_width($row)) / 2}] }
         set previous ""
         foreach item [dict get $part $row] {
             set x [grid [expr {$x + [gap $row $previous [dict get $item type]]}]]
@@ -570,12 +578,18 @@ foreach row $row_names {
             set xs [stripe_x $row $item $i]
             rect $diffc($kind) [expr {$xs - 0.085}] [expr {$y0 + 0.06}] [expr {$xs + 0.085}] [expr {$top - 0.06}]
             rect locali [expr {$xs - 0.085}] [expr {$y0 - 0.02}] [expr {$xs + 0.085}] [expr {$top + 0.02}]
-            rect viali [expr {$xs - 0.085}] [expr {$y0 + 0.06}] [expr {$xs + 0.085}] [expr {$top - 0.06}]
-            rect metal1 [expr {$xs - 0.115}] $y0 [expr {$xs + 0.115}] $top
+
+            # metal1 only at the stripe's end that faces where the net goes
+            set toward_top [expr {($net eq $r) == ($facing eq "down")}]
+            set pad [expr {min($pad_h, $wf)}]
+            set p1 [expr {$toward_top ? $top - $pad : $y0}]
+            set p2 [expr {$toward_top ? $top : $y0 + $pad}]
+            rect viali [expr {$xs - 0.085}] [expr {$p1 + 0.06}] [expr {$xs + 0.085}] [expr {$p2 - 0.06}]
+            rect metal1 [expr {$xs - 0.115}] $p1 [expr {$xs + 0.115}] $p2
             if {$net eq $r} {
-                rect metal1 [expr {$xs - $riser_w / 2}] [expr {min($rail_edge($row), $y0)}] [expr {$xs + $riser_w / 2}] [expr {max($rail_edge($row), $top)}]
+                rect metal1 [expr {$xs - $riser_w / 2}] [expr {min($rail_edge($row), $p1)}] [expr {$xs + $riser_w / 2}] [expr {max($rail_edge($row), $p2)}]
             } elseif {$facing eq "up"} {
-                lappend risers [list up $side $net $xs $y0]
+                lappend risers [list up $side $net $xs $p1]
             } else {
                 set y [expr {$y0 - 0.25}]
                 rect metal1 [expr {$xs - 0.115}] $y [expr {$xs + 0.115}] $y0
