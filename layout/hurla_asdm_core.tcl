@@ -43,14 +43,19 @@ set stack_w 0.34
 set stack_pitch 0.66
 set ring_w 0.42
 set pad_h 0.5
+set ring_gap 0.2
+set well_gap 0.5
+# room beside each trim inverter's NMOS, whose gate and drain both climb to channel c
+set code_space 0.6
 
 # Rows from the bottom: degeneration resistors and tails face channel a, input pairs,
-# driver NMOS and every PMOS face channel b. The two NMOS rows share one substrate strip.
-set row_names {res tail pair p}
-array set row_kind    {res res  tail n    pair n   p p}
-array set row_facing  {res up   tail down pair up  p down}
-array set row_channel {res a    tail a    pair b   p b}
-array set finger_max  {res 1    tail 6    pair 6   p 4}
+# driver NMOS and the signal PMOS face channel b, and the trim PMOS face channel c on top.
+# Rows back to back share one tap strip.
+set row_names {res tail pair p trim}
+array set row_kind    {res res  tail n    pair n   p p     trim p}
+array set row_facing  {res up   tail down pair up  p down  trim up}
+array set row_channel {res a    tail a    pair b   p b     trim c}
+array set finger_max  {res 1    tail 6    pair 6   p 4     trim 4}
 
 if {![info exists out]} { set out build/layout/hurla_asdm_core.gds }
 
@@ -66,9 +71,17 @@ proc rect {layer x1 y1 x2 y2} {
 set columns {}
 set column [dict create]
 
+# An island whose first stripe goes to the rail takes its gate contact beside that stripe,
+# on the channel side, where no terminal of its own passes; others take it on the right.
 proc island {row type wf l nets gate} {
     global column
-    dict lappend column $row [dict create kind mos type $type wf [grid $wf] l $l nets $nets gate $gate]
+    set pad [expr {[lindex $nets 0] eq [rail $row] ? "left" : "right"}]
+    dict lappend column $row [dict create kind mos type $type wf [grid $wf] l $l nets $nets gate $gate pad $pad]
+}
+
+proc space {row width} {
+    global column
+    dict lappend column $row [dict create kind space type space width $width]
 }
 
 proc resistor {l a b} {
@@ -108,7 +121,8 @@ proc device {row flavour w l d g s {nf 1}} {
     island $row [fettype $row $flavour] [expr {double($w) / $fingers}] $l [alternate $s $d $fingers] $g
 }
 
-# matched pairs side by side, each in ABBA, with one dummy at each end of the group
+# matched pairs side by side, each in ABBA with its two middle units as one island, and
+# one dummy at each end of the group
 proc pairs {row flavour l specs} {
     set type [fettype $row $flavour]
     set r [rail $row]
@@ -116,7 +130,7 @@ proc pairs {row flavour l specs} {
     foreach spec $specs {
         lassign $spec w m fpu a b
         set wf [expr {double($w) * $m / (2 * $fpu)}]
-        foreach device [list $a $b $b $a] { lappend units [list $wf $fpu $device] }
+        lappend units [list $wf $fpu $a] [list $wf [expr {2 * $fpu}] $b] [list $wf $fpu $a]
     }
     set first [lindex $units 0 0]
     set last [lindex $units end 0]
@@ -144,13 +158,12 @@ proc preamp {name inp inn outp outn nbias} {
     next_column
 }
 
-# Schmitt trigger: input pair under its loads, left aligned to meet the preamplifier, and
-# the hysteresis branches towards the driver; the trim code and its switches are placed
-# apart, past the driver, because their nets are static or only set a branch's current
-proc schmitt {name inp inn outp outn nbias en} {
+# Schmitt trigger: input pair under its loads, left aligned to meet the preamplifier, the
+# hysteresis branches towards the driver, and the trim code with its switches above them
+proc schmitt {name inp inn outp outn nbias en hys} {
     global sch_in_w sch_in_l sch_in_fpu sch_tail_w sch_tail_l sch_tail_m sch_tail_fpu sch_deg_l
     global sch_diode_w sch_diode_l sch_diode_fpu sch_cross_w sch_cross_l sch_cross_fpu
-    global sch_branch_w sch_enable_w sch_logic_l
+    global sch_switch_w sch_branch_w sch_code_n_w sch_code_p_w sch_enable_w sch_logic_l code_space
     pairs tail std $sch_tail_l [list [list $sch_tail_w $sch_tail_m $sch_tail_fpu \
         [list ${name}_srcn $nbias vss] [list ${name}_srcp $nbias vss]]]
     resistor $sch_deg_l ${name}_srcp ${name}_srcn
@@ -162,28 +175,25 @@ proc schmitt {name inp inn outp outn nbias en} {
     device p std $sch_enable_w $sch_logic_l $outp $en vdd
     device p std $sch_enable_w $sch_logic_l $outn $en vdd
     foreach bit {0 1 2} {
-        device p std [lindex $sch_branch_w $bit] $sch_logic_l $outn $outp ${name}_src${bit}n
-        device p std [lindex $sch_branch_w $bit] $sch_logic_l $outp $outn ${name}_src${bit}p
-    }
-    next_column left
-}
-
-proc schmitt_code {name hys} {
-    global sch_switch_w sch_code_n_w sch_code_p_w sch_logic_l
-    foreach bit {0 1 2} {
-        device p std [lindex $sch_switch_w $bit] $sch_logic_l ${name}_src${bit}n ${name}_hys_b$bit vdd
-        device p std [lindex $sch_switch_w $bit] $sch_logic_l ${name}_src${bit}p ${name}_hys_b$bit vdd
+        set branch [lindex $sch_branch_w $bit]
+        device p std $branch $sch_logic_l $outn $outp ${name}_src${bit}n
+        device p std $branch $sch_logic_l $outp $outn ${name}_src${bit}p
     }
     foreach bit {0 1 2} {
         set code [lindex $hys [expr {2 - $bit}]]
         set code_b ${name}_hys_b$bit
+        set switch [lindex $sch_switch_w $bit]
+        device trim std $switch $sch_logic_l ${name}_src${bit}n $code_b vdd
+        device trim std $switch $sch_logic_l ${name}_src${bit}p $code_b vdd
+        device trim std $sch_code_p_w $sch_logic_l $code_b $code vdd
+        space pair $code_space
         device pair std $sch_code_n_w $sch_logic_l $code_b $code vss
-        device p std $sch_code_p_w $sch_logic_l $code_b $code vdd
     }
-    next_column
+    next_column {left trim right}
 }
 
-# driver: each column holds one gate of both sides, NMOS under PMOS
+# driver: level shifts and inverters of both sides share a column each, then each side's
+# nand and nor and its output stage; NMOS under PMOS
 proc driver {name inp inn en pwmp pwmn} {
     global drv_en_n_w drv_en_p_w drv_level_p_w drv_level_n_w drv_off_w drv_inv_n_w drv_inv_p_w
     global drv_nand_w drv_nor_p_w drv_nor_n_w drv_out_p_w drv_out_n_w drv_out_nf drv_l
@@ -243,9 +253,8 @@ proc driver {name inp inn en pwmp pwmn} {
 # floorplan: stages side by side in signal order
 preamp xpre1 xp xn a1p a1n nbias
 preamp xpre2 a1p a1n a2p a2n nbias
-schmitt xschmitt a2p a2n sp sn nbias en
+schmitt xschmitt a2p a2n sp sn nbias en {hys_2 hys_1 hys_0}
 driver xdriver sp sn en pwmp pwmn
-schmitt_code xschmitt {hys_2 hys_1 hys_0}
 
 # down-facing rows may drop on metal3 from via stacks, so their pitch must hold a stack
 proc sd_width {row l} {
@@ -262,6 +271,7 @@ proc contact_offset {row} {
 }
 
 proc island_width {row item} {
+    if {[dict get $item kind] eq "space"} { return [dict get $item width] }
     if {[dict get $item kind] eq "res"} {
         return [expr {4.32 + [dict get $item l] - 0.16}]
     }
@@ -276,24 +286,37 @@ proc stripe_x {row item i} {
 }
 
 proc gate_x {row item} {
+    if {[dict get $item pad] eq "left"} { return [stripe_x $row $item 0] }
     return [expr {[dict get $item x] + [island_width $row $item] + [contact_offset $row]}]
 }
 
-proc gap {row previous type} {
-    global gap_same gap_type gap_res
+proc kind_of {item} {
+    if {[dict get $item kind] eq "res"} { return {res left} }
+    if {[dict get $item kind] eq "space"} { return {space left} }
+    return [list [dict get $item type] [dict get $item pad]]
+}
+
+proc gap {row previous next} {
+    global gap_same gap_type gap_res row_kind
     if {$previous eq ""} { return 0.0 }
-    if {$type eq "res" || $previous eq "res"} {
+    lassign $previous previous pad
+    set type [lindex $next 0]
+    if {$type eq "space" || $previous eq "space"} {
+        set gap 0.0
+    } elseif {$type eq "res" || $previous eq "res"} {
         set gap $gap_res
     } elseif {$type ne $previous} {
         set gap $gap_type
     } else {
-        set gap [expr {$row eq "p" ? $gap_same + 0.15 : $gap_same}]
+        set gap [expr {$row_kind($row) eq "p" ? $gap_same + 0.15 : $gap_same}]
     }
-    if {$previous ne "res"} { set gap [expr {$gap + [contact_offset $row]}] }
+    if {$pad eq "right"} { set gap [expr {$gap + [contact_offset $row]}] }
+    if {$pad eq "right" && [lindex $next 1] eq "left"} { set gap [expr {$gap + 0.1}] }
     return $gap
 }
 
-# placement: every column starts where all rows are free, each row centred in it
+# placement: every column starts where all its rows are free, each row aligned in it as
+# the column asks (centred unless told otherwise)
 foreach row $row_names {
     set cursor($row) 0.0
     set last($row) ""
@@ -305,27 +328,30 @@ foreach entry $columns {
     set widest 0.0
     foreach row [dict keys $part] {
         set items [dict get $part $row]
-        set type [dict get [lindex $items 0] type]
-        set start [expr {max($start, $cursor($row) + [gap $row $last($row) $type])}]
+        set start [expr {max($start, $cursor($row) + [gap $row $last($row) [kind_of [lindex $items 0]]])}]
         set previous ""
         set width 0.0
         foreach item $items {
-            set width [expr {$width + [gap $row $previous [dict get $item type]] + [island_width $row $item]}]
-            set previous [dict get $item type]
+            set width [expr {$width + [gap $row $previous [kind_of $item]] + [island_width $row $item]}]
+            set previous [kind_of $item]
         }
         set row_width($row) $width
         set widest [expr {max($widest, $width)}]
     }
     foreach row [dict keys $part] {
+        # alignment: one word for every row, then row and word pairs that differ
+        set how [lindex $align 0]
+        foreach {name word} [lrange $align 1 end] { if {$name eq $row} { set how $word } }
         set x $start
-        if {$align eq "centre"} { set x [expr {$start + ($widest - $row_width($row)) / 2}] }
+        if {$how eq "centre"} { set x [expr {$start + ($widest - $row_width($row)) / 2}] }
+        if {$how eq "right"} { set x [expr {$start + $widest - $row_width($row)}] }
         set previous ""
         foreach item [dict get $part $row] {
-            set x [grid [expr {$x + [gap $row $previous [dict get $item type]]}]]
+            set x [grid [expr {$x + [gap $row $previous [kind_of $item]]}]]
             dict set item x $x
             lappend placed($row) $item
             set x [expr {$x + [island_width $row $item]}]
-            set previous [dict get $item type]
+            set previous [kind_of $item]
         }
         set cursor($row) $x
         set last($row) $previous
@@ -335,11 +361,13 @@ foreach entry $columns {
 # channel terminals: {net x row}; rail terminals are drawn with the devices
 set terminals(a) {}
 set terminals(b) {}
+set terminals(c) {}
 foreach row $row_names {
     set r [rail $row]
     set side $row_channel($row)
     foreach item $placed($row) {
         set x [dict get $item x]
+        if {[dict get $item kind] eq "space"} { continue }
         if {[dict get $item kind] eq "res"} {
             lassign [dict get $item nets] a b
             lappend terminals($side) [list $a [expr {$x + 1.08}] $row]
@@ -355,27 +383,29 @@ foreach row $row_names {
     }
 }
 
-# nets in both channels climb on metal3 between them; the climb lands inside the net's
-# span in channel b, as near channel a's part as it can
-foreach side {a b} {
+# nets in two channels climb on metal3 between them; the climb lands inside the net's
+# span in channel b, as near the other channel's part as it can
+foreach side {a b c} {
     set spread($side) [dict create]
     foreach terminal $terminals($side) {
         lassign $terminal net x row
         dict lappend spread($side) $net $x
     }
 }
-set jumpers [dict create]
-dict for {net xs} $spread(a) {
-    if {![dict exists $spread(b) $net]} { continue }
-    set xb [dict get $spread(b) $net]
-    set centre [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]
-    set x [expr {min(max($centre, [tcl::mathfunc::min {*}$xb]), [tcl::mathfunc::max {*}$xb])}]
-    dict set jumpers $net $x
-    dict lappend spread(a) $net $x
+set jumpers {}
+foreach side {a c} {
+    dict for {net xs} $spread($side) {
+        if {![dict exists $spread(b) $net]} { continue }
+        set xb [dict get $spread(b) $net]
+        set centre [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]
+        set x [expr {min(max($centre, [tcl::mathfunc::min {*}$xb]), [tcl::mathfunc::max {*}$xb])}]
+        lappend jumpers [list $net $side $x]
+        dict lappend spread($side) $net $x
+    }
 }
 
-# tracks: within a channel, a net with more terminals in the lower row takes the free
-# track nearest that row, busiest nets first
+# tracks: the fewest that the spans allow, busiest nets first, a net with more terminals
+# in the lower row on the lowest free track and any other on the highest
 proc assign_tracks {spread terminals lower} {
     set weight [dict create]
     foreach terminal $terminals {
@@ -387,43 +417,50 @@ proc assign_tracks {spread terminals lower} {
         dict set weight $net $counts
     }
     set order {}
+    set ends {}
     dict for {net xs} $spread {
         lassign [dict get $weight $net] count_low count_high
-        lappend order [list $net [expr {$count_low + $count_high}] [expr {$count_high > $count_low ? "high" : "low"}]]
-    }
-    set stacks(low) {}
-    set stacks(high) {}
-    set assigned [dict create]
-    foreach entry [lsort -integer -decreasing -index 1 $order] {
-        lassign $entry net count side
-        set xs [dict get $spread $net]
         set left [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
         set right [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
-        set chosen -1
-        for {set k 0} {$k < [llength $stacks($side)]} {incr k} {
-            set free 1
-            foreach span [lindex $stacks($side) $k] {
-                lassign $span a b
-                if {$left < $b + 0.3 && $a < $right + 0.3} { set free 0; break }
+        lappend order [list $net [expr {$count_low + $count_high}] [expr {$count_high > $count_low}] $left $right]
+        lappend ends [list $left 1] [list [expr {$right + 0.3}] -1]
+    }
+    set count 0
+    set open 0
+    foreach end [lsort -real -index 0 $ends] {
+        incr open [lindex $end 1]
+        set count [expr {max($count, $open)}]
+    }
+    while 1 {
+        set used [lrepeat $count {}]
+        set result [dict create]
+        set failed 0
+        foreach entry [lsort -integer -decreasing -index 1 $order] {
+            lassign $entry net weight high left right
+            set candidates {}
+            for {set k 0} {$k < $count} {incr k} { lappend candidates [expr {$high ? $count - 1 - $k : $k}] }
+            set chosen -1
+            foreach k $candidates {
+                set free 1
+                foreach span [lindex $used $k] {
+                    lassign $span a b
+                    if {$left < $b + 0.3 && $a < $right + 0.3} { set free 0; break }
+                }
+                if {$free} { set chosen $k; break }
             }
-            if {$free} { set chosen $k; break }
+            if {$chosen < 0} { set failed 1; break }
+            set spans [lindex $used $chosen]
+            lappend spans [list $left $right]
+            lset used $chosen $spans
+            dict set result $net [list $chosen $left $right]
         }
-        if {$chosen < 0} { set chosen [llength $stacks($side)]; lappend stacks($side) {} }
-        set spans [lindex $stacks($side) $chosen]
-        lappend spans [list $left $right]
-        lset stacks($side) $chosen $spans
-        dict set assigned $net [list $side $chosen $left $right]
+        if {!$failed} { return [list $count $result] }
+        incr count
     }
-    set count [expr {[llength $stacks(low)] + [llength $stacks(high)]}]
-    set result [dict create]
-    dict for {net entry} $assigned {
-        lassign $entry side k left right
-        dict set result $net [list [expr {$side eq "low" ? $k : $count - 1 - $k}] $left $right]
-    }
-    return [list $count $result]
 }
 lassign [assign_tracks $spread(a) $terminals(a) res] tracks(a) track(a)
 lassign [assign_tracks $spread(b) $terminals(b) pair] tracks(b) track(b)
+lassign [assign_tracks $spread(c) $terminals(c) trim] tracks(c) track(c)
 
 proc row_height {row} {
     global placed
@@ -434,8 +471,10 @@ proc row_height {row} {
     return $height
 }
 
-# heights: resistors, channel a, tails, the shared substrate strip, input pairs, the
-# substrate ring, channel b, then the PMOS row inside its own well ring
+# heights: resistors, channel a, tails, the substrate strip, input pairs, channel b, then
+# inside the well ring the signal PMOS, the well strip, the trim PMOS and channel c.
+# Channel b lies over the substrate ring's top side and the well ring's bottom side, so
+# that risers and drops cross the rings instead of waiting for them.
 set base(n) 0.0
 set body(res) 1.1
 set channel(a) [expr {$body(res) + [row_height res] + 1.0}]
@@ -444,12 +483,17 @@ set strip [expr {$body(tail) + [row_height tail] + 0.6}]
 set rail_edge(tail) [expr {$strip - 0.08}]
 set rail_edge(pair) [expr {$strip + 0.5}]
 set body(pair) [expr {$strip + 1.1}]
-set ring_top(n) [expr {$body(pair) + [row_height pair] + 0.53 + 0.35}]
-set channel(b) [expr {$ring_top(n) + $ring_w + 0.5 + $track_w / 2}]
-set well_bottom [expr {$channel(b) + ($tracks(b) - 1) * $track_pitch + $track_w / 2 + 0.5}]
+set ring_top(n) [expr {$body(pair) + [row_height pair] + 0.53 + $ring_gap}]
+set well_bottom [expr {$ring_top(n) + $ring_w + $well_gap}]
 set base(p) [expr {$well_bottom + 0.3}]
-set body(p) [expr {$base(p) + $ring_w + 0.35 + 0.53}]
-set ring_top(p) [expr {$body(p) + [row_height p] + 0.6}]
+set channel(b) [expr {$body(pair) + [row_height pair] + 1.0}]
+set body(p) [expr {max($base(p) + $ring_w + 0.53 + $ring_gap, $channel(b) + ($tracks(b) - 1) * $track_pitch + 1.0)}]
+set well_strip [expr {$body(p) + [row_height p] + 0.6}]
+set rail_edge(p) [expr {$well_strip - 0.08}]
+set rail_edge(trim) [expr {$well_strip + 0.5}]
+set body(trim) [expr {$well_strip + 1.1}]
+set channel(c) [expr {$body(trim) + [row_height trim] + 1.0}]
+set ring_top(p) [expr {$channel(c) + ($tracks(c) - 1) * $track_pitch + $track_w / 2 + 0.5}]
 set well_top [expr {$ring_top(p) + $ring_w + 0.3}]
 set right_edge [expr {[tcl::mathfunc::max {*}[lmap row $row_names {set cursor($row)}]] + 1.4}]
 set left_edge -1.2
@@ -470,15 +514,11 @@ proc tap_bar {tap contact x1 y1 x2 y2} {
     set c1 [expr {($ring_w - 0.17) / 2}]
     rect $tap $x1 $y1 $x2 $y2
     rect locali $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        rect $contact [expr {$x1 + $c1}] [expr {$y1 + $c1}] [expr {$x2 - $c1}] [expr {$y2 - $c1}]
-    } else {
-        rect $contact [expr {$x1 + $c1}] [expr {$y1 + $c1}] [expr {$x2 - $c1}] [expr {$y2 - $c1}]
-    }
+    rect $contact [expr {$x1 + $c1}] [expr {$y1 + $c1}] [expr {$x2 - $c1}] [expr {$y2 - $c1}]
 }
 
-# guard rings: substrate taps around the NMOS rows with a strip between them, well taps
-# around the PMOS row, each tied to its rail on metal1
+# guard rings: substrate taps around the NMOS rows, well taps around the PMOS rows, each
+# with a strip between its two rows that carries the rail on metal1
 set ring(n) [list $base(n) [expr {$ring_top(n) + $ring_w}]]
 set ring(p) [list $base(p) [expr {$ring_top(p) + $ring_w}]]
 foreach kind {n p} tap {psd nsd} contact {psc nsc} {
@@ -489,15 +529,14 @@ foreach kind {n p} tap {psd nsd} contact {psc nsc} {
     tap_bar $tap $contact [expr {$right_edge - $ring_w}] $y1 $right_edge $y2
 }
 tap_bar psd psc $left_edge $strip $right_edge [expr {$strip + $ring_w}]
+tap_bar nsd nsc $left_edge $well_strip $right_edge [expr {$well_strip + $ring_w}]
 set c1 [expr {($ring_w - 0.17) / 2}]
-foreach {y1 y2 m1 m2} [list \
-        $base(n) [expr {$base(n) + $ring_w}] [expr {$base(n) - 0.1}] [expr {$base(n) + 0.5}] \
-        $strip [expr {$strip + $ring_w}] [expr {$strip - 0.08}] [expr {$strip + 0.5}] \
-        [expr {$ring_top(p)}] [expr {$ring_top(p) + $ring_w}] [expr {$ring_top(p) + $ring_w - 0.5}] [expr {$ring_top(p) + $ring_w + 0.1}]] {
-    rect viali [expr {$left_edge + $c1}] [expr {$y1 + $c1}] [expr {$right_edge - $c1}] [expr {$y2 - $c1}]
-    rect metal1 $left_edge $m1 $right_edge $m2
+rect viali [expr {$left_edge + $c1}] [expr {$base(n) + $c1}] [expr {$right_edge - $c1}] [expr {$base(n) + $ring_w - $c1}]
+rect metal1 $left_edge [expr {$base(n) - 0.1}] $right_edge [expr {$base(n) + 0.5}]
+foreach y [list $strip $well_strip] {
+    rect viali [expr {$left_edge + $c1}] [expr {$y + $c1}] [expr {$right_edge - $c1}] [expr {$y + $ring_w - $c1}]
+    rect metal1 $left_edge [expr {$y - 0.08}] $right_edge [expr {$y + 0.5}]
 }
-set rail_edge(p) [expr {$ring_top(p) + $ring_w - 0.5}]
 rect nwell [expr {$left_edge - 0.3}] $well_bottom [expr {$right_edge + 0.3}] $well_top
 
 # via stack from metal1 to metal3, centred at x y
@@ -520,6 +559,7 @@ foreach row $row_names {
     set y0 $body($row)
     foreach item $placed($row) {
         set x [dict get $item x]
+        if {[dict get $item kind] eq "space"} { continue }
         if {[dict get $item kind] eq "res"} {
             set body_l [expr {[dict get $item l] - 0.16}]
             set y1 [expr {$y0 + 0.69}]
@@ -559,7 +599,9 @@ foreach row $row_names {
             }
             rect [dict get $item type] $xg $y0 [expr {$xg + $l}] $top
         }
-        rect poly [expr {$x + [sd_width $row $l]}] $strap [expr {$xc + 0.165}] [expr {$strap + 0.33}]
+        set first_gate [expr {$x + [sd_width $row $l]}]
+        set last_gate [expr {$x + $width - [sd_width $row $l]}]
+        rect poly [expr {min($first_gate, $xc - 0.165)}] $strap [expr {max($last_gate, $xc + 0.165)}] [expr {$strap + 0.33}]
         rect pc [expr {$xc - 0.085}] [expr {$strap + 0.08}] [expr {$xc + 0.085}] [expr {$strap + 0.25}]
         rect locali [expr {$xc - 0.165}] [expr {$strap + 0.04}] [expr {$xc + 0.165}] [expr {$strap + 0.29}]
         rect viali [expr {$xc - 0.085}] [expr {$strap + 0.08}] [expr {$xc + 0.085}] [expr {$strap + 0.25}]
@@ -603,13 +645,6 @@ foreach row $row_names {
 # channels: metal2 tracks, metal1 risers from the row below, metal1 or metal3 drops from
 # the row above
 set metal3 {}
-foreach side {a b} {
-    dict for {net span} $track($side) {
-        lassign $span k left right
-        set y [track_y $side $net]
-        rect metal2 $left [expr {$y - $track_w / 2}] $right [expr {$y + $track_w / 2}]
-    }
-}
 # A drop stays on metal1 unless a riser at the same x climbs past its track, where it
 # changes to metal3 through a via stack.
 set climbs {}
@@ -646,7 +681,7 @@ foreach riser $risers {
     }
 }
 
-# climbs between the channels on metal3, moved along the shared span until clear
+# climbs between the channels on metal3, moved along their tracks until clear
 proc clear {x1 y1 x2 y2} {
     global metal3
     foreach shape $metal3 {
@@ -655,26 +690,47 @@ proc clear {x1 y1 x2 y2} {
     }
     return 1
 }
-dict for {net x} $jumpers {
-    set ya [track_y a $net]
+# A climb may stretch both of its tracks by a few um to find a clear place.
+proc stretch {side net x} {
+    upvar #0 track($side) tracks_here
+    lassign [dict get $tracks_here $net] k left right
+    set left [expr {min($left, $x - 0.25)}]
+    set right [expr {max($right, $x + 0.25)}]
+    dict for {other span} $tracks_here {
+        lassign $span k2 a b
+        if {$other ne $net && $k2 == $k && $left < $b + 0.3 && $a < $right + 0.3} { return {} }
+    }
+    return [list $k $left $right]
+}
+foreach jumper $jumpers {
+    lassign $jumper net side x
+    set ya [track_y $side $net]
     set yb [track_y b $net]
-    lassign [dict get $track(a) $net] k la ra
-    lassign [dict get $track(b) $net] k lb rb
-    set low [expr {max($la, $lb) + 0.2}]
-    set high [expr {min($ra, $rb) - 0.2}]
     set found 0
-    for {set step 0} {$step < 400 && !$found} {incr step} {
+    for {set step 0} {$step < 80 && !$found} {incr step} {
         foreach candidate [list [expr {$x + $step * 0.05}] [expr {$x - $step * 0.05}]] {
-            if {$candidate < $low || $candidate > $high} { continue }
-            set box [list [expr {$candidate - $stack_w / 2}] [expr {$ya - 0.2}] [expr {$candidate + $stack_w / 2}] [expr {$yb + 0.2}]]
+            set span_a [stretch $side $net $candidate]
+            set span_b [stretch b $net $candidate]
+            if {$span_a eq "" || $span_b eq ""} { continue }
+            set box [list [expr {$candidate - $stack_w / 2}] [expr {min($ya, $yb) - 0.2}] [expr {$candidate + $stack_w / 2}] [expr {max($ya, $yb) + 0.2}]]
             if {[clear {*}$box]} { set found 1; break }
         }
     }
     if {!$found} { puts "no clear climb for $net"; quit -noprompt }
+    dict set track($side) $net $span_a
+    dict set track(b) $net $span_b
     rect metal3 {*}$box
     lappend metal3 $box
     foreach y [list $ya $yb] {
         rect via2 [expr {$candidate - 0.14}] [expr {$y - 0.14}] [expr {$candidate + 0.14}] [expr {$y + 0.14}]
+    }
+}
+
+foreach side {a b c} {
+    dict for {net span} $track($side) {
+        lassign $span k left right
+        set y [track_y $side $net]
+        rect metal2 $left [expr {$y - $track_w / 2}] $right [expr {$y + $track_w / 2}]
     }
 }
 
@@ -688,9 +744,9 @@ foreach name {vdd vss xp xn en hys_2 hys_1 hys_0 nbias pwmp pwmn} {
     if {$name eq "vss"} {
         port_label vss metal1 [expr {$left_edge + 0.5}] [expr {$base(n) + 0.2}]
     } elseif {$name eq "vdd"} {
-        port_label vdd metal1 [expr {$left_edge + 0.5}] [expr {$well_top - 0.3 - 0.03}]
+        port_label vdd metal1 [expr {$left_edge + 0.5}] [expr {$well_strip + 0.2}]
     } else {
-        set side [expr {[dict exists $track(b) $name] ? "b" : "a"}]
+        set side [lindex [lmap side {b a c} {expr {[dict exists $track($side) $name] ? $side : [continue]}}] 0]
         port_label $name metal2 [expr {[lindex [dict get $track($side) $name] 1] + 0.03}] [track_y $side $name]
     }
     port make $order
@@ -700,7 +756,7 @@ foreach name {vdd vss xp xn en hys_2 hys_1 hys_0 nbias pwmp pwmn} {
 select top cell
 set width [expr {$right_edge - $left_edge}]
 set height [expr {$well_top - $base(n) + 0.1}]
-puts "hurla_asdm_core: [format %.2f $width] um by [format %.2f $height] um, tracks $tracks(a) and $tracks(b), $blocked_count drops and [dict size $jumpers] climbs on metal3"
+puts "hurla_asdm_core: [format %.2f $width] um by [format %.2f $height] um, tracks $tracks(a), $tracks(b) and $tracks(c), $blocked_count drops and [llength $jumpers] climbs on metal3"
 file mkdir [file dirname $out]
 gds write $out
 quit -noprompt
