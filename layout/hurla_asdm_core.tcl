@@ -297,7 +297,7 @@ proc kind_of {item} {
 }
 
 proc gap {row previous next} {
-    global gap_same gap_type gap_res row_kind
+    global gap_same gap_type gap_res
     if {$previous eq ""} { return 0.0 }
     lassign $previous previous pad
     set type [lindex $next 0]
@@ -308,7 +308,7 @@ proc gap {row previous next} {
     } elseif {$type ne $previous} {
         set gap $gap_type
     } else {
-        set gap [expr {$row_kind($row) eq "p" ? $gap_same + 0.15 : $gap_same}]
+        set gap $gap_same
     }
     if {$pad eq "right"} { set gap [expr {$gap + [contact_offset $row]}] }
     if {$pad eq "right" && [lindex $next 1] eq "left"} { set gap [expr {$gap + 0.1}] }
