@@ -59,18 +59,18 @@ C {devices/iopin.sym} 300 -40 0 1 {name=p6 lab=out}
 C {devices/iopin.sym} 800 0 0 1 {name=p7 lab=ph}
 C {devices/iopin.sym} 140 120 0 0 {name=p8 lab=source}
 C {devices/iopin.sym} 140 180 0 0 {name=p9 lab=sink}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -210 0 0 {name=MSP W=3.5 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -210 0 0 {name=MSP W=3.5 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -210 0 1 {name=l1 sig_type=std_logic lab=vdd}
-T {lvt PMOS starver at minimum L, sets the rise current} 260 -230 0 0 0.2 0.2 {}
+T {standard-Vt PMOS starver: lvt PMOS mismatches about twice as much} 260 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -90 0 0 {name=MIP W=1.26 L=0.15 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -90 0 1 {name=l2 sig_type=std_logic lab=vdd}
 T {PMOS inverter in three 0.42 um fingers at L 0.15: as fast as one wide device and leaks like the narrow one} 260 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 90 0 0 {name=MIN W=0.55 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 90 0 1 {name=l3 sig_type=std_logic lab=vss}
 T {lvt NMOS inverter, so 400 MHz sits well below the unstarved limit} 260 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 210 0 0 {name=MSN W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 210 0 0 {name=MSN W=1.64 L=0.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 210 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {lvt NMOS starver} 260 190 0 0 0.2 0.2 {}
+T {standard-Vt NMOS starver at L 0.4, averaged over 15 stages; at L 0.3 Vth rises and f1 falls at ss} 260 190 0 0 0.2 0.2 {}
 C {devices/capa.sym} 340 150 0 0 {name=CW m=1 value=1f footprint=1206 device="ceramic capacitor"}
 T {ring node wire estimate} 380 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -90 0 0 {name=MPB1 W=0.42 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}

@@ -89,8 +89,7 @@ N 1400 -70 1400 720 {}
 N 1100 720 1400 720 {}
 N 1400 720 1620 720 {}
 N 1620 720 1880 720 {}
-N 1880 720 2100 720 {}
-N 2100 720 2160 720 {}
+N 1880 720 2160 720 {}
 N 1620 720 1620 750 {}
 N 1620 750 1620 770 {}
 N 1560 750 1620 750 {}
@@ -99,8 +98,6 @@ N 1560 800 1580 800 {}
 N 1620 830 1620 900 {}
 N 1880 720 1880 770 {}
 N 1880 830 1880 900 {}
-N 2100 720 2100 770 {}
-N 2100 830 2100 900 {}
 N -160 -500 20 -500 {}
 N 20 -500 320 -500 {}
 N 320 -500 620 -500 {}
@@ -113,7 +110,6 @@ N 320 900 680 900 {}
 N 680 900 780 900 {}
 N 780 900 1620 900 {}
 N 1620 900 1880 900 {}
-N 1880 900 2100 900 {}
 C {devices/iopin.sym} -160 -500 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -160 900 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} 420 -250 0 0 {name=p3 lab=pwm}
@@ -166,56 +162,55 @@ C {sky130_fd_pr/nfet_01v8.sym} 760 50 0 0 {name=MNGT W=0.42 L=0.15 nf=1 mult=1 m
 C {devices/lab_pin.sym} 740 50 0 0 {name=l23 sig_type=std_logic lab=ftest_1}
 C {devices/lab_pin.sym} 780 50 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {ftest_1 forces f2 and wins over ftest_0} 820 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=M1 W=2 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=M1 W=3 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -300 0 1 {name=l25 sig_type=std_logic lab=vdd}
-T {wide so its on-resistance is about 1% of R1} 1060 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1100 -200 0 0 {name=RT1 W=0.69 L=7 model=res_high_po spiceprefix=X mult=1}
+T {wide so its on-resistance stays small against the shorter R1} 1060 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1100 -200 0 0 {name=RT1 W=0.69 L=4.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 -200 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {trim unit, about 2% of f2 per step} 1140 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1100 -100 0 0 {name=RT2 W=0.69 L=7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 -100 0 0 {name=RT2 W=0.69 L=4.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 -100 0 0 {name=l27 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1100 0 0 0 {name=RT3 W=0.69 L=7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 0 0 0 {name=RT3 W=0.69 L=4.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1100 100 0 0 {name=RT4 W=0.69 L=7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 100 0 0 {name=RT4 W=0.69 L=4.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 100 0 0 {name=l29 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -50 0 0 {name=MSW2 W=1 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 -50 0 0 {name=l30 sig_type=std_logic lab=r1_2}
 C {devices/lab_pin.sym} 1220 -50 0 1 {name=l31 sig_type=std_logic lab=vdd}
 T {r1_2 low bypasses 4 units, on-resistance in proportion to the segment} 1260 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1100 250 0 0 {name=RT5 W=0.69 L=7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 250 0 0 {name=RT5 W=0.69 L=4.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 250 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1100 350 0 0 {name=RT6 W=0.69 L=7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 350 0 0 {name=RT6 W=0.69 L=4.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 350 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 265 0 0 {name=MSW1 W=2 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 265 0 0 {name=l34 sig_type=std_logic lab=r1_1}
 C {devices/lab_pin.sym} 1220 265 0 1 {name=l35 sig_type=std_logic lab=vdd}
 T {r1_1 low bypasses 2 units} 1260 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1100 450 0 0 {name=RT7 W=0.69 L=7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 450 0 0 {name=RT7 W=0.69 L=4.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 450 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 450 0 0 {name=MSW0 W=4 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 450 0 0 {name=l37 sig_type=std_logic lab=r1_0}
 C {devices/lab_pin.sym} 1220 450 0 1 {name=l38 sig_type=std_logic lab=vdd}
 T {r1_0 low bypasses 1 unit} 1260 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1100 550 0 0 {name=R1F0 W=0.69 L=24 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 550 0 0 {name=R1F0 W=0.69 L=15.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 550 0 0 {name=l39 sig_type=std_logic lab=vss}
 T {R1 fixed part, sets f2 with the middle code} 1140 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1100 650 0 0 {name=R1F1 W=0.69 L=24 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 650 0 0 {name=R1F1 W=0.69 L=15.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 650 0 0 {name=l40 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1380 -300 0 0 {name=MEN W=2 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 -300 0 0 {name=l41 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 1400 -300 0 1 {name=l42 sig_type=std_logic lab=vdd}
 T {en cuts R2, wide to keep it out of f1} 1440 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 -200 0 0 {name=R20 W=0.69 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 -200 0 0 {name=R20 W=0.69 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1380 -200 0 0 {name=l43 sig_type=std_logic lab=vss}
 T {R2 sets f1} 1440 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 -100 0 0 {name=R21 W=0.69 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 -100 0 0 {name=R21 W=0.69 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1380 -100 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 800 0 0 {name=MD W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=MD W=2.57 L=2.34 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 800 0 1 {name=l45 sig_type=std_logic lab=vss}
-T {lvt diode, a third of the starver width at twice its L to save current} 1660 780 0 0 0.2 0.2 {}
+T {standard-Vt diode: 6 um2 of gate for matching, W/L 1.1 keeps ctrl near 0.86 to 1.07 V} 1660 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1860 800 0 0 {name=MOFF W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 800 0 0 {name=l46 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 1880 800 0 1 {name=l47 sig_type=std_logic lab=vss}
 T {slow ctrl discharge while en is low, long L so the ring stops first} 1920 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 800 0 0 {name=CF model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-T {ctrl filter, 1.1 ns rising and 1.9 ns falling with the diode and starver gates; 9 x 9 um cost 6% of static gain} 2140 780 0 0 0.2 0.2 {}
+T {no filter capacitor: the diode, mirror and starver gates set the ctrl time constant} 1980 640 0 0 0.2 0.2 {}
