@@ -24,8 +24,8 @@ rpwm pwm_src pwm 200
 xdut vdd 0 pwm en ftest_1 ftest_0 r1_2 r1_1 r1_0
 + ph_0 ph_1 ph_2 ph_3 ph_4 ph_5 ph_6 ph_7 ph_8 ph_9 ph_10 ph_11 ph_12 ph_13 ph_14 hurla_vco
 
-* readout load: a flop pin and 10 fF of route on every phase
-cl0 ph_0 0 12f
+* readout load: a flop pin and 10 fF of route on every phase, and stage 0 also clocks two counters
+cl0 ph_0 0 40f
 cl1 ph_1 0 12f
 cl2 ph_2 0 12f
 cl3 ph_3 0 12f
