@@ -346,6 +346,7 @@ T {parks pbias at vdd while en is low} -390 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -600 -100 0 0 {name=MGEN_EN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -620 -100 0 0 {name=l8 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} -580 -100 0 1 {name=l9 sig_type=std_logic lab=vss}
+T {enable switch in the mirror leg, wide so it drops little} -540 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -600 0 0 0 {name=MGEN W=2.1 L=1.9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -580 0 0 1 {name=l10 sig_type=std_logic lab=vss}
 T {standard-Vt, 4 um2 for matching, carries the diode's current} -540 -20 0 0 0.2 0.2 {}
