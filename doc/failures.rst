@@ -39,6 +39,64 @@ Loop delay of 1.7 ns at tt
    between two codes (88.2 and 74.2 MHz). Not taken either. The duty-cycle
    slope stays 3.1% low at tt, and the 0.6 ns budget stays open.
 
+Loop delay still 2 ns after the corner work
+   Measured from the filter node crossing the Schmitt's slow-ramp trip to
+   pwmp crossing Vdd/2, td is 2.0 ns at tt, 2.4 ns at the ss trim point and
+   1.7 ns at the ff trim point (the 1.67 ns above came from another measure).
+   The Schmitt's high output falls linearly for about 2.4 ns at tt (4 ns at
+   ss) before it regenerates, because the cross-coupled load that holds it is
+   in triode and the node integrates at C over a small net conductance. So
+   current, widths and the driver hardly move td. These variants were tried
+   in scratch netlists and measured with the core sweep, td at tt:
+
+   =========================================================  ===========  =========================
+   Variant                                                    td (ns)      Result
+   =========================================================  ===========  =========================
+   Schmitt tail doubled                                       1.87
+   Preamplifier degeneration halved                           1.84         code span 1.55
+   Driver differential stage twice as wide                    2.04
+   Schmitt loads halved                                       1.83
+   Schmitt loads at L = 0.3 um                                             codes 4 to 7 latch
+   Schmitt B/A = 3                                                         codes latch
+   Schmitt degeneration halved                                1.83         code span 1.55
+   Filter C halved (tau 20 ns)                                1.82         code span 1.42
+   Driver buffer removed, inputs swapped                      1.70
+   Cross loads at L = 0.3 um, W doubled                       2.25         code 0 dead
+   Loads halved, tail doubled, degeneration halved            1.58         ff/ss 2.07, 0.59 mW
+   =========================================================  ===========  =========================
+
+   None was taken: the best one raised the ff/ss spread to 2.07 and the core's
+   power over its 0.5 mW budget. With the earlier three passes above, these
+   are the recorded attempts at asdm_loop_delay, which stays on the pending
+   list. The next step is a comparator whose hysteresis does not come from a
+   slow regenerative node, which the specification's Schmitt topology does
+   not allow as it stands.
+
+Bias that holds fc over temperature
+   A long PMOS as the supply switch, used as a MOS resistor, cut the current
+   to 10.7 uA and made the drift worse (-15.7% at 1.62 V and 85 C). Probes
+   with ideal sources showed that a current proportional to Vdd and falling
+   by 0.3%/K would flatten the tt drift to about +-5.4% with a faster Schmitt,
+   but every loop-free mix of a resistor current and a diode's tried here
+   comes out as (Vdd - VGS)/R1 - VGS/R2, which rises with temperature. The
+   mix stays on the pending list (bias_mix).
+
+Wider preamplifier tails gave no headroom
+   Widening the tails alone raised their current 1.5 times, so VGS did not
+   fall. The bias diode and every tail unit are widened together (W = 12 um),
+   which keeps the currents and gives 107 mV over the headroom rule at the
+   first preamplifier at ss_cold.
+
+Headroom read at the wrong operating point
+   With the loop closed the operating point lands on the driver's balance
+   with the filter node at 0.4 V and en low. Headroom is read at the core's
+   balanced operating point instead, inputs at Vdd/2 and en high.
+
+Redrawn leaves lost their net names
+   xschem names a net only from a label, and port order follows the iopins.
+   Internal nets now carry labels and the iopins are placed in port order, and
+   the flattened device lists of the redrawn leaves match the first cut's.
+
 Latch-like first driver stage
    A level shifter with a weak cross-coupled NMOS, tried as the driver's first
    stage, took 1.1 to 1.7 ns because its falling node is slow. Abandoned.
@@ -96,6 +154,68 @@ Converter gain 9% low at tt
    cycles of 0.43 and 0.57. The capacitor is now 4 x 4 um, which filters the
    PWM harmonics less than the 2 ns planned in the HURLA architecture
    (section Aliasing of the PWM harmonics).
+
+Ring-to-ring mismatch of f1 up to 31%
+   The kit models threshold mismatch only, and the lvt PMOS mirror (Avt 10.9
+   mV um against 5.86 for standard Vt) with a 0.13 um2 diode and mirror leg
+   dominated: over eight samples f1 spread four times more than f2. The ctrl
+   diode, the mirror and the starving devices are now standard-Vt with larger
+   gates (6, 4 and 10.5 um2), and f1 moves by -1.7 to +2.7% ring to ring.
+
+Large lvt diode pulled ctrl down
+   An lvt diode at long L sat at 0.71 V and raised gm/I. The diode is a
+   standard-Vt device at W/L about 1.1, which keeps ctrl at 0.86 to 1.07 V.
+
+Slower ctrl node with the larger gates
+   The larger gates with no ctrl capacitor gave 1.54 ns rising and 2.9 ns
+   falling. The diode current was raised 1.37 times with shorter R1 and R2,
+   and a half-current PMOS reference (pbias at 4.7 and 7.5 ns) was dropped
+   for a full-current one. The node now settles in 1.55 and 2.35 ns at tt.
+
+f1 of 81 MHz at ss_cold
+   NMOS starving devices at L = 0.3 um raised the threshold too far. They are
+   at L = 0.4 um.
+
+r1 range of 1.08:1
+   The trim switches' on-resistance compressed the range, so ss_cold and
+   ff_hot needed end codes. Longer R1 units and switches 1.5 times wider give
+   steps of about 3% of f2. Tripling the switches slowed ctrl, so it was not
+   taken.
+
+Ring schematic would not netlist
+   xschem exited with 10, first because it did not find the stage symbol
+   beside the ring (the instance now names schematic/hurla_ring_stage.sym,
+   relative to the project root), then because the symbol's pins were in and
+   out while the cell has iopins (every pin is inout).
+
+Layout
+------
+
+Drawn core's loop too slow after extraction
+   The first layout placed the core in one NMOS row and one PMOS row with a
+   single metal2 channel (272 x 22.6 um), and its wiring came to 20 fF on each
+   preamplifier output and 27 to 30 fF on the Schmitt outputs, against 2 to
+   3 fF in the schematic's estimates. Extracted, the trimmed loop ran at 56.5
+   MHz at tt and 35.5 MHz at ss_cold. With all wiring removed it ran at 113
+   MHz, so the wiring was the cause. A compact floorplan (90.6 x 40.3 um,
+   stages side by side in signal order, each pair between its loads and its
+   tail) halved those nets to 10 to 16 fF and brought the loop to 76.4 MHz
+   at tt and 79.0 MHz at ff_hot, but ss_cold stays at 52.5 MHz on the end
+   code. What remains is mostly the devices' own stripes and gates. The row
+   waits for a faster loop (asdm_loop_delay).
+
+DRC errors in the first layout
+   met1.5 at the resistor heads, licon.7 on the tap rings, li.5 on the contact
+   stripes, via.5a on thin risers and met3.2 between via stacks. Fixed with
+   wider metal1 at the heads, 0.42 um rings, longer li, metal1 pads at each
+   via and a 0.66 um PMOS stripe pitch. The compact floorplan met metal3,
+   poly and metal1 spacing errors at gate drops, gate contacts and riser
+   ends, fixed with a gate-contact offset, an extra 0.1 um gap and 1 um from
+   each row to the nearest track.
+
+GDS top cell named after its path, labels on vias
+   Saving the .mag with a path renamed the top cell, so the script writes the
+   GDS only. Port labels that sat on vias moved, so they are placed off them.
 
 Readout
 -------
