@@ -13,7 +13,7 @@ from hurla import converter, measure, spice  # noqa: E402
 # The first wake starts from the operating point with en low, which stands for a long
 # power-down; the restart after a short stop covers a ring that starts from a real stop.
 FIRST_START = 1e-9
-STOP_AT = 201e-9
+STOP_AT = 251e-9
 RESTART_AT = STOP_AT + 100e-9
 END = RESTART_AT + 300e-9
 FINAL_WINDOW = 150e-9
@@ -29,7 +29,7 @@ def settle_time(data, vdd, start, stop, final):
     """Time from start to the end of the last four ASDM periods whose mean ring frequency is off by over 1%."""
     time = data["time"]
     edges = converter.asdm_edges(data, vdd, start, stop)
-    if len(edges) < 10:
+    if len(edges) < 2 * PERIODS + 2:
         raise converter.DeadCircuit(f"ASDM gave {len(edges)} periods after {start * 1e9:.0f} ns")
     settled_at = start
     for node in ("php_0", "phn_0"):

@@ -299,3 +299,9 @@ Slow hys codes read as dead at the ss trim point
    point dead, because at 55 to 70 MHz they gave fewer than four whole periods
    after settling. A dead code makes the search measure every code, so the
    right code was still found, at twice the cost. The ASDM runs last 130 ns.
+
+Wake-up bench found too few periods at ss_cold
+   With the extracted core the ss_cold loop runs at 47 MHz, which gave nine
+   ASDM periods in the 200 ns before the stop, and the bench asked for ten.
+   The first wake now runs for 250 ns and the bench asks for ten periods
+   only through its four-period means (2 x 4 + 2).
