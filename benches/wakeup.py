@@ -29,7 +29,7 @@ def settle_time(data, vdd, start, stop, final):
     """Time from start to the end of the last four ASDM periods whose mean ring frequency is off by over 1%."""
     time = data["time"]
     edges = converter.asdm_edges(data, vdd, start, stop)
-    if len(edges) < 2 * PERIODS + 2:
+    if len(edges) < 10:
         raise converter.DeadCircuit(f"ASDM gave {len(edges)} periods after {start * 1e9:.0f} ns")
     settled_at = start
     for node in ("php_0", "phn_0"):

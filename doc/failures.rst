@@ -302,6 +302,5 @@ Slow hys codes read as dead at the ss trim point
 
 Wake-up bench found too few periods at ss_cold
    With the extracted core the ss_cold loop runs at 47 MHz, which gave nine
-   ASDM periods in the 200 ns before the stop, and the bench asked for ten.
-   The first wake now runs for 250 ns and the bench asks for ten periods
-   only through its four-period means (2 x 4 + 2).
+   ASDM periods in the 200 ns before the stop, and the bench asks for ten.
+   The first wake now runs for 250 ns before the stop.
