@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from hurla import converter, measure, spice, trim  # noqa: E402
 
 SETTLE = 25e-9
-STOP = 100e-9
+STOP = 160e-9
 HELD_POINTS = [(1.62, -40.0), (1.62, 85.0), (1.98, -40.0), (1.98, 85.0)]
 WORKERS = 3
 
