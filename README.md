@@ -14,9 +14,29 @@ HURLA is a pseudo-differential VCO ADC for a 2 MHz baseband channel on the SKY13
 
 Every analog block is designed at transistor level. The ASDM core (two preamplifiers, the Schmitt trigger and the driver) is drawn in Magic, is DRC-clean and matches its schematic, and every converter bench simulates its extracted layout. The bias, the filter, the VCO input networks and the rings are schematics with the kit's junction areas and estimated wire loads. The behavioural model, the SNDR row, the readout's own testbench and flow, and the datasheet are not built yet.
 
-The design does not yet meet its specification over the whole range. The ASDM's loop delay is about 2 ns at tt, more than half of each half period at 80 MHz, so process, supply and temperature move the ASDM frequency through the delay rather than through the trimmed hysteresis. With the core extracted, the ss_cold part reaches only 52.5 MHz on its fastest code, below the 72 MHz limit. The core sweep in `doc/corners.rst` shows the same loop drifting by -14 to +11% over supply and temperature with codes held. Every row that is unmet or not built stands in `signoff/pending` with its reason, and doc/failures.rst records what was tried.
+The design does not yet meet its specification. The ASDM's loop delay is 1.9 ns at tt on the schematic and 3.3 ns with the core extracted, and twice the extracted delay alone is longer than the 6.25 ns half period of 80 MHz. Process, supply and temperature therefore move the ASDM frequency through the delay rather than through the trimmed hysteresis. With the core extracted, the trimmed loop runs at 71.7 MHz at tt and 47.5 MHz at ss_cold on its fastest code, below the 72 MHz limit, and the delay also takes 5% off the converter's gain. The core sweep in `doc/corners.rst` shows the loop drifting by -15 to +16% over supply and temperature with codes held. Every row that is unmet or not built stands in `signoff/pending` with its reason, and `doc/failures.rst` records what was tried.
 
-FIGURES
+The figures below come from `signoff run` of both configurations on a clone of commit a48fa7d, on 2026-12-21 (8 cores), with the core extracted ("extracted"; every other block is a schematic). The wake-up row at ss_cold gave no figure in that run, because its bench asked for ten ASDM periods in a first wake that held nine at 47 MHz. The bench now runs the first wake for 250 ns.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Converter gain against the design equation (convert) | within +-5% | -6.40% | -7.12% | -7.55% | missed |
+| ASDM frequency at zero input after trim (trim) | 72 to 88 MHz | 71.7 (code 0) | 47.5 (code 0) | 76.7 (code 4) | missed at tt and ss_cold |
+| ASDM frequency after trim, eight mismatch samples at tt | 72 to 88 MHz | 67.2 to 73.9 | | | missed |
+| The same on the core's own configuration | 72 to 88 MHz | 71.7 | 47.5 | 76.7 | missed |
+| Static transfer, best-fit error as a share of f2 - f1 (static) | at most 0.5% | 0.079% | 0.076% | 0.047% | met |
+| Wake-up to within 1% of the final ring frequency (wakeup) | at most 1000 ns | 71 ns | no figure | 61 ns | met at tt and ff_hot |
+| Supply power (power) | at most 1.6 mW | 1.38 mW | | | met |
+| Power-down current (powerdown) | at most 2 uA | | | 0.68 uA | met |
+| Readout against ideal rings, accumulated count error | at most 2 counts | 0.84 | | | met |
+| SNDR at -6 dBFS, 200 kHz, in 2 MHz (sndr) | at least 50 dB | | | | not built (model) |
+| Model against transistors on the static transfer | at most 1% | | | | not built (model) |
+| Readout bench, reset test and flow | | | | | not built |
+| Trimmed f2/f1, stretch | 1.9 to 2.1 | 2.01 | 2.14 | 2.01 | missed at ss_cold |
+
+The drawn core is DRC-clean in KLayout's deck and Magic's full rules and matches its schematic (83 devices, 11 ports). Its area is 3675 um2 (90.6 x 40.3 um) and its extracted wiring 450 fF, of which 10 to 16 fF sits on each preamplifier and Schmitt output. Both planted faults were caught: the power-down row fails with the bias supply switch left on, and LVS fails with the second preamplifier's inputs swapped.
+
+The gain misses for two reasons. The loop delay lowers the duty-cycle slope by 5.2% at tt with the core extracted, and the VCO's control node, which now settles in 1.55 and 2.35 ns because its devices were sized for matching, takes about 1.5% more. Over eight mismatch samples at tt both rings of every part now trim into f2/f1 of 1.92 to 2.03, and f1 moves by at most 2.7% ring to ring, where the first cut moved by up to 31%.
 
 ## Tools
 
@@ -61,4 +81,39 @@ Each bench first trims the part as production test does: at the corner's process
 
 ## Simulation cost
 
-COST
+Simulation cost is the CPU time of the ngspice runs, from the OS's rusage (user time) of each run, which every bench prints as `cpu_s`. ngspice 45's own `rusage` command reports elapsed time on this machine, even under its `cputime` keyword, so it is not used. Every run uses one thread and the KLU solver, which took about a fifth less CPU than the default solver on the converter.
+
+### Time step
+
+A simulated ring frequency depends on the maximum time step, so the step was chosen from a study at 20, 10 and 5 ps (`make timestep`, run at tt on the first-cut circuits of commit fc37bf7 with the study bench as committed in 2602cc0, which then simulated both rings and the default solver). Each figure is given against the 5 ps run.
+
+| Figure | 20 ps | 10 ps |
+|---|---|---|
+| ASDM frequency at zero input | -0.010% | -0.004% |
+| Ring at f1 (199.3 MHz) | -0.12% | -0.02% |
+| Ring at f2 (398.0 MHz) | -0.39% | -0.06% |
+| Span f2 - f1 | -0.65% | -0.11% |
+| P minus N at -0.25 and +0.25 V, share of the span | 0.009 and 0.034% | 0.007 and -0.002% |
+| Slope of P minus N against the input | +0.09% | -0.03% |
+
+At 20 ps the span from the ring runs reads 0.65% low while the converter's own P minus N hardly moves, so the gain against the design equation read about 0.75% high. The static figure depends on the step too: on the resized ASDM with the first-cut VCO (commit 1b265b4, schematic core, `signoff sim ... static --corner tt --schematic`), it was 0.078% at 20 ps and 0.038% at 10 ps. Every run whose ring frequencies are compared therefore steps at 10 ps. The ASDM alone is within 0.01% at 20 ps, so its trim runs step at 20 ps, and so do the wake-up and power benches, whose figures compare a ring only with its own final value or hardly depend on its frequency.
+
+### Benches
+
+Each bench trims its part first, by searching the two codes in three to five runs each, where the first cut swept all seventeen. On the first cut at tt the search and the sweep picked the same codes (hys 4 at 78.68 MHz, r1 4 at f2/f1 1.996). A mismatch sample of the trim row runs the ASDM alone, because that row needs only the ASDM frequency. The ring runs simulate ring P alone, since both VCOs are the same circuit on the same pwm, and the run lengths follow measured settling: a ring settles to 0.01% within 25 ns at f1 and 15 ns at f2 at tt, and the converter's ring means settle within about 60 ns of the enable.
+
+CPU time of each bench in the `signoff run` of commit a48fa7d, with signoff running the benches side by side on 8 cores (a load of about 14, which makes CPU times longer than on a quiet machine):
+
+| Bench | Corners and samples | Runs a corner | CPU per corner or sample | CPU in all |
+|---|---|---|---|---|
+| trim | tt, ss_cold, ff_hot and 8 samples at tt | 10 to 16 | 3.3 to 5.2 min, samples 2.0 to 2.4 min | 29 min |
+| convert | tt, ss_cold, ff_hot | 11 to 16 | 20 to 22 min | 62 min |
+| static | tt, ss_cold, ff_hot | 18 to 23 | 43 to 49 min | 137 min |
+| wakeup | tt, ss_cold, ff_hot | 7 to 9 | 9 to 10.5 min | 29 min |
+| power | tt | 10 | 10 min | 10 min |
+| powerdown | ff_hot | 1 | 7 min | 7 min |
+| core (drawn core's configuration) | tt, ss_cold, ff_hot | 4 to 9 | 1.6 to 3.7 min | 7 min |
+
+The static bench is the largest part: nine levels of the whole converter over 220 ns at a 10 ps step. Together with the readout's cosimulation and the planted faults, the sign-off takes about 290 CPU-minutes and about 50 minutes on 8 cores, over the 200 core-minutes and 30 minutes on 8 cores that the HURLA architecture budgets (section Budgets). On a 2-core machine it would take more than the 120 minutes that CI allows. The converged step costs half as much again as 20 ps, so the bench lengths and the number of static levels are what must come down next.
+
+CI
