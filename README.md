@@ -16,7 +16,7 @@ Every analog block is designed at transistor level. The ASDM core (two preamplif
 
 The design does not yet meet its specification. The ASDM's loop delay is 1.9 ns at tt on the schematic and 3.3 ns with the core extracted, and twice the extracted delay alone is longer than the 6.25 ns half period of 80 MHz. Process, supply and temperature therefore move the ASDM frequency through the delay rather than through the trimmed hysteresis. With the core extracted, the trimmed loop runs at 71.7 MHz at tt and 47.5 MHz at ss_cold on its fastest code, below the 72 MHz limit, and the delay also takes 5% off the converter's gain. The core sweep in `doc/corners.rst` shows the loop drifting by -15 to +16% over supply and temperature with codes held. Every row that is unmet or not built stands in `signoff/pending` with its reason, and `doc/failures.rst` records what was tried.
 
-The figures below come from `signoff run` of both configurations on a clone of commit a48fa7d, on 2026-12-21 (8 cores), with the core extracted ("extracted"; every other block is a schematic). The wake-up row at ss_cold gave no figure in that run, because its bench asked for ten ASDM periods in a first wake that held nine at 47 MHz. The bench now runs the first wake for 250 ns.
+The figures below come from one `.ci/run` (which runs `make check`, so `signoff run` on both configurations) on a clean clone of commit a7d7dbd with an empty HOME, on 2026-12-21 (8 cores). The core is extracted in every one of them, and every other block is a schematic.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -25,7 +25,7 @@ The figures below come from `signoff run` of both configurations on a clone of c
 | ASDM frequency after trim, eight mismatch samples at tt | 72 to 88 MHz | 67.2 to 73.9 | | | missed |
 | The same on the core's own configuration | 72 to 88 MHz | 71.7 | 47.5 | 76.7 | missed |
 | Static transfer, best-fit error as a share of f2 - f1 (static) | at most 0.5% | 0.079% | 0.076% | 0.047% | met |
-| Wake-up to within 1% of the final ring frequency (wakeup) | at most 1000 ns | 71 ns | no figure | 61 ns | met at tt and ff_hot |
+| Wake-up to within 1% of the final ring frequency (wakeup) | at most 1000 ns | 71 ns | 104 ns | 61 ns | met |
 | Supply power (power) | at most 1.6 mW | 1.38 mW | | | met |
 | Power-down current (powerdown) | at most 2 uA | | | 0.68 uA | met |
 | Readout against ideal rings, accumulated count error | at most 2 counts | 0.84 | | | met |
@@ -102,18 +102,18 @@ At 20 ps the span from the ring runs reads 0.65% low while the converter's own P
 
 Each bench trims its part first, by searching the two codes in three to five runs each, where the first cut swept all seventeen. On the first cut at tt the search and the sweep picked the same codes (hys 4 at 78.68 MHz, r1 4 at f2/f1 1.996). A mismatch sample of the trim row runs the ASDM alone, because that row needs only the ASDM frequency. The ring runs simulate ring P alone, since both VCOs are the same circuit on the same pwm, and the run lengths follow measured settling: a ring settles to 0.01% within 25 ns at f1 and 15 ns at f2 at tt, and the converter's ring means settle within about 60 ns of the enable.
 
-CPU time of each bench in the `signoff run` of commit a48fa7d, with signoff running the benches side by side on 8 cores (a load of about 14, which makes CPU times longer than on a quiet machine):
+CPU time of each bench in the same `.ci/run` of commit a7d7dbd, with signoff running the benches side by side on 8 cores (a load of 10 to 17, which makes CPU times longer than on a quiet machine):
 
 | Bench | Corners and samples | Runs a corner | CPU per corner or sample | CPU in all |
 |---|---|---|---|---|
-| trim | tt, ss_cold, ff_hot and 8 samples at tt | 10 to 16 | 3.3 to 5.2 min, samples 2.0 to 2.4 min | 29 min |
-| convert | tt, ss_cold, ff_hot | 11 to 16 | 20 to 22 min | 62 min |
-| static | tt, ss_cold, ff_hot | 18 to 23 | 43 to 49 min | 137 min |
-| wakeup | tt, ss_cold, ff_hot | 7 to 9 | 9 to 10.5 min | 29 min |
-| power | tt | 10 | 10 min | 10 min |
-| powerdown | ff_hot | 1 | 7 min | 7 min |
-| core (drawn core's configuration) | tt, ss_cold, ff_hot | 4 to 9 | 1.6 to 3.7 min | 7 min |
+| trim | tt, ss_cold, ff_hot and 8 samples at tt | 10 to 15, samples 5 | 3.6 to 5.7 min, samples 2.0 to 2.7 min | 31 min |
+| convert | tt, ss_cold, ff_hot | 11 to 16 | 21 to 23 min | 65 min |
+| static | tt, ss_cold, ff_hot | 18 to 23 | 47 to 52 min | 149 min |
+| wakeup | tt, ss_cold, ff_hot | 8 to 13 | 10 to 11.6 min | 33 min |
+| power | tt | 10 | 11 min | 11 min |
+| powerdown | ff_hot | 1 | 7.7 min | 7.7 min |
+| core (drawn core's configuration) | tt, ss_cold, ff_hot | 5 to 9 | 1.8 to 4.2 min | 8 min |
 
-The static bench is the largest part: nine levels of the whole converter over 220 ns at a 10 ps step. Together with the readout's cosimulation and the planted faults, the sign-off takes about 290 CPU-minutes and about 50 minutes on 8 cores, over the 200 core-minutes and 30 minutes on 8 cores that the HURLA architecture budgets (section Budgets). On a 2-core machine it would take more than the 120 minutes that CI allows. The converged step costs half as much again as 20 ps, so the bench lengths and the number of static levels are what must come down next.
+The static bench is the largest part: nine levels of the whole converter over 220 ns at a 10 ps step. Together with the readout's cosimulation and the planted faults, the sign-off takes about 315 CPU-minutes, and the whole `.ci/run` took 56 minutes (3374 s) on 8 cores, over the 200 core-minutes and 30 minutes on 8 cores that the HURLA architecture budgets (section Budgets). On a 2-core machine it would take more than the 120 minutes that CI allows. The converged step costs half as much again as 20 ps, so the bench lengths and the number of static levels are what must come down next.
 
-CI
+During the first twelve and the last eight minutes of that run, the core sweep's mismatch samples ran on the same machine, so its wall time is a little long.
