@@ -69,9 +69,51 @@ the rule's floor (the pair's source above its tail's saturation voltage): 261,
 for the first preamplifier, the second and the Schmitt. Every stage meets the
 100 mV rule.
 
-MISMATCH
+Mismatch, with 8 fixed-seed samples at each trim point on the extracted core
+(``signoff sim signoff/hurla.toml core_sweep --corner tt,ss_cold,ff_hot
+--samples 8``, commit a7d7dbd):
+
+============  =======  =================  ====================  ==========
+Trim point    Codes    fc at trim (MHz)   Held, all 4 (MHz)     td (ns)
+============  =======  =================  ====================  ==========
+tt            0        67.2 to 73.9       57.5 to 86.2          3.21 to 3.55
+ss            0        50.2 to 55.9       43.6 to 64.4          4.06 to 4.27
+ff            2 to 4   78.6 to 82.2       67.7 to 93.9          2.73 to 2.91
+============  =======  =================  ====================  ==========
+
+Every tt and ss sample sits on end code 0 and most of them below 72 MHz at
+the trim point itself. On the schematic core an earlier version of this sweep
+(commit 4d5dfc9, with samples run from signoff's own sample headers by a
+script that was not kept) gave 76.9 to 82.9 MHz at tt on codes 3 and 4, 77.1
+to 82.2 MHz at ss on codes 0 and 1, and 82.8 to 87.7 MHz at ff, all on end
+code 7.
 
 Crossing runs
 -------------
 
-CROSSINGS
+``make crossings`` runs the trim and power-down benches at three corners that
+the locked ones do not visit, from ``benches/crossings.toml``: fast devices at
+the low supply and hot (ff, 1.62 V, 85 C, low R and C), and passives against
+transistors (ss devices with low R and C at 1.62 V and -40 C, ff devices with
+high R and C at 1.98 V and 85 C). The codes are trimmed at the corner's process
+at 1.8 V and 27 C and held, as in production. The runs below were made with
+``signoff sim benches/crossings.toml trim`` and ``powerdown`` at those corners
+on commit a7d7dbd, with the core extracted.
+
+==============  ====  ==========  ====  ======  ===============
+Corner          hys   ASDM (MHz)  r1    f2/f1   Power-down (uA)
+==============  ====  ==========  ====  ======  ===============
+ff_lowv_hot     4     67.3        1     1.87    0.39
+ss_lowrc_cold   0     60.8        0     1.94    0.02
+ff_highrc_hot   0     80.2        6     1.99    0.68
+==============  ====  ==========  ====  ======  ===============
+
+The ASDM frequency misses 72 to 88 MHz at ff_lowv_hot and ss_lowrc_cold, for
+the reason the core sweep shows: the slow loop drifts down at low supply and
+high temperature, and the ss part has no faster code to take. These cases are
+kept on the pending list (asdm_frequency_range), not as rows of their own,
+because they follow from the loop delay that the locked rows already fail on.
+The power-down current holds at every crossing, and f2/f1 falls just below
+the 1.9 of the stretch row at ff_lowv_hot. The other blocks' shortest benches
+were not run at these corners: the convert, static and wake-up benches would
+cost another hour of CPU, and the readout has no corner.
