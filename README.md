@@ -102,6 +102,16 @@ At 20 ps the span from the ring runs reads 0.65% low while the converter's own P
 
 Each bench trims its part first, by searching the two codes in three to five runs each, where the first cut swept all seventeen. On the first cut at tt the search and the sweep picked the same codes (hys 4 at 78.68 MHz, r1 4 at f2/f1 1.996). A mismatch sample of the trim row runs the ASDM alone, because that row needs only the ASDM frequency. The ring runs simulate ring P alone, since both VCOs are the same circuit on the same pwm, and the run lengths follow measured settling: a ring settles to 0.01% within 25 ns at f1 and 15 ns at f2 at tt, and the converter's ring means settle within about 60 ns of the enable.
 
+The shortened benches were run once more at tt at their first-cut lengths, on the same circuits (`signoff sim signoff/hurla.toml static convert wakeup --corner tt` on commit f3f8969 with the old lengths put back by hand):
+
+| Bench | Length now | Figure now | First-cut length | Figure there | CPU now and there |
+|---|---|---|---|---|---|
+| static | 80 ns settling, 220 ns a level | 0.079% | 100 and 300 ns | 0.060% | 50 and 64 min |
+| convert | 100 ns settling, 400 ns a level | -6.40% | 150 and 460 ns | -6.63% | 21 and 26 min |
+| wakeup | 250 ns, stop 100 ns, 300 ns | 71 and 69 ns | 300 ns, stop 1 us, 900 ns | 71 and 70 ns | 10 and 25 min |
+
+The static figure moves by 0.02% of the span, which is the scatter of a mean over ten ASDM periods, and far from the 0.5% limit. The gain moves by 0.23%.
+
 CPU time of each bench in the same `.ci/run` of commit a7d7dbd, with signoff running the benches side by side on 8 cores (a load of 10 to 17, which makes CPU times longer than on a quiet machine):
 
 | Bench | Corners and samples | Runs a corner | CPU per corner or sample | CPU in all |
