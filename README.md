@@ -14,7 +14,7 @@ HURLA is a pseudo-differential VCO ADC for a 2 MHz baseband channel on the SKY13
 
 Every analog block is designed at transistor level. The ASDM core (two preamplifiers, the Schmitt trigger and the driver) is drawn in Magic, is DRC-clean and matches its schematic, and every converter bench simulates its extracted layout. The bias, the filter, the VCO input networks and the rings are schematics with the kit's junction areas and estimated wire loads. The behavioural model, the SNDR row, the readout's own testbench and flow, and the datasheet are not built yet.
 
-The design does not yet meet its specification. The ASDM's loop delay is 1.9 ns at tt on the schematic and 3.3 ns with the core extracted, and twice the extracted delay alone is longer than the 6.25 ns half period of 80 MHz. Process, supply and temperature therefore move the ASDM frequency through the delay rather than through the trimmed hysteresis. With the core extracted, the trimmed loop runs at 71.7 MHz at tt and 47.5 MHz at ss_cold on its fastest code, below the 72 MHz limit, and the delay also takes 5% off the converter's gain. The core sweep in `doc/corners.rst` shows the loop drifting by -15 to +16% over supply and temperature with codes held. Every row that is unmet or not built stands in `signoff/pending` with its reason, and `doc/failures.rst` records what was tried.
+The design does not yet meet its specification. The ASDM's loop delay is 1.9 ns at tt on the schematic and 3.3 ns with the core extracted (core sweep, `doc/corners.rst`), and twice the extracted delay alone is longer than the 6.25 ns half period of 80 MHz. Process, supply and temperature therefore move the ASDM frequency through the delay rather than through the trimmed hysteresis. With the core extracted, the trimmed loop runs at 71.7 MHz at tt and 47.5 MHz at ss_cold on its fastest code, below the 72 MHz limit, and the delay also takes 5% off the converter's gain. The core sweep in `doc/corners.rst` shows the loop drifting by -15 to +16% over supply and temperature with codes held. Every row that is unmet or not built stands in `signoff/pending` with its reason, and `doc/failures.rst` records what was tried.
 
 The figures below come from one `.ci/run` (which runs `make check`, so `signoff run` on both configurations) on a clean clone of commit a7d7dbd with an empty HOME, on 2026-12-21 (8 cores). The core is extracted in every one of them, and every other block is a schematic.
 
@@ -36,7 +36,7 @@ The figures below come from one `.ci/run` (which runs `make check`, so `signoff 
 
 The drawn core is DRC-clean in KLayout's deck and Magic's full rules and matches its schematic (83 devices, 11 ports). Its area is 3675 um2 (90.6 x 40.3 um) and its extracted wiring 450 fF, of which 10 to 16 fF sits on each preamplifier and Schmitt output. Both planted faults were caught: the power-down row fails with the bias supply switch left on, and LVS fails with the second preamplifier's inputs swapped.
 
-The gain misses for two reasons. The loop delay lowers the duty-cycle slope by 5.2% at tt with the core extracted, and the VCO's control node, which now settles in 1.55 and 2.35 ns because its devices were sized for matching, takes about 1.5% more. Over eight mismatch samples at tt both rings of every part now trim into f2/f1 of 1.92 to 2.03, and f1 moves by at most 2.7% ring to ring, where the first cut moved by up to 31%.
+The gain misses for two reasons. The loop delay lowers the duty-cycle slope by 5.2% at tt with the core extracted (pwmp's duty cycle in the convert bench's tt runs above), and the VCO's control node, which now settles in 1.55 and 2.35 ns because its devices were sized for matching, takes about 1.5% more. Over eight mismatch samples at tt both rings of every part now trim into f2/f1 of 1.92 to 2.03, and f1 moves by at most 2.7% ring to ring, where the first cut moved by up to 31% (`signoff sim signoff/hurla.toml ring_mismatch --corner tt --samples 8` on commit 98f7587, which also gave the control node's time constants).
 
 ## Tools
 
