@@ -36,7 +36,7 @@ The figures below come from one `.ci/run` (which runs `make check`, so `signoff 
 
 The drawn core is DRC-clean in KLayout's deck and Magic's full rules and matches its schematic (83 devices, 11 ports). Its area is 3675 um2 (90.6 x 40.3 um) and its extracted wiring 450 fF, of which 10 to 16 fF sits on each preamplifier and Schmitt output. Both planted faults were caught: the power-down row fails with the bias supply switch left on, and LVS fails with the second preamplifier's inputs swapped.
 
-The gain misses for two reasons. The loop delay lowers the duty-cycle slope by 5.2% at tt with the core extracted (pwmp's duty cycle in the convert bench's tt runs above), and the VCO's control node, which now settles in 1.55 and 2.35 ns because its devices were sized for matching, takes about 1.5% more. Over eight mismatch samples at tt both rings of every part now trim into f2/f1 of 1.92 to 2.03, and f1 moves by at most 2.7% ring to ring, where the first cut moved by up to 31% (`signoff sim signoff/hurla.toml ring_mismatch --corner tt --samples 8` on commit 98f7587, which also gave the control node's time constants).
+The gain misses for two reasons. The loop delay lowers the duty-cycle slope by 5.2% at tt with the core extracted (pwmp's duty cycle in the convert bench's tt runs above), and the VCO's control node, which now settles in 1.55 and 2.35 ns because its devices were sized for matching, takes about 1.5% more. Over eight mismatch samples at tt both rings of every part now trim into f2/f1 of 1.92 to 2.03, and f1 moves by at most 2.7% ring to ring, where the first cut moved by up to 31% (`signoff sim signoff/hurla.toml ring_mismatch --corner tt --samples 8` on the circuits of commit 98f7587, which also gave the control node's time constants).
 
 ## Tools
 
