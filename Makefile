@@ -71,7 +71,7 @@ timestep: deps all
 # with 8 mismatch samples, outside CI; recorded in doc/corners.rst
 core-sweep: deps all
 	signoff sim $(CONFIG) core_sweep --corner tt,ss_cold,ff_hot --samples 0 --out build/core_sweep/nominal
-	signoff sim $(CONFIG) core_sweep --corner tt,ss_cold,ff_hot --samples 8 -j 8 --out build/core_sweep/mismatch
+	signoff sim $(CONFIG) core_sweep --corner tt,ss_cold,ff_hot --samples 8 -j 3 --out build/core_sweep/mismatch
 
 # each block's shortest bench at the crossings of the ranges, outside CI; recorded in doc/corners.rst
 CROSSINGS := ff_lowv_hot ss_lowrc_cold ff_highrc_hot
