@@ -58,7 +58,7 @@ def main():
     rates = []
     for level, data in zip(LEVELS, results):
         converter.asdm_frequency(data, corner.vdd, SETTLE)
-        for node in ("php_0", "phn_0"):
+        for node in converter.RINGS:
             converter.ring_frequency(data, node, corner.vdd, SETTLE)
         dout = samples(data)
         rate = measure.accumulated_slope(dout)

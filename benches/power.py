@@ -28,7 +28,7 @@ def main():
     powers = []
     for name, data in zip(levels, results):
         converter.asdm_frequency(data, corner.vdd, SETTLE)
-        for node in ("php_0", "phn_0"):
+        for node in converter.RINGS:
             converter.ring_frequency(data, node, corner.vdd, SETTLE)
         time = data["time"]
         keep = time >= SETTLE

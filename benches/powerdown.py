@@ -33,7 +33,7 @@ def main():
     converter.asdm_frequency(data, corner.vdd, 50e-9)
     time = data["time"]
     running = (time > 50e-9) & (time < STOP_AT)
-    for node in ("php_0", "phn_0"):
+    for node in converter.RINGS:
         converter.ring_frequency({"time": time[running], f"v({node})": data[f"v({node})"][running]},
                                  node, corner.vdd, 50e-9)
     keep = time >= END - WINDOW

@@ -23,7 +23,7 @@ def ring_means(data, vdd):
     converter.asdm_frequency({"time": time[keep], "v(pwmp)": data["v(pwmp)"][keep]}, vdd, SETTLE)
     edges = converter.asdm_edges(data, vdd, SETTLE)
     means = []
-    for node in ("php_0", "phn_0"):
+    for node in converter.RINGS:
         converter.ring_frequency(data, node, vdd, SETTLE)
         means.append(converter.ring_mean(data, node, vdd, edges[0], edges[-1]))
     return means

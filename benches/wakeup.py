@@ -32,7 +32,7 @@ def settle_time(data, vdd, start, stop, final):
     if len(edges) < 10:
         raise converter.DeadCircuit(f"ASDM gave {len(edges)} periods after {start * 1e9:.0f} ns")
     settled_at = start
-    for node in ("php_0", "phn_0"):
+    for node in converter.RINGS:
         stages = [data[vector] for vector in converter.phases(node)]
         events, _ = measure.ring_phase(time, stages, vdd / 2)
         for begin, end in zip(edges[:-PERIODS], edges[PERIODS:]):
@@ -65,13 +65,13 @@ def main():
     if len(final_edges) < 5:
         raise converter.DeadCircuit("ASDM dead at the end of the run")
     final = {}
-    for node in ("php_0", "phn_0"):
+    for node in converter.RINGS:
         converter.ring_frequency(data, node, corner.vdd, END - FINAL_WINDOW)
         final[node] = converter.ring_mean(data, node, corner.vdd, final_edges[0], final_edges[-1])
 
     # the stop must leave both rings still
     stopped = (time > STOP_AT + STOPPED_AFTER) & (time < RESTART_AT)
-    for node in ("php_0", "phn_0"):
+    for node in converter.RINGS:
         if np.ptp(data[f"v({node})"][stopped]) > corner.vdd / 2:
             raise converter.DeadCircuit(f"{node} still toggles while en is low")
 

@@ -5,7 +5,6 @@ import re
 import subprocess
 import sys
 import threading
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -151,10 +150,3 @@ def run(text, folder):
     if "hurla_run_complete" not in output:
         raise SimulationError(f"run did not finish, see {log_path}")
     return folder
-
-
-def run_all(jobs, workers):
-    """Run (text, folder) pairs with a fixed number of workers, in order of the list."""
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run, text, folder) for text, folder in jobs]
-        return [future.result() for future in futures]
