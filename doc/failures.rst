@@ -304,3 +304,20 @@ Wake-up bench found too few periods at ss_cold
    With the extracted core the ss_cold loop runs at 47 MHz, which gave nine
    ASDM periods in the 200 ns before the stop, and the bench asks for ten.
    The first wake now runs for 250 ns before the stop.
+
+Static figure of 0.43% from one ring
+   To halve the static bench's cost, ring N was left out and ring P's mean
+   frequency fitted alone. At tt that read 0.43% of the span, almost all of
+   it a quadratic term of the ring's own transfer, which P minus N cancels.
+   The bench went back to both rings, because the readout's output is P minus
+   N and one ring judges an error that the converter does not have.
+
+Wake-up of 225 ns from single-period means
+   With the ring phase from every stage, means over a single ASDM period
+   looked precise enough, but in steady state single periods differ by up to
+   1%, so one late period set the wake-up to 225 ns at tt where the loop had
+   settled by about 50 ns. The bench keeps its four-period means.
+
+Core sweep failed on the extracted ss core
+   Its 100 ns runs gave fewer than three periods of the extracted loop at
+   the ss trim point, which runs at 38 to 54 MHz. The runs last 160 ns.
