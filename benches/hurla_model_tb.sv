@@ -1,0 +1,152 @@
+`timescale 1ns / 1fs
+
+// Converter model bench: ASDM and ring models with the readout RTL, every parameter
+// from a plusarg. Writes dout for each valid sample and each ring's mean frequency over
+// the whole ASDM periods of the record.
+module hurla_model_tb;
+
+  real vdd, level, amplitude, tone, input_step;
+  real tau, input_weight, feedback_weight, trip_up, trip_down, delay_fall, delay_rise;
+  real pwmp_high, pwmp_low, pwmn_high, pwmn_low, comparator_noise;
+  real f1_p, f2_p, rise_p, fall_p, noise_p, f1_n, f2_n, rise_n, fall_n, noise_n;
+  integer seed, settle, samples, out;
+  string dout_path;
+
+  logic clk = 1'b0, strobe = 1'b0, rst_n = 1'b1, en = 1'b0;
+  real vinp, vinn;
+  logic pwmp, pwmn;
+  logic [14:0] php, phn;
+  real cycles_p, cycles_n;
+  logic [7:0] dout;
+  logic valid, testp, testn;
+
+  function automatic real required(input string name);
+    real value;
+    if (!$value$plusargs({name, "=%f"}, value)) $fatal(1, "missing plusarg %s", name);
+    return value;
+  endfunction
+
+  initial begin
+    vdd = required("vdd");
+    level = required("level");
+    amplitude = required("amplitude");
+    tone = required("tone");
+    input_step = required("input_step");
+    tau = required("tau");
+    input_weight = required("input_weight");
+    feedback_weight = required("feedback_weight");
+    trip_up = required("trip_up");
+    trip_down = required("trip_down");
+    delay_fall = required("delay_fall");
+    delay_rise = required("delay_rise");
+    pwmp_high = required("pwmp_high");
+    pwmp_low = required("pwmp_low");
+    pwmn_high = required("pwmn_high");
+    pwmn_low = required("pwmn_low");
+    comparator_noise = required("comparator_noise");
+    f1_p = required("f1_p");
+    f2_p = required("f2_p");
+    rise_p = required("rise_p");
+    fall_p = required("fall_p");
+    noise_p = required("noise_p");
+    f1_n = required("f1_n");
+    f2_n = required("f2_n");
+    rise_n = required("rise_n");
+    fall_n = required("fall_n");
+    noise_n = required("noise_n");
+    if (!$value$plusargs("seed=%d", seed)) $fatal(1, "missing plusarg seed");
+    if (!$value$plusargs("settle=%d", settle)) $fatal(1, "missing plusarg settle");
+    if (!$value$plusargs("samples=%d", samples)) $fatal(1, "missing plusarg samples");
+    if (!$value$plusargs("dout=%s", dout_path)) $fatal(1, "missing plusarg dout");
+  end
+
+  // Converter
+  hurla_asdm_model asdm (
+      .en(en), .vinp(vinp), .vinn(vinn), .tau(tau), .input_weight(input_weight),
+      .feedback_weight(feedback_weight), .trip_up(trip_up), .trip_down(trip_down),
+      .delay_fall(delay_fall), .delay_rise(delay_rise), .pwmp_high(pwmp_high),
+      .pwmp_low(pwmp_low), .pwmn_high(pwmn_high), .pwmn_low(pwmn_low),
+      .noise_rms(comparator_noise), .input_step(input_step), .seed(seed),
+      .pwmp(pwmp), .pwmn(pwmn));
+
+  // ring P runs on pwmn and ring N on pwmp
+  hurla_ring_model ring_p (
+      .en(en), .pwm(pwmn), .ftest(2'b00), .strobe(strobe), .f1(f1_p), .f2(f2_p), .tau_rise(rise_p),
+      .tau_fall(fall_p), .frequency_noise(noise_p), .seed(seed + 1), .ph(php), .cycles(cycles_p));
+
+  hurla_ring_model ring_n (
+      .en(en), .pwm(pwmp), .ftest(2'b00), .strobe(strobe), .f1(f1_n), .f2(f2_n), .tau_rise(rise_n),
+      .tau_fall(fall_n), .frequency_noise(noise_n), .seed(seed + 2), .ph(phn), .cycles(cycles_n));
+
+  hurla_readout readout (
+      .clk(clk), .rst_n(rst_n), .en(en), .php(php), .phn(phn), .dout(dout), .valid(valid),
+      .testp(testp), .testn(testn));
+
+  // Input, held over input_step
+  always begin
+    vinp = vdd / 2 + (level + amplitude * $sin(6.283185307179586 * tone * $realtime * 1e-9)) / 2;
+    vinn = vdd - vinp;
+    #(input_step * 1e9);
+  end
+
+  // the rings show their stages 1 ps ahead of each clk edge
+  always #5 clk = ~clk;
+
+  always begin
+    #4.999 strobe = 1'b1;
+    #5 strobe = 1'b0;
+    #0.001;
+  end
+
+  // Ring means over whole ASDM periods of the record
+  real first_edge = -1.0, last_edge = -1.0;
+  real first_p, first_n, last_p, last_n;
+  logic recording = 1'b0;
+  integer periods = -1;
+
+  always @(posedge pwmp)
+    if (recording) begin
+      if (first_edge < 0.0) begin
+        first_edge = $realtime;
+        first_p = cycles_p;
+        first_n = cycles_n;
+      end
+      periods++;
+      last_edge = $realtime;
+      last_p = cycles_p;
+      last_n = cycles_n;
+    end
+
+  // Sequence
+  integer written = 0, seen = 0;
+
+  initial begin
+    #1;
+    out = $fopen(dout_path, "w");
+    if (out == 0) $fatal(1, "cannot write %s", dout_path);
+    rst_n = 1'b0;
+    #24 rst_n = 1'b1;
+    #10 en = 1'b1;
+
+    while (written < samples) begin
+      @(posedge clk);
+      #1;
+      if (valid) begin
+        seen++;
+        if (seen > settle) begin
+          recording = 1'b1;
+          $fwrite(out, "%0d\n", $signed(dout));
+          written++;
+        end
+      end
+    end
+    $fclose(out);
+
+    if (last_edge <= first_edge) $fatal(1, "no whole ASDM period in the record");
+    $display("ring_p_hz %.9e", (last_p - first_p) / ((last_edge - first_edge) * 1e-9));
+    $display("ring_n_hz %.9e", (last_n - first_n) / ((last_edge - first_edge) * 1e-9));
+    $display("asdm_hz %.9e", periods / ((last_edge - first_edge) * 1e-9));
+    $finish;
+  end
+
+endmodule
