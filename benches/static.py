@@ -2,18 +2,23 @@
 """Static transfer: nine DC levels, each ring's mean frequency over whole ASDM periods."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hurla import converter, measure, spice  # noqa: E402
+from hurla import characterise, converter, measure, model, spice  # noqa: E402
 
 LEVELS = np.linspace(-0.5, 0.5, 9)
 SETTLE = 80e-9
 STOP = 220e-9
 WORKERS = 3
+
+# model runs: 2 us of record after settling, about 160 ASDM periods
+MODEL_SETTLE_SAMPLES = 30
+MODEL_SAMPLES = 200
 
 
 def ring_means(data, vdd):
@@ -37,6 +42,38 @@ def main():
     f1, f2 = converter.ring_band_at_corner(corner, corner.directory / "vco_corner", codes.r1)
     span = f2 - f1
 
+    # block runs for the model, beside the levels
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        blocks = pool.submit(characterise.parameters, corner, corner.directory / "blocks", codes, f1, f2,
+                             workers=1, noise=False)
+        half_difference = transistor_levels(corner, codes, span)
+        parameters, _ = blocks.result()
+    converter.note("model parameters: " + parameters.report())
+
+    model_difference = model_levels(parameters, corner.directory / "model")
+    for level, ours, theirs in zip(LEVELS, model_difference, half_difference):
+        converter.note(f"level {level:+.3f} V: (fP - fN)/2 model {ours / 1e6:.3f} MHz, "
+                       f"transistors {theirs / 1e6:.3f} MHz")
+    error = np.max(np.abs(model_difference - half_difference))
+    converter.figure("model_error_pct", 100 * error / span)
+    converter.cost()
+
+
+def model_levels(parameters, folder):
+    """(fP - fN)/2 of the model at the nine levels."""
+    program = model.build(folder)
+
+    def one(index):
+        _, means = model.run(program, parameters, folder / f"level_{index}", level=LEVELS[index],
+                             settle=MODEL_SETTLE_SAMPLES, samples=MODEL_SAMPLES)
+        return (means["ring_p_hz"] - means["ring_n_hz"]) / 2
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return np.array(list(pool.map(one, range(len(LEVELS)))))
+
+
+def transistor_levels(corner, codes, span):
+    """(fP - fN)/2 of the whole converter at the nine levels, and the static figures."""
     jobs = [(f"static level {level:+.3f} V",
              converter.circuit("converter", diff=level, hys=codes.hys, r1=codes.r1),
              ["v(pwmp)"] + converter.phases("php_0") + converter.phases("phn_0"), STOP,
@@ -60,7 +97,7 @@ def main():
     error = measure.best_fit_error(LEVELS, half_difference)
     converter.figure("error_pct", 100 * error / span)
     converter.figure("slope_ratio", slope / expected)
-    converter.cost()
+    return half_difference
 
 
 if __name__ == "__main__":

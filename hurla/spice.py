@@ -110,15 +110,16 @@ def levels_text():
     return "".join(f".include {ROOT / 'spice' / (cell + '.spice')}\n" for cell in LEVELS)
 
 
-def deck(title, header_text, netlist, circuit, control):
+def deck(title, header_text, netlist, circuit, control, solver="klu"):
     """A whole deck: header, leaf cells, hand-written levels, circuit and control.
 
     KLU takes about a fifth less CPU than the default solver on the converter, but it
-    breaks .noise, so a deck with a noise analysis must not be built here.
+    breaks .noise, so a deck with a noise analysis takes solver=None.
     """
-    if re.search(r"^\s*noise\b", control, re.M):
+    if solver and re.search(r"^\s*noise\b", control, re.M):
         raise SimulationError("KLU breaks .noise, so a noise deck needs the default solver")
-    return (f"{title}\n{header_text}\n.option klu\n.include {netlist}\n{levels_text()}\n{circuit}\n"
+    option = f".option {solver}\n" if solver else ""
+    return (f"{title}\n{header_text}\n{option}.include {netlist}\n{levels_text()}\n{circuit}\n"
             f".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
             f"{control}\necho hurla_run_complete\nquit\n.endc\n.end\n")
 

@@ -6,7 +6,7 @@
 .include supplies.sp
 
 vramp ramp 0 pwl(0 {-rampspan / 2} {rampstart} {-rampspan / 2} {rampstart + ramptime} {rampspan / 2}
-+ {rampstart + 2 * ramptime} {-rampspan / 2})
++ {rampstart + 2 * ramptime} {-rampspan / 2}) ac 1
 bxp xp 0 v = {vdd / 2} + v(ramp) / 2
 bxn xn 0 v = {vdd / 2} - v(ramp) / 2
 

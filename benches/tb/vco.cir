@@ -5,7 +5,7 @@
 .param hys=4 r1=4 ftest=1 diff=0 en0=0 ton=1n toff=1 tback=2 rsource=100 fpwm=80e6
 .include supplies.sp
 
-vpwm pwm_source 0 pulse(0 {vdd} 2n 100p 100p {0.5 / fpwm - 100p} {1 / fpwm})
+vpwm pwm_source 0 pulse(0 {vdd} 2n 100p 100p {0.5 / fpwm - 100p} {1 / fpwm}) ac 1
 rpwm pwm_source pwm {rsource}
 
 xvcop vdd 0 pwm en ftest_1 ftest_0 r1_2 r1_1 r1_0

@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+"""SNDR of the model at the corner, worst over a sweep of the ASDM frequency across 72 to 88 MHz."""
+
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from hurla import characterise, converter, model, spice  # noqa: E402
+
+WINDOW = (72e6, 88e6)
+COARSE_STEP_HZ = 0.5e6
+FINE_STEP_HZ = 0.25e6
+# 4 fc = 3 fs, 5 fc = 4 fs and 6 fc = 5 fs: the PWM harmonics that fold into the band
+NOTCHES = ((74e6, 77e6), (79.5e6, 80.5e6), (82.75e6, 83.75e6))
+CALIBRATION_SAMPLES = 300
+CALIBRATION_RUNS = 8
+WORKERS = 3
+
+
+def targets():
+    points = set(np.round(np.arange(WINDOW[0], WINDOW[1] + 1, COARSE_STEP_HZ) / 1e3) * 1e3)
+    for low, high in NOTCHES:
+        points |= set(np.round(np.arange(low, high + 1, FINE_STEP_HZ) / 1e3) * 1e3)
+    return sorted(points)
+
+
+def calibrate(program, parameters, folder):
+    """Hysteresis scales and the model's ASDM frequency at each, spanning the window.
+
+    The half period is close to linear in the hysteresis, so each new scale is aimed at
+    just past the window's edge from the two nearest points. Where the loop delay alone
+    holds fc below the window's top, the trips are taken past each other (a negative
+    scale): the comparator then switches ahead of the crossing, which the delay keeps
+    stable, and the sweep reaches the PWM frequencies a faster loop would run at."""
+    def measure(scale, index):
+        _, means = model.run(program, parameters.with_hysteresis(scale), folder / f"calibrate_{index}",
+                             samples=CALIBRATION_SAMPLES)
+        return means["asdm_hz"]
+
+    points = {1.0: measure(1.0, 0), 0.0: measure(0.0, 1)}
+    for index in range(2, CALIBRATION_RUNS):
+        low, high = min(points.values()), max(points.values())
+        if high > WINDOW[1] + 1e6 and low < WINDOW[0] - 1e6:
+            break
+        target = WINDOW[1] + 1.5e6 if high <= WINDOW[1] + 1e6 else WINDOW[0] - 1.5e6
+        ordered = sorted(points.items(), key=lambda item: abs(1 / item[1] - 1 / target))[:2]
+        (s1, f1), (s2, f2) = ordered
+        slope = (1 / f2 - 1 / f1) / (s2 - s1)
+        scale = s1 + (1 / target - 1 / f1) / slope
+        points[scale] = measure(scale, index)
+    scales = np.array(sorted(points))
+    frequencies = np.array([points[scale] for scale in scales])
+    converter.note("model fc MHz at scales: " + " ".join(
+        f"{scale:.3f}:{value / 1e6:.2f}" for scale, value in zip(scales, frequencies)))
+    if np.any(np.diff(frequencies) >= 0):
+        raise converter.DeadCircuit("the model's fc does not fall as its hysteresis grows")
+    return scales, frequencies
+
+
+def scale_for(frequency, scales, frequencies):
+    """Hysteresis scale for a target frequency, linear in the period between calibration points."""
+    periods = 1 / frequencies
+    return float(np.interp(1 / frequency, periods, scales))
+
+
+def main():
+    corner = spice.Corner.from_environment()
+    if corner.mismatch:
+        raise spice.SimulationError("the model takes its parameters from the nominal blocks")
+    codes = converter.trim_part(corner, corner.directory)
+    f1, f2 = converter.ring_band_at_corner(corner, corner.directory / "vco_corner", codes.r1)
+    parameters, details = characterise.parameters(corner, corner.directory / "blocks", codes, f1, f2)
+    converter.note("model parameters: " + parameters.report())
+    converter.note("blocks: " + ", ".join(f"{key} {value:.4g}" for key, value in details.items()))
+
+    program = model.build(corner.directory / "model")
+    folder = corner.directory / "model"
+
+    # the held codes themselves
+    held_sndr, held_fc = model.sndr(program, parameters, folder / "held")
+    converter.note(f"held codes: model fc {held_fc / 1e6:.2f} MHz against {details['fc_hz'] / 1e6:.2f} MHz "
+                   f"on transistors, SNDR {held_sndr:.2f} dB")
+
+    # the window
+    scales, frequencies = calibrate(program, parameters, folder)
+    if not (frequencies.max() >= WINDOW[1] and frequencies.min() <= WINDOW[0]):
+        raise converter.DeadCircuit(
+            f"the model's hysteresis reaches only {frequencies.min() / 1e6:.1f} to {frequencies.max() / 1e6:.1f} MHz,"
+            " not the whole window")
+    points = targets()
+    sweep_scales = [scale_for(target, scales, frequencies) for target in points]
+
+    def one(index):
+        return model.sndr(program, parameters.with_hysteresis(sweep_scales[index]), folder / f"sweep_{index}")
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(one, range(len(points))))
+    sweep = folder / "sweep.txt"
+    with open(sweep, "w") as out:
+        out.write("# scale fc_hz sndr_db\n")
+        for scale, (value, fc) in zip(sweep_scales, results):
+            out.write(f"{scale:.5f} {fc:.6e} {value:.3f}\n")
+    inside = [(value, fc) for value, fc in results if WINDOW[0] - 0.1e6 <= fc <= WINDOW[1] + 0.1e6]
+    if len(inside) < len(points) * 0.9:
+        raise converter.DeadCircuit(f"only {len(inside)} of {len(points)} sweep points fell in the window")
+    worst, worst_fc = min(inside)
+    converter.note(f"worst SNDR {worst:.2f} dB at {worst_fc / 1e6:.2f} MHz over {len(inside)} points, "
+                   f"sweep in {sweep}")
+
+    converter.figure("sndr_db", worst)
+    converter.figure("sndr_worst_fc_mhz", worst_fc / 1e6)
+    converter.figure("sndr_held_db", held_sndr)
+    converter.figure("model_fc_error_pct", 100 * (held_fc / details["fc_hz"] - 1))
+    converter.figure("comparator_noise_mv", 1e3 * parameters.comparator_noise)
+    converter.figure("loop_delay_ns", 1e9 * (parameters.delay_fall + parameters.delay_rise) / 2)
+    converter.cost()
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,240 @@
+"""Block runs at a corner, with the held codes, that give the converter model its parameters."""
+
+import math
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import converter, measure, model, spice
+
+BOLTZMANN = 1.380649e-23
+STAGES_PER_CYCLE = 30
+
+# closed loop at zero input, and the Schmitt's trips from a slow ramp (1.5 mV/ns) of the core
+LOOP_SETTLE = 30e-9
+LOOP_STOP = 130e-9
+RAMP_SPAN = 0.3
+RAMP_TIME = 200e-9
+RAMP_START = 20e-9
+
+# filter step
+STEP_AT = 5e-9
+STEP_STOP = 400e-9
+
+# ring control: PWM at 25 MHz, so the node settles in each 20 ns half period
+CONTROL_PWM = 25e6
+CONTROL_FALL_AT = 22e-9
+CONTROL_RISE_AT = 42e-9
+CONTROL_STOP = 62e-9
+
+# noise: comparator over the preamplifiers' whole band, ring bias in the converter's band
+COMPARATOR_BAND = (1e3, 1e10)
+RING_BAND = (1e5, 2e6)
+
+
+def loop_run(header, netlist, folder, codes):
+    return converter.simulate("loop at zero input", header, netlist,
+                              converter.circuit("asdm", hys=codes.hys, r1=codes.r1),
+                              ["v(pwmp)", "v(pwmn)", "v(xasdm.xp)", "v(xasdm.xn)"], LOOP_STOP, folder,
+                              step=converter.COARSE_STEP)
+
+
+def ramp_run(header, netlist, folder, hys):
+    return converter.simulate("core ramp", header, netlist,
+                              converter.circuit("core_ramp", hys=hys, rampstart=RAMP_START, ramptime=RAMP_TIME,
+                                                rampspan=RAMP_SPAN),
+                              ["v(pwmp)", "v(ramp)"], RAMP_START + 2 * RAMP_TIME, folder,
+                              step=converter.COARSE_STEP)
+
+
+def filter_run(header, netlist, folder):
+    return converter.simulate("filter step", header, netlist, converter.circuit("filter", tstep=STEP_AT),
+                              ["v(xp)"], STEP_STOP, folder, step=100e-12)
+
+
+def control_run(header, netlist, folder, r1):
+    return converter.simulate("ring control", header, netlist,
+                              converter.circuit("vco", r1=r1, ftest=0, fpwm=CONTROL_PWM),
+                              ["v(xvcop.ctrl)"], CONTROL_STOP, folder, step=converter.COARSE_STEP)
+
+
+def trip_points(data, vdd):
+    """Differential input at which pwmp switches on the slow ramp: up trip, down trip."""
+    time, pwmp, ramp = data["time"], data["v(pwmp)"], data["v(ramp)"]
+    keep = time > RAMP_START
+    falls = measure.crossings(time[keep], pwmp[keep], vdd / 2, "fall")
+    rises = measure.crossings(time[keep], pwmp[keep], vdd / 2, "rise")
+    if len(falls) != 1 or len(rises) != 1:
+        raise measure.MeasurementError(f"ramp gave {len(falls)} falls and {len(rises)} rises of pwmp")
+    return float(np.interp(falls[0], time, ramp)), float(np.interp(rises[0], time, ramp))
+
+
+def loop_delays(data, vdd, trips, settle=LOOP_SETTLE):
+    """Mean time from the filter node crossing each trip point to pwmp crossing Vdd/2."""
+    time = data["time"]
+    keep = time >= settle
+    time = time[keep]
+    pwmp = data["v(pwmp)"][keep]
+    difference = data["v(xasdm.xp)"][keep] - data["v(xasdm.xn)"][keep]
+    delays = {}
+    for name, edge, level, cross in (("fall", "fall", trips[0], "rise"), ("rise", "rise", trips[1], "fall")):
+        switches = measure.crossings(time, pwmp, vdd / 2, edge)
+        trips_at = measure.crossings(time, difference, level, cross)
+        found = [switch - trips_at[trips_at < switch][-1] for switch in switches
+                 if np.any(trips_at < switch)]
+        if len(found) < 2:
+            raise measure.MeasurementError(f"too few loop edges for the {name} delay")
+        delays[name] = float(np.mean(found))
+    return delays, difference
+
+
+def levels(values, vdd):
+    """The high and low levels of a two-level waveform, as the medians of its halves."""
+    high = values[values > vdd / 2]
+    low = values[values <= vdd / 2]
+    if len(high) < 10 or len(low) < 10:
+        raise measure.MeasurementError("waveform does not switch")
+    return float(np.median(high)), float(np.median(low))
+
+
+def filter_weights(data, vdd):
+    """tau from the step's 63% point, and the weights of input and feedback in x."""
+    time, xp = data["time"], data["v(xp)"]
+    start = float(np.interp(STEP_AT, time, xp))
+    final = float(xp[-1])
+    feedback_weight = (final - start) / vdd
+    crossing = measure.crossings(time, xp, start + (1 - math.exp(-1)) * (final - start), "rise")
+    if len(crossing) != 1 or not 0.3 < feedback_weight < 0.7:
+        raise measure.MeasurementError("filter step did not settle to one level")
+    return float(crossing[0] - STEP_AT - 50e-12), 1 - feedback_weight, feedback_weight
+
+
+def control_times(data):
+    """Rising and falling time constants of the ring control node, from 10 to 90%."""
+    time, ctrl = data["time"], data["v(xvcop.ctrl)"]
+    high = float(np.interp(CONTROL_FALL_AT - 0.1e-9, time, ctrl))
+    low = float(np.interp(CONTROL_RISE_AT - 0.1e-9, time, ctrl))
+    span = high - low
+    if span <= 0.05:
+        raise measure.MeasurementError(f"ring control moves only {span:.3f} V")
+    result = {}
+    for name, start, edge, first, last in (("fall", CONTROL_FALL_AT, "fall", 0.9, 0.1),
+                                           ("rise", CONTROL_RISE_AT, "rise", 0.1, 0.9)):
+        window = time >= start
+        a = measure.crossings(time[window], ctrl[window], low + first * span, edge)
+        b = measure.crossings(time[window], ctrl[window], low + last * span, edge)
+        if not len(a) or not len(b):
+            raise measure.MeasurementError(f"ring control {name} does not settle")
+        result[name] = float(b[0] - a[0]) / math.log(9)
+    return result["rise"], result["fall"]
+
+
+# noise, from .noise of the blocks' own devices at their operating points
+
+def comparator_noise(header, netlist, folder, hys):
+    """rms noise of the two preamplifiers, referred to the differential filter node."""
+    control = (f"noise v(xcore.a2p,xcore.a2n) vramp dec 20 {COMPARATOR_BAND[0]:g} {COMPARATOR_BAND[1]:g}\n"
+               "setplot noise1\nlet gain = sqrt(onoise_spectrum[0] / inoise_spectrum[0])\n"
+               "setplot noise2\necho noise_out $&onoise_total\nlet g = noise1.gain\necho noise_gain $&g\n")
+    text = converter.circuit("core_ramp", hys=hys, rampspan=0, en0=1)
+    spice.run(spice.deck("comparator noise", header, netlist, text, control, solver=None), folder)
+    values = echoed(folder, ("noise_out", "noise_gain"))
+    if values["noise_gain"] <= 1:
+        raise measure.MeasurementError(f"preamplifier gain {values['noise_gain']:.3f} at the balance point")
+    return values["noise_out"] / values["noise_gain"]
+
+
+def ring_noise(header, netlist, folder, r1, ftest):
+    """Relative frequency noise of a ring, one-sided, 1/Hz, averaged over the converter's band.
+
+    Every starving PMOS mirrors pbias and every starving NMOS takes its gate from ctrl, so
+    the noise of the input network and of the ring's own bias devices moves all stages at
+    once. Half of each period is set by each side, so dF/F = (gm/I|n dVctrl - gm/I|p dVpbias) / 2,
+    with gm/I of the ctrl-gated mirror device and of the pbias diode at the operating point.
+    Two noiseless controlled sources form that sum, so the part that pbias takes from ctrl
+    adds coherently. The stages' own starving devices, which average over 30 of them, are
+    left out."""
+    ring = "xvcop.xring"
+    pdiode = f"@m.{ring}.xmpd.msky130_fd_pr__pfet_01v8"
+    nmirror = f"@m.{ring}.xmgen.msky130_fd_pr__nfet_01v8"
+    text = (converter.circuit("vco", r1=r1, ftest=ftest, en0=1)
+            + f"ectrl fm_sum fm_mid xvcop.ctrl 0 1\nepbias fm_mid 0 {ring}.pbias 0 -1\n")
+    control = (f"op\nlet ratio_n = {nmirror}[gm] / abs({nmirror}[id])\n"
+               f"let ratio_p = {pdiode}[gm] / abs({pdiode}[id])\n"
+               "echo ratio_n $&ratio_n\necho ratio_p $&ratio_p\n"
+               "alter ectrl gain = $&ratio_n\nalter epbias gain = -$&ratio_p\n"
+               f"noise v(fm_sum) vpwm lin 200 {RING_BAND[0]:g} {RING_BAND[1]:g}\n"
+               "setplot noise1\nlet density = mean(onoise_spectrum * onoise_spectrum) / 4\n"
+               "echo density $&density\n")
+    spice.run(spice.deck(f"ring noise at ftest {ftest}", header, netlist, text, control, solver=None), folder)
+    values = echoed(folder, ("ratio_n", "ratio_p", "density"))
+    if not 1 < values["ratio_n"] < 40 or not 1 < values["ratio_p"] < 40:
+        raise measure.MeasurementError(f"ring bias gm/I of {values['ratio_n']:.2f} and {values['ratio_p']:.2f}")
+    return values["density"]
+
+
+def echoed(folder, names):
+    """Values that a run echoed as 'name value' lines; every one must be there and finite."""
+    values = {}
+    for line in (Path(folder) / "run.log").read_text(errors="replace").splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0] in names:
+            values[fields[0]] = float(fields[1])
+    missing = [name for name in names if name not in values or not math.isfinite(values[name])]
+    if missing:
+        raise measure.MeasurementError(f"run in {folder} printed no {' '.join(missing)}")
+    return values
+
+
+# the model's parameters at the corner
+
+def parameters(corner, folder, codes, f1, f2, workers=3, noise=True):
+    """Block runs at the corner with the held codes, and the model parameters they give.
+
+    noise=False leaves out the .noise runs, for figures that are means over many periods."""
+    folder = Path(folder)
+    header = corner.header.read_text()
+    netlist = corner.netlist
+    vdd = corner.vdd
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        loop = pool.submit(loop_run, header, netlist, folder / "loop", codes)
+        ramp = pool.submit(ramp_run, header, netlist, folder / "ramp", codes.hys)
+        step = pool.submit(filter_run, header, netlist, folder / "filter")
+        control = pool.submit(control_run, header, netlist, folder / "control", codes.r1)
+        if noise:
+            comparator = pool.submit(comparator_noise, header, netlist, folder / "comparator_noise", codes.hys)
+            slow_noise = pool.submit(ring_noise, header, netlist, folder / "ring_noise_f1", codes.r1, 1)
+            fast_noise = pool.submit(ring_noise, header, netlist, folder / "ring_noise_f2", codes.r1, 2)
+        loop, ramp, step, control = loop.result(), ramp.result(), step.result(), control.result()
+        if noise:
+            comparator, slow_noise, fast_noise = comparator.result(), slow_noise.result(), fast_noise.result()
+        else:
+            comparator = slow_noise = fast_noise = 0.0
+
+    fc = converter.asdm_frequency(loop, vdd, LOOP_SETTLE)
+    trips = trip_points(ramp, vdd)
+    delays, difference = loop_delays(loop, vdd, trips)
+    pwmp_high, pwmp_low = levels(loop["v(pwmp)"][loop["time"] >= LOOP_SETTLE], vdd)
+    pwmn_high, pwmn_low = levels(loop["v(pwmn)"][loop["time"] >= LOOP_SETTLE], vdd)
+    tau, input_weight, feedback_weight = filter_weights(step, vdd)
+    rise, fall = control_times(control)
+
+    # the filter's own kT/C on both sides joins the preamplifiers' noise at each decision
+    capacitance = tau / (input_weight * feedback_weight * (2 * converter.FILTER_OHMS + converter.SOURCE_OHMS))
+    kelvin = corner.temp + 273.15
+    decision_noise = math.sqrt(comparator ** 2 + 2 * BOLTZMANN * kelvin / capacitance) if noise else 0.0
+
+    # white FM of each ring, which spends about half its time at each end of its band
+    frequency_noise = (slow_noise * f1 ** 2 + fast_noise * f2 ** 2) / 2
+
+    found = model.Parameters(
+        vdd=vdd, tau=tau, input_weight=input_weight, feedback_weight=feedback_weight,
+        trip_up=trips[0], trip_down=trips[1], delay_fall=delays["fall"], delay_rise=delays["rise"],
+        pwmp_high=pwmp_high, pwmp_low=pwmp_low, pwmn_high=pwmn_high, pwmn_low=pwmn_low,
+        comparator_noise=decision_noise,
+        f1_p=f1, f2_p=f2, rise_p=rise, fall_p=fall, noise_p=frequency_noise,
+        f1_n=f1, f2_n=f2, rise_n=rise, fall_n=fall, noise_n=frequency_noise)
+    details = {"fc_hz": fc, "filter_swing_v": float(np.ptp(difference)), "preamp_noise_v": comparator,
+               "capacitance_f": capacitance, "relative_fm_f1": slow_noise, "relative_fm_f2": fast_noise}
+    return found, details

@@ -1,0 +1,81 @@
+import math
+
+import numpy as np
+import pytest
+
+from hurla import spectrum
+
+SAMPLE_HZ = 100e6
+SAMPLES = 4550
+BAND_HZ = 2e6
+
+
+def record(*tones, noise=0.0, seed=3):
+    """Sum of (bins or Hz, amplitude) tones; a float frequency is taken in Hz."""
+    time = np.arange(SAMPLES) / SAMPLE_HZ
+    values = np.zeros(SAMPLES)
+    for frequency, amplitude in tones:
+        hz = frequency * SAMPLE_HZ / SAMPLES if isinstance(frequency, int) else frequency
+        values += amplitude * np.sin(2 * np.pi * hz * time + 0.3)
+    if noise:
+        values += np.random.default_rng(seed).normal(0, noise, SAMPLES)
+    return values
+
+
+def expected_db(signal, *others):
+    return 10 * math.log10(signal ** 2 / sum(other ** 2 for other in others))
+
+
+def test_coherent_tone_near_200khz():
+    cycles, hz = spectrum.coherent_tone(200e3, SAMPLE_HZ, SAMPLES)
+    assert cycles == 9
+    assert math.gcd(cycles, SAMPLES) == 1
+    assert hz == pytest.approx(197.8e3, rel=1e-3)
+
+
+def test_known_sndr_from_in_band_tones():
+    values = record((9, 8.3), (27, 0.02), (61, 0.01))
+    assert spectrum.sndr_db(values, SAMPLE_HZ, 9, BAND_HZ) == pytest.approx(expected_db(8.3, 0.02, 0.01), abs=0.5)
+
+
+def test_known_sndr_from_white_noise():
+    # white noise of sigma over the Nyquist band, a share of it inside the bins judged
+    sigma = 0.5
+    values = record((9, 8.3), noise=sigma)
+    judged = int(BAND_HZ * SAMPLES / SAMPLE_HZ) - spectrum.LOBE_BINS - (2 * spectrum.LOBE_BINS + 1)
+    noise_power = sigma ** 2 * judged / (SAMPLES / 2)
+    expected = 10 * math.log10(8.3 ** 2 / 2 / noise_power)
+    assert spectrum.sndr_db(values, SAMPLE_HZ, 9, BAND_HZ) == pytest.approx(expected, abs=0.5)
+
+
+def test_strong_out_of_band_ripple_barely_moves_it():
+    # PWM ripple of 40 counts peak to peak at 19 MHz, not on a bin
+    clean = spectrum.sndr_db(record((9, 8.3), (40, 0.01)), SAMPLE_HZ, 9, BAND_HZ)
+    ripple = spectrum.sndr_db(record((9, 8.3), (40, 0.01), (19.0137e6, 20.0)), SAMPLE_HZ, 9, BAND_HZ)
+    assert abs(ripple - clean) <= 0.5
+
+
+def test_doubling_the_tone_adds_6db():
+    small = spectrum.sndr_db(record((9, 4.0), (33, 0.01)), SAMPLE_HZ, 9, BAND_HZ)
+    large = spectrum.sndr_db(record((9, 8.0), (33, 0.01)), SAMPLE_HZ, 9, BAND_HZ)
+    assert large - small == pytest.approx(20 * math.log10(2), abs=0.05)
+
+
+def test_sign_signal_over_noise():
+    assert spectrum.sndr_db(record((9, 8.3), (33, 0.083)), SAMPLE_HZ, 9, BAND_HZ) == pytest.approx(40.0, abs=0.1)
+
+
+def test_tone_not_on_its_bin_fails():
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.sndr_db(record((30, 8.3), (9, 0.01)), SAMPLE_HZ, 9, BAND_HZ)
+
+
+@pytest.mark.parametrize("values", [[], [1.0] * 10, np.ones((100, 2)), [float("nan")] * 4550])
+def test_missing_or_garbled_record_fails(values):
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.sndr_db(values, SAMPLE_HZ, 9, BAND_HZ)
+
+
+def test_tone_outside_the_band_fails():
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.sndr_db(record((200, 8.3)), SAMPLE_HZ, 200, BAND_HZ)
