@@ -5,7 +5,9 @@
 // counters, rebuild the ring phase modulo 480 (16 cycles of 30 steps), and
 // output the first difference of ring P minus that of ring N.
 
-module hurla_readout (
+module hurla_readout #(
+    parameter int COUNTER_DELAY = 0
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        en,
@@ -35,7 +37,7 @@ module hurla_readout (
   // is released by en itself because the ring starts at once.
   assign counter_clear_n = rst_n & (en | en_sync);
 
-  hurla_readout_ring ring_p (
+  hurla_readout_ring #(.COUNTER_DELAY(COUNTER_DELAY)) ring_p (
       .clk            (clk),
       .rst_n          (rst_n),
       .counter_clear_n(counter_clear_n),
@@ -44,7 +46,7 @@ module hurla_readout (
       .divided        (testp)
   );
 
-  hurla_readout_ring ring_n (
+  hurla_readout_ring #(.COUNTER_DELAY(COUNTER_DELAY)) ring_n (
       .clk            (clk),
       .rst_n          (rst_n),
       .counter_clear_n(counter_clear_n),
@@ -101,7 +103,9 @@ endmodule
 
 // One ring: its two cycle counters in the ring's own clock domain, the
 // sampling flops and the phase decoder in the clk domain.
-module hurla_readout_ring (
+module hurla_readout_ring #(
+    parameter int COUNTER_DELAY = 0
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        counter_clear_n,
@@ -110,7 +114,7 @@ module hurla_readout_ring (
     output logic        divided
 );
 
-  logic [7:0]  rise_count, fall_count;
+  logic [7:0]  rise_count, fall_count, rise_seen, fall_seen;
   logic [14:0] sampled_phases;
   logic [7:0]  sampled_rise, sampled_fall;
   logic [3:0]  ones, cycles;
@@ -130,6 +134,18 @@ module hurla_readout_ring (
 
   assign divided = rise_count[7];
 
+  // Counter outputs at the sampling flops
+  // A testbench can give the counters a clock-to-output (COUNTER_DELAY, in
+  // ps) to try the half-period limit of the coarse count below. Synthesis
+  // ignores it.
+`ifdef SYNTHESIS
+  assign rise_seen = rise_count;
+  assign fall_seen = fall_count;
+`else
+  assign #(COUNTER_DELAY) rise_seen = rise_count;
+  assign #(COUNTER_DELAY) fall_seen = fall_count;
+`endif
+
   // Sampling flops
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -138,8 +154,8 @@ module hurla_readout_ring (
       sampled_fall   <= '0;
     end else begin
       sampled_phases <= phases;
-      sampled_rise   <= rise_count;
-      sampled_fall   <= fall_count;
+      sampled_rise   <= rise_seen;
+      sampled_fall   <= fall_seen;
     end
 
   // Fine phase
