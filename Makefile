@@ -4,7 +4,7 @@ CONFIG := signoff/hurla.toml
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps netlist readout layout lvs picture test check typical timestep core-sweep crossings clean
+.PHONY: all deps netlist readout layout lvs picture test check typical logic timestep core-sweep crossings clean
 
 all: netlist readout layout lvs
 
@@ -62,6 +62,10 @@ check: test
 # the converter at the typical corner
 typical: deps all
 	signoff sim $(CONFIG) convert --corner tt
+
+# the readout's self-checking testbench and reset test, around the ring models
+logic:
+	signoff sim $(CONFIG) logic --corner tt
 
 # time-step study at tt, outside CI; its figures are recorded in the README
 timestep: deps all
