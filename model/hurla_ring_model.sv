@@ -94,7 +94,7 @@ module hurla_ring_model (
     ph = REST;
   end
 
-  always @(pwm or ftest) begin
+  always @(pwm or ftest or negedge en) begin
     update();
     retarget();
     ->retargeted;
@@ -103,9 +103,10 @@ module hurla_ring_model (
   always @(posedge strobe) update();
 
   // Stage 0 edges
-  // A PWM edge changes the course of the phase, so the wait for the next half cycle is
-  // cut short and worked out again.
+  // A PWM edge changes the course of the phase, and en falling moves the end of the wait
+  // to the rest, so either cuts the wait short and it is worked out again.
   real needed, wait_time, decay, span;
+  integer edge_step, rest_step;
 
   always begin
     wait (en === 1'b1);
@@ -113,8 +114,12 @@ module hurla_ring_model (
     retarget();
     running = 1'b1;
     while (running) begin
-      // time to the next half cycle, by Newton's method on the exact integral
-      needed = ((steps_done / HALF) + 1) * HALF / real'(STEPS) - phase;
+      // time to the next stage 0 edge (steps 1 and 16 of a cycle), or with en low to the
+      // rest at the cycle's end if that comes first, by Newton's method on the exact integral
+      edge_step = steps_done + HALF - (steps_done + HALF - 1) % HALF;
+      rest_step = (steps_done / STEPS + 1) * STEPS;
+      if (en !== 1'b1 && rest_step < edge_step) edge_step = rest_step;
+      needed = edge_step / real'(STEPS) - phase;
       span = f2 - f1;
       wait_time = needed / (f1 + span * s);
       repeat (3) begin

@@ -19,7 +19,7 @@ module hurla_readout #(
     output logic        testn
 );
 
-  logic       en_meta, en_sync;
+  logic       en_meta, en_sync, rested;
   logic       counter_clear_n;
   logic       sample_en, phase_en, previous_en;
   logic [8:0] phase_p, phase_n, previous_p, previous_n;
@@ -27,9 +27,19 @@ module hurla_readout #(
   logic [9:0] difference;
 
   // Enable synchroniser
+  // It resets to 1, so that a reset released while the rings run is not taken
+  // for en having been low.
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) {en_sync, en_meta} <= 2'b00;
+    if (!rst_n) {en_sync, en_meta} <= 2'b11;
     else {en_sync, en_meta} <= {en_meta, en};
+
+  // The two counters of a ring agree only once they have been cleared with the
+  // ring at rest. A reset released while the rings run lets them leave their
+  // clear half a cycle apart, so valid waits until en has been low for two clk
+  // edges after reset.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) rested <= 1'b0;
+    else if (!en_sync) rested <= 1'b1;
 
   // The counters are cleared only once en has been low for two clk edges, so
   // the ring has come to rest with stage 0 low first, and samples taken while
@@ -83,7 +93,7 @@ module hurla_readout #(
       valid <= 1'b0;
     end else begin
       dout  <= saturate(difference);
-      valid <= phase_en & previous_en;
+      valid <= phase_en & previous_en & rested;
     end
 
   function automatic logic [8:0] wrap_step(input logic [8:0] later, input logic [8:0] earlier);
