@@ -56,6 +56,8 @@ def main():
                        f"transistors {theirs / 1e6:.3f} MHz")
     error = np.max(np.abs(model_difference - half_difference))
     converter.figure("model_error_pct", 100 * error / span)
+    np.savetxt(corner.directory / "transfer.txt", np.column_stack([LEVELS, half_difference, model_difference]),
+               header=f"level_v transistors_hz model_hz; (fP - fN)/2, f2 - f1 = {span:.6e} Hz")
     converter.cost()
 
 
@@ -88,7 +90,7 @@ def transistor_levels(corner, codes, span):
         converter.note(f"level {level:+.3f} V: fP {p / 1e6:.3f} MHz, fN {n / 1e6:.3f} MHz")
     half_difference = np.array(half_difference)
 
-    slope, _ = measure.fit_line(LEVELS, half_difference)
+    slope, intercept = measure.fit_line(LEVELS, half_difference)
     expected = converter.frequency_gain(span, corner.vdd) / 2
     converter.note(f"slope {slope / 1e6:.3f} MHz/V against {expected / 1e6:.3f} MHz/V")
     if not 0.8 < slope / expected < 1.2:
@@ -97,6 +99,8 @@ def transistor_levels(corner, codes, span):
     error = measure.best_fit_error(LEVELS, half_difference)
     converter.figure("error_pct", 100 * error / span)
     converter.figure("slope_ratio", slope / expected)
+    converter.figure("offset_pct", 100 * intercept / span)
+    converter.figure("offset_mv", -1e3 * intercept / slope)
     return half_difference
 
 

@@ -229,6 +229,47 @@ Non-integer accumulated counts
    Integrating the dac_bridge outputs over time under-resolved their edges.
    The cosimulation deck now samples dout in the middle of each clock period.
 
+Wrong dout marked valid after a reset released while the rings run
+   The readout testbench released rst_n at 32 phases of running rings. Where
+   a ring's stage 0 was high at the release, its two counters left their
+   clear half a cycle apart, so samples in the two half cycles read 30 steps
+   apart and dout was off by 30 counts with valid high (28 of the 32 phases).
+   Fixed with a flag that holds valid low until en has been low for two clk
+   edges after reset, and an en synchroniser that resets to 1 so that a
+   reset is not taken for en having been low.
+
+Model
+-----
+
+Model bench hung at the first ring step
+   The ring model waited for the phase to reach its next step and then
+   rounded it down. Rounding the wait to 1 fs left the phase a little short
+   of the step, so the next wait rounded to zero and time stopped. The step
+   is now taken within 1e-3 of a step.
+
+Model runs of 0.45 s for each simulated microsecond
+   Icarus spent most of the time on the 18,000 ring steps a microsecond and
+   on a function call for each. The rings now switch stage 0 at its own
+   instants and bring the other stages up to date just before each readout
+   sample, and the integral is written out inline, which took the bench to
+   0.09 s a microsecond with the same dout.
+
+Ring model switched stage 0 half a cycle late
+   The stage 0 events fell at steps 15 and 30 of a cycle, where the stage
+   pattern switches stage 0 at steps 1 and 16. Samples were still right,
+   because the stages are brought up to date before each sample, but with
+   any counter clock-to-output the readout testbench read unsettled counters
+   and testp moved by 0.3%. Found by the readout testbench and fixed.
+
+Noise decks without a result
+   The first noise decks ran their operating point with en low, which has
+   the VCO switched off, and ran two noise analyses in one session, where
+   the second crashed ngspice. Each noise figure now comes from its own run
+   with en high. With the larger ring bias devices the ring itself no longer
+   found an operating point (an odd ring has no stable one), so the ring
+   noise deck now holds only the input network and the ring's bias devices,
+   cut from the ring's netlist.
+
 Testbenches
 -----------
 

@@ -145,6 +145,32 @@ def comparator_noise(header, netlist, folder, hys):
     return values["noise_out"] / values["noise_gain"]
 
 
+RING_BIAS_DEVICES = ("xmpenb", "xmnenb", "xmpd", "xmpoff", "xmgen_en", "xmgen")
+
+
+def ring_bias_cell(netlist):
+    """The ring's bias devices, cut from its netlist into a cell of their own."""
+    lines = Path(netlist).read_text().splitlines()
+    start = next((k for k, line in enumerate(lines) if line.lower().startswith(".subckt hurla_ring ")), None)
+    if start is None:
+        raise measure.MeasurementError(f"no hurla_ring in {netlist}")
+    kept, keep = [], False
+    for line in lines[start + 1:]:
+        if line.lower().startswith(".ends"):
+            break
+        if line.startswith("+"):
+            if keep:
+                kept.append(line)
+            continue
+        keep = line.split()[0].lower() in RING_BIAS_DEVICES if line.strip() else False
+        if keep:
+            kept.append(line)
+    found = {line.split()[0].lower() for line in kept if not line.startswith("+")}
+    if found != set(RING_BIAS_DEVICES):
+        raise measure.MeasurementError(f"ring bias devices missing from the netlist: {set(RING_BIAS_DEVICES) - found}")
+    return ".subckt hurla_ring_bias vdd vss ctrl en\n" + "\n".join(kept) + "\n.ends\n"
+
+
 def ring_noise(header, netlist, folder, r1, ftest):
     """Relative frequency noise of a ring, one-sided, 1/Hz, averaged over the converter's band.
 
@@ -155,11 +181,10 @@ def ring_noise(header, netlist, folder, r1, ftest):
     Two noiseless controlled sources form that sum, so the part that pbias takes from ctrl
     adds coherently. The stages' own starving devices, which average over 30 of them, are
     left out."""
-    ring = "xvcop.xring"
-    pdiode = f"@m.{ring}.xmpd.msky130_fd_pr__pfet_01v8"
-    nmirror = f"@m.{ring}.xmgen.msky130_fd_pr__nfet_01v8"
-    text = (converter.circuit("vco", r1=r1, ftest=ftest, en0=1)
-            + f"ectrl fm_sum fm_mid xvcop.ctrl 0 1\nepbias fm_mid 0 {ring}.pbias 0 -1\n")
+    pdiode = "@m.xbias.xmpd.msky130_fd_pr__pfet_01v8"
+    nmirror = "@m.xbias.xmgen.msky130_fd_pr__nfet_01v8"
+    text = (ring_bias_cell(netlist) + converter.circuit("ring_bias", r1=r1, ftest=ftest)
+            + "ectrl fm_sum fm_mid ctrl 0 1\nepbias fm_mid 0 xbias.pbias 0 -1\n")
     control = (f"op\nlet ratio_n = {nmirror}[gm] / abs({nmirror}[id])\n"
                f"let ratio_p = {pdiode}[gm] / abs({pdiode}[id])\n"
                "echo ratio_n $&ratio_n\necho ratio_p $&ratio_p\n"
@@ -171,6 +196,8 @@ def ring_noise(header, netlist, folder, r1, ftest):
     values = echoed(folder, ("ratio_n", "ratio_p", "density"))
     if not 1 < values["ratio_n"] < 40 or not 1 < values["ratio_p"] < 40:
         raise measure.MeasurementError(f"ring bias gm/I of {values['ratio_n']:.2f} and {values['ratio_p']:.2f}")
+    if "Transient op started" in (Path(folder) / "run.log").read_text(errors="replace"):
+        raise measure.MeasurementError("ring bias operating point not found")
     return values["density"]
 
 

@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+"""Datasheet plots from the bench outputs of a sign-off run.
+
+usage: python3 doc/plots.py SPEC_FOLDER [OUT_FOLDER]
+SPEC_FOLDER holds BENCH/CORNER/ run folders, as signoff leaves them (build/signoff/hurla/spec).
+"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from hurla import converter, measure, model, spectrum  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+STYLE = {"tt": "C0", "ss_cold": "C1", "ff_hot": "C3"}
+
+
+def static_transfer(runs, out):
+    figure, (transfer, error) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
+    for corner in CORNERS:
+        path = runs / "static" / corner / "transfer.txt"
+        if not path.is_file():
+            raise FileNotFoundError(path)
+        span = float(path.read_text().splitlines()[0].split("=")[-1].split()[0])
+        level, transistors, ours = np.loadtxt(path, unpack=True)
+        fit = np.polyval(np.polyfit(level, transistors, 1), level)
+        transfer.plot(level, transistors / 1e6, "o-", color=STYLE[corner], label=f"{corner}, extracted core")
+        transfer.plot(level, ours / 1e6, "x--", color=STYLE[corner], label=f"{corner}, model")
+        error.plot(level, 100 * (transistors - fit) / span, "o-", color=STYLE[corner], label=corner)
+    transfer.set_ylabel("(fP - fN) / 2 (MHz)")
+    transfer.legend(fontsize=7)
+    transfer.grid(True)
+    error.set_xlabel("differential input (V)")
+    error.set_ylabel("error from best fit\n(% of f2 - f1)")
+    error.axhline(0.5, color="k", lw=0.8, ls=":")
+    error.axhline(-0.5, color="k", lw=0.8, ls=":")
+    error.grid(True)
+    error.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "static_transfer.png", dpi=90)
+
+
+def output_spectrum(runs, out, corner="tt"):
+    values = np.loadtxt(runs / "sndr" / corner / "model" / "held" / "dout.txt")
+    power = spectrum.power_spectrum(values)
+    cycles, _ = spectrum.coherent_tone(model.TONE_HZ, model.SAMPLE_HZ, len(values))
+    peak = power[cycles - spectrum.LOBE_BINS:cycles + spectrum.LOBE_BINS + 1].sum()
+    frequency = np.arange(len(power)) * model.SAMPLE_HZ / len(values)
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    axis.plot(frequency[1:] / 1e6, 10 * np.log10(power[1:] / peak), lw=0.6)
+    axis.axvline(model.BAND_HZ / 1e6, color="k", ls=":", lw=0.8)
+    axis.set_xscale("log")
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("dB below the tone")
+    axis.set_title(f"dout, -6 dBFS at {model.TONE_HZ / 1e3:.0f} kHz, model at {corner}, held codes", fontsize=9)
+    axis.grid(True, which="both", lw=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "output_spectrum.png", dpi=90)
+
+
+def sndr_against_fc(runs, out):
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for corner in CORNERS:
+        path = runs / "sndr" / corner / "model" / "sweep.txt"
+        _, fc, sndr = np.loadtxt(path, unpack=True)
+        order = np.argsort(fc)
+        axis.plot(fc[order] / 1e6, sndr[order], ".-", color=STYLE[corner], label=corner, lw=0.8)
+    axis.axhline(50, color="k", ls=":", lw=0.8)
+    axis.set_xlabel("ASDM frequency fc (MHz)")
+    axis.set_ylabel("SNDR in 2 MHz (dB)")
+    axis.set_title("model, -6 dBFS, hysteresis swept over the window", fontsize=9)
+    axis.legend(fontsize=7)
+    axis.grid(True, lw=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "sndr_against_fc.png", dpi=90)
+
+
+def wakeup(runs, out, corner="tt"):
+    data = converter.read(runs / "wakeup" / corner / "wake" / "out.txt")
+    vdd = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}[corner]
+    edges = measure.crossings(data["time"], data["v(pwmp)"], vdd / 2, "rise")
+    middles, means = [], []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        try:
+            means.append(converter.ring_mean(data, "php_0", vdd, start, stop))
+            middles.append((start + stop) / 2)
+        except measure.MeasurementError:
+            continue
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    axis.plot(np.array(middles) * 1e9, np.array(means) / 1e6, ".-", lw=0.8)
+    axis.set_xlabel("time (ns), en rises at 1 ns, falls at 251 ns, rises again at 351 ns")
+    axis.set_ylabel("ring P, mean over\neach ASDM period (MHz)")
+    axis.set_title(f"wake-up at zero input, {corner}, extracted core", fontsize=9)
+    axis.grid(True, lw=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "wakeup.png", dpi=90)
+
+
+def main():
+    runs = Path(sys.argv[1])
+    out = Path(sys.argv[2]) if len(sys.argv) > 2 else Path(__file__).resolve().parent
+    static_transfer(runs, out)
+    output_spectrum(runs, out)
+    sndr_against_fc(runs, out)
+    wakeup(runs, out)
+
+
+if __name__ == "__main__":
+    main()
