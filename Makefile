@@ -4,7 +4,7 @@ CONFIG := signoff/hurla.toml
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps netlist readout layout lvs picture test check typical timestep core-sweep crossings clean
+.PHONY: all deps netlist readout layout lvs picture flow test check typical timestep core-sweep crossings clean
 
 all: netlist readout layout lvs
 
@@ -49,6 +49,10 @@ readout: build/readout/hurla_readout.vvp
 build/readout/hurla_readout.vvp: $(wildcard rtl/*.sv)
 	@mkdir -p build/readout
 	iverilog -g2012 -o $@ $^
+
+# the readout through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	signoff sim $(CONFIG) flow --corner tt
 
 test: deps all
 	$(PYTHON) -m pytest -q tests
