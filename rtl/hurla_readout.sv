@@ -111,11 +111,10 @@ module hurla_readout_ring (
 );
 
   logic [7:0]  rise_count, fall_count;
-  logic [14:0] sampled_phases;
+  logic [14:0] sampled_phases, flipped;
   logic [7:0]  sampled_rise, sampled_fall;
-  logic [3:0]  ones, cycles;
-  logic [8:0]  coarse;
-  logic [9:0]  total;
+  logic [3:0]  cycles;
+  logic [8:0]  coarse, base, total;
 
   // Cycle counters
   // Johnson counters, so a sample caught mid-count is off by one count and
@@ -148,7 +147,7 @@ module hurla_readout_ring (
   // bubble near the wavefront moves the result by a step at most. While
   // stage 0 is high the wavefront is in its first half cycle (steps 1 to
   // 15), while it is low in its second (16 to 30, 30 being step 0).
-  assign ones = count_ones(sampled_phases ^ 15'h2aaa);
+  assign flipped = sampled_phases ^ 15'h2aaa;
 
   // Coarse count
   // The counter clocked by the last edge of stage 0 can be caught mid-change,
@@ -160,13 +159,20 @@ module hurla_readout_ring (
   // Stage 0 low: the fall is fresh, the rise counter holds the cycles begun.
   assign cycles = sampled_phases[0] ? johnson_count(sampled_fall) : johnson_count(sampled_rise);
   assign coarse = {cycles, 5'b00000} - {4'b0000, cycles, 1'b0};
-  assign total  = sampled_phases[0] ? {1'b0, coarse} + {6'd0, ones}
-                : (coarse == 9'd0 ? 10'd480 : {1'b0, coarse}) - {6'd0, ones};
 
   // Ring phase, modulo 480
+  // Stage 0 high adds the flipped stages to the cycles done, stage 0 low
+  // takes them from the cycles begun (480 for none). Taking them away is
+  // done as adding the stages still at rest to the cycles less 15, so that
+  // one adder follows the stage count, which keeps the path within a clk
+  // period at the slow corner. Only stage 0 low with no cycle and no stage
+  // flipped reaches 480, and that is phase 0.
+  assign base  = sampled_phases[0] ? coarse : (coarse == 9'd0 ? 9'd465 : coarse - 9'd15);
+  assign total = base + {5'd0, count_ones(sampled_phases[0] ? flipped : ~flipped)};
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) phase <= '0;
-    else phase <= total >= 10'd480 ? 9'(total - 10'd480) : total[8:0];
+    else phase <= !sampled_phases[0] && cycles == 4'd0 && flipped == 15'd0 ? 9'd0 : total;
 
   function automatic logic [3:0] count_ones(input logic [14:0] bits);
     count_ones = '0;
