@@ -91,14 +91,17 @@ def corner_slack(corner, liberty, odb, work):
         fail(f"{corner}: drivers with partial parasitics, see {log}")
 
     slack = {}
-    for check in ("setup", "hold"):
+    for check in ("setup", "hold", "window"):
         value = re.findall(rf"^{check}_slack_ns = (\S+)$", text, re.M)
         if len(value) != 1:
             fail(f"no {check} slack in {log}")
         slack[check] = float(value[0])
         if not -1e3 < slack[check] < 1e3:
             fail(f"{corner}: no {check} path was timed")
-    note(f"{corner}: setup slack {slack['setup']:.3f} ns, hold slack {slack['hold']:.3f} ns ({log})")
+    for line in re.findall(r"^ring [pn]: .*$", text, re.M):
+        note(f"{corner}: {line}")
+    note(f"{corner}: setup slack {slack['setup']:.3f} ns, hold slack {slack['hold']:.3f} ns, "
+         f"counter window slack {slack['window']:.3f} ns ({log})")
     return min(slack.values())
 
 

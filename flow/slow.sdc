@@ -5,8 +5,8 @@ set clk_period  10.0
 set ring_period 3.33
 
 # Crossings into and out of the ring domains must settle within half a ring
-# period; the other 5% of the period covers the skew between the phase and
-# counter paths into the sampling flops.
+# period. The bound ignores clock latency and keeps 5% of the period for the
+# ring clock's tree, which the bench's counter window then times in full.
 set crossing_bound [expr {0.45 * $ring_period}]
 
 create_clock -name clk -period $clk_period [get_ports clk]

@@ -44,6 +44,52 @@ report_checks -path_delay max -fields {slew cap fanout}
 report_checks -path_delay min
 report_check_types -max_slew -max_capacitance -max_fanout -min_pulse_width -violators
 
+# Counter window
+# The SDC bounds each counter path without clock latencies. The decoder needs
+# more: the counter it reads must have settled at its sampling flop before
+# stage 0's next edge reaches stage 0's sampling flop. Here the latencies
+# count, from the ring's edge at the port. The race on the other side (the
+# counter's next edge against stage 0's, without the flop's hold time) is
+# printed too.
+proc single_pin {pattern} {
+  set pins [get_pins $pattern]
+  if {[llength $pins] != 1} {
+    error "$pattern matches [llength $pins] pins"
+  }
+  return $pins
+}
+
+proc counter_window {ring} {
+  set period [get_property [get_clocks ring_$ring] period]
+  set stage0 [single_pin "ring_$ring.sampled_phases\[0\]*/D"]
+  set window 1e9
+  set race 1e9
+
+  # The rise counter is read while stage 0 is low, so it must settle before
+  # stage 0's fall is seen and hold until its rise is seen; the fall counter
+  # likewise with the edges swapped, a period later.
+  foreach counter {rise fall} \
+      edge {rise fall} \
+      seen [list [get_property $stage0 arrival_min_fall] \
+                 [expr {[get_property $stage0 arrival_min_rise] + $period}]] \
+      next [list [get_property $stage0 arrival_max_rise] [get_property $stage0 arrival_max_fall]] {
+    for {set bit 0} {$bit < 8} {incr bit} {
+      set clock_pin [single_pin "ring_$ring.${counter}_count\[$bit\]*/CLK*"]
+      set data_pin [single_pin "ring_$ring.sampled_${counter}\[$bit\]*/D"]
+      set settled [expr {[get_property $clock_pin arrival_max_$edge] \
+                         + $::crossing_bound - [get_property $data_pin slack_max]}]
+      set window [expr {min($window, $seen - $settled)}]
+      set earliest [expr {min([get_property $data_pin arrival_min_rise], \
+                              [get_property $data_pin arrival_min_fall])}]
+      set race [expr {min($race, $earliest - $next)}]
+    }
+  }
+  puts "ring $ring: counter window slack [format %.3f $window] ns, race margin [format %.3f $race] ns"
+  return $window
+}
+
+puts "window_slack_ns = [expr {min([counter_window p], [counter_window n])}]"
+
 # in ns; no timed path leaves them at about 1e39
 puts "setup_slack_ns = [expr {[sta::worst_slack_cmd max] * 1e9}]"
 puts "hold_slack_ns = [expr {[sta::worst_slack_cmd min] * 1e9}]"
