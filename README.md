@@ -12,7 +12,7 @@ HURLA is a pseudo-differential VCO ADC for a 2 MHz baseband channel on the SKY13
 
 ## Status
 
-Every analog block is designed at transistor level. The ASDM core (two preamplifiers, the Schmitt trigger and the driver) is drawn in Magic, is DRC-clean and matches its schematic, and every converter bench simulates its extracted layout. The bias, the filter, the VCO input networks and the rings are schematics with the kit's junction areas and estimated wire loads. The behavioural model, the SNDR row, the readout's own testbench and flow, and the datasheet are not built yet.
+Every analog block is designed at transistor level. The ASDM core (two preamplifiers, the Schmitt trigger and the driver) is drawn in Magic, is DRC-clean and matches its schematic, and every converter bench simulates its extracted layout. The bias, the filter, the VCO input networks and the rings are schematics with the kit's junction areas and estimated wire loads. The behavioural model, the SNDR row, the readout's own testbench and the datasheet are not built yet.
 
 The design does not yet meet its specification. The ASDM's loop delay is 1.9 ns at tt on the schematic and 3.3 ns with the core extracted (core sweep, `doc/corners.rst`), and twice the extracted delay alone is longer than the 6.25 ns half period of 80 MHz. Process, supply and temperature therefore move the ASDM frequency through the delay rather than through the trimmed hysteresis. With the core extracted, the trimmed loop runs at 71.7 MHz at tt and 47.5 MHz at ss_cold on its fastest code, below the 72 MHz limit, and the delay also takes 5% off the converter's gain. The core sweep in `doc/corners.rst` shows the loop drifting by -15 to +16% over supply and temperature with codes held. Every row that is unmet or not built stands in `signoff/pending` with its reason, and `doc/failures.rst` records what was tried.
 
@@ -31,7 +31,7 @@ The figures below come from one `.ci/run` (which runs `make check`, so `signoff 
 | Readout against ideal rings, accumulated count error | at most 2 counts | 0.84 | | | met |
 | SNDR at -6 dBFS, 200 kHz, in 2 MHz (sndr) | at least 50 dB | | | | not built (model) |
 | Model against transistors on the static transfer | at most 1% | | | | not built (model) |
-| Readout bench, reset test and flow | | | | | not built |
+| Readout bench and reset test | | | | | not built |
 | Trimmed f2/f1, stretch | 1.9 to 2.1 | 2.01 | 2.14 | 2.01 | missed at ss_cold |
 
 The drawn core is DRC-clean in KLayout's deck and Magic's full rules and matches its schematic (83 devices, 11 ports). Its area is 3675 um2 (90.6 x 40.3 um) and its extracted wiring 450 fF, of which 10 to 16 fF sits on each preamplifier and Schmitt output. Both planted faults were caught: the power-down row fails with the bias supply switch left on, and LVS fails with the second preamplifier's inputs swapped.
@@ -40,7 +40,7 @@ The gain misses for two reasons. The loop delay lowers the duty-cycle slope by 5
 
 ## Tools
 
-The project needs these tools on the path: ngspice 45 (with XSPICE and its Icarus shim), xschem, Magic, Icarus Verilog, Python 3 with NumPy and pytest, GNU make, and `signoff`, the project's sign-off command. `signoff` judges every figure against the locked limits in `signoff/hurla.limits.toml`, and runs DRC, LVS and extraction of the drawn core. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs these tools on the path: ngspice 45 (with XSPICE and its Icarus shim), xschem, Magic, Icarus Verilog, Python 3 with NumPy and pytest, GNU make, OpenROAD and Yosys with OpenROAD-flow-scripts in `$FLOW_HOME` (for the readout's flow), and `signoff`, the project's sign-off command. `signoff` judges every figure against the locked limits in `signoff/hurla.limits.toml`, and runs DRC, LVS and extraction of the drawn core. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Commands
 
@@ -49,7 +49,7 @@ The project needs these tools on the path: ngspice 45 (with XSPICE and its Icaru
 | `make typical` | Installs what is missing, netlists the schematics, builds the readout and the core's layout, and runs the whole converter with its readout at the typical corner, printing its figures |
 | `make check` | The test command. Unit tests, then `signoff run` on `signoff/hurla.toml` (every row over every corner) and on `signoff/hurla_asdm_core.toml` (the drawn core), then the pending list. `.ci/run` calls it |
 
-Other targets: `make netlist` (xschem netlists into `build/xschem`), `make readout` (the readout for Icarus), `make layout` (the drawn ASDM core from its Magic script into `build/layout`), `make lvs` (the core's schematic netlist), `make picture` (the core's layout as a PNG in `doc/`, made by `layout/picture.py`), `make test` (unit tests only). Design runs outside CI, whose results are recorded in `doc/corners.rst` and below: `make timestep` (the time-step study), `make core-sweep` (the ASDM over codes, supply, temperature and mismatch at the three trim points) and `make crossings` (the shortest benches at corners that the locked ones do not visit). Single benches run with `signoff sim signoff/hurla.toml BENCH --corner tt --samples 0`.
+Other targets: `make netlist` (xschem netlists into `build/xschem`), `make readout` (the readout for Icarus), `make layout` (the drawn ASDM core from its Magic script into `build/layout`), `make lvs` (the core's schematic netlist), `make picture` (the core's layout as a PNG in `doc/`, made by `layout/picture.py`), `make test` (unit tests only), `make flow` (the readout through the OpenROAD flow, below). Design runs outside CI, whose results are recorded in `doc/corners.rst` and below: `make timestep` (the time-step study), `make core-sweep` (the ASDM over codes, supply, temperature and mismatch at the three trim points) and `make crossings` (the shortest benches at corners that the locked ones do not visit). Single benches run with `signoff sim signoff/hurla.toml BENCH --corner tt --samples 0`.
 
 ## Testbenches
 
@@ -65,6 +65,25 @@ The testbench circuits are plain ngspice files in `benches/tb`, with their codes
 
 Each bench first trims the part as production test does: at the corner's process, 1.8 V and 27 C, it searches the hys code whose zero-input ASDM frequency is nearest 80 MHz and then the r1 code whose f2/f1 is nearest 2, three to five runs a code since both are monotonic. The codes are then held at the corner.
 
+### Readout flow
+
+The readout is taken through the stock OpenROAD flow on sky130hd by the `flow` bench (`benches/flow.py`, or `make flow`). It runs the installed OpenROAD-flow-scripts on `flow/config.mk` in the bench's own run folder (`build/flow` when started by hand), with seed 1 on at most four cores. The flow repairs at the slow and fast libraries together, against the slow constraints. The bench then times the routed design in a fresh OpenROAD session for each corner (`flow/timing.tcl`), with that corner's Liberty, constraints and RC extracted by the kit's rules, and a 5% derate.
+
+| Corner | Library | Ring clocks | Crossing bound | RC rules |
+|---|---|---|---|---|
+| slow | ss_n40C_1v60 | 300 MHz (f2 at ss_cold is 276 MHz) | 1.50 ns | max |
+| fast | ff_100C_1v95 | 625 MHz (f2 at ff_hot is 575 MHz) | 0.72 ns | min |
+
+clk runs at 100 MHz at both corners, and stage 0 of each ring (`php[0]`, `phn[0]`) clocks that ring's two counters. The counters' paths to the sampling flops, the phases, en, and the path from the en synchroniser to the counter clear are asynchronous, so each is held to a max delay of 0.45 ring period without clock latency and has no hold check. The bench also times the counter window in full: the counter that the decoder reads must settle at its sampling flop before the next edge of stage 0 reaches stage 0's own sampling flop, counted from the ring's edge at the port, clock tree included.
+
+| Figure | What it is | Value |
+|---|---|---|
+| `route_violations` | The detailed router's DRC faults and nets with antenna faults | 0 |
+| `slack_slow_ns` | The worst of setup (with recovery), hold (with removal) and the counter window, slow corner | 0.071 ns (window; setup 0.259, hold 0.586) |
+| `slack_fast_ns` | The same at the fast corner | 0.190 ns (hold; setup 0.344, window 0.306) |
+
+The figures come from `signoff sim signoff/hurla.toml flow --corner tt` on commit 2b5fafd. The flow was run three times and gave the same routed DEF each time. The block holds 1142 cells and 319 taps on a 158 x 158 um die at 49% utilisation, and the flow took 400 to 430 s (800 to 860 CPU-seconds on 4 cores) on a loaded machine, most of it in pin access and detailed routing. At the slow corner the ring clock's tree is about 1 ns, some 0.3 ns longer than stage 0's path to its sampling flop, so the window is what binds there.
+
 ## Repository
 
 | Path | Contents |
@@ -73,6 +92,7 @@ Each bench first trims the part as production test does: at the corner's process
 | `spice/` | Hand-written levels: `hurla_asdm_core`, `hurla_asdm`, `hurla_vco`, `hurla` |
 | `layout/` | The Magic script that draws the ASDM core, and the script for its picture |
 | `rtl/` | `hurla_readout.sv`, the readout |
+| `flow/` | The readout's OpenROAD flow: design configuration, slow and fast constraints, and the per-corner timing script |
 | `hurla/` | Python: measurement code, the production-trim script (`python3 -m hurla.trim FILE.json`) and ngspice runs |
 | `benches/` | Testbenches: one command per locked figure, design benches, and the testbench circuits in `benches/tb` |
 | `signoff/` | The sign-off configurations, the locked limits and the pending list |
