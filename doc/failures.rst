@@ -182,6 +182,24 @@ r1 range of 1.08:1
    steps of about 3% of f2. Tripling the switches slowed ctrl, so it was not
    taken.
 
+SNDR of 47 dB at tt, set by the ring bias's flicker noise
+   The first SNDR sweep at tt (core extracted, commit 3c6685d with the
+   estimate of each ring's FM noise corrected as in 2b7b03a) gave 50.5 dB at
+   the held codes and 47.0 dB at worst over 72 to 88 MHz. In the model, the
+   rings' FM noise alone gave 49.9 dB and the comparator's 0.82 mV alone
+   54.2 dB, against 57.1 dB without noise. The noise contributions of the
+   ring noise deck put 80% on the ctrl diode of the input network and about
+   half as much on the ring's ctrl-gated mirror device, most of it flicker
+   noise, at f1 and at f2. The diode and the mirror device were made four
+   times larger in area at the same W/L (24 and 16 um2), and the pbias diode
+   2.3 times (24 um2). The relative FM noise at f1 fell from 6.0e-14 to
+   3.2e-14 per Hz, and the sweep at tt gave 52.2 dB at the held codes and
+   49.2 dB at worst (75.7 MHz). The larger gates slow the control node: the
+   static slope fell to 0.913 of the design gain (from about 0.936), and f1
+   fell from 201.5 to 181.3 MHz at tt, so the trim now takes r1 code 5.
+   SNDR stays 0.8 dB short at tt; the comparator's noise (0.82 mV against
+   the 0.5 mV planned) is the next term, and it sits in the drawn core.
+
 Ring schematic would not netlist
    xschem exited with 10, first because it did not find the stage symbol
    beside the ring (the instance now names schematic/hurla_ring_stage.sym,

@@ -206,9 +206,9 @@ C {devices/lab_pin.sym} 1380 -200 0 0 {name=l43 sig_type=std_logic lab=vss}
 T {R2 sets f1} 1440 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 -100 0 0 {name=R21 W=0.69 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1380 -100 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=MD W=2.57 L=2.34 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=MD W=5.14 L=4.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 800 0 1 {name=l45 sig_type=std_logic lab=vss}
-T {standard-Vt diode: 6 um2 of gate for matching, W/L 1.1 keeps ctrl near 0.86 to 1.07 V} 1660 780 0 0 0.2 0.2 {}
+T {standard-Vt diode: 24 um2 of gate, because its flicker noise sets the rings' FM noise; W/L 1.1 keeps ctrl near 0.86 to 1.07 V} 1660 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1860 800 0 0 {name=MOFF W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 800 0 0 {name=l46 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 1880 800 0 1 {name=l47 sig_type=std_logic lab=vss}
