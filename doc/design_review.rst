@@ -75,16 +75,23 @@ First reading
      - 8-flop Johnson counters cleared while the ring rests with stage 0 low;
        the counter whose last edge is between half a period and a period old
        is used.
-     - ``convert`` bench with the readout in the loop. The logic bench with
-       reset at many ring phases and swept counter latency, and the flow's
-       slack rows, wait.
+     - ``logic`` bench (logic_bench): reset released at 32 ring phases, the
+       counters' clock-to-output swept from 0.3 ns at 574 MHz to 1.2 ns at
+       276 MHz, and 1.0 ns at 574 MHz, which must fail. It found wrong dout
+       marked valid after a reset released while the rings run, which is
+       fixed. ``flow`` bench (flow_slack_slow, flow_slack_fast) with the
+       counter window timed at each corner.
    * - 7
      - The SNDR budget assumed a ring figure of merit of 158 dB; current-starved
        rings reach 150 to 155 dB.
      - serious
      - Budget at 154 dB with 0.5 mV of comparator noise, about 51.5 dB in all.
        The ring control low-pass is 2 ns and ring power is the lever.
-     - Waits for the behavioural model and the ``sndr`` bench.
+     - ``sndr`` bench (sndr), with the comparator's noise and each ring's
+       FM noise estimated from .noise of their own devices. Not met: the
+       comparator's noise is 0.82 mV against 0.5 mV, and the rings' bias
+       devices set their FM noise with flicker noise (``doc/failures.rst``,
+       SNDR of 47 dB at tt).
    * - 8
      - Averaging dout over a window leaves a 2 to 4% gain error from the P
        minus N ripple, and extra reference VCOs made one run over 16 minutes.
@@ -108,8 +115,9 @@ First reading
      - serious
      - 200 core-minutes with faults; circuit faults aimed at short benches;
        bench lengths set from the measured ngspice rate.
-     - CI wall time and per-bench CPU time in the README. The planted faults
-       wait.
+     - CI wall time and per-bench CPU time in the README. Three planted
+       faults are in CI (circuit, layout, logic); the one that must move a
+       figure of the model waits for a passing ``sndr`` row.
    * - 11
      - With the driver at high impedance, pwm sits at the input common mode
        and any gate it feeds draws current; codes at 1.8 V on a 1.98 V supply
@@ -148,7 +156,7 @@ First reading
        66.7 MHz, where the SNDR is 39 to 49 dB.
      - moderate
      - Both benches trim first.
-     - ``wakeup`` bench trims first; ``sndr`` waits.
+     - ``wakeup`` and ``sndr`` benches trim first.
 
 Second reading
 --------------
@@ -170,7 +178,9 @@ Second reading
      - The ``sndr`` bench must sweep the model's hysteresis so that fc covers
        72 to 88 MHz at every corner and report the worst SNDR; the ring
        filter and phase count follow from that sweep.
-     - Waits for the behavioural model and the ``sndr`` bench.
+     - ``sndr`` bench: 43 target frequencies from 72 to 88 MHz, 0.25 MHz apart
+       around 75, 80 and 83.3 MHz, the worst reported (sndr); the datasheet
+       plots SNDR against fc from the same sweep.
    * - 2
      - In power-down the starving devices are off, so ring nodes float and can
        drift to mid-rail over about 100 us, where a phase buffer draws tens of
@@ -188,8 +198,10 @@ Second reading
      - serious
      - The readout brings one Johnson counter bit of each ring out (testp,
        testn), the ring frequency divided by 16.
-     - The cosimulation deck ``benches/readout_cosim.sp``; the check in the
-       logic bench waits.
+     - The cosimulation deck ``benches/readout_cosim.sp``, and the ``logic``
+       bench (logic_bench), which checks the testp and testn periods against
+       16 periods of each ring, within 0.1%, at f1 and f2 in every ftest
+       mode.
    * - 4
      - Rows that the specification wants extracted sit in a configuration
        that judges schematics; once the core is drawn and its wire estimates
@@ -240,8 +252,10 @@ with an ideal numerical model of the loop, without circuit simulation.
        f2 of ss_cold, the fast library with the f2 of ff_hot. The logic bench
        sweeps the counter latency with the ring frequency that goes with it,
        and keeps one case past the limit that must fail.
-     - Waits for the readout's flow and logic bench (flow_slack_slow,
-       flow_slack_fast, logic_bench on the pending list).
+     - ``flow`` bench (``flow/slow.sdc`` with ring clocks of 300 MHz on the
+       slow library, ``flow/fast.sdc`` with 625 MHz on the fast one; rows
+       flow_violations, flow_slack_slow, flow_slack_fast) and the ``logic``
+       bench's latency sweep (logic_bench).
    * - 17
      - dout carries 25 to 47 counts peak to peak of PWM ripple at 14 to 26
        MHz, which a rectangular window leaks into the band (38 to 50 dB
@@ -250,7 +264,9 @@ with an ideal numerical model of the loop, without circuit simulation.
      - Coherent tone and a window with sidelobes below about -90 dB; an
        estimator test where a strong out-of-band tone moves the answer by at
        most 0.5 dB.
-     - Waits for the model and the ``sndr`` bench.
+     - ``hurla/spectrum.py`` (4-term Blackman-Harris, 9 tone cycles in 4550
+       samples) and its tests in ``tests/test_spectrum.py``, among them 40
+       counts peak to peak at 19 MHz moving the answer by at most 0.5 dB.
    * - 18
      - The CI budget does not close once the extracted core, the mismatch
        rows, the SNDR bench and four faults are added.
@@ -275,9 +291,10 @@ with an ideal numerical model of the loop, without circuit simulation.
      - serious
      - The model's fault must be one the sweep cannot hide, such as the ring
        control capacitor left out.
-     - Waits for the model (fault_circuit_model). The circuit fault of this
-       work, a filter capacitor at a quarter of its area, is aimed at the
-       trim row instead, where fc is judged directly.
+     - The ring control node has no capacitor in this design (its devices
+       set its time constant), so that fault does not apply. A planted fault
+       must turn a passing row into a failing one, and ``sndr`` does not pass
+       yet, so fault_circuit_model stays on the pending list.
    * - 21
      - Dropping the wake-up bench's stop would leave a restart from a real
        stop untested.

@@ -197,8 +197,12 @@ SNDR of 47 dB at tt, set by the ring bias's flicker noise
    49.2 dB at worst (75.7 MHz). The larger gates slow the control node: the
    static slope fell to 0.913 of the design gain (from about 0.936), and f1
    fell from 201.5 to 181.3 MHz at tt, so the trim now takes r1 code 5.
-   SNDR stays 0.8 dB short at tt; the comparator's noise (0.82 mV against
-   the 0.5 mV planned) is the next term, and it sits in the drawn core.
+   These figures were taken with the model's noise drawn from an unset seed
+   (see Model below); with the seed fixed, the held codes give 48.2 dB at
+   tt on average over six seeds. Of the rings' FM noise at f1, which is two
+   thirds of it, the ctrl diode now gives about 65% and the mirror device
+   25%, two thirds of it thermal noise, so the next step is a ring bias
+   with lower gm/I or more current, which the power budget does not hold.
 
 Ring schematic would not netlist
    xschem exited with 10, first because it did not find the stage symbol
@@ -278,6 +282,16 @@ Ring model switched stage 0 half a cycle late
    because the stages are brought up to date before each sample, but with
    any counter clock-to-output the readout testbench read unsettled counters
    and testp moved by 0.3%. Found by the readout testbench and fixed.
+
+Model noise drawn from an unset seed
+   The model blocks copied their seed at time 0, before the bench had read
+   it from its plusarg, so every run drew its comparator and ring noise
+   from the same degenerate sequence whatever its seed. Six seeds gave the
+   same 52.5 dB at tt. The seed is now taken when en first rises; six seeds
+   then gave 47.3 to 49.4 dB (mean 48.2, 0.84 dB standard deviation), and
+   with the seed fixed, the rings' FM noise alone gives 49.8 dB and the
+   comparator's alone 53.8 dB. The SNDR figures before this fix, in the
+   entry on the ring bias's flicker noise, read 3 to 4 dB high.
 
 Noise decks without a result
    The first noise decks ran their operating point with en low, which has

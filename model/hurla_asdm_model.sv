@@ -31,7 +31,7 @@ module hurla_asdm_model (
 
   real    x, threshold, flip_at;
   logic   high_side;  // Schmitt state: pwmp is to be high
-  logic   pending;
+  logic   pending, seeded = 1'b0;
   integer state_seed;
 
   function real gaussian();
@@ -52,7 +52,6 @@ module hurla_asdm_model (
   endtask
 
   initial begin
-    state_seed = seed;
     x = 0.0;
     high_side = 1'b1;
     pending = 1'b0;
@@ -60,8 +59,13 @@ module hurla_asdm_model (
     pwmn = 1'b0;
   end
 
+  // the seed is taken at the first start, once the bench has set it
   always begin
     wait (en === 1'b1);
+    if (!seeded) begin
+      state_seed = seed;
+      seeded = 1'b1;
+    end
     x = 0.0;
     high_side = 1'b1;
     pending = 1'b0;

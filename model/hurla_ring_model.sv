@@ -29,7 +29,7 @@ module hurla_ring_model (
 
   real    s, s_target, tau, last_time, phase;
   integer steps_done, state_seed;
-  logic   running;
+  logic   running, seeded = 1'b0;
   event   retargeted;
 
   logic [14:0] patterns[STEPS];
@@ -82,7 +82,6 @@ module hurla_ring_model (
 
   initial begin
     for (int k = 0; k < STEPS; k++) patterns[k] = pattern(k);
-    state_seed = seed;
     s = 0.0;
     s_target = 0.0;
     tau = 1e-9;
@@ -108,8 +107,13 @@ module hurla_ring_model (
   real needed, wait_time, decay, span;
   integer edge_step, rest_step;
 
+  // the seed is taken at the first start, once the bench has set it
   always begin
     wait (en === 1'b1);
+    if (!seeded) begin
+      state_seed = seed;
+      seeded = 1'b1;
+    end
     update();
     retarget();
     running = 1'b1;

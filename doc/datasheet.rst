@@ -1,0 +1,170 @@
+HURLA datasheet
+===============
+
+HURLA is a pseudo-differential VCO ADC for a 2 MHz baseband channel on
+sky130A, for the receive path of a duty-cycled radio. A passive asynchronous
+sigma-delta modulator (ASDM) with no op-amp turns the differential input into
+two complementary duty-cycle signals, pwmp and pwmn. Each one switches a
+current-starved 15-stage ring oscillator between f1 and f2, and a readout
+clocked at 100 MHz turns the ring phases into a signed P minus N count, dout.
+The converter runs from one 1.8 V supply (1.62 to 1.98 V), is enabled between
+packets, and is trimmed per part with a 3-bit hysteresis code and a 3-bit ring
+code.
+
+This datasheet describes the design as it stands. It does not meet every
+line of its specification yet, and the results below say which figures are
+met and which are not.
+
+Block diagram
+-------------
+
+::
+
+    inp --Rs--+--Rin--+ xp   preamp -> preamp -> Schmitt -> driver --+--> pwmp --> VCO N --> phn[14:0] --+
+              |       C                            hys[2:0]  (tristate)|                 r1[2:0]          |
+    inn --Rs--+--Rin--+ xn                                             +--> pwmn --> VCO P --> php[14:0] --+
+                 xp, xn <-- Rfb -- pwmp, pwmn                                                              |
+    en --> bias and every block                         clk 100 MHz, rst_n --> hurla_readout <-------------+--> dout[7:0], valid
+                                                                                                               testp, testn
+
+The loop holds the mean differential filter voltage near zero, so the duty
+cycle of pwmp is D = (1 - Vd Rfb / (Vdd Rin')) / 2, where Vd is the
+differential input and Rin' includes the source resistance. Ring P runs on
+pwmn and ring N on pwmp, so fP - fN = (f2 - f1) Vd Rfb / (Vdd Rin'). The gain
+is ratiometric to the supply. The readout counts 30 phase steps a ring cycle,
+so at 100 MHz one sample carries 30 Ts (fP - fN) counts, about 33 counts per
+volt at f2 - f1 = 200 MHz.
+
+Pins
+----
+
+The analog macro ``hurla`` (``spice/hurla.spice``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Pin
+     - Type
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - inp, inn
+     - analog in
+     - Differential input, +-0.5 V full scale around Vdd/2
+   * - en
+     - digital in
+     - High runs the converter; low stops both rings at rest and cuts every
+       analog current path
+   * - hys[2:0]
+     - digital in
+     - ASDM hysteresis trim, static, at the supply's level
+   * - r1[2:0]
+     - digital in
+     - Ring trim (sets f2), static, at the supply's level
+   * - ftest[1:0]
+     - digital in
+     - 00 converts, 01 holds both rings at f1, 10 at f2 (ftest[1] wins)
+   * - pwmp, pwmn
+     - analog out
+     - The ASDM's duty-cycle outputs, for test
+   * - php[14:0], phn[14:0]
+     - digital out
+     - Phase buffers of ring P and ring N, to the readout only
+
+The readout ``hurla_readout`` (``rtl/hurla_readout.sv``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Pin
+     - Type
+     - Function
+   * - clk
+     - in
+     - 100 MHz sample clock
+   * - rst_n
+     - in
+     - Asynchronous reset, to be released with en low
+   * - en
+     - in
+     - The converter's enable; the readout clears its counters once en has
+       been low for two clk edges
+   * - php[14:0], phn[14:0]
+     - in
+     - Ring phases; stage 0 of each ring also clocks that ring's two counters
+   * - dout[7:0]
+     - out
+     - First difference of the P phase minus that of the N phase, signed,
+       one sample a clk cycle
+   * - valid
+     - out
+     - High for samples taken while both rings ran and their counters agree
+   * - testp, testn
+     - out
+     - Ring P and ring N divided by 16, for the production trim
+
+Operation
+---------
+
+With en high, the ASDM starts at once and the rings follow the PWM. Every
+block is enabled by en, and nothing needs a start-up sequence. When en falls,
+each ring runs on to the end of its cycle and stops with stage 0 low, and
+then every ring node is held at its resting rail. The readout clears its
+counters once en has been low for two clk edges, and raises valid again two
+samples after en rises. After rst_n, valid stays low until en has been low
+for two clk edges, because the counters of a ring that runs through the reset
+can leave their clear half a cycle apart.
+
+dout carries the PWM's ripple (25 to 47 counts peak to peak at 14 to 26 MHz)
+on top of the signal, so the channel filter that follows the readout must
+reject it. A spectrum needs a window whose sidelobes are below about -90 dB
+(``hurla/spectrum.py`` uses a 4-term Blackman-Harris window and a coherent
+tone).
+
+Codes
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Code
+     - Effect
+   * - hys[2:0]
+     - Extra cross-coupled devices in the Schmitt trigger; a higher code gives
+       more hysteresis and a lower ASDM frequency
+   * - r1[2:0]
+     - Segments of R1 in the VCO input networks, about 3% of f2 a step; a
+       higher code gives a lower f2
+   * - ftest[1:0]
+     - Test modes for the trim; hold 00 in use
+
+Production trim
+---------------
+
+The trim runs at 1.8 V and 27 C on each part. It measures the ASDM frequency
+at zero input (at pwmp) for the hys codes and picks the code nearest 80 MHz,
+then measures f1 and f2 with ftest at 01 and 10 (testp and testn give each
+ring's frequency over 16) and picks the r1 code whose f2/f1 is nearest 2.
+Both codes are monotonic, so a search of three to five measurements a code
+finds them. Codes that do not oscillate are dropped, and the script reports
+when it had to take an end code. The codes are then held over supply and
+temperature. ``python3 -m hurla.trim FILE.json`` picks the codes from a file
+of measured frequencies.
+
+Layout
+------
+
+The ASDM core is drawn (``layout/hurla_asdm_core.tcl``, 90.6 x 40.3 um).
+The readout's counters and sampling flops must be placed beside the rings.
+Stage 0 of each ring is a clock for its two counters and must be routed as
+one, and the 14 other phases go only to sampling flops, with routes of about
+10 fF or less, which is the load the power figure assumes. In the readout's
+own flow, the phase inputs reach their sampling flops within 0.3 ns of each
+other at the slow corner; the first difference removes a fixed skew, but the
+routes from the rings should be matched within about 0.3 ns as well.
+
+.. image:: hurla_asdm_core_layout.png

@@ -65,6 +65,32 @@ The testbench circuits are plain ngspice files in `benches/tb`, with their codes
 
 Each bench first trims the part as production test does: at the corner's process, 1.8 V and 27 C, it searches the hys code whose zero-input ASDM frequency is nearest 80 MHz and then the r1 code whose f2/f1 is nearest 2, three to five runs a code since both are monotonic. The codes are then held at the corner.
 
+### Converter model and SNDR
+
+The SNDR rows are judged on a real-number SystemVerilog model in Icarus (`model/`), with the readout's own RTL sampling the model rings at 100 MHz (`benches/hurla_model_tb.sv`). Between events, the ASDM model moves the differential filter node along its exact exponential toward the level that the input and the fed-back PWM set, and flips the Schmitt when the node crosses a trip point drawn afresh with the comparator's noise. The PWM follows one loop delay later. Each ring model integrates a frequency f1 + (f2 - f1) s, where the control state s follows its PWM with a rising and a falling time constant, and adds white frequency noise as a seeded phase walk. Stage 0 of each model ring switches at its own instants, and the other stages are brought up to date just before each sample.
+
+The `sndr` bench trims the part, measures f1 and f2 at the corner with the held r1 code, and takes every other parameter from block runs at the corner with the held codes (`hurla/characterise.py`):
+
+| Parameter | Block run |
+|---|---|
+| tau, input and feedback weights | The filter stepped from its feedback pins, inputs at Vdd/2 through 100 ohm |
+| Trip points | Bias and core with the input ramped at 1.5 mV/ns, filter on the core's outputs |
+| Loop delays (pwmp falling, rising) | The ASDM at zero input, from the filter node crossing each trip point to pwmp crossing Vdd/2 |
+| PWM levels | The same run, medians of the high and low halves of pwmp and pwmn |
+| Ring control time constants | VCO P with its pwm at 25 MHz, 10 to 90% of the control node |
+| Comparator noise | .noise of both preamplifiers at the balanced operating point, referred to the filter node, over 1 kHz to 10 GHz, with the filter's kT/C added |
+| Ring FM noise | .noise of the input network and the ring's bias devices at f1 and at f2, through gm/I of the starving mirrors, averaged over 0.1 to 2 MHz |
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so both noise figures are estimates from .noise at an operating point, drawn in the model from seeded sequences, and every SNDR figure carries that caveat. The ring FM estimate leaves out the stages' own starving devices, which average over 30 of them, and takes the two starving sides as one coherent sum.
+
+The model then converts a -6 dBFS tone (0.25 V) of 197.8 kHz, 9 whole cycles in 4550 samples, through the 100 ohm source. The SNDR in 2 MHz comes from dout with a 4-term Blackman-Harris window (`hurla/spectrum.py`). Because a part may run anywhere from 72 to 88 MHz, the bench sweeps the model's hysteresis over 43 target frequencies across that window, 0.25 MHz apart around 75, 80 and 83.3 MHz where PWM harmonics fold into the band and 0.5 MHz apart elsewhere, and reports the worst (`sndr_db`). Where the loop delay alone holds the model below 88 MHz, the sweep takes the trip points past each other, so that the comparator switches ahead of the crossing. The bench also prints the SNDR at the held codes (`sndr_held_db`) and the model's zero-input fc against the transistors' (`model_fc_error_pct`).
+
+The `static` bench runs the same model, without noise, at its nine DC levels with the parameters of its own corner, and prints the largest difference of (fP - fN)/2 from the transistors as a share of f2 - f1 (`model_error_pct`).
+
+### Readout testbench
+
+The `logic` bench (`benches/logic.py`) runs two Icarus testbenches on the readout RTL with model rings. `benches/hurla_readout_tb.sv` checks every valid sample exactly against the rings' own quantised phases, over all four ftest settings at f1 and f2, with en raised at 32 ring phases and rst_n released at 32, and with the counters' clock-to-output swept with the ring frequency that goes with it (0.3 ns at 574 MHz to 1.2 ns at 276 MHz). One case, 1.0 ns at 574 MHz, is past the half-period limit and must fail. It also checks the accumulated dout against 30 (fP - fN) N Ts within 2 counts, the testp and testn periods against 16 ring periods within 0.1%, and that valid stays low while en is low. `benches/hurla_readout_reset_tb.sv` counts unknown outputs after reset with the rings stopped and running. The counters' clock-to-output is a simulation-only parameter of the RTL (`COUNTER_DELAY`, 0 by default), which synthesis ignores.
+
 ### Readout flow
 
 The readout is taken through the stock OpenROAD flow on sky130hd by the `flow` bench (`benches/flow.py`, or `make flow`). It runs the installed OpenROAD-flow-scripts on `flow/config.mk` in the bench's own run folder (`build/flow` when started by hand), with seed 1 on at most four cores. The flow repairs at the slow and fast libraries together, against the slow constraints. The bench then times the routed design in a fresh OpenROAD session for each corner (`flow/timing.tcl`), with that corner's Liberty, constraints and RC extracted by the kit's rules, and a 5% derate.
