@@ -201,8 +201,28 @@ SNDR of 47 dB at tt, set by the ring bias's flicker noise
    (see Model below); with the seed fixed, the held codes give 48.2 dB at
    tt on average over six seeds. Of the rings' FM noise at f1, which is two
    thirds of it, the ctrl diode now gives about 65% and the mirror device
-   25%, two thirds of it thermal noise, so the next step is a ring bias
-   with lower gm/I or more current, which the power budget does not hold.
+   25%, two thirds of it thermal noise.
+
+SNDR of 48 dB at tt with the seed fixed
+   Each bias device's noise current over its own current sets the rings' FM
+   noise, so the VCO input network was made twice as wide (every resistor
+   and switch, and the ctrl diode at W/L 2.2) and the ring's mirror and
+   pbias diode carry twice the current at the same voltages. The relative
+   FM noise fell to 1.6e-14 per Hz at f1 and 1.7e-15 at f2, half of the
+   previous, and the supply power at tt rose to 1.42 mW. The sweep at tt
+   gave 50.6 dB at the held codes and 49.3 dB at worst, still with the
+   comparator's noise overstated (next entry). In the model at the held
+   codes, six seeds average 50.4 dB with the comparator's noise at 0.58 mV,
+   51.5 dB without it, and 52.7 dB with the rings' noise halved once more,
+   which would take the power to about 1.6 mW. This is the third recorded
+   attempt on the SNDR row.
+
+Comparator noise read 1.4 times too high
+   The comparator noise deck took the preamplifiers' gain as the square
+   root of the ratio of output to input noise densities, but ngspice gives
+   those densities in V per root Hz, not V^2 per Hz. The gain of the two
+   preamplifiers at the balance point is 2.03, not 1.43, so the comparator's
+   noise at the filter node is 0.57 mV at tt, not 0.81 mV. Fixed.
 
 Ring schematic would not netlist
    xschem exited with 10, first because it did not find the stage symbol

@@ -135,7 +135,7 @@ def control_times(data):
 def comparator_noise(header, netlist, folder, hys):
     """rms noise of the two preamplifiers, referred to the differential filter node."""
     control = (f"noise v(xcore.a2p,xcore.a2n) vramp dec 20 {COMPARATOR_BAND[0]:g} {COMPARATOR_BAND[1]:g}\n"
-               "setplot noise1\nlet gain = sqrt(onoise_spectrum[0] / inoise_spectrum[0])\n"
+               "setplot noise1\nlet gain = onoise_spectrum[0] / inoise_spectrum[0]\n"
                "setplot noise2\necho noise_out $&onoise_total\nlet g = noise1.gain\necho noise_gain $&g\n")
     text = converter.circuit("core_ramp", hys=hys, rampspan=0, en0=1)
     spice.run(spice.deck("comparator noise", header, netlist, text, control, solver=None), folder)

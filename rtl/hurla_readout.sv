@@ -20,6 +20,7 @@ module hurla_readout #(
 );
 
   logic       en_meta, en_sync, rested;
+  logic [1:0] armed;
   logic       counter_clear_n;
   logic       sample_en, phase_en, previous_en;
   logic [8:0] phase_p, phase_n, previous_p, previous_n;
@@ -27,19 +28,23 @@ module hurla_readout #(
   logic [9:0] difference;
 
   // Enable synchroniser
-  // It resets to 1, so that a reset released while the rings run is not taken
-  // for en having been low.
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) {en_sync, en_meta} <= 2'b11;
+    if (!rst_n) {en_sync, en_meta} <= 2'b00;
     else {en_sync, en_meta} <= {en_meta, en};
 
   // The two counters of a ring agree only once they have been cleared with the
   // ring at rest. A reset released while the rings run lets them leave their
   // clear half a cycle apart, so valid waits until en has been low for two clk
-  // edges after reset.
+  // edges after reset. The synchroniser holds its reset value for those two
+  // edges, so it is read only once armed has filled.
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) rested <= 1'b0;
-    else if (!en_sync) rested <= 1'b1;
+    if (!rst_n) begin
+      armed  <= 2'b00;
+      rested <= 1'b0;
+    end else begin
+      armed  <= {armed[0], 1'b1};
+      if (armed[1] && !en_sync) rested <= 1'b1;
+    end
 
   // The counters are cleared only once en has been low for two clk edges, so
   // the ring has come to rest with stage 0 low first, and samples taken while

@@ -335,9 +335,9 @@ T {Standard PMOS at L 0.18: at 0.15 they leak about 40 nA/um at ff_hot, 85 C} -7
 C {sky130_fd_pr/nfet_01v8.sym} -850 100 0 0 {name=MNENB W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -830 100 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -780 0 0 1 {name=l3 sig_type=std_logic lab=enb}
-C {sky130_fd_pr/pfet_01v8.sym} -600 -330 0 0 {name=MPD W=9.0 L=2.63 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -600 -330 0 0 {name=MPD W=18 L=2.63 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -580 -330 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {standard-Vt PMOS diode, 24 um2 for matching and flicker noise, W/L a third of the starver's} -540 -350 0 0 0.2 0.2 {}
+T {standard-Vt PMOS diode, 47 um2, twice the current of the first cut for half the relative noise} -540 -350 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -580 -200 0 1 {name=l5 sig_type=std_logic lab=pbias}
 C {sky130_fd_pr/pfet_01v8.sym} -450 -330 0 0 {name=MPOFF W=0.42 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -470 -330 0 0 {name=l6 sig_type=std_logic lab=en}
@@ -347,9 +347,9 @@ C {sky130_fd_pr/nfet_01v8.sym} -600 -100 0 0 {name=MGEN_EN W=1 L=0.15 nf=1 mult=
 C {devices/lab_pin.sym} -620 -100 0 0 {name=l8 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} -580 -100 0 1 {name=l9 sig_type=std_logic lab=vss}
 T {enable switch in the mirror leg, wide so it drops little} -540 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -600 0 0 0 {name=MGEN W=4.2 L=3.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -600 0 0 0 {name=MGEN W=8.4 L=3.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -580 0 0 1 {name=l10 sig_type=std_logic lab=vss}
-T {standard-Vt, 16 um2: its flicker noise moves every stage at once; carries the diode's current} -540 -20 0 0 0.2 0.2 {}
+T {standard-Vt, 32 um2: its noise moves every stage at once, so it carries twice the first cut's current} -540 -20 0 0 0.2 0.2 {}
 C {schematic/hurla_ring_stage.sym} 0 0 0 0 {name=x0}
 C {devices/lab_pin.sym} 250 0 0 1 {name=l11 sig_type=std_logic lab=n0}
 C {sky130_fd_pr/nfet_01v8.sym} 130 80 0 0 {name=MHOLD0 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
