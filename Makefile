@@ -4,13 +4,14 @@ CONFIG := signoff/hurla.toml
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps netlist readout layout lvs picture flow test check typical logic timestep core-sweep crossings clean
+.PHONY: all deps netlist readout layout lvs picture flow test check typical logic plots timestep core-sweep crossings clean
 
 all: netlist readout layout lvs
 
 deps:
 	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
-	@for tool in ngspice xschem iverilog magic signoff; do \
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	@for tool in ngspice xschem iverilog magic openroad yosys signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 netlist: $(LEAVES:%=build/xschem/%.spice)
@@ -70,6 +71,10 @@ typical: deps all
 # the readout's self-checking testbench and reset test, around the ring models
 logic:
 	signoff sim $(CONFIG) logic --corner tt
+
+# the datasheet's plots, from the bench outputs of the last whole sign-off run
+plots: deps
+	$(PYTHON) doc/plots.py build/signoff/hurla/spec doc
 
 # time-step study at tt, outside CI; its figures are recorded in the README
 timestep: deps all

@@ -13,7 +13,7 @@ from hurla import characterise, converter, measure, model, spice  # noqa: E402
 
 LEVELS = np.linspace(-0.5, 0.5, 9)
 SETTLE = 80e-9
-STOP = 160e-9
+STOP = 220e-9
 WORKERS = 3
 
 # model runs: 2 us of record after settling, about 160 ASDM periods

@@ -280,6 +280,15 @@ Wrong dout marked valid after a reset released while the rings run
    edges after reset, and an en synchroniser that resets to 1 so that a
    reset is not taken for en having been low.
 
+Readout flow's slow setup after the reset fix
+   The first form of the fix above reset the en synchroniser to 1, which
+   made its last flop a set flop (dfstp_1) with 1.38 ns of clock-to-output
+   at the slow corner, and the path from it to the counters' clear missed
+   its 1.5 ns bound by 0.21 ns. The synchroniser resets to 0 again, and a
+   two-edge counter after reset decides when it may be read. A first form
+   of that counter shifted in a constant 1, whose tie cell the flow bench
+   found without parasitics; the counter now counts up to 2 and holds.
+
 Model
 -----
 
@@ -404,6 +413,14 @@ Static figure of 0.43% from one ring
    it a quadratic term of the ring's own transfer, which P minus N cancels.
    The bench went back to both rings, because the readout's output is P minus
    N and one ring judges an error that the converter does not have.
+
+Static figure twice as large over a shorter run
+   To save CPU, the static runs were cut from 220 to 160 ns (80 ns of
+   settling, then 80 ns of whole ASDM periods). At tt on the same circuits
+   (commit 7d8d5ff) the best-fit error rose from 0.053% to 0.125% of f2 - f1
+   and the model's difference from 0.056% to 0.107%, while the run cost fell
+   from 46 to 36 CPU-minutes. Both figures are far inside their limits, but
+   they are not converged in the run length, so the runs stay at 220 ns.
 
 Wake-up of 225 ns from single-period means
    With the ring phase from every stage, means over a single ASDM period

@@ -36,13 +36,13 @@ module hurla_readout #(
   // ring at rest. A reset released while the rings run lets them leave their
   // clear half a cycle apart, so valid waits until en has been low for two clk
   // edges after reset. The synchroniser holds its reset value for those two
-  // edges, so it is read only once armed has filled.
+  // edges, so it is read only once armed has counted them.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       armed  <= 2'b00;
       rested <= 1'b0;
     end else begin
-      armed  <= {armed[0], 1'b1};
+      if (!armed[1]) armed <= armed + 2'd1;
       if (armed[1] && !en_sync) rested <= 1'b1;
     end
 
