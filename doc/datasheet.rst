@@ -142,6 +142,41 @@ Codes
    * - ftest[1:0]
      - Test modes for the trim; hold 00 in use
 
+Results
+-------
+
+Every transistor figure below comes from the ASDM core extracted from its
+layout, with the bias, filter, VCO input networks and rings as schematics
+with the kit's junction areas and estimated wire loads. The SNDR figures come
+from the real-number model, whose parameters are taken from block runs at the
+same corner with the same held codes. Its noise is an estimate: ngspice has
+no periodic noise analysis and its devices are silent in transient, so the
+comparator's noise and each ring's FM noise are taken from .noise at an
+operating point and drawn from seeded sequences. One 4550-sample record
+reads SNDR with about 0.8 dB of scatter (one standard deviation over six
+seeds at tt), so the worst of the 43 points of the sweep over fc reads lower
+than a typical part.
+
+.. include:: results.rst
+
+The input impedance is set by the filter's input resistors: 2 x 20 kohm
+(res_high_po) differential, plus the source resistance, moving with the
+kit's resistor corners by the same ratio as the filter's time constant
+(tau, in the table of model parameters printed by the ``sndr`` bench).
+The converter's gain is ratiometric to the supply, and the static gain
+row above gives it against the design equation at each corner. The offset
+is the input at which the best-fit line of the static transfer crosses
+zero, from the driver's asymmetry and the mismatch-free schematic, so a part
+with mismatch will show more.
+
+.. image:: static_transfer.png
+
+.. image:: output_spectrum.png
+
+.. image:: sndr_against_fc.png
+
+.. image:: wakeup.png
+
 Production trim
 ---------------
 
