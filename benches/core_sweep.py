@@ -9,17 +9,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hurla import converter, measure, spice, trim  # noqa: E402
+from hurla import characterise, converter, measure, spice, trim  # noqa: E402
 
 SETTLE = 25e-9
 STOP = 160e-9
 HELD_POINTS = [(1.62, -40.0), (1.62, 85.0), (1.98, -40.0), (1.98, 85.0)]
 WORKERS = 3
-
-# Schmitt trip from a slow ramp of the core's input, 1.5 mV/ns, up then down
-RAMP_SPAN = 0.3
-RAMP_TIME = 200e-9
-RAMP_START = 20e-9
 
 # operating point probes for headroom: each pair's source node and its tail device
 STAGES = {
@@ -58,15 +53,6 @@ def headroom_prints():
     return lines
 
 
-def ramp_run(header, netlist, folder, hys):
-    """Core alone, filter on its outputs, input ramped slowly through both trip points."""
-    return converter.simulate("core sweep ramp", header, netlist,
-                              converter.circuit("core_ramp", hys=hys, rampstart=RAMP_START, ramptime=RAMP_TIME,
-                                                rampspan=RAMP_SPAN),
-                              ["v(pwmp)", "v(ramp)"], RAMP_START + 2 * RAMP_TIME, folder,
-                              step=converter.COARSE_STEP)
-
-
 def frequency(data, vdd):
     time = data["time"]
     keep = time >= SETTLE
@@ -74,38 +60,6 @@ def frequency(data, vdd):
     if not converter.ASDM_BAND[0] < value < converter.ASDM_BAND[1]:
         raise converter.DeadCircuit(f"ASDM at {value / 1e6:.1f} MHz, outside its band")
     return value
-
-
-def trip_points(data, vdd):
-    """Differential input at which pwmp switches on the slow ramp: up trip, down trip."""
-    time, pwmp, ramp = data["time"], data["v(pwmp)"], data["v(ramp)"]
-    keep = time > RAMP_START
-    falls = measure.crossings(time[keep], pwmp[keep], vdd / 2, "fall")
-    rises = measure.crossings(time[keep], pwmp[keep], vdd / 2, "rise")
-    if len(falls) != 1 or len(rises) != 1:
-        raise measure.MeasurementError(f"ramp gave {len(falls)} falls and {len(rises)} rises of pwmp")
-    return float(np.interp(falls[0], time, ramp)), float(np.interp(rises[0], time, ramp))
-
-
-def loop_delay(data, vdd, trips):
-    """Mean time from the filter node crossing a trip point to pwmp crossing Vdd/2."""
-    time = data["time"]
-    keep = time >= SETTLE
-    time = time[keep]
-    pwmp = data["v(pwmp)"][keep]
-    difference = data["v(xasdm.xp)"][keep] - data["v(xasdm.xn)"][keep]
-    up, down = trips
-    delays = []
-    for edge, level, cross in (("fall", up, "rise"), ("rise", down, "fall")):
-        switches = measure.crossings(time, pwmp, vdd / 2, edge)
-        trips_at = measure.crossings(time, difference, level, cross)
-        for switch in switches:
-            before = trips_at[trips_at < switch]
-            if len(before):
-                delays.append(switch - before[-1])
-    if len(delays) < 4:
-        raise measure.MeasurementError("too few loop edges for the delay")
-    return float(np.mean(delays)), difference
 
 
 def main():
@@ -137,16 +91,17 @@ def main():
         runs = {(supply, temp): pool.submit(loop_run, corner.header_at(vdd=supply, temp=temp), corner.netlist,
                                             root / f"held_{supply:g}_{temp:g}", code)
                 for supply, temp in HELD_POINTS}
-        ramp = pool.submit(ramp_run, trim_header, corner.netlist, root / "ramp", code)
+        ramp = pool.submit(characterise.ramp_run, trim_header, corner.netlist, root / "ramp", code)
         # the headroom probes name schematic devices, which an extracted core renames
         schematic = "extracted by Magic" not in Path(corner.netlist).read_text(errors="replace")
         if schematic:
             operating = pool.submit(op_run, corner.header.read_text(), corner.netlist, root / "op", code)
         held = {point: frequency(run.result(), point[0]) for point, run in runs.items()}
-        trips = trip_points(ramp.result(), vdd)
+        trips = characterise.trip_points(ramp.result(), vdd)
         if schematic:
             operating.result()
-    delay, difference = loop_delay(loops[code], vdd, trips)
+    delays, difference = characterise.loop_delays(loops[code], vdd, trips, settle=SETTLE)
+    delay = (delays["fall"] + delays["rise"]) / 2
 
     # figures
     converter.figure("trim_code", code)

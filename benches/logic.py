@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "model" / "hurla_ring_model.sv", ROOT / "rtl" / "hurla_readout.sv"]
+SOURCES = [ROOT / "model" / "hurla_model_pkg.sv", ROOT / "model" / "hurla_ring_model.sv", ROOT / "rtl" / "hurla_readout.sv"]
 BENCH = "hurla_readout_tb"
 RESET = "hurla_readout_reset_tb"
 

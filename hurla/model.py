@@ -9,7 +9,8 @@ import numpy as np
 
 from . import spectrum, spice
 
-SOURCES = [spice.ROOT / "model" / "hurla_asdm_model.sv", spice.ROOT / "model" / "hurla_ring_model.sv",
+SOURCES = [spice.ROOT / "model" / "hurla_model_pkg.sv", spice.ROOT / "model" / "hurla_asdm_model.sv",
+           spice.ROOT / "model" / "hurla_ring_model.sv",
            spice.ROOT / "rtl" / "hurla_readout.sv", spice.ROOT / "benches" / "hurla_model_tb.sv"]
 SAMPLE_HZ = 100e6
 BAND_HZ = 2e6

@@ -5,7 +5,9 @@
 // and the fed-back PWM levels. The Schmitt flips when x crosses its trip point, drawn
 // afresh with the comparator noise at each decision, and the PWM follows one loop
 // delay later. The input is held over steps of at most input_step.
-module hurla_asdm_model (
+module hurla_asdm_model
+  import hurla_model_pkg::*;
+(
     input  logic   en,
     input  real    vinp,
     input  real    vinn,
@@ -29,17 +31,10 @@ module hurla_asdm_model (
 
   localparam real NS = 1e-9;
 
-  real    x, threshold, flip_at;
+  real    x, threshold, flip_at, deviate;
   logic   high_side;  // Schmitt state: pwmp is to be high
   logic   pending, seeded = 1'b0;
   integer state_seed;
-
-  function real gaussian();
-    real u1, u2;
-    u1 = ($unsigned($random(state_seed)) + 1.0) / 4294967297.0;
-    u2 = ($unsigned($random(state_seed)) + 1.0) / 4294967297.0;
-    return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
-  endfunction
 
   function real settled_level();
     real feedback;
@@ -48,7 +43,8 @@ module hurla_asdm_model (
   endfunction
 
   task next_decision();
-    threshold = (high_side ? trip_up : trip_down) + noise_rms * gaussian();
+    gaussian(state_seed, deviate);
+    threshold = (high_side ? trip_up : trip_down) + noise_rms * deviate;
   endtask
 
   initial begin

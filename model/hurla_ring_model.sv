@@ -7,7 +7,9 @@
 // steps a cycle. To keep the event count low, stage 0 switches at its own instants and
 // the other stages are brought up to date at each rising edge of strobe, which the
 // bench raises just before the readout samples.
-module hurla_ring_model (
+module hurla_ring_model
+  import hurla_model_pkg::*;
+(
     input  logic        en,
     input  logic        pwm,
     input  logic [1:0]  ftest,
@@ -43,17 +45,10 @@ module hurla_ring_model (
     return REST ^ flipped;
   endfunction
 
-  function real gaussian();
-    real u1, u2;
-    u1 = ($unsigned($random(state_seed)) + 1.0) / 4294967297.0;
-    u2 = ($unsigned($random(state_seed)) + 1.0) / 4294967297.0;
-    return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
-  endfunction
-
   // Bring phase, control state and stages up to now. Icarus pays more for a function
   // call than for the arithmetic, so the integral is written out here and in the wait.
   task update();
-    real now, dt, decay, gained;
+    real now, dt, decay, gained, deviate;
     integer reached;
     now = $realtime * NS;
     dt = now - last_time;
@@ -61,7 +56,10 @@ module hurla_ring_model (
       decay = $exp(-dt / tau);
       if (running) begin
         gained = f1 * dt + (f2 - f1) * (s_target * dt + (s - s_target) * tau * (1.0 - decay));
-        if (frequency_noise > 0.0) gained += $sqrt(frequency_noise / 2.0 * dt) * gaussian();
+        if (frequency_noise > 0.0) begin
+          gaussian(state_seed, deviate);
+          gained += $sqrt(frequency_noise / 2.0 * dt) * deviate;
+        end
         if (gained > 0.0) phase += gained;
       end
       s = s_target + (s - s_target) * decay;

@@ -40,7 +40,7 @@ The gain misses for two reasons. The loop delay lowers the duty-cycle slope by 5
 
 ## Tools
 
-The project needs these tools on the path: ngspice 45 (with XSPICE and its Icarus shim), xschem, Magic, Icarus Verilog, Python 3 with NumPy and pytest, GNU make, OpenROAD and Yosys with OpenROAD-flow-scripts in `$FLOW_HOME` (for the readout's flow), and `signoff`, the project's sign-off command. `signoff` judges every figure against the locked limits in `signoff/hurla.limits.toml`, and runs DRC, LVS and extraction of the drawn core. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs these tools on the path: ngspice 45 (with XSPICE and its Icarus shim), xschem, Magic, Icarus Verilog, Python 3 with NumPy, pytest and matplotlib (the last two installed by `make` when missing), GNU make, OpenROAD and Yosys with OpenROAD-flow-scripts in `$FLOW_HOME` (for the readout's flow), and `signoff`, the project's sign-off command. `signoff` judges every figure against the locked limits in `signoff/hurla.limits.toml`, and runs DRC, LVS and extraction of the drawn core. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Commands
 
@@ -49,7 +49,7 @@ The project needs these tools on the path: ngspice 45 (with XSPICE and its Icaru
 | `make typical` | Installs what is missing, netlists the schematics, builds the readout and the core's layout, and runs the whole converter with its readout at the typical corner, printing its figures |
 | `make check` | The test command. Unit tests, then `signoff run` on `signoff/hurla.toml` (every row over every corner) and on `signoff/hurla_asdm_core.toml` (the drawn core), then the pending list. `.ci/run` calls it |
 
-Other targets: `make netlist` (xschem netlists into `build/xschem`), `make readout` (the readout for Icarus), `make layout` (the drawn ASDM core from its Magic script into `build/layout`), `make lvs` (the core's schematic netlist), `make picture` (the core's layout as a PNG in `doc/`, made by `layout/picture.py`), `make test` (unit tests only), `make flow` (the readout through the OpenROAD flow, below). Design runs outside CI, whose results are recorded in `doc/corners.rst` and below: `make timestep` (the time-step study), `make core-sweep` (the ASDM over codes, supply, temperature and mismatch at the three trim points) and `make crossings` (the shortest benches at corners that the locked ones do not visit). Single benches run with `signoff sim signoff/hurla.toml BENCH --corner tt --samples 0`.
+Other targets: `make netlist` (xschem netlists into `build/xschem`), `make readout` (the readout for Icarus), `make layout` (the drawn ASDM core from its Magic script into `build/layout`), `make lvs` (the core's schematic netlist), `make picture` (the core's layout as a PNG in `doc/`, made by `layout/picture.py`), `make test` (unit tests only), `make flow` (the readout through the OpenROAD flow, below), `make logic` (the readout's testbench and reset test), `make plots` (the datasheet's plots from the last whole sign-off run, by `doc/plots.py`). Design runs outside CI, whose results are recorded in `doc/corners.rst` and below: `make timestep` (the time-step study), `make core-sweep` (the ASDM over codes, supply, temperature and mismatch at the three trim points) and `make crossings` (the shortest benches at corners that the locked ones do not visit). Single benches run with `signoff sim signoff/hurla.toml BENCH --corner tt --samples 0`.
 
 ## Testbenches
 
@@ -118,12 +118,13 @@ The figures come from `signoff sim signoff/hurla.toml flow --corner tt` on commi
 | `spice/` | Hand-written levels: `hurla_asdm_core`, `hurla_asdm`, `hurla_vco`, `hurla` |
 | `layout/` | The Magic script that draws the ASDM core, and the script for its picture |
 | `rtl/` | `hurla_readout.sv`, the readout |
+| `model/` | The real-number SystemVerilog models of the ASDM and of a VCO |
 | `flow/` | The readout's OpenROAD flow: design configuration, slow and fast constraints, and the per-corner timing script |
-| `hurla/` | Python: measurement code, the production-trim script (`python3 -m hurla.trim FILE.json`) and ngspice runs |
+| `hurla/` | Python: measurement code, the production-trim script (`python3 -m hurla.trim FILE.json`), ngspice and model runs, the block characterisation for the model and the SNDR estimator |
 | `benches/` | Testbenches: one command per locked figure, design benches, and the testbench circuits in `benches/tb` |
 | `signoff/` | The sign-off configurations, the locked limits and the pending list |
 | `tests/` | Unit tests; inputs written for them are in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | Design review, design failures, the corner record and a picture of the core's layout |
+| `doc/` | The datasheet (`datasheet.rst`, its results table made by `results.py` and its plots by `plots.py`), design review, design failures, the corner record and a picture of the core's layout |
 
 ## Simulation cost
 
