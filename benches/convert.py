@@ -19,6 +19,10 @@ SETTLE = 100e-9
 STOP = 400e-9
 CLOCK_DELAY = 5e-9
 
+# The readout marks samples valid only once it has seen en low at a clk edge after its reset
+# (released at 3.1 ns), so en rises after the first edge at 5 ns.
+ENABLE_AT = 6e-9
+
 
 def samples(data):
     """dout at mid-period of every clk cycle, where valid is high."""
@@ -50,7 +54,7 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(READOUT, folder / READOUT_COPY)
     jobs = [(f"convert at {level:+.3f} V",
-             converter.circuit("converter", diff=level, hys=codes.hys, r1=codes.r1)
+             converter.circuit("converter", diff=level, hys=codes.hys, r1=codes.r1, ton=ENABLE_AT)
              + converter.circuit("readout", tclock=CLOCK_DELAY), vectors, STOP, folder)
             for level, folder in zip(LEVELS, folders)]
     results = converter.simulate_all(corner.header.read_text(), corner.netlist, jobs, len(jobs))

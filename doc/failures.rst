@@ -289,6 +289,15 @@ Readout flow's slow setup after the reset fix
    of that counter shifted in a constant 1, whose tie cell the flow bench
    found without parasitics; the counter now counts up to 2 and holds.
 
+No valid sample in the converter runs after the reset fix
+   The first whole sign-off after the reset fix gave no convert figure at any
+   corner: valid stayed undefined. The converter deck raised en at 1 ns,
+   before the readout's first clk edge, and held rst_n low from time 0, so
+   Icarus never saw a falling reset edge and the reset arm, which depends
+   only on itself, kept no value. The deck now pulses rst_n low from 0.6 to
+   3 ns and raises en at 6 ns, after the first clk edge, as a system must
+   (release rst_n with en low).
+
 Model
 -----
 

@@ -50,16 +50,16 @@ def static_transfer(runs, out):
 def output_spectrum(runs, out, corner="tt"):
     values = np.loadtxt(runs / "sndr" / corner / "model" / "held" / "dout.txt")
     power = spectrum.power_spectrum(values)
-    cycles, _ = spectrum.coherent_tone(model.TONE_HZ, model.SAMPLE_HZ, len(values))
-    peak = power[cycles - spectrum.LOBE_BINS:cycles + spectrum.LOBE_BINS + 1].sum()
+    cycles, tone = spectrum.coherent_tone(model.TONE_HZ, model.SAMPLE_HZ, len(values))
     frequency = np.arange(len(power)) * model.SAMPLE_HZ / len(values)
     figure, axis = plt.subplots(figsize=(6, 3.5))
-    axis.plot(frequency[1:] / 1e6, 10 * np.log10(power[1:] / peak), lw=0.6)
+    axis.plot(frequency[1:] / 1e6, 10 * np.log10(power[1:] / power[cycles]), lw=0.6)
     axis.axvline(model.BAND_HZ / 1e6, color="k", ls=":", lw=0.8)
     axis.set_xscale("log")
     axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("dB below the tone")
-    axis.set_title(f"dout, -6 dBFS at {model.TONE_HZ / 1e3:.0f} kHz, model at {corner}, held codes", fontsize=9)
+    axis.set_ylabel("dB below the tone's bin")
+    axis.set_title(f"dout, -6 dBFS at {tone / 1e3:.1f} kHz, {len(values)} samples, Blackman-Harris,\n"
+                   f"model at {corner} with the held codes", fontsize=9)
     axis.grid(True, which="both", lw=0.3)
     figure.tight_layout()
     figure.savefig(out / "output_spectrum.png", dpi=90)
@@ -83,21 +83,35 @@ def sndr_against_fc(runs, out):
 
 
 def wakeup(runs, out, corner="tt"):
+    """Ring P's mean over each whole ASDM period after each enable, against its final value."""
     data = converter.read(runs / "wakeup" / corner / "wake" / "out.txt")
     vdd = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}[corner]
     edges = measure.crossings(data["time"], data["v(pwmp)"], vdd / 2, "rise")
-    middles, means = [], []
-    for start, stop in zip(edges[:-1], edges[1:]):
-        try:
-            means.append(converter.ring_mean(data, "php_0", vdd, start, stop))
-            middles.append((start + stop) / 2)
-        except measure.MeasurementError:
-            continue
+    windows = {"first wake, from the operating point": (1e-9, 251e-9),
+               "restart after a 100 ns stop": (351e-9, data["time"][-1])}
+    means = {}
+    for name, (start, stop) in windows.items():
+        inside = edges[(edges > start) & (edges < stop - converter.RING_MARGIN)]
+        means[name] = []
+        for a, b in zip(inside[:-1], inside[1:]):
+            # periods before the ring's first whole cycle have no mean
+            try:
+                means[name].append(((a + b) / 2 - start, converter.ring_mean(data, "php_0", vdd, a, b)))
+            except measure.MeasurementError:
+                continue
+    final = np.mean([value for _, value in means["restart after a 100 ns stop"][-4:]])
     figure, axis = plt.subplots(figsize=(6, 3.2))
-    axis.plot(np.array(middles) * 1e9, np.array(means) / 1e6, ".-", lw=0.8)
-    axis.set_xlabel("time (ns), en rises at 1 ns, falls at 251 ns, rises again at 351 ns")
-    axis.set_ylabel("ring P, mean over\neach ASDM period (MHz)")
+    for name, points in means.items():
+        time, value = np.array(points).T
+        axis.plot(time * 1e9, 100 * (value / final - 1), ".-", lw=0.8, label=name)
+    axis.axhspan(-1, 1, color="0.9")
+    axis.set_ylim(-6, 3)
+    axis.text(0.98, 0.05, "the ring's first periods lie below the scale", transform=axis.transAxes,
+              ha="right", fontsize=7)
+    axis.set_xlabel("time after en rises (ns)")
+    axis.set_ylabel("ring P, mean over each\nASDM period, from final (%)")
     axis.set_title(f"wake-up at zero input, {corner}, extracted core", fontsize=9)
+    axis.legend(fontsize=7)
     axis.grid(True, lw=0.3)
     figure.tight_layout()
     figure.savefig(out / "wakeup.png", dpi=90)

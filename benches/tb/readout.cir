@@ -3,9 +3,12 @@
 * as readout.vvp; an absolute path with capitals would load nothing and leave dout at zero.
 .param tclock=5n
 
+* rst_n is pulsed low from 0.6 to 3 ns: Icarus sees no falling edge in a level that starts low, and
+* the readout's reset arm holds no value until a reset edge clears it
+
 vclock clock_source 0 pulse(0 {vdd} {tclock} 100p 100p 4.9n 10n)
 rclock clock_source clock 100
-vreset reset_source 0 pwl(0 0 3n 0 3.1n {vdd})
+vreset reset_source 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 3n 0 3.1n {vdd})
 rreset reset_source reset_n 100
 
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=2p fall_delay=2p

@@ -87,6 +87,10 @@ The model then converts a -6 dBFS tone (0.25 V) of 197.8 kHz, 9 whole cycles in 
 
 The `static` bench runs the same model, without noise, at its nine DC levels with the parameters of its own corner, and prints the largest difference of (fP - fN)/2 from the transistors as a share of f2 - f1 (`model_error_pct`).
 
+The ring control node has no filter capacitor. Its time constants come from the diode, the mirror devices and the starving gates on it, and were 1.9 ns rising and 2.9 ns falling at tt once the ring bias devices had been made larger for noise (block runs of the `sndr` bench at tt, commit b5fd586). With them, the sweep over fc at tt shows no notch standing out of the noise near 75, 80 or 83.3 MHz (49.3 to 52.3 dB over the 43 points in that run), so no capacitor was added. A slower node would also take more of the converter's gain, which the function rows already miss.
+
+What stands between the design and the stretch SNDR of 58 dB is noise. In the model at the held codes at tt, the noise-free loop with its quantisation and PWM aliasing gives 57.2 dB, the comparator's 0.57 mV alone takes it to 55.0 dB and the rings' FM noise alone to 51.7 dB, and both together give 51.0 dB (means over six seeds, `model` runs by hand on the parameters of that run). The FM noise comes from the rings' bias devices (the ctrl diode, the ctrl-gated mirror and the pbias diode), two thirds of it thermal, so each halving costs roughly their current again (about 0.13 mW a step), and the power limit of 1.6 mW stops it after one more step. The stretch row needs a ring bias whose noise does not move every stage at once, or a differently divided power budget.
+
 ### Readout testbench
 
 The `logic` bench (`benches/logic.py`) runs two Icarus testbenches on the readout RTL with model rings. `benches/hurla_readout_tb.sv` checks every valid sample exactly against the rings' own quantised phases, over all four ftest settings at f1 and f2, with en raised at 32 ring phases and rst_n released at 32, and with the counters' clock-to-output swept with the ring frequency that goes with it (0.3 ns at 574 MHz to 1.2 ns at 276 MHz). One case, 1.0 ns at 574 MHz, is past the half-period limit and must fail. It also checks the accumulated dout against 30 (fP - fN) N Ts within 2 counts, the testp and testn periods against 16 ring periods within 0.1%, and that valid stays low while en is low. `benches/hurla_readout_reset_tb.sv` counts unknown outputs after reset with the rings stopped and running. The counters' clock-to-output is a simulation-only parameter of the RTL (`COUNTER_DELAY`, 0 by default), which synthesis ignores.
