@@ -166,8 +166,13 @@ kit's resistor corners by the same ratio as the filter's time constant
 The converter's gain is ratiometric to the supply, and the static gain
 row above gives it against the design equation at each corner. The offset
 is the input at which the best-fit line of the static transfer crosses
-zero, from the driver's asymmetry and the mismatch-free schematic, so a part
+zero. It comes from the circuit's own asymmetry without mismatch, so a part
 with mismatch will show more.
+
+The plots below are made by ``doc/plots.py`` (``make plots``) from the bench
+outputs of the same run: the static transfer and its error at each corner
+(transistors and model), the spectrum of dout at the held codes at tt, the
+SNDR against fc from the sweep of each corner, and the wake-up at tt.
 
 .. image:: static_transfer.png
 

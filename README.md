@@ -12,31 +12,34 @@ HURLA is a pseudo-differential VCO ADC for a 2 MHz baseband channel on the SKY13
 
 ## Status
 
-Every analog block is designed at transistor level. The ASDM core (two preamplifiers, the Schmitt trigger and the driver) is drawn in Magic, is DRC-clean and matches its schematic, and every converter bench simulates its extracted layout. The bias, the filter, the VCO input networks and the rings are schematics with the kit's junction areas and estimated wire loads. The behavioural model, the SNDR row, the readout's own testbench and the datasheet are not built yet.
+Every analog block is designed at transistor level. The ASDM core (two preamplifiers, the Schmitt trigger and the driver) is drawn in Magic, is DRC-clean and matches its schematic, and every converter bench simulates its extracted layout. The bias, the filter, the VCO input networks and the rings are schematics with the kit's junction areas and estimated wire loads. The real-number model of the ASDM and the rings, the SNDR bench that stands on it, the readout's self-checking testbench, reset test and OpenROAD flow, and the datasheet (`doc/datasheet.rst`) are built.
 
-The design does not yet meet its specification. The ASDM's loop delay is 1.9 ns at tt on the schematic and 3.3 ns with the core extracted (core sweep, `doc/corners.rst`), and twice the extracted delay alone is longer than the 6.25 ns half period of 80 MHz. Process, supply and temperature therefore move the ASDM frequency through the delay rather than through the trimmed hysteresis. With the core extracted, the trimmed loop runs at 71.7 MHz at tt and 47.5 MHz at ss_cold on its fastest code, below the 72 MHz limit, and the delay also takes 5% off the converter's gain. The core sweep in `doc/corners.rst` shows the loop drifting by -15 to +16% over supply and temperature with codes held. Every row that is unmet or not built stands in `signoff/pending` with its reason, and `doc/failures.rst` records what was tried.
+The design does not yet meet its specification. Two causes remain. First, the ASDM's loop delay is 3.3 ns at tt with the core extracted (1.9 ns on the schematic), and twice that is longer than the 6.25 ns half period of 80 MHz, so the trimmed loop runs below 72 MHz at tt and ss_cold, and the delay takes about 5% off the converter's gain. Second, the model's SNDR over the 72 to 88 MHz window is about 1 dB short of 50 dB at tt and ss_cold, set by the noise of the rings' bias devices and of the comparator. Every row that is unmet stands in `signoff/pending` with its reason, and `doc/failures.rst` records what was tried, including three recorded attempts on each of these.
 
-The figures below come from one `.ci/run` (which runs `make check`, so `signoff run` on both configurations) on a clean clone of commit a7d7dbd with an empty HOME, on 2026-12-21 (8 cores). The core is extracted in every one of them, and every other block is a schematic.
+The figures below come from one `.ci/run` (which runs `make check`, so `signoff run` on both configurations) on a clean clone of commit 57476f9 with an empty HOME, on 2026-12-21 on 8 cores. Every transistor figure has the core extracted and every other block as a schematic, and SNDR comes from the model. An earlier run on commit ad9064d gave the same figures for every row but the converter gain, whose bench could not run there (its readout never marked a sample valid, `doc/failures.rst`).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Converter gain against the design equation (convert) | within +-5% | -6.40% | -7.12% | -7.55% | missed |
+| Converter gain against the design equation (convert) | within +-5% | -8.04% | -7.18% | -10.29% | missed |
 | ASDM frequency at zero input after trim (trim) | 72 to 88 MHz | 71.7 (code 0) | 47.5 (code 0) | 76.7 (code 4) | missed at tt and ss_cold |
 | ASDM frequency after trim, eight mismatch samples at tt | 72 to 88 MHz | 67.2 to 73.9 | | | missed |
 | The same on the core's own configuration | 72 to 88 MHz | 71.7 | 47.5 | 76.7 | missed |
-| Static transfer, best-fit error as a share of f2 - f1 (static) | at most 0.5% | 0.079% | 0.076% | 0.047% | met |
+| Static transfer, best-fit error as a share of f2 - f1 (static) | at most 0.5% | 0.079% | 0.104% | 0.044% | met |
+| Model against transistors on the static transfer (static) | at most 1% | 0.117% | 0.455% | 0.239% | met |
+| SNDR at -6 dBFS, 200 kHz, in 2 MHz, worst over fc from 72 to 88 MHz (sndr, model) | at least 50 dB | 49.2 dB | 49.2 dB | 50.1 dB | missed at tt and ss_cold |
+| SNDR, stretch | at least 58 dB | 49.2 dB | 49.2 dB | 50.1 dB | missed |
 | Wake-up to within 1% of the final ring frequency (wakeup) | at most 1000 ns | 71 ns | 104 ns | 61 ns | met |
-| Supply power (power) | at most 1.6 mW | 1.38 mW | | | met |
+| Supply power (power) | at most 1.6 mW | 1.42 mW | | | met |
 | Power-down current (powerdown) | at most 2 uA | | | 0.68 uA | met |
-| Readout against ideal rings, accumulated count error | at most 2 counts | 0.84 | | | met |
-| SNDR at -6 dBFS, 200 kHz, in 2 MHz (sndr) | at least 50 dB | | | | not built (model) |
-| Model against transistors on the static transfer | at most 1% | | | | not built (model) |
-| Readout bench and reset test | | | | | not built |
-| Trimmed f2/f1, stretch | 1.9 to 2.1 | 2.01 | 2.14 | 2.01 | missed at ss_cold |
+| Readout testbench, failed checks (logic) | 0 | 0 of 444 | | | met |
+| Readout outputs unknown after reset (logic) | 0 | 0 of 2232 samples | | | met |
+| Readout flow: routing violations, slack at the slow and fast corners with a 5% derate (flow) | 0, at least 0 ns | 0, 0.030 ns, 0.191 ns | | | met |
+| Readout against ideal rings, accumulated count error (readout_cosim) | at most 2 counts | 0.84 | | | met |
+| Trimmed f2/f1, stretch | 1.9 to 2.1 | 2.01 | 2.23 | 1.93 | missed at ss_cold |
 
-The drawn core is DRC-clean in KLayout's deck and Magic's full rules and matches its schematic (83 devices, 11 ports). Its area is 3675 um2 (90.6 x 40.3 um) and its extracted wiring 450 fF, of which 10 to 16 fF sits on each preamplifier and Schmitt output. Both planted faults were caught: the power-down row fails with the bias supply switch left on, and LVS fails with the second preamplifier's inputs swapped.
+The drawn core is DRC-clean in KLayout's deck and Magic's full rules and matches its schematic (83 devices, 11 ports). Its area is 3675 um2 (90.6 x 40.3 um) and its extracted wiring 450 fF, of which 10 to 16 fF sits on each preamplifier and Schmitt output. Three planted faults were caught in both runs: the power-down row fails with the bias supply switch left on and the readout testbench with the coarse count read from the counter of the latest stage 0 edge (main configuration), and LVS fails with the second preamplifier's inputs swapped (the core's configuration). The fourth, a circuit fault that must move a figure of the model, waits for a passing SNDR row, because a fault must turn a passing row into a failing one.
 
-The gain misses for two reasons. The loop delay lowers the duty-cycle slope by 5.2% at tt with the core extracted (pwmp's duty cycle in the convert bench's tt runs above), and the VCO's control node, which now settles in 1.55 and 2.35 ns because its devices were sized for matching, takes about 1.5% more. Over eight mismatch samples at tt both rings of every part now trim into f2/f1 of 1.92 to 2.03, and f1 moves by at most 2.7% ring to ring, where the first cut moved by up to 31% (`signoff sim signoff/hurla.toml ring_mismatch --corner tt --samples 8` on the circuits of commit 98f7587, which also gave the control node's time constants).
+The gain misses for two reasons. The loop delay lowers the duty-cycle slope by about 5% at tt with the core extracted, and the VCO's control node, slower since its bias devices were enlarged for noise (1.9 ns rising and 2.9 ns falling at tt), takes about 3% more; the static bench's fitted slope is 0.922 of the design gain at tt. The r1 code runs out at ss_cold (end code 7, f2/f1 of 2.23), because the enlarged ctrl diode lowered f1 at every corner (177.5 MHz at tt, where the first cut had 201.5 MHz).
 
 ## Tools
 
@@ -62,6 +65,8 @@ The testbench circuits are plain ngspice files in `benches/tb`, with their codes
 | `converter.cir` | The whole converter with its phase loads |
 | `readout.cir` | The readout in Icarus through d_cosim, on the converter's phases |
 | `core_ramp.cir` | Bias and core with the input ramped slowly, for the Schmitt's trip points and the core's operating point |
+| `filter.cir` | The filter with its feedback pins stepped, for tau and the input and feedback weights |
+| `ring_bias.cir` | A VCO input network and the ring's bias devices, for the rings' FM noise |
 
 Each bench first trims the part as production test does: at the corner's process, 1.8 V and 27 C, it searches the hys code whose zero-input ASDM frequency is nearest 80 MHz and then the r1 code whose f2/f1 is nearest 2, three to five runs a code since both are monotonic. The codes are then held at the corner.
 
@@ -132,7 +137,7 @@ The figures come from `signoff sim signoff/hurla.toml flow --corner tt` on commi
 
 ## Simulation cost
 
-Simulation cost is the CPU time of the ngspice runs, from the OS's rusage (user time) of each run, which every bench prints as `cpu_s`. ngspice 45's own `rusage` command reports elapsed time on this machine, even under its `cputime` keyword, so it is not used. Every run uses one thread and the KLU solver, which took about a fifth less CPU than the default solver on the converter.
+Simulation cost is the CPU time of the ngspice runs and of the model's Icarus runs, from the OS's rusage (user time) of each run, which every bench prints as `cpu_s`. ngspice 45's own `rusage` command reports elapsed time on this machine, even under its `cputime` keyword, so it is not used. Every run uses one thread and the KLU solver, which took about a fifth less CPU than the default solver on the converter.
 
 ### Time step
 
@@ -163,18 +168,18 @@ The shortened benches were run once more at tt at their first-cut lengths, on th
 
 The static figure moves by 0.02% of the span, which is the scatter of a mean over ten ASDM periods, and far from the 0.5% limit. The gain moves by 0.23%.
 
-CPU time of each bench in the same `.ci/run` of commit a7d7dbd, with signoff running the benches side by side on 8 cores (a load of 10 to 17, which makes CPU times longer than on a quiet machine):
+CPU time of each bench in the `.ci/run` of commit 57476f9, with signoff running the benches side by side on 8 cores (a load well above 8, which makes CPU times longer than on a quiet machine). The counts of runs include the model's Icarus runs.
 
 | Bench | Corners and samples | Runs a corner | CPU per corner or sample | CPU in all |
 |---|---|---|---|---|
-| trim | tt, ss_cold, ff_hot and 8 samples at tt | 10 to 15, samples 5 | 3.6 to 5.7 min, samples 2.0 to 2.7 min | 31 min |
-| convert | tt, ss_cold, ff_hot | 11 to 16 | 21 to 23 min | 65 min |
-| static | tt, ss_cold, ff_hot | 18 to 23 | 47 to 52 min | 149 min |
-| wakeup | tt, ss_cold, ff_hot | 8 to 13 | 10 to 11.6 min | 33 min |
-| power | tt | 10 | 11 min | 11 min |
-| powerdown | ff_hot | 1 | 7.7 min | 7.7 min |
-| core (drawn core's configuration) | tt, ss_cold, ff_hot | 5 to 9 | 1.8 to 4.2 min | 8 min |
+| trim | tt, ss_cold, ff_hot and 8 samples at tt | 10 to 15, samples 5 | 3.3 to 5.1 min, samples 1.9 to 2.2 min | 28.5 min |
+| convert | tt, ss_cold, ff_hot | 11 to 16 | 19.7 to 21.7 min | 61.5 min |
+| static | tt, ss_cold, ff_hot | 31 to 36 | 44.9 to 50.8 min | 143.7 min |
+| sndr | tt, ss_cold, ff_hot | 64 to 69 | 10.7 to 10.8 min | 32.3 min |
+| wakeup | tt, ss_cold, ff_hot | 8 to 13 | 9.9 to 11.0 min | 30.9 min |
+| flow | one run, 4 threads | 1 flow | 11.0 min | 11.0 min |
+| power | tt | 10 | 9.5 min | 9.5 min |
+| powerdown | ff_hot | 1 | 6.0 min | 6.0 min |
+| logic | one run | 2 | 0.1 min | 0.1 min |
 
-The static bench is the largest part: nine levels of the whole converter over 220 ns at a 10 ps step. Together with the readout's cosimulation and the planted faults, the sign-off takes about 315 CPU-minutes, and the whole `.ci/run` took 56 minutes (3374 s) on 8 cores, over the 200 core-minutes and 30 minutes on 8 cores that the HURLA architecture budgets (section Budgets). On a 2-core machine it would take more than the 120 minutes that CI allows. The converged step costs half as much again as 20 ps, so the bench lengths and the number of static levels are what must come down next.
-
-During the first twelve and the last eight minutes of that run, the core sweep's mismatch samples ran on the same machine, so its wall time is a little long.
+The static bench is the largest part: nine levels of the whole converter over 220 ns at a 10 ps step, and a shorter run did not hold its figure (`doc/failures.rst`, Static figure twice as large over a shorter run). With the readout's cosimulation, the core's own configuration and the planted faults, the sign-off takes about 335 CPU-minutes, and the whole `.ci/run` took 50 minutes (3002 s) on 8 cores, over the 30 minutes on 8 cores (about 180 CPU-minutes) that CI aims at. On a 2-core machine it would take more than the 120 minutes that CI allows.
