@@ -90,6 +90,8 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 The model then converts a -6 dBFS tone (0.25 V) of 197.8 kHz, 9 whole cycles in 4550 samples, through the 100 ohm source. The SNDR in 2 MHz comes from dout with a 4-term Blackman-Harris window (`hurla/spectrum.py`). Because a part may run anywhere from 72 to 88 MHz, the bench sweeps the model's hysteresis over 43 target frequencies across that window, 0.25 MHz apart around 75, 80 and 83.3 MHz where PWM harmonics fold into the band and 0.5 MHz apart elsewhere, and reports the worst (`sndr_db`). Where the loop delay alone holds the model below 88 MHz, the sweep takes the trip points past each other, so that the comparator switches ahead of the crossing. The bench also prints the SNDR at the held codes (`sndr_held_db`) and the model's zero-input fc against the transistors' (`model_fc_error_pct`).
 
+The model is event-driven, so it has no time step of its own except the hold of the input tone, 1 ns. At 0.25 ns the SNDR at the held codes at tt moved from 51.15 to 51.21 dB on average over four seeds (the parameters of the `.ci/run` of commit 57476f9, by hand), well inside the 0.6 to 0.8 dB scatter of one record, so 1 ns is kept.
+
 The `static` bench runs the same model, without noise, at its nine DC levels with the parameters of its own corner, and prints the largest difference of (fP - fN)/2 from the transistors as a share of f2 - f1 (`model_error_pct`).
 
 The ring control node has no filter capacitor. Its time constants come from the diode, the mirror devices and the starving gates on it, and were 1.9 ns rising and 2.9 ns falling at tt once the ring bias devices had been made larger for noise (block runs of the `sndr` bench at tt, commit b5fd586). With them, the sweep over fc at tt shows no notch standing out of the noise near 75, 80 or 83.3 MHz (49.3 to 52.3 dB over the 43 points in that run), so no capacitor was added. A slower node would also take more of the converter's gain, which the function rows already miss.
