@@ -92,6 +92,8 @@ The model then converts a -6 dBFS tone (0.25 V) of 197.8 kHz, 9 whole cycles in 
 
 The model is event-driven, so it has no time step of its own except the hold of the input tone, 1 ns. At 0.25 ns the SNDR at the held codes at tt moved from 51.15 to 51.21 dB on average over four seeds (the parameters of the `.ci/run` of commit 57476f9, by hand), well inside the 0.6 to 0.8 dB scatter of one record, so 1 ns is kept.
 
+The block runs that give the model its parameters were checked against smaller steps on the same header and netlist (tt, the run of commit bb726a4, by hand): the ring control node's time constants read 1.952 and 3.097 ns at the 20 ps step the bench uses and 1.938 and 3.068 ns at 5 ps (within 1%), and the filter's tau 40.884 ns at both 100 and 25 ps. The trip and loop-delay runs step at 20 ps, where the ASDM alone is converged to 0.01% (time-step study above).
+
 The `static` bench runs the same model, without noise, at its nine DC levels with the parameters of its own corner, and prints the largest difference of (fP - fN)/2 from the transistors as a share of f2 - f1 (`model_error_pct`).
 
 The ring control node has no filter capacitor. Its time constants come from the diode, the mirror devices and the starving gates on it, and were 1.9 ns rising and 2.9 ns falling at tt once the ring bias devices had been made larger for noise (block runs of the `sndr` bench at tt, commit b5fd586). With them, the sweep over fc at tt shows no notch standing out of the noise near 75, 80 or 83.3 MHz (49.3 to 52.3 dB over the 43 points in that run), so no capacitor was added. A slower node would also take more of the converter's gain, which the function rows already miss.
