@@ -16,6 +16,11 @@ COARSE_STEP_HZ = 0.5e6
 FINE_STEP_HZ = 0.25e6
 # 4 fc = 3 fs, 5 fc = 4 fs and 6 fc = 5 fs: the PWM harmonics that fold into the band
 NOTCHES = ((74e6, 77e6), (79.5e6, 80.5e6), (82.75e6, 83.75e6))
+# one record reads SNDR with 0.5 to 1 dB of scatter from the noise draw, so the lowest of 43
+# single reads falls about 1.5 dB below the point's own SNDR; the lowest points are read
+# again from fresh seeds, pooled, and the worst of those is the figure
+CONFIRM_POINTS = 10
+CONFIRM_SEEDS = (2, 3, 4, 5)
 CALIBRATION_SAMPLES = 300
 CALIBRATION_RUNS = 8
 WORKERS = 3
@@ -99,20 +104,39 @@ def main():
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(one, range(len(points))))
-    sweep = folder / "sweep.txt"
-    with open(sweep, "w") as out:
-        out.write("# scale fc_hz sndr_db\n")
-        for scale, (value, fc) in zip(sweep_scales, results):
-            out.write(f"{scale:.5f} {fc:.6e} {value:.3f}\n")
-    inside = [(value, fc) for value, fc in results if WINDOW[0] - 0.1e6 <= fc <= WINDOW[1] + 0.1e6]
+    inside = [index for index, (_, fc) in enumerate(results) if WINDOW[0] - 0.1e6 <= fc <= WINDOW[1] + 0.1e6]
     if len(inside) < len(points) * 0.9:
         raise converter.DeadCircuit(f"only {len(inside)} of {len(points)} sweep points fell in the window")
-    worst, worst_fc = min(inside)
-    converter.note(f"worst SNDR {worst:.2f} dB at {worst_fc / 1e6:.2f} MHz over {len(inside)} points, "
-                   f"sweep in {sweep}")
+    screen, screen_index = min((results[index][0], index) for index in inside)
+
+    # the lowest single reads, again from fresh seeds
+    lowest = sorted(inside, key=lambda index: results[index][0])[:CONFIRM_POINTS]
+
+    def confirm(index):
+        return model.pooled_sndr(program, parameters.with_hysteresis(sweep_scales[index]),
+                                 folder / f"confirm_{index}", CONFIRM_SEEDS)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        confirmed = dict(zip(lowest, pool.map(confirm, lowest)))
+    sweep = folder / "sweep.txt"
+    with open(sweep, "w") as out:
+        out.write(f"# scale fc_hz sndr_db pooled_sndr_db (seeds {' '.join(map(str, CONFIRM_SEEDS))}, "
+                  "nan where not read again)\n")
+        for index, (scale, (value, fc)) in enumerate(zip(sweep_scales, results)):
+            pooled = confirmed[index][0] if index in confirmed else float("nan")
+            out.write(f"{scale:.5f} {fc:.6e} {value:.3f} {pooled:.3f}\n")
+    for index, (pooled, frequencies) in confirmed.items():
+        if max(abs(fc / results[index][1] - 1) for fc in frequencies) > 0.01:
+            raise converter.DeadCircuit(f"sweep point {index} runs at another fc with another seed")
+    worst, worst_index = min((pooled, index) for index, (pooled, _) in confirmed.items())
+    worst_fc = results[worst_index][1]
+    converter.note(f"single reads: lowest {screen:.2f} dB at {results[screen_index][1] / 1e6:.2f} MHz over "
+                   f"{len(inside)} points; the {len(lowest)} lowest read again over {len(CONFIRM_SEEDS)} seeds: "
+                   f"worst {worst:.2f} dB at {worst_fc / 1e6:.2f} MHz, sweep in {sweep}")
 
     converter.figure("sndr_db", worst)
     converter.figure("sndr_worst_fc_mhz", worst_fc / 1e6)
+    converter.figure("sndr_single_read_db", screen)
     converter.figure("sndr_held_db", held_sndr)
     converter.figure("model_fc_error_pct", 100 * (held_fc / details["fc_hz"] - 1))
     converter.figure("comparator_noise_mv", 1e3 * parameters.comparator_noise)

@@ -153,9 +153,14 @@ same corner with the same held codes. Its noise is an estimate: ngspice has
 no periodic noise analysis and its devices are silent in transient, so the
 comparator's noise and each ring's FM noise are taken from .noise at an
 operating point and drawn from seeded sequences. One 4550-sample record
-reads SNDR with about 0.8 dB of scatter (one standard deviation over six
-seeds at tt), so the worst of the 43 points of the sweep over fc reads lower
-than a typical part.
+reads SNDR with 0.5 to 1 dB of scatter from the noise draw, so the lowest of
+the 43 single records of the sweep over fc reads about 1.5 dB below that
+point's own SNDR. The bench therefore reads the ten lowest points again from
+four fresh seeds, pools their tone and noise powers, and gives the worst of
+those as the SNDR; the lowest single record is listed as well. The ring
+noise estimate turns the noise of the bias nodes into frequency noise with
+the gm/I of the ring's bias devices, which stand in for the stages' starving
+devices, and it leaves out the starving devices' own noise.
 
 .. include:: results.rst
 

@@ -440,3 +440,30 @@ Wake-up of 225 ns from single-period means
 Core sweep failed on the extracted ss core
    Its 100 ns runs gave fewer than three periods of the extracted loop at
    the ss trim point, which runs at 38 to 54 MHz. The runs last 160 ns.
+
+SNDR read 1.3 dB low from the lowest of single records
+   The sweep over fc gave the worst of 43 single 4550-sample records as the
+   SNDR. One record reads with 0.5 to 1 dB of scatter from the noise draw,
+   and the lowest of 43 such reads sits about 1.5 dB below the points' own
+   SNDR. At tt (commit 56366e3) the lowest read was 49.2 dB at 79.6 MHz,
+   where four fresh seeds gave 51.4 to 52.7 dB; the model is chaotic enough
+   that the fourth digit of a parameter redraws the record. The bench now
+   reads the ten lowest points again from four fresh seeds and pools their
+   tone and noise powers (spectrum.pooled_sndr_db, with its own tests), and
+   the worst pooled point is the figure. On the same circuits that gave 50.5
+   dB at tt and 49.9 dB at ss_cold (75.5 MHz): the design still missed at
+   ss_cold.
+
+SNDR of 49.9 dB at ss_cold with the lowest points read again
+   Of the rings' FM noise at f1 at tt, the ring noise deck put 66% on the
+   ctrl diode of the VCO input network (its channel noise 44%, its flicker
+   noise 22%), 24% on the ring's pbias mirror device and 7% on the pbias
+   diode. The diode's noise current over its own current is what moves the
+   rings, so the input network was made twice as wide once more: every
+   resistor at W 2.85, every switch twice as wide, the diode at W 20.56 and
+   L 4.68, at the same ctrl voltages. The relative FM noise at f1 fell from
+   1.6e-14 to 1.0e-14 per Hz, the control node's time constants from 1.9
+   and 2.9 ns to 1.3 and 2.2 ns, and the supply power at tt rose from 1.42
+   to 1.57 mW (limit 1.6 mW). The sweep gave 50.8 dB at tt and at ss_cold.
+   This is the fourth recorded attempt on the SNDR row; doubling the pbias
+   branch as well would take the power to about 1.7 mW.

@@ -69,13 +69,17 @@ def sndr_against_fc(runs, out):
     figure, axis = plt.subplots(figsize=(6, 3.5))
     for corner in CORNERS:
         path = runs / "sndr" / corner / "model" / "sweep.txt"
-        _, fc, sndr = np.loadtxt(path, unpack=True)
+        _, fc, sndr, pooled = np.loadtxt(path, unpack=True)
         order = np.argsort(fc)
-        axis.plot(fc[order] / 1e6, sndr[order], ".-", color=STYLE[corner], label=corner, lw=0.8)
+        axis.plot(fc[order] / 1e6, sndr[order], ".-", color=STYLE[corner], label=f"{corner}, one record", lw=0.8)
+        again = np.isfinite(pooled)
+        axis.plot(fc[again] / 1e6, pooled[again], "D", color=STYLE[corner], ms=4, mfc="none",
+                  label=f"{corner}, read again, pooled over fresh seeds")
     axis.axhline(50, color="k", ls=":", lw=0.8)
     axis.set_xlabel("ASDM frequency fc (MHz)")
     axis.set_ylabel("SNDR in 2 MHz (dB)")
-    axis.set_title("model, -6 dBFS, hysteresis swept over the window", fontsize=9)
+    axis.set_title("model, -6 dBFS, hysteresis swept over the window; the figure is the worst diamond",
+                   fontsize=9)
     axis.legend(fontsize=7)
     axis.grid(True, lw=0.3)
     figure.tight_layout()

@@ -112,6 +112,19 @@ def sndr(program, parameters, folder, seed=1):
     return spectrum.sndr_db(values, SAMPLE_HZ, cycles, BAND_HZ), means["asdm_hz"]
 
 
+def pooled_sndr(program, parameters, folder, seeds):
+    """SNDR of the tone from one record for each noise seed, pooled in power, and the
+    model's ASDM frequency in each record."""
+    cycles, tone = spectrum.coherent_tone(TONE_HZ, SAMPLE_HZ, RECORD)
+    records, frequencies = [], []
+    for seed in seeds:
+        values, means = run(program, parameters, Path(folder) / f"seed_{seed}", amplitude=AMPLITUDE, tone=tone,
+                            seed=seed)
+        records.append(values)
+        frequencies.append(means["asdm_hz"])
+    return spectrum.pooled_sndr_db(records, SAMPLE_HZ, cycles, BAND_HZ), frequencies
+
+
 def workers():
     """Model runs at once: the cores signoff leaves this bench, at most three."""
     return max(1, min(3, int(os.environ.get("HURLA_WORKERS", "3"))))

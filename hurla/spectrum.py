@@ -38,8 +38,8 @@ def power_spectrum(values):
     return np.abs(spectrum) ** 2
 
 
-def sndr_db(values, sample_hz, tone_cycles, band_hz):
-    """Tone power against all other power from DC to band_hz, in dB.
+def band_powers(values, sample_hz, tone_cycles, band_hz):
+    """Tone power and all other power from DC to band_hz, windowed.
 
     The tone must fall on bin tone_cycles; bins within the window's main lobe of DC and of
     the tone are left out of the noise."""
@@ -58,4 +58,21 @@ def sndr_db(values, sample_hz, tone_cycles, band_hz):
     noise = band - signal
     if signal <= 0 or noise <= 0:
         raise SpectrumError("no signal or no noise in the band")
+    return float(signal), float(noise)
+
+
+def sndr_db(values, sample_hz, tone_cycles, band_hz):
+    """Tone power against all other power from DC to band_hz, in dB."""
+    signal, noise = band_powers(values, sample_hz, tone_cycles, band_hz)
     return 10 * math.log10(signal / noise)
+
+
+def pooled_sndr_db(records, sample_hz, tone_cycles, band_hz):
+    """SNDR of several records of one tone, from their summed tone and noise powers.
+
+    Each record's noise power scatters by about one over the root of the band's independent
+    bins; summing over records narrows that scatter by the root of their number."""
+    if len(records) < 1:
+        raise SpectrumError("no records to pool")
+    powers = [band_powers(values, sample_hz, tone_cycles, band_hz) for values in records]
+    return 10 * math.log10(sum(signal for signal, _ in powers) / sum(noise for _, noise in powers))

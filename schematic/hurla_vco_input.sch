@@ -162,53 +162,53 @@ C {sky130_fd_pr/nfet_01v8.sym} 760 50 0 0 {name=MNGT W=0.42 L=0.15 nf=1 mult=1 m
 C {devices/lab_pin.sym} 740 50 0 0 {name=l23 sig_type=std_logic lab=ftest_1}
 C {devices/lab_pin.sym} 780 50 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {ftest_1 forces f2 and wins over ftest_0} 820 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=M1 W=6 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=M1 W=12 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -300 0 1 {name=l25 sig_type=std_logic lab=vdd}
 T {wide so its on-resistance stays small against the shorter R1} 1060 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1100 -200 0 0 {name=RT1 W=1.41 L=10.22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 -200 0 0 {name=RT1 W=2.85 L=10.33 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 -200 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {trim unit, about 3% of f2 per step, so the ss and ff parts trim to inner codes} 1140 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1100 -100 0 0 {name=RT2 W=1.41 L=10.22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 -100 0 0 {name=RT2 W=2.85 L=10.33 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 -100 0 0 {name=l27 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1100 0 0 0 {name=RT3 W=1.41 L=10.22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 0 0 0 {name=RT3 W=2.85 L=10.33 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1100 100 0 0 {name=RT4 W=1.41 L=10.22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 100 0 0 {name=RT4 W=2.85 L=10.33 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 100 0 0 {name=l29 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -50 0 0 {name=MSW2 W=3 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -50 0 0 {name=MSW2 W=6 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 -50 0 0 {name=l30 sig_type=std_logic lab=r1_2}
 C {devices/lab_pin.sym} 1220 -50 0 1 {name=l31 sig_type=std_logic lab=vdd}
 T {r1_2 low bypasses 4 units, on-resistance in proportion to the segment} 1260 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1100 250 0 0 {name=RT5 W=1.41 L=10.22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 250 0 0 {name=RT5 W=2.85 L=10.33 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 250 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1100 350 0 0 {name=RT6 W=1.41 L=10.22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 350 0 0 {name=RT6 W=2.85 L=10.33 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 350 0 0 {name=l33 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 265 0 0 {name=MSW1 W=6 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 265 0 0 {name=MSW1 W=12 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 265 0 0 {name=l34 sig_type=std_logic lab=r1_1}
 C {devices/lab_pin.sym} 1220 265 0 1 {name=l35 sig_type=std_logic lab=vdd}
 T {r1_1 low bypasses 2 units} 1260 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1100 450 0 0 {name=RT7 W=1.41 L=10.22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 450 0 0 {name=RT7 W=2.85 L=10.33 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 450 0 0 {name=l36 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 450 0 0 {name=MSW0 W=12 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 450 0 0 {name=MSW0 W=24 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 450 0 0 {name=l37 sig_type=std_logic lab=r1_0}
 C {devices/lab_pin.sym} 1220 450 0 1 {name=l38 sig_type=std_logic lab=vdd}
 T {r1_0 low bypasses 1 unit} 1260 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1100 550 0 0 {name=R1F0 W=1.41 L=11.24 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 550 0 0 {name=R1F0 W=2.85 L=11.36 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 550 0 0 {name=l39 sig_type=std_logic lab=vss}
 T {R1 fixed part, sets f2 with the middle code} 1140 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1100 650 0 0 {name=R1F1 W=1.41 L=11.24 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 650 0 0 {name=R1F1 W=2.85 L=11.36 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 650 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1380 -300 0 0 {name=MEN W=4 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 -300 0 0 {name=MEN W=8 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 -300 0 0 {name=l41 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 1400 -300 0 1 {name=l42 sig_type=std_logic lab=vdd}
 T {en cuts R2, wide to keep it out of f1} 1440 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 -200 0 0 {name=R20 W=1.41 L=81.74 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 -200 0 0 {name=R20 W=2.85 L=82.61 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1380 -200 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {R2 sets f1; the network is twice as wide as the first cut's, for half the relative noise} 1440 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 -100 0 0 {name=R21 W=1.41 L=81.74 model=res_high_po spiceprefix=X mult=1}
+T {R2 sets f1; the network is four times as wide as the first cut's, so its current and the diode's are too} 1440 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 -100 0 0 {name=R21 W=2.85 L=82.61 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1380 -100 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=MD W=10.28 L=4.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=MD W=20.56 L=4.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 800 0 1 {name=l45 sig_type=std_logic lab=vss}
-T {standard-Vt diode, 48 um2, W/L 2.2: about 24 uA at f1, twice the first cut's, because its noise current over its own current sets the rings' FM noise; ctrl stays near 0.86 to 1.07 V} 1660 780 0 0 0.2 0.2 {}
+T {standard-Vt diode, 96 um2, W/L 4.4: about 49 uA at f1, four times the first cut's, because its noise current over its own current sets two thirds of the rings' FM noise; ctrl stays near 0.84 to 1.01 V} 1660 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1860 800 0 0 {name=MOFF W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 800 0 0 {name=l46 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 1880 800 0 1 {name=l47 sig_type=std_logic lab=vss}

@@ -79,3 +79,27 @@ def test_missing_or_garbled_record_fails(values):
 def test_tone_outside_the_band_fails():
     with pytest.raises(spectrum.SpectrumError):
         spectrum.sndr_db(record((200, 8.3)), SAMPLE_HZ, 200, BAND_HZ)
+
+
+def test_pooled_records_read_the_known_sndr():
+    # four noisy records of one tone: the pooled figure sits on the known SNDR
+    sigma = 0.5
+    judged = int(BAND_HZ * SAMPLES / SAMPLE_HZ) - spectrum.LOBE_BINS - (2 * spectrum.LOBE_BINS + 1)
+    expected = 10 * math.log10(8.3 ** 2 / 2 / (sigma ** 2 * judged / (SAMPLES / 2)))
+    records = [record((9, 8.3), noise=sigma, seed=seed) for seed in (11, 12, 13, 14)]
+    assert spectrum.pooled_sndr_db(records, SAMPLE_HZ, 9, BAND_HZ) == pytest.approx(expected, abs=0.3)
+
+
+def test_pooled_records_are_powers_not_decibels():
+    # one record at 40 dB and one at 30 dB pool to the mean noise power, not to 35 dB
+    quiet = record((9, 8.3), (33, 0.083))
+    loud = record((9, 8.3), (33, 0.083 * math.sqrt(10)))
+    pooled = spectrum.pooled_sndr_db([quiet, loud], SAMPLE_HZ, 9, BAND_HZ)
+    assert pooled == pytest.approx(10 * math.log10(2 / (1e-4 + 1e-3)), abs=0.1)
+
+
+def test_pooling_nothing_or_a_garbled_record_fails():
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.pooled_sndr_db([], SAMPLE_HZ, 9, BAND_HZ)
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.pooled_sndr_db([record((9, 8.3), (33, 0.083)), [float("nan")] * SAMPLES], SAMPLE_HZ, 9, BAND_HZ)
