@@ -90,13 +90,7 @@ module hurla_model_tb;
   end
 
   // the rings show their stages 1 ps ahead of each clk edge
-  always #5 clk = ~clk;
-
-  always begin
-    #4.999 strobe = 1'b1;
-    #5 strobe = 1'b0;
-    #0.001;
-  end
+  `include "hurla_sample_clock.svh"
 
   // Ring means over whole ASDM periods of the record
   real first_edge = -1.0, last_edge = -1.0;

@@ -105,13 +105,7 @@ module hurla_readout_reset_tb;
   logic clk = 1'b0, strobe = 1'b0;
 
   // the rings show their stages 1 ps ahead of each clk edge
-  always #5 clk = ~clk;
-
-  always begin
-    #4.999 strobe = 1'b1;
-    #5 strobe = 1'b0;
-    #0.001;
-  end
+  `include "hurla_sample_clock.svh"
 
   hurla_readout_reset_harness #(.RINGS_AT_START(1'b0), .CLOCK_IN_RESET(1'b1)) stopped
       (.clk(clk), .strobe(strobe));

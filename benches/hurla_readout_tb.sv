@@ -282,13 +282,7 @@ module hurla_readout_tb;
   logic clk = 1'b0, strobe = 1'b0;
 
   // the rings show their stages 1 ps ahead of each clk edge
-  always #5 clk = ~clk;
-
-  always begin
-    #4.999 strobe = 1'b1;
-    #5 strobe = 1'b0;
-    #0.001;
-  end
+  `include "hurla_sample_clock.svh"
 
   // Counter clock-to-output against the fast ring frequency that goes with it:
   // ff_hot, tt and ss_cold, and two points between. The RTL counters switch at

@@ -39,7 +39,8 @@ def simulate(top, folder, names):
     """Compile one testbench with the ring model and the RTL, run it, and read its counts."""
     program = folder / f"{top}.vvp"
     program.unlink(missing_ok=True)
-    command = ["iverilog", "-g2012", "-s", top, "-o", str(program), str(ROOT / "benches" / f"{top}.sv")]
+    command = ["iverilog", "-g2012", "-I", str(ROOT / "benches"), "-s", top, "-o", str(program),
+               str(ROOT / "benches" / f"{top}.sv")]
     result = subprocess.run(command + [str(source) for source in SOURCES], capture_output=True, text=True)
     sys.stderr.write(result.stdout + result.stderr)
     if result.returncode != 0 or not program.exists():

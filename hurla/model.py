@@ -68,7 +68,8 @@ def build(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     program = folder / "hurla_model.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(program)] + [str(s) for s in SOURCES],
+    result = subprocess.run(["iverilog", "-g2012", "-I", str(spice.ROOT / "benches"), "-o", str(program)]
+                            + [str(s) for s in SOURCES],
                             capture_output=True, text=True)
     if result.returncode != 0 or not program.exists():
         raise ModelError(f"iverilog failed: {result.stderr.strip()}")
