@@ -1,4 +1,4 @@
-XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEMRC := $(CURDIR)/xschemrc
 LEAVES := $(basename $(notdir $(wildcard schematic/*.sch)))
 CONFIG := signoff/hurla.toml
 PYTHON ?= python3

@@ -226,9 +226,12 @@ Comparator noise read 1.4 times too high
 
 Ring schematic would not netlist
    xschem exited with 10, first because it did not find the stage symbol
-   beside the ring (the instance now names schematic/hurla_ring_stage.sym,
-   relative to the project root), then because the symbol's pins were in and
-   out while the cell has iopins (every pin is inout).
+   beside the ring (the instance then named schematic/hurla_ring_stage.sym,
+   relative to the project root, so the ring opened only from there), then
+   because the symbol's pins were in and out while the cell has iopins (every
+   pin is inout). The project's xschemrc now puts the schematic folder on
+   xschem's library path, the instance names hurla_ring_stage.sym, and the
+   netlist is the same but for its comment line.
 
 Layout
 ------

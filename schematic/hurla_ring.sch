@@ -350,79 +350,79 @@ T {enable switch in the mirror leg, wide so it drops little} -540 -120 0 0 0.2 0
 C {sky130_fd_pr/nfet_01v8.sym} -600 0 0 0 {name=MGEN W=8.4 L=3.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -580 0 0 1 {name=l10 sig_type=std_logic lab=vss}
 T {standard-Vt, 32 um2: its noise moves every stage at once, so it carries twice the first cut's current} -540 -20 0 0 0.2 0.2 {}
-C {schematic/hurla_ring_stage.sym} 0 0 0 0 {name=x0}
+C {hurla_ring_stage.sym} 0 0 0 0 {name=x0}
 C {devices/lab_pin.sym} 250 0 0 1 {name=l11 sig_type=std_logic lab=n0}
 C {sky130_fd_pr/nfet_01v8.sym} 130 80 0 0 {name=MHOLD0 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 110 80 0 0 {name=l12 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 150 80 0 1 {name=l13 sig_type=std_logic lab=vss}
 T {hold low while en is low} 190 60 0 0 0.2 0.2 {}
-C {schematic/hurla_ring_stage.sym} 400 0 0 0 {name=x1}
+C {hurla_ring_stage.sym} 400 0 0 0 {name=x1}
 C {devices/lab_pin.sym} 650 0 0 1 {name=l14 sig_type=std_logic lab=n1}
 C {sky130_fd_pr/pfet_01v8.sym} 530 -80 0 0 {name=MHOLD1 W=0.42 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 510 -80 0 0 {name=l15 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 550 -80 0 1 {name=l16 sig_type=std_logic lab=vdd}
 T {hold high while en is low} 590 -100 0 0 0.2 0.2 {}
-C {schematic/hurla_ring_stage.sym} 800 0 0 0 {name=x2}
+C {hurla_ring_stage.sym} 800 0 0 0 {name=x2}
 C {devices/lab_pin.sym} 1050 0 0 1 {name=l17 sig_type=std_logic lab=n2}
 C {sky130_fd_pr/nfet_01v8.sym} 930 80 0 0 {name=MHOLD2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 910 80 0 0 {name=l18 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 950 80 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {schematic/hurla_ring_stage.sym} 1200 0 0 0 {name=x3}
+C {hurla_ring_stage.sym} 1200 0 0 0 {name=x3}
 C {devices/lab_pin.sym} 1450 0 0 1 {name=l20 sig_type=std_logic lab=n3}
 C {sky130_fd_pr/pfet_01v8.sym} 1330 -80 0 0 {name=MHOLD3 W=0.42 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1310 -80 0 0 {name=l21 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1350 -80 0 1 {name=l22 sig_type=std_logic lab=vdd}
-C {schematic/hurla_ring_stage.sym} 1600 0 0 0 {name=x4}
+C {hurla_ring_stage.sym} 1600 0 0 0 {name=x4}
 C {devices/lab_pin.sym} 1850 0 0 1 {name=l23 sig_type=std_logic lab=n4}
 C {sky130_fd_pr/nfet_01v8.sym} 1730 80 0 0 {name=MHOLD4 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1710 80 0 0 {name=l24 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 1750 80 0 1 {name=l25 sig_type=std_logic lab=vss}
-C {schematic/hurla_ring_stage.sym} 2000 0 0 0 {name=x5}
+C {hurla_ring_stage.sym} 2000 0 0 0 {name=x5}
 C {devices/lab_pin.sym} 2250 0 0 1 {name=l26 sig_type=std_logic lab=n5}
 C {sky130_fd_pr/pfet_01v8.sym} 2130 -80 0 0 {name=MHOLD5 W=0.42 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2110 -80 0 0 {name=l27 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 2150 -80 0 1 {name=l28 sig_type=std_logic lab=vdd}
-C {schematic/hurla_ring_stage.sym} 2400 0 0 0 {name=x6}
+C {hurla_ring_stage.sym} 2400 0 0 0 {name=x6}
 C {devices/lab_pin.sym} 2650 0 0 1 {name=l29 sig_type=std_logic lab=n6}
 C {sky130_fd_pr/nfet_01v8.sym} 2530 80 0 0 {name=MHOLD6 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2510 80 0 0 {name=l30 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 2550 80 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {schematic/hurla_ring_stage.sym} 2800 0 0 0 {name=x7}
+C {hurla_ring_stage.sym} 2800 0 0 0 {name=x7}
 C {devices/lab_pin.sym} 3050 0 0 1 {name=l32 sig_type=std_logic lab=n7}
 C {sky130_fd_pr/pfet_01v8.sym} 2930 -80 0 0 {name=MHOLD7 W=0.42 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2910 -80 0 0 {name=l33 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 2950 -80 0 1 {name=l34 sig_type=std_logic lab=vdd}
-C {schematic/hurla_ring_stage.sym} 3200 0 0 0 {name=x8}
+C {hurla_ring_stage.sym} 3200 0 0 0 {name=x8}
 C {devices/lab_pin.sym} 3450 0 0 1 {name=l35 sig_type=std_logic lab=n8}
 C {sky130_fd_pr/nfet_01v8.sym} 3330 80 0 0 {name=MHOLD8 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3310 80 0 0 {name=l36 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 3350 80 0 1 {name=l37 sig_type=std_logic lab=vss}
-C {schematic/hurla_ring_stage.sym} 3600 0 0 0 {name=x9}
+C {hurla_ring_stage.sym} 3600 0 0 0 {name=x9}
 C {devices/lab_pin.sym} 3850 0 0 1 {name=l38 sig_type=std_logic lab=n9}
 C {sky130_fd_pr/pfet_01v8.sym} 3730 -80 0 0 {name=MHOLD9 W=0.42 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3710 -80 0 0 {name=l39 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 3750 -80 0 1 {name=l40 sig_type=std_logic lab=vdd}
-C {schematic/hurla_ring_stage.sym} 4000 0 0 0 {name=x10}
+C {hurla_ring_stage.sym} 4000 0 0 0 {name=x10}
 C {devices/lab_pin.sym} 4250 0 0 1 {name=l41 sig_type=std_logic lab=n10}
 C {sky130_fd_pr/nfet_01v8.sym} 4130 80 0 0 {name=MHOLD10 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4110 80 0 0 {name=l42 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 4150 80 0 1 {name=l43 sig_type=std_logic lab=vss}
-C {schematic/hurla_ring_stage.sym} 4400 0 0 0 {name=x11}
+C {hurla_ring_stage.sym} 4400 0 0 0 {name=x11}
 C {devices/lab_pin.sym} 4650 0 0 1 {name=l44 sig_type=std_logic lab=n11}
 C {sky130_fd_pr/pfet_01v8.sym} 4530 -80 0 0 {name=MHOLD11 W=0.42 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4510 -80 0 0 {name=l45 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 4550 -80 0 1 {name=l46 sig_type=std_logic lab=vdd}
-C {schematic/hurla_ring_stage.sym} 4800 0 0 0 {name=x12}
+C {hurla_ring_stage.sym} 4800 0 0 0 {name=x12}
 C {devices/lab_pin.sym} 5050 0 0 1 {name=l47 sig_type=std_logic lab=n12}
 C {sky130_fd_pr/nfet_01v8.sym} 4930 80 0 0 {name=MHOLD12 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4910 80 0 0 {name=l48 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 4950 80 0 1 {name=l49 sig_type=std_logic lab=vss}
-C {schematic/hurla_ring_stage.sym} 5200 0 0 0 {name=x13}
+C {hurla_ring_stage.sym} 5200 0 0 0 {name=x13}
 C {devices/lab_pin.sym} 5450 0 0 1 {name=l50 sig_type=std_logic lab=n13}
 C {sky130_fd_pr/pfet_01v8.sym} 5330 -80 0 0 {name=MHOLD13 W=0.42 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5310 -80 0 0 {name=l51 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 5350 -80 0 1 {name=l52 sig_type=std_logic lab=vdd}
-C {schematic/hurla_ring_stage.sym} 5600 0 0 0 {name=x14}
+C {hurla_ring_stage.sym} 5600 0 0 0 {name=x14}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 5620 190 0 0 {name=MEN14 W=1.1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 5600 190 0 0 {name=l53 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 5640 190 0 1 {name=l54 sig_type=std_logic lab=vss}

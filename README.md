@@ -52,7 +52,7 @@ The project needs these tools on the path: ngspice 45 (with XSPICE and its Icaru
 | `make typical` | Installs what is missing, netlists the schematics, builds the readout and the core's layout, and runs the whole converter with its readout at the typical corner, printing its figures |
 | `make check` | The test command. Unit tests, then `signoff run` on `signoff/hurla.toml` (every row over every corner) and on `signoff/hurla_asdm_core.toml` (the drawn core), then the pending list. `.ci/run` calls it |
 
-Other targets: `make netlist` (xschem netlists into `build/xschem`), `make readout` (the readout for Icarus), `make layout` (the drawn ASDM core from its Magic script into `build/layout`), `make lvs` (the core's schematic netlist), `make picture` (the core's layout as a PNG in `doc/`, made by `layout/picture.py`), `make test` (unit tests only), `make flow` (the readout through the OpenROAD flow, below), `make logic` (the readout's testbench and reset test), `make plots` (the datasheet's plots from the last whole sign-off run, by `doc/plots.py`). Design runs outside CI, whose results are recorded in `doc/corners.rst` and below: `make timestep` (the time-step study), `make core-sweep` (the ASDM over codes, supply, temperature and mismatch at the three trim points) and `make crossings` (the shortest benches at corners that the locked ones do not visit). Single benches run with `signoff sim signoff/hurla.toml BENCH --corner tt --samples 0`.
+Other targets: `make netlist` (xschem netlists into `build/xschem`, with the project's `xschemrc`, which loads the kit's and puts `schematic/` on the library path; open a schematic with `xschem --rcfile xschemrc`), `make readout` (the readout for Icarus), `make layout` (the drawn ASDM core from its Magic script into `build/layout`), `make lvs` (the core's schematic netlist), `make picture` (the core's layout as a PNG in `doc/`, made by `layout/picture.py`), `make test` (unit tests only), `make flow` (the readout through the OpenROAD flow, below), `make logic` (the readout's testbench and reset test), `make plots` (the datasheet's plots from the last whole sign-off run, by `doc/plots.py`). Design runs outside CI, whose results are recorded in `doc/corners.rst` and below: `make timestep` (the time-step study), `make core-sweep` (the ASDM over codes, supply, temperature and mismatch at the three trim points) and `make crossings` (the shortest benches at corners that the locked ones do not visit). Single benches run with `signoff sim signoff/hurla.toml BENCH --corner tt --samples 0`.
 
 ## Testbenches
 
