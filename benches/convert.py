@@ -24,18 +24,24 @@ CLOCK_DELAY = 5e-9
 ENABLE_AT = 6e-9
 
 
+# the readout's outputs, read as event nodes (benches/tb/readout.cir)
+OUTPUTS = [f"dq{bit}" for bit in range(8)] + ["dvalid"]
+
+
 def samples(data):
     """dout at mid-period of every clk cycle, where valid is high."""
     time = data["time"]
     instants = np.arange(CLOCK_DELAY + 5e-9, time[-1], 10e-9)
     weights = [1, 2, 4, 8, 16, 32, 64, -128]
-    bits = [np.interp(instants, time, data[f"v(q{bit})"]) > 0.5 for bit in range(8)]
-    valid = np.interp(instants, time, data["v(valid)"]) > 0.5
-    dout = sum(weight * bit.astype(int) for weight, bit in zip(weights, bits))
+    bits = [measure.event_levels(data[f"e(dq{bit})"], instants) for bit in range(8)]
+    valid = measure.event_levels(data["e(dvalid)"], instants) == 1.0
     keep = valid & (instants >= SETTLE)
     if keep.sum() < 20:
         raise converter.DeadCircuit(f"only {keep.sum()} valid samples after settling")
-    return dout[keep]
+    if any(np.isnan(bit[keep]).any() for bit in bits):
+        raise converter.DeadCircuit("dout unknown in a valid sample")
+    dout = sum(weight * bit[keep].astype(int) for weight, bit in zip(weights, bits))
+    return dout
 
 
 def main():
@@ -48,7 +54,7 @@ def main():
     f1, f2 = converter.ring_band_at_corner(corner, corner.directory / "vco_corner", codes.r1)
     span = f2 - f1
 
-    vectors = ["v(pwmp)", "v(php_0)", "v(phn_0)"] + [f"v(q{bit})" for bit in range(8)] + ["v(valid)"]
+    vectors = ["v(pwmp)", "v(php_0)", "v(phn_0)"]
     folders = [corner.directory / f"level_{index}" for index in range(len(LEVELS))]
     for folder in folders:
         folder.mkdir(parents=True, exist_ok=True)
@@ -57,7 +63,7 @@ def main():
              converter.circuit("converter", diff=level, hys=codes.hys, r1=codes.r1, ton=ENABLE_AT)
              + converter.circuit("readout", tclock=CLOCK_DELAY), vectors, STOP, folder)
             for level, folder in zip(LEVELS, folders)]
-    results = converter.simulate_all(corner.header.read_text(), corner.netlist, jobs, len(jobs))
+    results = converter.simulate_all(corner.header.read_text(), corner.netlist, jobs, len(jobs), events=OUTPUTS)
 
     rates = []
     for level, data in zip(LEVELS, results):

@@ -1,4 +1,4 @@
-HURLA VCO block bench: f1 and f2 per r1 code, PWM mean frequency, stop and idle current
+HURLA VCO block bench: f1 and f2 per r1 code, PWM mean frequency, stop and the current after it
 .include spice/hurla_vco.spice
 
 .param ft1=0 ft0=1 code=4 toggle=0
@@ -200,8 +200,11 @@ echo "stop_n0_v = $&stop_n0_v"
 echo "stop_n1_v = $&stop_n1_v"
 echo "stop_n13_v = $&stop_n13_v"
 echo "stop_n14_v = $&stop_n14_v"
-meas tran iidle avg i(vsup) from=250n to=300n
-let idle_ua = -iidle*1e6
-echo "idle_ua = $&idle_ua"
+* supply current 90 to 140 ns after en falls: the input network's nodes are still settling then
+* (at tt 16.5 nA here, 3.9 nA at 440 to 540 ns and 1.6 nA at 1.24 to 1.34 us after the stop), so
+* this is the tail of the stop, not the steady idle current, which the powerdown bench reads
+meas tran itail avg i(vsup) from=250n to=300n
+let tail_ua = -itail*1e6
+echo "stop_tail_ua = $&tail_ua"
 .endc
 .end

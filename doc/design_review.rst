@@ -115,9 +115,10 @@ First reading
      - serious
      - 200 core-minutes with faults; circuit faults aimed at short benches;
        bench lengths set from the measured ngspice rate.
-     - CI wall time and per-bench CPU time in the README. Three planted
-       faults are in CI (circuit, layout, logic); the one that must move a
-       figure of the model waits for a passing ``sndr`` row.
+     - CI wall time and per-bench CPU time in the README. Four planted
+       faults are in CI (two circuit, one layout, one logic). The circuit
+       fault of the model reruns ``sndr`` at three corners, and CI is over
+       its time (ci_time on the pending list).
    * - 11
      - With the driver at high impedance, pwm sits at the input common mode
        and any gate it feeds draws current; codes at 1.8 V on a 1.98 V supply
@@ -292,9 +293,12 @@ with an ideal numerical model of the loop, without circuit simulation.
      - The model's fault must be one the sweep cannot hide, such as the ring
        control capacitor left out.
      - The ring control node has no capacitor in this design (its devices
-       set its time constant), so that fault does not apply. A planted fault
-       must turn a passing row into a failing one, and ``sndr`` does not pass
-       yet, so fault_circuit_model stays on the pending list.
+       set its time constant), so that fault does not apply. The planted
+       fault ``tests/faults/ring_mirror_small_area.patch`` shrinks the ring's
+       pbias mirror device to a sixteenth of its area at the same W/L, which
+       keeps f1, f2 and fc and raises the rings' FM noise at every fc, so the
+       sweep cannot hide it; ``sndr`` catches it (46.4 dB at tt by hand on
+       commit 69b3086; the fault run of the whole sign-off in the README).
    * - 21
      - Dropping the wake-up bench's stop would leave a restart from a real
        stop untested.

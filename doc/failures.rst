@@ -454,8 +454,9 @@ SNDR read 1.3 dB low from the lowest of single records
    reads the ten lowest points again from four fresh seeds and pools their
    tone and noise powers (spectrum.pooled_sndr_db, with its own tests), and
    the worst pooled point is the figure. On the same circuits that gave 50.5
-   dB at tt and 49.9 dB at ss_cold (75.5 MHz): the design still missed at
-   ss_cold.
+   dB at tt and 49.9 dB at ss_cold (75.5 MHz; signoff sim of the sndr bench
+   at each corner, by hand, on the bench as committed in 69b3086 with the
+   circuits of 56366e3): the design still missed at ss_cold.
 
 SNDR of 49.9 dB at ss_cold with the lowest points read again
    Of the rings' FM noise at f1 at tt, the ring noise deck put 66% on the
@@ -467,6 +468,40 @@ SNDR of 49.9 dB at ss_cold with the lowest points read again
    L 4.68, at the same ctrl voltages. The relative FM noise at f1 fell from
    1.6e-14 to 1.0e-14 per Hz, the control node's time constants from 1.9
    and 2.9 ns to 1.3 and 2.2 ns, and the supply power at tt rose from 1.42
-   to 1.57 mW (limit 1.6 mW). The sweep gave 50.8 dB at tt and at ss_cold.
-   This is the fourth recorded attempt on the SNDR row; doubling the pbias
-   branch as well would take the power to about 1.7 mW.
+   to 1.57 mW (limit 1.6 mW). The sweep gave 50.8 dB at tt and at ss_cold
+   and 51.4 dB at ff_hot (signoff sim of the sndr bench at each corner, by
+   hand, on commit 69b3086). This is the fourth recorded attempt on the
+   SNDR row; doubling the pbias branch as well would take the power to
+   about 1.7 mW.
+
+Converter run stopped with 'Timestep too small' at a clk edge
+   In the .ci/run of commit 70fd485, the convert bench's run at +0.25 V at
+   tt stopped at 205.007 ns with 'Timestep too small' (the step cut to
+   1.25e-23 s), just after a clk edge began and a ring phase crossed half
+   the supply; the function rows got no value at tt. The run stopped at
+   the same instant when repeated, and also with the adc bridges' delays
+   at 10 ps or with 1 fF on the readout's analog outputs, and with 40 or
+   100 Newton iterations a time point. It ran through with the
+   relative tolerance at 1e-4, with Gear integration, or with
+   the readout's outputs not bridged back into the analog matrix. The
+   readout's outputs were bridged only to be read; no analog node depends
+   on them. They now stay event nodes, written by eprvcd and read from the
+   VCD file (measure.read_vcd, with its own tests), so the analog matrix
+   no longer carries the cosimulated logic's outputs. The run then went
+   through at tt with a gain error of -6.89% (signoff sim of the convert
+   bench at tt, by hand, on the working tree after 70fd485). The cause
+   inside ngspice was not found: the same deck may pass or stop with a
+   change that only moves its time points, so the fix is shown by the runs
+   here, not by an analysis.
+
+VCO idle current read from the tail of its stop
+   The VCO block bench read 13.5 nA of supply current with en low at tt
+   after the input network's first widening, against 1.7 nA before, and
+   the cause was put down as not known. The bench averaged the current
+   90 to 140 ns after en fell, while the larger input network's nodes were
+   still settling: on commit 70fd485 the same run carried on gave 16.5 nA
+   there, 3.9 nA 440 to 540 ns after the stop and 1.6 nA 1.24 to 1.34 us
+   after it (the vco_block deck at tt, by hand, with its run lengthened),
+   and the operating point with en low gives 0.23 nA. The bench now names
+   its figure the stop's tail (stop_tail_ua); the steady idle current of
+   the whole converter is the powerdown bench's.

@@ -62,19 +62,28 @@ def circuit(name, **params):
     return text
 
 
-def simulate(title, header, netlist, text, vectors, stop, folder, extra="", step=STEP):
-    """One transient of a testbench circuit, its vectors written to out.txt and read back."""
+def simulate(title, header, netlist, text, vectors, stop, folder, extra="", step=STEP, events=()):
+    """One transient of a testbench circuit, its vectors written to out.txt and read back.
+    Event nodes named in events are written to events.vcd and come back as e(name), each
+    the instants of its changes and its levels (measure.read_vcd)."""
     nodes = " ".join(_saved(vector) for vector in vectors)
     control = (f"save {nodes}\n{extra}tran {step:g} {stop:g}\n"
                f"wrdata out.txt {' '.join(vectors)}\n")
+    if events:
+        control += f"eprvcd {' '.join(events)} > events.vcd\n"
     spice.run(spice.deck(title, header, netlist, text, control), folder)
-    return read(Path(folder) / "out.txt")
+    data = read(Path(folder) / "out.txt")
+    if events:
+        signals = measure.read_vcd(Path(folder) / "events.vcd", events)
+        data.update({f"e({name})": signal for name, signal in signals.items()})
+    return data
 
 
-def simulate_all(header, netlist, jobs, workers, step=STEP):
+def simulate_all(header, netlist, jobs, workers, step=STEP, events=()):
     """simulate() for each (title, text, vectors, stop, folder) of jobs, in that order."""
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        runs = [pool.submit(simulate, title, header, netlist, text, vectors, stop, folder, step=step)
+        runs = [pool.submit(simulate, title, header, netlist, text, vectors, stop, folder, step=step,
+                            events=events)
                 for title, text, vectors, stop, folder in jobs]
         return [run.result() for run in runs]
 

@@ -42,6 +42,77 @@ def read_wrdata(path):
     return {name: table[:, column] for column, name in enumerate(names)}
 
 
+VCD_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+
+
+def read_vcd(path, names):
+    """Event nodes of a VCD file (as ngspice's eprvcd writes it): for each of names, the
+    instants of its changes in seconds and its level after each, 0.0, 1.0 or nan for an
+    unknown or undriven level."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    text = path.read_text(errors="replace")
+    scale = None
+    codes = {}
+    header, separator, body = text.partition("$enddefinitions")
+    if not separator:
+        raise MeasurementError(f"{path}: no $enddefinitions")
+    for declaration in header.split("$end"):
+        fields = declaration.split()
+        if fields[:1] == ["$timescale"]:
+            joined = "".join(fields[1:])
+            number = joined.rstrip("munpfs")
+            unit = joined[len(number):]
+            if not number.isdigit() or unit not in VCD_UNITS:
+                raise MeasurementError(f"{path}: timescale '{' '.join(fields[1:])}' not understood")
+            scale = int(number) * VCD_UNITS[unit]
+        elif fields[:1] == ["$var"]:
+            if len(fields) != 5 or fields[2] != "1":
+                raise MeasurementError(f"{path}: declaration '{' '.join(fields)}' is not a one-bit wire")
+            codes[fields[3]] = fields[4]
+    if scale is None:
+        raise MeasurementError(f"{path}: no $timescale")
+    missing = [name for name in names if name not in codes.values()]
+    if missing:
+        raise MeasurementError(f"{path}: no node {', '.join(missing)}")
+    changes = {name: ([], []) for name in codes.values()}
+    levels = {"0": 0.0, "1": 1.0, "x": np.nan, "z": np.nan}
+    now = None
+    for token in body.split()[1:]:
+        if token in ("$dumpvars", "$end"):
+            continue
+        if token.startswith("#"):
+            if not token[1:].isdigit():
+                raise MeasurementError(f"{path}: time '{token}' not understood")
+            instant = int(token[1:]) * scale
+            if now is not None and instant < now:
+                raise MeasurementError(f"{path}: time goes backwards at '{token}'")
+            now = instant
+            continue
+        level, code = token[:1].lower(), token[1:]
+        if level not in levels or code not in codes:
+            raise MeasurementError(f"{path}: value '{token}' not understood")
+        instants, values = changes[codes[code]]
+        instants.append(0.0 if now is None else now)
+        values.append(levels[level])
+    result = {}
+    for name in names:
+        instants, values = changes[name]
+        if not instants:
+            raise MeasurementError(f"{path}: node {name} has no value")
+        result[name] = (np.array(instants), np.array(values))
+    return result
+
+
+def event_levels(signal, instants):
+    """The level of an event node read by read_vcd at each of instants; nan before its first
+    value and where it is unknown."""
+    times, values = signal
+    index = np.searchsorted(times, instants, side="right") - 1
+    return np.where(index >= 0, values[np.maximum(index, 0)], np.nan)
+
+
 def _trace(t, v):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)

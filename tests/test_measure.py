@@ -199,3 +199,47 @@ def test_ring_mean_refuses_garbled_stages():
     flat = [np.zeros_like(t) for _ in range(15)]
     with pytest.raises(MeasurementError):
         measure.mean_ring_frequency(t, flat, 0.9, 10e-9, 40e-9)
+
+
+def test_read_vcd_case():
+    signals = measure.read_vcd(CASES / "readout_outputs.vcd", ["dq0", "dvalid", "dclock"])
+    times, levels = signals["dq0"]
+    assert times == pytest.approx([0.0, 5.01e-9, 15.01e-9])
+    assert np.isnan(levels[0]) and list(levels[1:]) == [1.0, 0.0]
+    instants = np.array([-1e-9, 1e-9, 7e-9, 12e-9, 20e-9])
+    read = measure.event_levels(signals["dq0"], instants)
+    assert np.isnan(read[:2]).all() and list(read[2:]) == [1.0, 1.0, 0.0]
+    assert list(measure.event_levels(signals["dclock"], np.array([4e-9, 6e-9, 11e-9]))) == [0.0, 1.0, 0.0]
+
+
+def test_read_vcd_timescale_in_picoseconds(tmp_path):
+    path = tmp_path / "ps.vcd"
+    path.write_text("$timescale 10 ps $end\n$var wire 1 ! a $end\n$enddefinitions $end\n"
+                    "$dumpvars\n0!\n$end\n#3\n1!\n")
+    times, levels = measure.read_vcd(path, ["a"])["a"]
+    assert times == pytest.approx([0.0, 30e-12]) and list(levels) == [0.0, 1.0]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "$timescale 1 fs $end\n$var wire 1 ! a $end\n",
+    "$var wire 1 ! a $end\n$enddefinitions $end\n#0\n0!\n",
+    "$timescale 1 fortnight $end\n$var wire 1 ! a $end\n$enddefinitions $end\n#0\n0!\n",
+    "$timescale 1 fs $end\n$var wire 8 ! a $end\n$enddefinitions $end\n#0\nb0!\n",
+    "$timescale 1 fs $end\n$var wire 1 ! a $end\n$enddefinitions $end\n#0\n0?\n",
+    "$timescale 1 fs $end\n$var wire 1 ! a $end\n$enddefinitions $end\n#0\n2!\n",
+    "$timescale 1 fs $end\n$var wire 1 ! a $end\n$enddefinitions $end\n#5\n0!\n#4\n1!\n",
+    "$timescale 1 fs $end\n$var wire 1 ! a $end\n$enddefinitions $end\n#1.5\n0!\n",
+    "$timescale 1 fs $end\n$var wire 1 ! b $end\n$enddefinitions $end\n#0\n0!\n",
+    "$timescale 1 fs $end\n$var wire 1 ! a $end\n$enddefinitions $end\n",
+])
+def test_read_vcd_rejects_bad_files(tmp_path, text):
+    path = tmp_path / "bad.vcd"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        measure.read_vcd(path, ["a"])
+
+
+def test_read_vcd_missing_file(tmp_path):
+    with pytest.raises(MeasurementError):
+        measure.read_vcd(tmp_path / "none.vcd", ["a"])

@@ -12,7 +12,6 @@ vreset reset_source 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 3n 0 3.1n {vdd})
 rreset reset_source reset_n 100
 
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=2p fall_delay=2p
-.model to_analog dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=10p t_fall=10p
 .model readout d_cosim simulation="ivlng" sim_args=["readout.vvp"] delay=10p
 
 abridge_control [clock reset_n en] [dclock dreset_n den] to_logic
@@ -24,5 +23,7 @@ areadout [dclock dreset_n den
 + dphp_14 dphp_13 dphp_12 dphp_11 dphp_10 dphp_9 dphp_8 dphp_7 dphp_6 dphp_5 dphp_4 dphp_3 dphp_2 dphp_1 dphp_0
 + dphn_14 dphn_13 dphn_12 dphn_11 dphn_10 dphn_9 dphn_8 dphn_7 dphn_6 dphn_5 dphn_4 dphn_3 dphn_2 dphn_1 dphn_0]
 + [dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dvalid dtestp dtestn] readout
-abridge_out [dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 dvalid dtestp dtestn]
-+ [q7 q6 q5 q4 q3 q2 q1 q0 valid testp testn] to_analog
+
+* The outputs stay event nodes, read with eprvcd, so that no analog node depends on the
+* cosimulated logic. Bridged back into the analog matrix, they once stopped a converter run
+* with 'Timestep too small' at a clk edge; the same run went through without the bridges.

@@ -63,7 +63,7 @@ The testbench circuits are plain ngspice files in `benches/tb`, with their codes
 | `asdm.cir` | Bias and ASDM at a DC input, loaded by both VCO input networks (trim and corner runs of the ASDM) |
 | `vco.cir` | VCO P held at f1 or f2 by ftest, pwm toggling at 80 MHz through 100 ohm, phases loaded as the readout loads them |
 | `converter.cir` | The whole converter with its phase loads |
-| `readout.cir` | The readout in Icarus through d_cosim, on the converter's phases |
+| `readout.cir` | The readout in Icarus through d_cosim, on the converter's phases; its outputs stay event nodes, written by `eprvcd` and read from the VCD file |
 | `core_ramp.cir` | Bias and core with the input ramped slowly, for the Schmitt's trip points and the core's operating point |
 | `filter.cir` | The filter with its feedback pins stepped, for tau and the input and feedback weights |
 | `ring_bias.cir` | A VCO input network and the ring's bias devices, for the rings' FM noise |
