@@ -88,17 +88,17 @@ The `sndr` bench trims the part, measures f1 and f2 at the corner with the held 
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so both noise figures are estimates from .noise at an operating point, drawn in the model from seeded sequences, and every SNDR figure carries that caveat. The ring FM estimate leaves out the stages' own starving devices, which average over 30 of them, and takes the two starving sides as one coherent sum.
 
-The model then converts a -6 dBFS tone (0.25 V) of 197.8 kHz, 9 whole cycles in 4550 samples, through the 100 ohm source. The SNDR in 2 MHz comes from dout with a 4-term Blackman-Harris window (`hurla/spectrum.py`). Because a part may run anywhere from 72 to 88 MHz, the bench sweeps the model's hysteresis over 43 target frequencies across that window, 0.25 MHz apart around 75, 80 and 83.3 MHz where PWM harmonics fold into the band and 0.5 MHz apart elsewhere, and reports the worst (`sndr_db`). Where the loop delay alone holds the model below 88 MHz, the sweep takes the trip points past each other, so that the comparator switches ahead of the crossing. The bench also prints the SNDR at the held codes (`sndr_held_db`) and the model's zero-input fc against the transistors' (`model_fc_error_pct`).
+The model then converts a -6 dBFS tone (0.25 V) of 197.8 kHz, 9 whole cycles in 4550 samples, through the 100 ohm source. The SNDR in 2 MHz comes from dout with a 4-term Blackman-Harris window (`hurla/spectrum.py`). Because a part may run anywhere from 72 to 88 MHz, the bench sweeps the model's hysteresis over 43 target frequencies across that window, 0.25 MHz apart around 75, 80 and 83.3 MHz where PWM harmonics fold into the band and 0.5 MHz apart elsewhere, and reads each point from one record. One record's SNDR scatters by 0.5 to 1 dB with its noise draw, so the lowest of 43 reads sits below the points' own SNDR; the bench therefore reads its ten lowest points again from four fresh seeds, pools each point's tone and noise powers over them (`spectrum.pooled_sndr_db`), and reports the worst pooled point (`sndr_db`), with the lowest single read beside it (`sndr_single_read_db`; `doc/failures.rst`, SNDR read 1.3 dB low from the lowest of single records). Where the loop delay alone holds the model below 88 MHz, the sweep takes the trip points past each other, so that the comparator switches ahead of the crossing. The bench also prints the SNDR at the held codes (`sndr_held_db`) and the model's zero-input fc against the transistors' (`model_fc_error_pct`).
 
 The model is event-driven, so it has no time step of its own except the hold of the input tone, 1 ns. At 0.25 ns the SNDR at the held codes at tt moved from 51.15 to 51.21 dB on average over four seeds (the parameters of the `.ci/run` of commit 57476f9, by hand), well inside the 0.6 to 0.8 dB scatter of one record, so 1 ns is kept.
 
-The block runs that give the model its parameters were checked against smaller steps on the same header and netlist (tt, the run of commit bb726a4, by hand): the ring control node's time constants read 1.952 and 3.097 ns at the 20 ps step the bench uses and 1.938 and 3.068 ns at 5 ps (within 1%), and the filter's tau 40.884 ns at both 100 and 25 ps. The trip and loop-delay runs step at 20 ps, where the ASDM alone is converged to 0.01% (time-step study above).
+The block runs that give the model its parameters were checked against smaller steps on the same header and netlist (tt, the run of commit bb726a4, by hand): the ring control node's time constants read 1.952 and 3.097 ns at the 20 ps step the bench uses and 1.938 and 3.068 ns at 5 ps (within 1%), and on the widened VCO input network 1.328 and 2.158 ns at 20 ps against 1.336 and 2.140 ns at 5 ps (within 1%; the block run of the `sndr` bench at tt in the `.ci/run` of commit 70fd485, repeated by hand at 5 ps), and the filter's tau 40.884 ns at both 100 and 25 ps. The trip and loop-delay runs step at 20 ps, where the ASDM alone is converged to 0.01% (time-step study above).
 
 The `static` bench runs the same model, without noise, at its nine DC levels with the parameters of its own corner, and prints the largest difference of (fP - fN)/2 from the transistors as a share of f2 - f1 (`model_error_pct`).
 
-The ring control node has no filter capacitor. Its time constants come from the diode, the mirror devices and the starving gates on it, and were 1.9 ns rising and 2.9 ns falling at tt once the ring bias devices had been made larger for noise (block runs of the `sndr` bench at tt, commit b5fd586). With them, the sweep over fc at tt shows no notch standing out of the noise near 75, 80 or 83.3 MHz (49.3 to 52.3 dB over the 43 points in that run), so no capacitor was added. A slower node would also take more of the converter's gain, which the function rows already miss.
+The ring control node has no filter capacitor. Its time constants come from the diode, the mirror devices and the starving gates on it: 1.3 ns rising and 2.2 ns falling at tt since the VCO input network was widened for noise (block runs of the `sndr` bench in the `.ci/run` named below). With them, the sweep shows a dip of about 1 dB near 75 MHz at every corner: the worst pooled points are 50.8 dB at 75.1 MHz at tt, 50.8 dB at 74.5 MHz at ss_cold and 51.4 dB at 74.7 MHz at ff_hot, where the other points read again give 51.3 to 52.6 dB. The row is met with the dip. A capacitor would lower it, but a slower node takes more of the converter's gain, which the function rows already miss, so none was added.
 
-What stands between the design and the stretch SNDR of 58 dB is noise. In the model at the held codes at tt, the noise-free loop with its quantisation and PWM aliasing gives 57.2 dB, the comparator's 0.57 mV alone takes it to 55.0 dB and the rings' FM noise alone to 51.7 dB, and both together give 51.0 dB (means over six seeds, `model` runs by hand on the parameters of that run). The FM noise comes from the rings' bias devices (the ctrl diode, the ctrl-gated mirror and the pbias diode), two thirds of it thermal, so each halving costs roughly their current again (about 0.13 mW a step), and the power limit of 1.6 mW stops it after one more step. The stretch row needs a ring bias whose noise does not move every stage at once, or a differently divided power budget.
+What stands between the design and the stretch SNDR of 58 dB is noise, and then the loop itself. In the model at the held codes at tt, with the parameters of the `.ci/run` named below and each figure pooled over six seeds (`model` runs by hand), the noise-free loop with its quantisation and PWM aliasing gives 58.4 dB, the comparator's 0.57 mV alone takes it to 55.3 dB and the rings' FM noise alone to 52.9 dB, and both together give 52.2 dB. Halving the FM noise power gives 53.6 dB, since the comparator then weighs almost as much. The FM noise comes from the rings' bias devices (the ctrl diode of the VCO input network, the ring's pbias mirror and its diode); each halving costs roughly their current again, and the last one took the supply power from 1.42 to 1.57 mW against the limit of 1.6 mW. The stretch row would need both noises some ten times lower and a loop whose noise-free SNDR is well above 58 dB, so it needs a ring bias whose noise does not move every stage at once, a quieter comparator and a differently divided power budget.
 
 ### Readout testbench
 
