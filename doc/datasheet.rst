@@ -137,8 +137,9 @@ Codes
      - Extra cross-coupled devices in the Schmitt trigger; a higher code gives
        more hysteresis and a lower ASDM frequency
    * - r1[2:0]
-     - Segments of R1 in the VCO input networks, about 3% of f2 a step; a
-       higher code gives a lower f2
+     - Segments of R1 in the VCO input networks, 2.2 to 4.4% of f2 a step
+       at tt (vco_block bench at tt, by hand, on commit 70fd485); a higher
+       code gives a lower f2
    * - ftest[1:0]
      - Test modes for the trim; hold 00 in use
 

@@ -52,9 +52,12 @@ EXTRA = [
 
 
 def limits():
-    text = (ROOT / "signoff" / "hurla.limits.toml").read_text()
+    """Every row with its bound: the locked limits, then the project's own rows."""
+    specs = []
+    for name in ("hurla.limits.toml", "hurla.toml"):
+        specs += tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", [])
     rows = {}
-    for spec in tomllib.loads(text).get("spec", []):
+    for spec in specs:
         bound = []
         if "min" in spec:
             bound.append(f"at least {spec['min']:g}")
@@ -69,10 +72,19 @@ def values(spec):
     with open(spec / "values.csv") as handle:
         for record in csv.DictReader(handle):
             where = record["where"]
-            if where not in CORNERS:
-                continue
-            table.setdefault(record["row"], {})[where] = (float(record["value"]), record["netlist"])
+            corner = where.split(" sample ")[0]
+            if corner not in CORNERS:
+                raise SystemExit(f"values.csv: row {record['row']} at '{where}', not a corner or its sample")
+            cell = table.setdefault(record["row"], {}).setdefault(corner, [])
+            cell.append(float(record["value"]))
     return table
+
+
+def cell(values):
+    """One value, or the range of a corner's mismatch samples."""
+    if len(values) == 1:
+        return f"{values[0]:.4g}"
+    return f"{min(values):.4g} to {max(values):.4g} ({len(values)} samples)"
 
 
 def printed(spec, bench, corner):
@@ -108,7 +120,7 @@ def main():
             continue
         cells = []
         for corner in CORNERS:
-            cells.append(f"{found[name][corner][0]:.4g}" if corner in found[name] else "")
+            cells.append(cell(found[name][corner]) if corner in found[name] else "")
         source = SOURCE.get(name, "transistors, core extracted")
         rows.append([about, f"{bound} {unit}".strip()] + cells + [source])
     print(table(["Row", "Limit", "tt", "ss_cold", "ff_hot", "From"], rows))

@@ -1,6 +1,7 @@
 # Readout at the fast corner (sky130_fd_sc_hd ff_100C_1v95)
 
-# Ring f2 at ff_hot is 575 MHz, declared at 625 MHz
+# Ring f2 at ff_hot: 575 MHz on the first cut, 511 MHz at the held codes since the VCO input
+# network was widened; declared at 625 MHz
 set clk_period  10.0
 set ring_period 1.6
 

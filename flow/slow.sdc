@@ -1,6 +1,7 @@
 # Readout at the slow corner (sky130_fd_sc_hd ss_n40C_1v60)
 
-# Ring f2 at ss_cold is 276 MHz, declared at 300 MHz
+# Ring f2 at ss_cold: 276 MHz on the first cut, 201.5 MHz at the held codes since the VCO input
+# network was widened; declared at 300 MHz
 set clk_period  10.0
 set ring_period 3.33
 

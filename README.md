@@ -14,32 +14,32 @@ HURLA is a pseudo-differential VCO ADC for a 2 MHz baseband channel on the SKY13
 
 Every analog block is designed at transistor level. The ASDM core (two preamplifiers, the Schmitt trigger and the driver) is drawn in Magic, is DRC-clean and matches its schematic, and every converter bench simulates its extracted layout. The bias, the filter, the VCO input networks and the rings are schematics with the kit's junction areas and estimated wire loads. The real-number model of the ASDM and the rings, the SNDR bench that stands on it, the readout's self-checking testbench, reset test and OpenROAD flow, and the datasheet (`doc/datasheet.rst`) are built.
 
-The design does not yet meet its specification. Two causes remain. First, the ASDM's loop delay is 3.3 ns at tt with the core extracted (1.9 ns on the schematic), and twice that is longer than the 6.25 ns half period of 80 MHz, so the trimmed loop runs below 72 MHz at tt and ss_cold, and the delay takes about 5% off the converter's gain. Second, the model's SNDR over the 72 to 88 MHz window is about 1 dB short of 50 dB at tt and ss_cold, set by the noise of the rings' bias devices and of the comparator. Every row that is unmet stands in `signoff/pending` with its reason, and `doc/failures.rst` records what was tried, including three recorded attempts on each of these.
+The design does not yet meet its specification, for one cause: the ASDM's loop delay is 3.3 ns at tt with the core extracted (2.0 ns on the schematic), and twice that is longer than the 6.25 ns half period of 80 MHz, so the trimmed loop runs below 72 MHz at tt and ss_cold, and the delay takes about 5% off the converter's gain. SNDR over the 72 to 88 MHz window is met at every corner, on the model, by 0.8 dB at tt and ss_cold. Every row that is unmet stands in `signoff/pending` with its reason, and `doc/failures.rst` records what was tried, including the recorded attempts on each.
 
-The figures below come from one `.ci/run` (which runs `make check`, so `signoff run` on both configurations) on a clean clone of commit 57476f9 with an empty HOME, on 2026-12-21 on 8 cores. Every transistor figure has the core extracted and every other block as a schematic, and SNDR comes from the model. An earlier run on commit ad9064d gave the same figures for every row but the converter gain, whose bench could not run there (its readout never marked a sample valid, `doc/failures.rst`).
+The figures below come from one `.ci/run` (which runs `make check`, so `signoff run` on both configurations) on a clean clone of commit cadc918 with an empty HOME, on 2026-12-21 on 8 cores. Every transistor figure has the core extracted and every other block as a schematic, and SNDR comes from the model.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Converter gain against the design equation (convert) | within +-5% | -8.04% | -7.18% | -10.29% | missed |
+| Converter gain against the design equation (convert) | within +-5% | -6.89% | -7.37% | -7.87% | missed |
 | ASDM frequency at zero input after trim (trim) | 72 to 88 MHz | 71.7 (code 0) | 47.5 (code 0) | 76.7 (code 4) | missed at tt and ss_cold |
 | ASDM frequency after trim, eight mismatch samples at tt | 72 to 88 MHz | 67.2 to 73.9 | | | missed |
 | The same on the core's own configuration | 72 to 88 MHz | 71.7 | 47.5 | 76.7 | missed |
-| Static transfer, best-fit error as a share of f2 - f1 (static) | at most 0.5% | 0.079% | 0.104% | 0.044% | met |
-| Model against transistors on the static transfer (static) | at most 1% | 0.117% | 0.455% | 0.239% | met |
-| SNDR at -6 dBFS, 200 kHz, in 2 MHz, worst over fc from 72 to 88 MHz (sndr, model) | at least 50 dB | 49.2 dB | 49.2 dB | 50.1 dB | missed at tt and ss_cold |
-| SNDR, stretch | at least 58 dB | 49.2 dB | 49.2 dB | 50.1 dB | missed |
+| Static transfer, best-fit error as a share of f2 - f1 (static) | at most 0.5% | 0.064% | 0.089% | 0.044% | met |
+| Model against transistors on the static transfer (static) | at most 1% | 0.263% | 0.560% | 0.179% | met |
+| SNDR at -6 dBFS, 200 kHz, in 2 MHz, worst over fc from 72 to 88 MHz (sndr, model) | at least 50 dB | 50.8 dB | 50.8 dB | 51.4 dB | met |
+| SNDR, stretch | at least 58 dB | 50.8 dB | 50.8 dB | 51.4 dB | missed |
 | Wake-up to within 1% of the final ring frequency (wakeup) | at most 1000 ns | 71 ns | 104 ns | 61 ns | met |
-| Supply power (power) | at most 1.6 mW | 1.42 mW | | | met |
-| Power-down current (powerdown) | at most 2 uA | | | 0.68 uA | met |
+| Supply power (power) | at most 1.6 mW | 1.575 mW | | | met |
+| Power-down current (powerdown) | at most 2 uA | | | 0.69 uA | met |
 | Readout testbench, failed checks (logic) | 0 | 0 of 444 | | | met |
 | Readout outputs unknown after reset (logic) | 0 | 0 of 2232 samples | | | met |
 | Readout flow: routing violations, slack at the slow and fast corners with a 5% derate (flow) | 0, at least 0 ns | 0, 0.030 ns, 0.191 ns | | | met |
 | Readout against ideal rings, accumulated count error (readout_cosim) | at most 2 counts | 0.84 | | | met |
-| Trimmed f2/f1, stretch | 1.9 to 2.1 | 2.01 | 2.23 | 1.93 | missed at ss_cold |
+| Trimmed f2/f1, stretch | 1.9 to 2.1 | 2.01 | 2.24 | 1.93 | missed at ss_cold |
 
-The drawn core is DRC-clean in KLayout's deck and Magic's full rules and matches its schematic (83 devices, 11 ports). Its area is 3675 um2 (90.6 x 40.3 um) and its extracted wiring 450 fF, of which 10 to 16 fF sits on each preamplifier and Schmitt output. Three planted faults were caught in both runs: the power-down row fails with the bias supply switch left on and the readout testbench with the coarse count read from the counter of the latest stage 0 edge (main configuration), and LVS fails with the second preamplifier's inputs swapped (the core's configuration). The fourth, a circuit fault that must move a figure of the model, waits for a passing SNDR row, because a fault must turn a passing row into a failing one.
+The drawn core is DRC-clean in KLayout's deck and Magic's full rules and matches its schematic (83 devices, 11 ports). Its area is 3675 um2 (90.6 x 40.3 um) and its extracted wiring 450 fF, of which 10 to 16 fF sits on each preamplifier and Schmitt output. Four planted faults were caught: the power-down row fails with the bias supply switch left on, the readout testbench with the coarse count read from the counter of the latest stage 0 edge, and the SNDR row with the ring's pbias mirror device at a sixteenth of its area (main configuration), and LVS fails with the second preamplifier's inputs swapped (the core's configuration).
 
-The gain misses for two reasons. The loop delay lowers the duty-cycle slope by about 5% at tt with the core extracted, and the VCO's control node, slower since its bias devices were enlarged for noise (1.9 ns rising and 2.9 ns falling at tt), takes about 3% more; the static bench's fitted slope is 0.922 of the design gain at tt. The r1 code runs out at ss_cold (end code 7, f2/f1 of 2.23), because the enlarged ctrl diode lowered f1 at every corner (177.5 MHz at tt, where the first cut had 201.5 MHz).
+The gain misses for two reasons. The loop delay lowers the duty-cycle slope by about 5% at tt with the core extracted, and the VCO's control node (1.3 ns rising and 2.2 ns falling at tt) takes most of the rest; the static bench's fitted slope is 0.934 of the design gain at tt. The supply power is 1.575 mW against the limit of 1.6 mW, since the VCO input networks were widened twice for the rings' FM noise, which the SNDR row needed.
 
 ## Tools
 
@@ -96,9 +96,9 @@ The block runs that give the model its parameters were checked against smaller s
 
 The `static` bench runs the same model, without noise, at its nine DC levels with the parameters of its own corner, and prints the largest difference of (fP - fN)/2 from the transistors as a share of f2 - f1 (`model_error_pct`).
 
-The ring control node has no filter capacitor. Its time constants come from the diode, the mirror devices and the starving gates on it: 1.3 ns rising and 2.2 ns falling at tt since the VCO input network was widened for noise (block runs of the `sndr` bench in the `.ci/run` named below). With them, the sweep shows a dip of about 1 dB near 75 MHz at every corner: the worst pooled points are 50.8 dB at 75.1 MHz at tt, 50.8 dB at 74.5 MHz at ss_cold and 51.4 dB at 74.7 MHz at ff_hot, where the other points read again give 51.3 to 52.6 dB. The row is met with the dip. A capacitor would lower it, but a slower node takes more of the converter's gain, which the function rows already miss, so none was added.
+The ring control node has no filter capacitor. Its time constants come from the diode, the mirror devices and the starving gates on it: 1.3 ns rising and 2.2 ns falling at tt since the VCO input network was widened for noise (block runs of the `sndr` bench in the `.ci/run` of commit cadc918). With them, the sweep shows a dip of about 1 dB near 75 MHz at every corner: the worst pooled points are 50.8 dB at 75.1 MHz at tt, 50.8 dB at 74.5 MHz at ss_cold and 51.4 dB at 74.7 MHz at ff_hot, where the other points read again give 51.3 to 52.6 dB. The row is met with the dip. A capacitor would lower it, but a slower node takes more of the converter's gain, which the function rows already miss, so none was added.
 
-What stands between the design and the stretch SNDR of 58 dB is noise, and then the loop itself. In the model at the held codes at tt, with the parameters of the `.ci/run` named below and each figure pooled over six seeds (`model` runs by hand), the noise-free loop with its quantisation and PWM aliasing gives 58.4 dB, the comparator's 0.57 mV alone takes it to 55.3 dB and the rings' FM noise alone to 52.9 dB, and both together give 52.2 dB. Halving the FM noise power gives 53.6 dB, since the comparator then weighs almost as much. The FM noise comes from the rings' bias devices (the ctrl diode of the VCO input network, the ring's pbias mirror and its diode); each halving costs roughly their current again, and the last one took the supply power from 1.42 to 1.57 mW against the limit of 1.6 mW. The stretch row would need both noises some ten times lower and a loop whose noise-free SNDR is well above 58 dB, so it needs a ring bias whose noise does not move every stage at once, a quieter comparator and a differently divided power budget.
+What stands between the design and the stretch SNDR of 58 dB is noise, and then the loop itself. In the model at the held codes at tt, with the parameters that the `sndr` bench printed at tt in the `.ci/run` of commit 70fd485 (the same in that of cadc918) and each figure pooled over six seeds (`model` runs by hand), the noise-free loop with its quantisation and PWM aliasing gives 58.4 dB, the comparator's 0.57 mV alone takes it to 55.3 dB and the rings' FM noise alone to 52.9 dB, and both together give 52.2 dB. Halving the FM noise power gives 53.6 dB, since the comparator then weighs almost as much. The FM noise comes from the rings' bias devices (the ctrl diode of the VCO input network, the ring's pbias mirror and its diode); each halving costs roughly their current again, and the last one took the supply power from 1.42 to 1.57 mW against the limit of 1.6 mW. The stretch row would need both noises some ten times lower and a loop whose noise-free SNDR is well above 58 dB, so it needs a ring bias whose noise does not move every stage at once, a quieter comparator and a differently divided power budget.
 
 ### Readout testbench
 
@@ -110,18 +110,18 @@ The readout is taken through the stock OpenROAD flow on sky130hd by the `flow` b
 
 | Corner | Library | Ring clocks | Crossing bound | RC rules |
 |---|---|---|---|---|
-| slow | ss_n40C_1v60 | 300 MHz (f2 at ss_cold is 276 MHz) | 1.50 ns | max |
-| fast | ff_100C_1v95 | 625 MHz (f2 at ff_hot is 575 MHz) | 0.72 ns | min |
+| slow | ss_n40C_1v60 | 300 MHz (f2 at ss_cold was 276 MHz on the first cut and is 201.5 MHz at the held codes) | 1.50 ns | max |
+| fast | ff_100C_1v95 | 625 MHz (f2 at ff_hot was 575 MHz on the first cut and is 511 MHz at the held codes) | 0.72 ns | min |
 
 clk runs at 100 MHz at both corners, and stage 0 of each ring (`php[0]`, `phn[0]`) clocks that ring's two counters. The counters' paths to the sampling flops, the phases, en, and the path from the en synchroniser to the counter clear are asynchronous, so each is held to a max delay of 0.45 ring period without clock latency and has no hold check. The bench also times the counter window in full: the counter that the decoder reads must settle at its sampling flop before the next edge of stage 0 reaches stage 0's own sampling flop, counted from the ring's edge at the port, clock tree included.
 
 | Figure | What it is | Value |
 |---|---|---|
 | `route_violations` | The detailed router's DRC faults and nets with antenna faults | 0 |
-| `slack_slow_ns` | The worst of setup (with recovery), hold (with removal) and the counter window, slow corner | 0.071 ns (window; setup 0.259, hold 0.586) |
-| `slack_fast_ns` | The same at the fast corner | 0.190 ns (hold; setup 0.344, window 0.306) |
+| `slack_slow_ns` | The worst of setup (with recovery), hold (with removal) and the counter window, slow corner | 0.030 ns (window of ring N, ring P 0.072; setup 0.248, hold 0.588) |
+| `slack_fast_ns` | The same at the fast corner | 0.191 ns (hold; setup 0.346, window 0.302) |
 
-The figures come from `signoff sim signoff/hurla.toml flow --corner tt` on commit 2b5fafd. The flow was run three times and gave the same routed DEF each time. The block holds 1142 cells and 319 taps on a 158 x 158 um die at 49% utilisation, and the flow took 400 to 430 s (800 to 860 CPU-seconds on 4 cores) on a loaded machine, most of it in pin access and detailed routing. At the slow corner the ring clock's tree is about 1 ns, some 0.3 ns longer than stage 0's path to its sampling flop, so the window is what binds there.
+The figures come from the `.ci/run` of commit cadc918 (348 s, 525 CPU-seconds on 4 cores). On commit 2b5fafd, `signoff sim signoff/hurla.toml flow --corner tt` gave 0.071 ns at the slow corner (window; setup 0.259, hold 0.586) and 0.190 ns at the fast one; the flow was run three times there and gave the same routed DEF each time, and the readout's reset logic has changed since (commits b5fd586 and edcadc3); which path brought the slow window of ring N down to 0.030 ns was not traced. The block holds 1142 cells and 319 taps on a 158 x 158 um die at 49% utilisation, and the flow took 400 to 430 s (800 to 860 CPU-seconds on 4 cores) on a loaded machine, most of it in pin access and detailed routing. At the slow corner the ring clock's tree is about 1 ns, some 0.3 ns longer than stage 0's path to its sampling flop, so the window is what binds there.
 
 ## Repository
 
@@ -172,18 +172,20 @@ The shortened benches were run once more at tt at their first-cut lengths, on th
 
 The static figure moves by 0.02% of the span, which is the scatter of a mean over ten ASDM periods, and far from the 0.5% limit. The gain moves by 0.23%.
 
-CPU time of each bench in the `.ci/run` of commit 57476f9, with signoff running the benches side by side on 8 cores (a load well above 8, which makes CPU times longer than on a quiet machine). The counts of runs include the model's Icarus runs.
+CPU time of each bench in the `.ci/run` of commit cadc918, with signoff running the benches side by side on 8 cores. The counts of runs include the model's Icarus runs.
 
 | Bench | Corners and samples | Runs a corner | CPU per corner or sample | CPU in all |
 |---|---|---|---|---|
-| trim | tt, ss_cold, ff_hot and 8 samples at tt | 10 to 15, samples 5 | 3.3 to 5.1 min, samples 1.9 to 2.2 min | 28.5 min |
-| convert | tt, ss_cold, ff_hot | 11 to 16 | 19.7 to 21.7 min | 61.5 min |
-| static | tt, ss_cold, ff_hot | 31 to 36 | 44.9 to 50.8 min | 143.7 min |
-| sndr | tt, ss_cold, ff_hot | 64 to 69 | 10.7 to 10.8 min | 32.3 min |
-| wakeup | tt, ss_cold, ff_hot | 8 to 13 | 9.9 to 11.0 min | 30.9 min |
-| flow | one run, 4 threads | 1 flow | 11.0 min | 11.0 min |
-| power | tt | 10 | 9.5 min | 9.5 min |
-| powerdown | ff_hot | 1 | 6.0 min | 6.0 min |
+| trim | tt, ss_cold, ff_hot and 8 samples at tt | 10 to 15, samples 5 | 1.9 to 3.1 min, samples 1.2 to 1.3 min | 17.4 min |
+| convert | tt, ss_cold, ff_hot | 11 to 16 | 14.1 to 15.5 min | 43.6 min |
+| static | tt, ss_cold, ff_hot | 31 to 36 | 32.1 to 36.6 min | 102.7 min |
+| sndr | tt, ss_cold, ff_hot | 104 to 109 | 9.0 to 11.0 min | 29.6 min |
+| wakeup | tt, ss_cold, ff_hot | 8 to 13 | 7.1 to 7.9 min | 22.2 min |
+| flow | one run, 4 threads | 1 flow | 8.8 min | 8.8 min |
+| power | tt | 10 | 7.0 min | 7.0 min |
+| powerdown | ff_hot | 1 | 4.1 min | 4.1 min |
 | logic | one run | 2 | 0.1 min | 0.1 min |
+| planted faults | sndr at three corners, powerdown at ff_hot, logic | as their benches | 11.2 to 12.5 min (sndr) | 40.8 min |
+| the core's configuration | tt, ss_cold, ff_hot | 4 to 9 | 0.9 to 2.1 min | 4.1 min |
 
-The static bench is the largest part: nine levels of the whole converter over 220 ns at a 10 ps step, and a shorter run did not hold its figure (`doc/failures.rst`, Static figure twice as large over a shorter run). With the readout's cosimulation, the core's own configuration and the planted faults, the sign-off takes about 335 CPU-minutes, and the whole `.ci/run` took 50 minutes (3002 s) on 8 cores, over the 30 minutes on 8 cores (about 180 CPU-minutes) that CI aims at. On a 2-core machine it would take more than the 120 minutes that CI allows.
+The static bench is the largest part: nine levels of the whole converter over 220 ns at a 10 ps step, and a shorter run did not hold its figure (`doc/failures.rst`, Static figure twice as large over a shorter run). The planted fault of the model reruns `sndr` at every corner. The sign-off takes about 280 CPU-minutes, and the whole `.ci/run` took 47 minutes (2804 s) on 8 cores, over the 30 minutes on 8 cores (about 180 CPU-minutes) that CI aims at. On a 2-core machine it would take more than the 120 minutes that CI allows.
