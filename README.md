@@ -37,7 +37,7 @@ The figures below come from one `.ci/run` (which runs `make check`, so `signoff 
 | Readout against ideal rings, accumulated count error (readout_cosim) | at most 2 counts | 0.84 | | | met |
 | Trimmed f2/f1, stretch | 1.9 to 2.1 | 2.01 | 2.24 | 1.93 | missed at ss_cold |
 
-The drawn core is DRC-clean in KLayout's deck and Magic's full rules and matches its schematic (83 devices, 11 ports). Its area is 3675 um2 (90.6 x 40.3 um) and its extracted wiring 450 fF, of which 10 to 16 fF sits on each preamplifier and Schmitt output. Four planted faults were caught: the power-down row fails with the bias supply switch left on, the readout testbench with the coarse count read from the counter of the latest stage 0 edge, and the SNDR row with the ring's pbias mirror device at a sixteenth of its area (main configuration), and LVS fails with the second preamplifier's inputs swapped (the core's configuration).
+The drawn core is DRC-clean in KLayout's deck and Magic's full rules and matches its schematic (83 devices, 11 ports). Its area is 3675 um2 (90.6 x 40.3 um) and its extracted wiring 450 fF, of which 10 to 16 fF sits on each preamplifier and Schmitt output. Four planted faults were caught: the power-down row fails with the bias supply switch left on, the readout testbench with the coarse count read from the counter of the latest stage 0 edge, and the SNDR row with the ring's pbias mirror device at a sixteenth of its area (46.4 to 47.7 dB over the three corners; main configuration), and LVS fails with the second preamplifier's inputs swapped (the core's configuration).
 
 The gain misses for two reasons. The loop delay lowers the duty-cycle slope by about 5% at tt with the core extracted, and the VCO's control node (1.3 ns rising and 2.2 ns falling at tt) takes most of the rest; the static bench's fitted slope is 0.934 of the design gain at tt. The supply power is 1.575 mW against the limit of 1.6 mW, since the VCO input networks were widened twice for the rings' FM noise, which the SNDR row needed.
 
@@ -188,4 +188,4 @@ CPU time of each bench in the `.ci/run` of commit cadc918, with signoff running 
 | planted faults | sndr at three corners, powerdown at ff_hot, logic | as their benches | 11.2 to 12.5 min (sndr) | 40.8 min |
 | the core's configuration | tt, ss_cold, ff_hot | 4 to 9 | 0.9 to 2.1 min | 4.1 min |
 
-The static bench is the largest part: nine levels of the whole converter over 220 ns at a 10 ps step, and a shorter run did not hold its figure (`doc/failures.rst`, Static figure twice as large over a shorter run). The planted fault of the model reruns `sndr` at every corner. The sign-off takes about 280 CPU-minutes, and the whole `.ci/run` took 47 minutes (2804 s) on 8 cores, over the 30 minutes on 8 cores (about 180 CPU-minutes) that CI aims at. On a 2-core machine it would take more than the 120 minutes that CI allows.
+The static bench is the largest part: nine levels of the whole converter over 220 ns at a 10 ps step, and a shorter run did not hold its figure (`doc/failures.rst`, Static figure twice as large over a shorter run). The planted fault of the model reruns `sndr` at every corner. The sign-off takes about 280 CPU-minutes, and the whole `.ci/run` took 47 minutes (2804 s) on 8 cores, over the 30 minutes on 8 cores (about 180 CPU-minutes) that CI aims at. The `.ci/run` of commit f51d1fb, which changed only documentation and comments, gave the same figures in 56 minutes and about 345 CPU-minutes: its flow started last and ran alone, and the CPU time of the same runs moves with the load they put on each other. On a 2-core machine it would take more than the 120 minutes that CI allows.
