@@ -33,7 +33,7 @@ def test_read_wrdata_case():
     assert measure.duty_cycle(data["time"], data["v(b)"], -0.9) == pytest.approx(0.70, abs=1e-6)
 
 
-@pytest.mark.parametrize("text", [
+@pytest.mark.parametrize("read, text", [(measure.read_wrdata, text) for text in [
     "",
     " time v(a)\n",
     " time v(a)\n 0 1\n 1e-9\n",
@@ -41,12 +41,24 @@ def test_read_wrdata_case():
     " time v(a)\n 0 1\n 1e-9 nan\n",
     " time v(a)\n 1e-9 1\n 0 1\n",
     " time time\n 0 1\n",
-])
-def test_read_wrdata_rejects_bad_files(tmp_path, text):
-    path = tmp_path / "bad.txt"
+]] + [(lambda path: measure.read_vcd(path, ["a"]), text) for text in [
+    "",
+    "$timescale 1 fs $end\n$var wire 1 ! a $end\n",
+    "$var wire 1 ! a $end\n$enddefinitions $end\n#0\n0!\n",
+    "$timescale 1 fortnight $end\n$var wire 1 ! a $end\n$enddefinitions $end\n#0\n0!\n",
+    "$timescale 1 fs $end\n$var wire 8 ! a $end\n$enddefinitions $end\n#0\nb0!\n",
+    "$timescale 1 fs $end\n$var wire 1 ! a $end\n$enddefinitions $end\n#0\n0?\n",
+    "$timescale 1 fs $end\n$var wire 1 ! a $end\n$enddefinitions $end\n#0\n2!\n",
+    "$timescale 1 fs $end\n$var wire 1 ! a $end\n$enddefinitions $end\n#5\n0!\n#4\n1!\n",
+    "$timescale 1 fs $end\n$var wire 1 ! a $end\n$enddefinitions $end\n#1.5\n0!\n",
+    "$timescale 1 fs $end\n$var wire 1 ! b $end\n$enddefinitions $end\n#0\n0!\n",
+    "$timescale 1 fs $end\n$var wire 1 ! a $end\n$enddefinitions $end\n",
+]])
+def test_readers_reject_bad_files(tmp_path, read, text):
+    path = tmp_path / "bad"
     path.write_text(text)
     with pytest.raises(MeasurementError):
-        measure.read_wrdata(path)
+        read(path)
 
 
 def test_read_wrdata_missing_file(tmp_path):
@@ -201,8 +213,37 @@ def test_ring_mean_refuses_garbled_stages():
         measure.mean_ring_frequency(t, flat, 0.9, 10e-9, 40e-9)
 
 
-def test_read_vcd_case():
-    signals = measure.read_vcd(CASES / "readout_outputs.vcd", ["dq0", "dvalid", "dclock"])
+# event nodes as ngspice's eprvcd writes them: dq0 unknown until just after the first clk edge
+READOUT_VCD = """$date written for the project's tests $end
+$version ngspice 45 $end
+$timescale 1 fs $end
+$var wire 1 ! dclock $end
+$var wire 1 " dq0 $end
+$var wire 1 # dvalid $end
+$enddefinitions $end
+$dumpvars
+0!
+x"
+0#
+$end
+#5000000
+1!
+#5010000
+1"
+1#
+#10000000
+0!
+#15000000
+1!
+#15010000
+0"
+"""
+
+
+def test_read_vcd_case(tmp_path):
+    path = tmp_path / "events.vcd"
+    path.write_text(READOUT_VCD)
+    signals = measure.read_vcd(path, ["dq0", "dvalid", "dclock"])
     times, levels = signals["dq0"]
     assert times == pytest.approx([0.0, 5.01e-9, 15.01e-9])
     assert np.isnan(levels[0]) and list(levels[1:]) == [1.0, 0.0]
@@ -218,26 +259,6 @@ def test_read_vcd_timescale_in_picoseconds(tmp_path):
                     "$dumpvars\n0!\n$end\n#3\n1!\n")
     times, levels = measure.read_vcd(path, ["a"])["a"]
     assert times == pytest.approx([0.0, 30e-12]) and list(levels) == [0.0, 1.0]
-
-
-@pytest.mark.parametrize("text", [
-    "",
-    "$timescale 1 fs $end\n$var wire 1 ! a $end\n",
-    "$var wire 1 ! a $end\n$enddefinitions $end\n#0\n0!\n",
-    "$timescale 1 fortnight $end\n$var wire 1 ! a $end\n$enddefinitions $end\n#0\n0!\n",
-    "$timescale 1 fs $end\n$var wire 8 ! a $end\n$enddefinitions $end\n#0\nb0!\n",
-    "$timescale 1 fs $end\n$var wire 1 ! a $end\n$enddefinitions $end\n#0\n0?\n",
-    "$timescale 1 fs $end\n$var wire 1 ! a $end\n$enddefinitions $end\n#0\n2!\n",
-    "$timescale 1 fs $end\n$var wire 1 ! a $end\n$enddefinitions $end\n#5\n0!\n#4\n1!\n",
-    "$timescale 1 fs $end\n$var wire 1 ! a $end\n$enddefinitions $end\n#1.5\n0!\n",
-    "$timescale 1 fs $end\n$var wire 1 ! b $end\n$enddefinitions $end\n#0\n0!\n",
-    "$timescale 1 fs $end\n$var wire 1 ! a $end\n$enddefinitions $end\n",
-])
-def test_read_vcd_rejects_bad_files(tmp_path, text):
-    path = tmp_path / "bad.vcd"
-    path.write_text(text)
-    with pytest.raises(MeasurementError):
-        measure.read_vcd(path, ["a"])
 
 
 def test_read_vcd_missing_file(tmp_path):
