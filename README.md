@@ -188,4 +188,4 @@ CPU time of each bench in the `.ci/run` of commit cadc918, with signoff running 
 | planted faults | sndr at three corners, powerdown at ff_hot, logic | as their benches | 11.2 to 12.5 min (sndr) | 40.8 min |
 | the core's configuration | tt, ss_cold, ff_hot | 4 to 9 | 0.9 to 2.1 min | 4.1 min |
 
-The static bench is the largest part: nine levels of the whole converter over 220 ns at a 10 ps step, and a shorter run did not hold its figure (`doc/failures.rst`, Static figure twice as large over a shorter run). The planted fault of the model reruns `sndr` at every corner. The sign-off takes about 280 CPU-minutes, and the whole `.ci/run` took 47 minutes (2804 s) on 8 cores, over the 30 minutes on 8 cores (about 180 CPU-minutes) that CI aims at. The `.ci/run` of commit f51d1fb, which changed only documentation and comments, gave the same figures in 56 minutes and about 345 CPU-minutes: its flow started last and ran alone, and the CPU time of the same runs moves with the load they put on each other. On a 2-core machine it would take more than the 120 minutes that CI allows.
+The static bench is the largest part: nine levels of the whole converter over 220 ns at a 10 ps step, and a shorter run did not hold its figure (`doc/failures.rst`, Static figure twice as large over a shorter run). The planted fault of the model reruns `sndr` at every corner. The sign-off takes about 280 CPU-minutes, and the whole `.ci/run` took 47 minutes (2804 s) on 8 cores, over the 30 minutes on 8 cores (about 180 CPU-minutes) that CI aims at. The `.ci/run` of commit f51d1fb, which changed only documentation and comments, gave the same figures in 56 minutes and about 345 CPU-minutes: its flow started last and ran alone, and the CPU time of the same runs moves with the load they put on each other. The `.ci/run` of commit 695957e (a test input moved into its test) gave the same figures again in 60 minutes (3616 s). On a 2-core machine it would take more than the 120 minutes that CI allows.
