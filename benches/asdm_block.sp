@@ -2,7 +2,7 @@ HURLA ASDM block testbench
 .include spice/hurla_asdm_core.spice
 .include spice/hurla_asdm.spice
 
-.param code2=1 code1=0 code0=0 vdiff=0 rsource=100 rnominal=20k
+.param code2=1 code1=0 code0=0 vdiff=0 rsource=100 rnominal=40k
 
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
@@ -80,7 +80,7 @@ foreach level 0.25 -0.25
   meas tran t2 when v(pwmp)=0.9 rise=9
   meas tran high avg v(pwmp) from=t1 to=t2
   let duty = high/v(vdd)[0]
-  let expected = (1-$level/v(vdd)[0]/(1+100/20e3))/2
+  let expected = (1-$level/v(vdd)[0]/(1+100/40e3))/2
   if $level > 0
     echo "duty_pos = $&duty"
     echo "duty_pos_expected = $&expected"

@@ -19,7 +19,7 @@ def main():
         f".include {spice.ROOT / 'build' / 'xschem' / (cell + '.spice')}\n" for cell in SURROUNDINGS))
     corner.netlist = cells
 
-    hys = converter.trim_hys(corner, corner.directory)
+    hys, _ = converter.trim_hys(corner, corner.directory)
     asdm = converter.asdm_run(corner.header.read_text(), corner.netlist, corner.directory / "asdm_corner",
                               corner.vdd, hys)
     if asdm is None:

@@ -165,7 +165,7 @@ devices, and it leaves out the starving devices' own noise.
 
 .. include:: results.rst
 
-The input impedance is set by the filter's input resistors: 2 x 20 kohm
+The input impedance is set by the filter's input resistors: 2 x 40 kohm
 (res_high_po) differential, plus the source resistance, moving with the
 kit's resistor corners by the same ratio as the filter's time constant
 (tau, in the table of model parameters printed by the ``sndr`` bench).

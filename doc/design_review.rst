@@ -325,3 +325,135 @@ with an ideal numerical model of the loop, without circuit simulation.
      - Every run whose ring frequencies are compared steps at 10 ps, chosen
        from a study at 20, 10 and 5 ps.
      - ``make timestep``; README section Simulation cost.
+
+Fourth reading
+--------------
+
+With the whole specification built, the landed design was read again and its
+extracted ASDM was taken apart stage by stage in simulation at tt (hys codes
+0, 4 and 7, zero input, and the same core with its driver replaced by an ideal
+one at the three trim points). The planned changes were then read by one
+reviewer who had no part in them, by reading and with an ideal numerical
+model of the loop, without circuit simulation (cases 29 to 36). The driver
+was resized and the filter moved to 40 kohm after this reading. "Waits" marks
+an item that the trim and bias rework takes up next; such items stand on the
+pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - The filter's R and C corners alone move fc at one code by 1.67 between
+       the ss and ff trim points, and the drawn core with an ideal driver
+       spreads 2.1:1. The Schmitt's hysteresis is a tail current times a poly
+       degeneration resistor, so it does not fall as R rises.
+     - serious
+     - Waits. The hysteresis must fall as R rises (a square-law trip point at a
+       poly-referred current gives R^-1/2), for a one-code spread of at most
+       1.6 and eight codes over at least 1.9:1 in steps of at most 10%.
+     - ``trim`` at the three corners (it prints fc at every code it runs) and
+       the core sweep. The spread is still about 1.9 at code 0 on the design
+       deck; pending hys_trim_steps.
+   * - 25
+     - The driver took 1.5 to 1.6 ns from the Schmitt's decision to pwm at
+       Vdd/2 on the extracted core, half of the loop's delay, because its first
+       stage is a mirror with 1 um legs whose nodes carry 5 to 9 fF of wiring.
+     - serious
+     - First stage resized (1.5 um legs, mirror ratio 4, 7 um pull-ups) and
+       output devices halved with the 40 kohm filter. The driver now takes
+       0.90 ns on the falling edge of pwmp and 0.62 ns on the rising one at
+       tt. The 0.3 ns budget is not met: the Schmitt's outputs cross at
+       0.23 V/ns, and four recorded attempts at the driver are in
+       ``doc/failures.rst`` (Driver half of the extracted loop's delay).
+     - ``trim`` prints td and each stage's share at every corner
+       (``delay_driver_fall_ns``, ``delay_driver_rise_ns``); pending
+       asdm_loop_delay.
+   * - 26
+     - At hys code 0 the Schmitt does not regenerate, so that code is a slow
+       linear stage and the trim's fast end is set by delay.
+     - serious
+     - Waits. Every code must regenerate at every trim point.
+     - Trip points of the core ramp at every code and trim point (core sweep).
+   * - 27
+     - The schematic was designed with 2 to 3 fF on each node, while the drawn
+       core has 10 to 16 fF on the preamplifier and Schmitt outputs, and the
+       loop slowed from 123 to 72 MHz on code 0.
+     - moderate
+     - The driver was designed in a deck that keeps the extracted
+       preamplifiers and Schmitt and gives the driver's nodes 3 to 6 fF of
+       estimated wiring. The redrawn driver's nodes carry 3 to 9 fF. Every
+       signed-off run simulates the extracted core.
+     - asdm_frequency (met at tt on code 1, 78.4 MHz) and asdm_frequency_core
+       on the extracted core.
+   * - 28
+     - Power had 25 uW of slack, so a faster loop had no room of its own.
+     - moderate
+     - Rin = Rfb = 40 kohm with half the capacitance keeps tau and halves the
+       filter's drive. The README gives the measured split by block.
+     - supply_power (1.551 mW at tt); the ``power_split`` bench.
+   * - 29
+     - With codes held, 2 td grows by about 0.55 ns from the ss trim point to
+       ss_cold, which alone moves fc by 8 to 9%, and the bias holds h/s rather
+       than h/s + 2 td.
+     - serious
+     - Waits. The half period h/s + 2 td within +-4% at every core-sweep
+       point; a self-biased bias is allowed with a start-up circuit and a row
+       that shows its start-up.
+     - Core sweep; asdm_frequency at ss_cold and ff_hot; pending
+       asdm_frequency_range and bias_mix.
+   * - 30
+     - A span of 2.3:1 cannot be trimmed with eight codes that all regenerate,
+       so the ss part sits on end code 0 and the ff part on end code 7.
+     - serious
+     - Waits, with case 24: R-tracking hysteresis, so that a span of 1.9:1 is
+       enough.
+     - ``trim`` at the three corners; core sweep. Today the ss part takes end
+       code 0 and the ff part code 6.
+   * - 31
+     - The gain budget left out the ring control node, which takes 2 to 3%, so
+       the listed terms exceed +-5%.
+     - serious
+     - Waits. A ring-node line of at most 1.5% at 80 MHz at every corner, sized
+       against the SNDR sweep, and the function rows with 1% of margin.
+     - function_typical and function (-6.8% at tt); sndr.
+   * - 32
+     - Power cannot pay for the delay budget with class-A stages, an inverter
+       on a Schmitt output draws static current, and a recorded faster
+       variant cost 0.59 mW for the core.
+     - serious
+     - The 40 kohm filter saves about 40 uW. The driver's only static current
+       is one mirror leg of 1.5 um on the low Schmitt output.
+     - supply_power; the README's power breakdown.
+   * - 33
+     - Regeneration checked only at the trim points misses a held code that
+       goes soft at 1.62 V and -40 C or latches at ff with low supply and heat.
+     - serious
+     - Waits. Every code regenerates without latching at every core-sweep
+       point and crossing.
+     - Core sweep; crossing runs.
+   * - 34
+     - tau up to 80 ns at tt is 103 ns at the high R and C corner, a corner
+       frequency inside the 2 MHz channel.
+     - moderate
+     - tau stays near 40 ns at tt with the 40 kohm filter.
+     - The filter block run of the ``sndr`` bench, which prints tau.
+   * - 35
+     - Smaller driver output devices raise their on-resistance against Rfb, a
+       gain term that differs by corner, and save little time.
+     - moderate
+     - The output devices are sized by their share of Rfb: 10 and 4 um against
+       40 kohm keep the share that 20 and 8 um had against 20 kohm.
+     - function_typical and function.
+   * - 36
+     - CI was capped at the present 280 CPU-minutes while the plan budgets
+       200, and 280 would pass the 120-minute limit on 2 cores.
+     - moderate
+     - The loop work adds no bench to CI. The trim bench adds one slow ramp and
+       one operating point at each corner, about 18 s of CPU each.
+     - The README's cost table; pending ci_time.

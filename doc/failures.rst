@@ -66,11 +66,61 @@ Loop delay still 2 ns after the corner work
    =========================================================  ===========  =========================
 
    None was taken: the best one raised the ff/ss spread to 2.07 and the core's
-   power over its 0.5 mW budget. With the earlier three passes above, these
-   are the recorded attempts at asdm_loop_delay, which stays on the pending
-   list. The next step is a comparator whose hysteresis does not come from a
-   slow regenerative node, which the specification's Schmitt topology does
-   not allow as it stands.
+   power over its 0.5 mW budget. These variants moved the Schmitt and left
+   the driver, which the stage-by-stage run below shows to be half of the
+   extracted loop's delay.
+
+Driver half of the extracted loop's delay
+   With the core extracted, the driver took 1.5 to 1.6 ns at tt from the
+   Schmitt's decision (sp = sn) to pwmp at Vdd/2, 0.9 ns of it in its first
+   stage, a current mirror with 1 um legs whose nodes carry 5 to 9 fF of
+   wiring. The driver was redesigned in a design deck that keeps the
+   extracted preamplifiers and Schmitt and puts a schematic driver with
+   estimated wiring behind them (the drawn driver of commit 499d716 read
+   1.43 ns and 73.8 MHz there at code 0, against 1.57 ns and 71.7 MHz
+   extracted). Attempts, at tt:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 50 16 34
+
+      * - Variant
+        - Driver (ns)
+        - Result
+      * - Mirror legs 0.42 to 1.5 um, mirror ratio 4 to 8, pull-up sized to
+          balance it, inverter kept or removed, outputs halved
+        - 0.62 to 1.2
+        - taken at 1.5 um legs, ratio 4, 7 um pull-up, outputs halved
+      * - Weak cross-coupled NMOS, PMOS or both on the first stage (0.42 um,
+          L = 0.15 to 2 um)
+        - 0.78 to 1.0
+        - no gain, adds hysteresis
+      * - A skewed or split-gate inverter on each Schmitt output behind an
+          NMOS follower, no mirror
+        - loop dead or at 37 to 60 MHz
+        - the threshold must sit in the 130 mV between the low level and the
+          crossing
+      * - Falling-edge pulses from each side into an SR latch
+        - 0.70 to 1.3
+        - two more gates in the path
+
+   The 0.3 ns budget is not reached, and the cause is the Schmitt, not the
+   driver. At the crossing each Schmitt output moves only about 0.23 V/ns, at
+   code 7 as at code 4, and the rising output starts to move only at the
+   crossing. A differential first stage needs about 100 mV of its input to
+   swing, and the node that must rise waits for the rising Schmitt output to
+   turn its mirror off. Every node of a first stage driven by the Schmitt
+   therefore has one fast edge and one slow one, and no gate after it can
+   tell the two transitions apart inside the window without a latch that
+   adds its own delay. The resized mirror stage takes 0.7 to 0.8 ns on the
+   falling edge of pwmp and 0.5 ns on the rising one at tt on the design
+   deck, and the trimmed loop runs at 78.4 MHz on code 1 at tt on the
+   extracted core (core configuration, ``signoff run`` by hand on the working
+   tree after commit 499d716). Rin = Rfb = 40 kohm with half the capacitance
+   keeps tau and halves the filter's drive current, which pays for the
+   first stage's 1.5 um legs and lets the output devices be half as wide for
+   the same share of Rfb. The driver's budget stays on the pending list
+   (asdm_loop_delay) until the Schmitt regenerates faster.
 
 Bias that holds fc over temperature
    A long PMOS as the supply switch, used as a MOS resistor, cut the current

@@ -18,6 +18,16 @@ RAMP_SPAN = 0.3
 RAMP_TIME = 200e-9
 RAMP_START = 20e-9
 
+# the core's stages: both preamplifiers on the ramp, and every stage in the closed loop
+PREAMP_VECTORS = ["v(xcore.a1p)", "v(xcore.a1n)", "v(xcore.a2p)", "v(xcore.a2n)"]
+STAGE_VECTORS = ["v(pwmp)", "v(xasdm.xp)", "v(xasdm.xn)", "v(xasdm.xcore.a1p)", "v(xasdm.xcore.a1n)",
+                 "v(xasdm.xcore.a2p)", "v(xasdm.xcore.a2n)", "v(xasdm.xcore.sp)", "v(xasdm.xcore.sn)"]
+STAGES = ("pre1", "pre2", "schmitt", "driver")
+
+# headroom of the differential pairs' tails
+HEADROOM_STAGES = ("pre1", "pre2", "schmitt")
+BIAS_DIODE = "@m.xbias.xmnd.msky130_fd_pr__nfet_01v8"
+
 # filter step
 STEP_AT = 5e-9
 STEP_STOP = 400e-9
@@ -40,11 +50,11 @@ def loop_run(header, netlist, folder, codes):
                               step=converter.COARSE_STEP)
 
 
-def ramp_run(header, netlist, folder, hys):
+def ramp_run(header, netlist, folder, hys, vectors=()):
     return converter.simulate("core ramp", header, netlist,
                               converter.circuit("core_ramp", hys=hys, rampstart=RAMP_START, ramptime=RAMP_TIME,
                                                 rampspan=RAMP_SPAN),
-                              ["v(pwmp)", "v(ramp)"], RAMP_START + 2 * RAMP_TIME, folder,
+                              ["v(pwmp)", "v(ramp)", *vectors], RAMP_START + 2 * RAMP_TIME, folder,
                               step=converter.COARSE_STEP)
 
 
@@ -59,15 +69,39 @@ def control_run(header, netlist, folder, r1):
                               ["v(xvcop.ctrl)"], CONTROL_STOP, folder, step=converter.COARSE_STEP)
 
 
-def trip_points(data, vdd):
-    """Differential input at which pwmp switches on the slow ramp: up trip, down trip."""
-    time, pwmp, ramp = data["time"], data["v(pwmp)"], data["v(ramp)"]
+def ramp_switches(data, vdd):
+    """The instants at which pwmp falls and rises on the slow ramp."""
+    time, pwmp = data["time"], data["v(pwmp)"]
     keep = time > RAMP_START
     falls = measure.crossings(time[keep], pwmp[keep], vdd / 2, "fall")
     rises = measure.crossings(time[keep], pwmp[keep], vdd / 2, "rise")
     if len(falls) != 1 or len(rises) != 1:
         raise measure.MeasurementError(f"ramp gave {len(falls)} falls and {len(rises)} rises of pwmp")
-    return float(np.interp(falls[0], time, ramp)), float(np.interp(rises[0], time, ramp))
+    return falls[0], rises[0]
+
+
+def trip_points(data, vdd):
+    """Differential input at which pwmp switches on the slow ramp: up trip, down trip."""
+    return tuple(float(np.interp(instant, data["time"], data["v(ramp)"])) for instant in ramp_switches(data, vdd))
+
+
+def preamp_trips(data, vdd, core="xcore"):
+    """a1 and a2, both differential, at the instants pwmp falls and rises on the slow ramp."""
+    time = data["time"]
+    found = {}
+    for edge, instant in zip(("fall", "rise"), ramp_switches(data, vdd)):
+        found[edge] = tuple(float(np.interp(instant, time, differential(data, f"{core}.{node}")))
+                            for node in ("a1", "a2"))
+    return found
+
+
+def differential(data, node):
+    """v(nodep) - v(noden) of a run's vectors."""
+    names = [f"v({node}p)", f"v({node}n)"]
+    missing = [name for name in names if name not in data]
+    if missing:
+        raise measure.MeasurementError(f"the run saved no {' '.join(missing)}")
+    return data[names[0]] - data[names[1]]
 
 
 def loop_delays(data, vdd, trips, settle=LOOP_SETTLE):
@@ -87,6 +121,53 @@ def loop_delays(data, vdd, trips, settle=LOOP_SETTLE):
             raise measure.MeasurementError(f"too few loop edges for the {name} delay")
         delays[name] = float(np.mean(found))
     return delays, difference
+
+
+def stage_delays(data, vdd, trips, preamp_levels, settle=LOOP_SETTLE):
+    """Each stage's share of the loop delay, for pwmp falling and for pwmp rising.
+
+    A stage hands an edge on where its output crosses, in the edge's direction, the level it
+    had when pwmp switched on the slow ramp: the filter node its trip, a1 and a2 their levels
+    at that trip, and the Schmitt's output zero. The last such crossing before each edge of
+    pwmp counts, and it must come after the edge before, or it belongs to another half period.
+    The edges are those of loop_delays, so the four shares add up to its delays.
+    """
+    time = data["time"]
+    keep = time >= settle
+    time = time[keep]
+    pwmp = data["v(pwmp)"][keep]
+    nodes = {"filter node": differential(data, "xasdm.x")[keep],
+             "a1": differential(data, "xasdm.xcore.a1")[keep],
+             "a2": differential(data, "xasdm.xcore.a2")[keep],
+             "Schmitt output": differential(data, "xasdm.xcore.s")[keep]}
+    edges = np.sort(np.concatenate([measure.crossings(time, pwmp, vdd / 2, edge) for edge in ("rise", "fall")]))
+    totals, _ = loop_delays(data, vdd, trips, settle)
+
+    shares = {}
+    for edge, cross, trip in (("fall", "rise", trips[0]), ("rise", "fall", trips[1])):
+        levels = (trip, *preamp_levels[edge], 0.0)
+        instants = {name: measure.crossings(time, node, level, cross)
+                    for (name, node), level in zip(nodes.items(), levels)}
+        rows = []
+        for switch in measure.crossings(time, pwmp, vdd / 2, edge):
+            if not np.any(instants["filter node"] < switch):
+                continue
+            earlier = edges[edges < switch]
+            since = earlier[-1] if len(earlier) else -np.inf
+            chain = []
+            for name, found in instants.items():
+                before = found[found < switch]
+                if not len(before) or before[-1] <= since:
+                    raise measure.MeasurementError(
+                        f"no {name} crossing in the half period before pwmp's {edge} at {switch * 1e9:.3f} ns")
+                chain.append(before[-1])
+            rows.append(np.diff(chain + [switch]))
+        mean = np.mean(rows, axis=0)
+        if abs(mean.sum() - totals[edge]) > 1e-15:
+            raise measure.MeasurementError(f"stage delays of the {edge} add up to {mean.sum() * 1e9:.4f} ns, "
+                                           f"the loop delay is {totals[edge] * 1e9:.4f} ns")
+        shares[edge] = {stage: float(value) for stage, value in zip(STAGES, mean)}
+    return shares
 
 
 def levels(values, vdd):
@@ -199,6 +280,33 @@ def ring_noise(header, netlist, folder, r1, ftest):
     if "Transient op started" in (Path(folder) / "run.log").read_text(errors="replace"):
         raise measure.MeasurementError("ring bias operating point not found")
     return values["density"]
+
+
+def headroom(header, netlist, folder, hys):
+    """Each differential pair's source node above its tail's Vdsat, at the core's balanced
+    operating point.
+
+    The extracted core renames its devices, so the Vdsat is read from the bias diode, which is
+    the tails' device at the same gate voltage and current density.
+    """
+    extracted = "extracted by Magic" in Path(netlist).read_text(errors="replace")
+    control = f"op\nlet tail_vdsat = {BIAS_DIODE}[vdsat]\necho tail_vdsat $&tail_vdsat\n"
+    for stage in HEADROOM_STAGES:
+        node = f"xcore.x{stage}_srcn" if extracted else f"xcore.x{stage}.srcn"
+        control += f"let {stage}_source = v({node})\necho {stage}_source $&{stage}_source\n"
+    text = converter.circuit("core_ramp", hys=hys, rampspan=0, en0=1)
+    spice.run(spice.deck("core operating point", header, netlist, text, control), folder)
+    return read_headroom(folder)
+
+
+def read_headroom(folder):
+    log = (Path(folder) / "run.log").read_text(errors="replace")
+
+    # a failed operating point silently becomes a transient one, so only a direct solution counts
+    if "Transient op started" in log or "No. of Data Rows : 1" not in log:
+        raise measure.MeasurementError(f"no converged operating point in {folder}")
+    values = echoed(folder, ("tail_vdsat", *(f"{stage}_source" for stage in HEADROOM_STAGES)))
+    return {stage: values[f"{stage}_source"] - values["tail_vdsat"] for stage in HEADROOM_STAGES}
 
 
 def echoed(folder, names):

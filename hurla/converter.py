@@ -2,14 +2,14 @@
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import measure, spice, trim
 
 TESTBENCHES = spice.ROOT / "benches" / "tb"
 SOURCE_OHMS = 100.0
-FILTER_OHMS = 20e3
+FILTER_OHMS = 40e3
 SAMPLE_PERIOD = 10e-9
 PHASE_STEPS = 30
 TRIM_VDD = 1.8
@@ -142,12 +142,18 @@ def ring_frequency(data, node, vdd, t_start):
 
 def asdm_run(header, netlist, folder, vdd, hys):
     """Zero-input ASDM frequency at a hys code, None where the loop does not oscillate."""
+    return asdm_loop(header, netlist, folder, vdd, hys)[0]
+
+
+def asdm_loop(header, netlist, folder, vdd, hys, vectors=()):
+    """The run of asdm_run with more vectors saved: its frequency or None, and its vectors."""
+    saved = list(dict.fromkeys(["v(pwmp)", *vectors]))
     data = simulate(f"asdm at hys {hys}", header, netlist, circuit("asdm", hys=hys),
-                    ["v(pwmp)"], ASDM_STOP, folder, step=COARSE_STEP)
+                    saved, ASDM_STOP, folder, step=COARSE_STEP)
     try:
-        return asdm_frequency(data, vdd, ASDM_SETTLE)
+        return asdm_frequency(data, vdd, ASDM_SETTLE), data
     except (DeadCircuit, measure.MeasurementError):
-        return None
+        return None, data
 
 
 def ring_run(header, netlist, folder, vdd, r1, ftest, runs=RING_RUNS):
@@ -167,6 +173,7 @@ def ring_run(header, netlist, folder, vdd, r1, ftest, runs=RING_RUNS):
 class Trim:
     hys: int
     r1: int
+    asdm_hz: dict = field(default_factory=dict)
 
 
 def trim_part(corner, folder):
@@ -175,7 +182,7 @@ def trim_part(corner, folder):
     Both codes are monotonic, so each is searched rather than swept.
     """
     folder = Path(folder)
-    hys = trim_hys(corner, folder)
+    hys, asdm = trim_hys(corner, folder)
     header = corner.header_at(vdd=TRIM_VDD, temp=TRIM_TEMP)
     slow = ring_run(header, corner.netlist, folder / "trim_f1", TRIM_VDD, 4, 1)
     if slow is None:
@@ -189,11 +196,12 @@ def trim_part(corner, folder):
     note(f"trim f2 MHz: {fmt(fast)}")
     if r1.end_code:
         note(f"trim took end code {r1.code} for r1")
-    return Trim(hys=hys, r1=r1.code)
+    return Trim(hys=hys, r1=r1.code, asdm_hz=asdm)
 
 
 def trim_hys(corner, folder):
-    """The hys code of the production trim, searched at the corner's process, 1.8 V and 27 C."""
+    """The hys code of the production trim, searched at the corner's process, 1.8 V and 27 C,
+    and the ASDM frequency at each code the search ran, None where the loop did not oscillate."""
     header = corner.header_at(vdd=TRIM_VDD, temp=TRIM_TEMP)
     asdm = trim.search(lambda code: asdm_run(header, corner.netlist, Path(folder) / f"trim_asdm_{code}",
                                              TRIM_VDD, code), trim.ASDM_TARGET_HZ)
@@ -201,7 +209,7 @@ def trim_hys(corner, folder):
     note(f"trim asdm MHz: {fmt(asdm)}")
     if hys.end_code:
         note(f"trim took end code {hys.code} for hys")
-    return hys.code
+    return hys.code, asdm
 
 
 def fmt(values):

@@ -22,12 +22,13 @@ set sch_logic_l 0.15
 
 # driver, one side
 set drv_en_n_w 0.42;    set drv_en_p_w 0.84
-set drv_level_p_w 1;    set drv_level_n_w 1
+set drv_leg_w 1.5;      set drv_diode_w 0.5
+set drv_pull_w 7;       set drv_mirror_w 2
 set drv_off_w 0.42
-set drv_inv_n_w 0.42;   set drv_inv_p_w 0.84
-set drv_nand_w 2
-set drv_nor_p_w 4;      set drv_nor_n_w 1
-set drv_out_p_w 20;     set drv_out_n_w 8;   set drv_out_nf 4
+set drv_inv_n_w 1;      set drv_inv_p_w 2
+set drv_nand_w 1.5
+set drv_nor_p_w 3;      set drv_nor_n_w 0.75
+set drv_out_p_w 10;     set drv_out_n_w 4;   set drv_out_nf 2
 set drv_l 0.15
 
 # drawing rules (um)
@@ -195,7 +196,7 @@ proc schmitt {name inp inn outp outn nbias en hys} {
 # driver: level shifts and inverters of both sides share a column each, then each side's
 # nand and nor and its output stage; NMOS under PMOS
 proc driver {name inp inn en pwmp pwmn} {
-    global drv_en_n_w drv_en_p_w drv_level_p_w drv_level_n_w drv_off_w drv_inv_n_w drv_inv_p_w
+    global drv_en_n_w drv_en_p_w drv_leg_w drv_diode_w drv_pull_w drv_mirror_w drv_off_w drv_inv_n_w drv_inv_p_w
     global drv_nand_w drv_nor_p_w drv_nor_n_w drv_out_p_w drv_out_n_w drv_out_nf drv_l
     set en_b ${name}_en_b
     set sides [list a $inp $inn $pwmp b $inn $inp $pwmn]
@@ -204,10 +205,10 @@ proc driver {name inp inn en pwmp pwmn} {
     foreach {side in other out} $sides {
         set m ${name}_m$side
         set o ${name}_o$side
-        device p std $drv_level_p_w $drv_l $m $in vdd
-        device p std $drv_level_p_w $drv_l $o $other vdd
-        device pair std $drv_level_n_w $drv_l $m $m vss
-        device pair std $drv_level_n_w $drv_l $o $m vss
+        device p std $drv_leg_w $drv_l $m $in vdd
+        device p std $drv_pull_w $drv_l $o $other vdd
+        device pair std $drv_diode_w $drv_l $m $m vss
+        device pair std $drv_mirror_w $drv_l $o $m vss
         if {$side eq "a"} {
             device pair std $drv_off_w $drv_l $o $en_b vss
         } else {

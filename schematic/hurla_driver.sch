@@ -11,10 +11,10 @@ C {devices/iopin.sym} -700 -600 0 0 {name=p7 lab=inn}
 C {devices/iopin.sym} -600 -350 0 0 {name=p3 lab=en}
 C {devices/iopin.sym} 1700 -430 0 1 {name=p1 lab=pwmp}
 C {devices/iopin.sym} 1700 270 0 1 {name=p2 lab=pwmn}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MPDA W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -250 0 0 {name=MNDA W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -600 0 0 {name=MPOA W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -250 0 0 {name=MNOA W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MPDA W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -250 0 0 {name=MNDA W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -600 0 0 {name=MPOA W=7 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -250 0 0 {name=MNOA W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 20 -570 20 -330 {lab=mA}
 N 20 -330 20 -280 {lab=mA}
 N -20 -250 -20 -330 {lab=mA}
@@ -31,8 +31,8 @@ C {devices/lab_pin.sym} -200 -660 0 0 {name=l2 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l3 sig_type=std_logic lab=mA}
 C {devices/lab_pin.sym} 220 -450 0 0 {name=l4 sig_type=std_logic lab=oA}
 C {devices/lab_pin.sym} 540 -450 0 0 {name=l5 sig_type=std_logic lab=xA}
-T {mirrors the Schmitt load current} -200 -560 0 0 0.2 0.2 {}
-T {differential to rail} 240 -560 0 0 0.2 0.2 {}
+T {leg: mirrors the Schmitt load, 1.5 um for about 15 uA, the only static current} -200 -560 0 0 0.2 0.2 {}
+T {7 um pull-up against the 4x mirror, equal pulls at sp = sn} 240 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 380 -250 0 0 {name=MOFFA W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 400 -280 400 -450 {lab=oA}
 C {devices/lab_pin.sym} 400 -250 0 0 {name=l6 sig_type=std_logic lab=vss}
@@ -40,17 +40,17 @@ C {devices/lab_pin.sym} 360 -250 0 1 {name=l7 sig_type=std_logic lab=en_b}
 N 220 -450 400 -450 {lab=oA}
 N 400 -450 500 -450 {lab=oA}
 T {off: node at its rail} 420 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 -600 0 0 {name=MP1A W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 520 -250 0 0 {name=MN1A W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 -600 0 0 {name=MP1A W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 520 -250 0 0 {name=MN1A W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 500 -600 500 -450 {lab=oA}
 N 500 -450 500 -250 {lab=oA}
 N 540 -570 540 -450 {lab=xA}
 N 540 -450 540 -280 {lab=xA}
-T {buffer} 560 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 -600 0 0 {name=MNAA1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 880 -600 0 0 {name=MNAA2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -370 0 0 {name=MNAA3 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -250 0 0 {name=MNAA4 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {buffer, 2/1 um for the predriver gates} 560 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 -600 0 0 {name=MNAA1 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 880 -600 0 0 {name=MNAA2 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 -370 0 0 {name=MNAA3 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 -250 0 0 {name=MNAA4 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 740 -570 740 -500 {lab=gAp}
 N 740 -500 740 -400 {lab=gAp}
 N 900 -570 900 -500 {lab=gAp}
@@ -67,10 +67,10 @@ N 640 -450 640 -370 {lab=xA}
 N 640 -370 700 -370 {lab=xA}
 C {devices/lab_pin.sym} 740 -500 0 0 {name=l11 sig_type=std_logic lab=gAp}
 T {predriver nand, sets the output pull-up} 760 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -600 0 0 {name=MNOA1 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -480 0 0 {name=MNOA2 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -250 0 0 {name=MNOA3 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 -250 0 0 {name=MNOA4 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -600 0 0 {name=MNOA1 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -480 0 0 {name=MNOA2 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -250 0 0 {name=MNOA3 W=0.75 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -250 0 0 {name=MNOA4 W=0.75 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1120 -570 1120 -510 {lab=qA}
 N 1120 -540 1140 -540 {lab=qA}
 C {devices/lab_pin.sym} 1140 -540 0 0 {name=l12 sig_type=std_logic lab=qA}
@@ -87,8 +87,8 @@ N 1040 -450 1040 -250 {lab=xA}
 N 1040 -250 1080 -250 {lab=xA}
 C {devices/lab_pin.sym} 1120 -360 0 0 {name=l15 sig_type=std_logic lab=gAn}
 T {predriver nor, sets the output pull-down} 1140 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -600 0 0 {name=MPFA W=20 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -250 0 0 {name=MNFA W=8 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -600 0 0 {name=MPFA W=10 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -250 0 0 {name=MNFA W=4 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 N 900 -500 1400 -500 {lab=gAp}
 N 1400 -500 1400 -600 {lab=gAp}
 N 1400 -600 1480 -600 {lab=gAp}
@@ -98,7 +98,7 @@ N 1420 -250 1480 -250 {lab=gAn}
 N 1520 -570 1520 -430 {lab=pwmp}
 N 1520 -430 1520 -280 {lab=pwmp}
 N 1520 -430 1700 -430 {lab=pwmp}
-T {output, Ron well below Rfb} 1540 -660 0 0 0.2 0.2 {}
+T {output, Ron under 1% of Rfb = 40 kohm} 1540 -660 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -600 0 0 {name=l16 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 -600 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 540 -600 0 0 {name=l18 sig_type=std_logic lab=vdd}
@@ -143,10 +143,10 @@ N 540 -100 740 -100 {lab=vss}
 N 740 -100 1120 -100 {lab=vss}
 N 1120 -100 1280 -100 {lab=vss}
 N 1280 -100 1520 -100 {lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MPDB W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=MNDB W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=MPOB W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 200 450 0 0 {name=MNOB W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MPDB W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=MNDB W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=MPOB W=7 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 450 0 0 {name=MNOB W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 20 130 20 370 {lab=mB}
 N 20 370 20 420 {lab=mB}
 N -20 450 -20 370 {lab=mB}
@@ -163,8 +163,8 @@ C {devices/lab_pin.sym} -200 40 0 0 {name=l33 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l34 sig_type=std_logic lab=mB}
 C {devices/lab_pin.sym} 220 250 0 0 {name=l35 sig_type=std_logic lab=oB}
 C {devices/lab_pin.sym} 540 250 0 0 {name=l36 sig_type=std_logic lab=xB}
-T {mirrors the Schmitt load current} -200 140 0 0 0.2 0.2 {}
-T {differential to rail} 240 140 0 0 0.2 0.2 {}
+T {leg: mirrors the Schmitt load, 1.5 um for about 15 uA, the only static current} -200 140 0 0 0.2 0.2 {}
+T {7 um pull-up against the 4x mirror, equal pulls at sp = sn} 240 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 380 100 0 0 {name=MOFFB W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 400 130 400 250 {lab=oB}
 C {devices/lab_pin.sym} 400 100 0 0 {name=l37 sig_type=std_logic lab=vdd}
@@ -172,17 +172,17 @@ C {devices/lab_pin.sym} 360 100 0 1 {name=l38 sig_type=std_logic lab=en}
 N 220 250 400 250 {lab=oB}
 N 400 250 500 250 {lab=oB}
 T {off: node at its rail} 420 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 100 0 0 {name=MP1B W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 520 450 0 0 {name=MN1B W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 100 0 0 {name=MP1B W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 520 450 0 0 {name=MN1B W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 500 100 500 250 {lab=oB}
 N 500 250 500 450 {lab=oB}
 N 540 130 540 250 {lab=xB}
 N 540 250 540 420 {lab=xB}
-T {buffer} 560 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 100 0 0 {name=MNAB1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 880 100 0 0 {name=MNAB2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 720 330 0 0 {name=MNAB3 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 720 450 0 0 {name=MNAB4 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {buffer, 2/1 um for the predriver gates} 560 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 100 0 0 {name=MNAB1 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 880 100 0 0 {name=MNAB2 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 330 0 0 {name=MNAB3 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 450 0 0 {name=MNAB4 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 740 130 740 200 {lab=gBp}
 N 740 200 740 300 {lab=gBp}
 N 900 130 900 200 {lab=gBp}
@@ -199,10 +199,10 @@ N 640 250 640 330 {lab=xB}
 N 640 330 700 330 {lab=xB}
 C {devices/lab_pin.sym} 740 200 0 0 {name=l42 sig_type=std_logic lab=gBp}
 T {predriver nand, sets the output pull-up} 760 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 100 0 0 {name=MNOB1 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 220 0 0 {name=MNOB2 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 450 0 0 {name=MNOB3 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 450 0 0 {name=MNOB4 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 100 0 0 {name=MNOB1 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 220 0 0 {name=MNOB2 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 450 0 0 {name=MNOB3 W=0.75 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 450 0 0 {name=MNOB4 W=0.75 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1120 130 1120 190 {lab=qB}
 N 1120 160 1140 160 {lab=qB}
 C {devices/lab_pin.sym} 1140 160 0 0 {name=l43 sig_type=std_logic lab=qB}
@@ -219,8 +219,8 @@ N 1040 250 1040 450 {lab=xB}
 N 1040 450 1080 450 {lab=xB}
 C {devices/lab_pin.sym} 1120 340 0 0 {name=l46 sig_type=std_logic lab=gBn}
 T {predriver nor, sets the output pull-down} 1140 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 100 0 0 {name=MPFB W=20 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 450 0 0 {name=MNFB W=8 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 100 0 0 {name=MPFB W=10 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 450 0 0 {name=MNFB W=4 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 N 900 200 1400 200 {lab=gBp}
 N 1400 200 1400 100 {lab=gBp}
 N 1400 100 1480 100 {lab=gBp}
@@ -230,7 +230,7 @@ N 1420 450 1480 450 {lab=gBn}
 N 1520 130 1520 270 {lab=pwmn}
 N 1520 270 1520 420 {lab=pwmn}
 N 1520 270 1700 270 {lab=pwmn}
-T {output, Ron well below Rfb} 1540 40 0 0 0.2 0.2 {}
+T {output, Ron under 1% of Rfb = 40 kohm} 1540 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 100 0 0 {name=l48 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 540 100 0 0 {name=l49 sig_type=std_logic lab=vdd}

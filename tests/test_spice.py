@@ -83,9 +83,9 @@ def test_circuit_sets_its_parameters():
 
 
 def test_count_gain_matches_hand_value():
-    # 200 MHz of tuning range at 1.8 V: 30 x 10 ns x 200 MHz x 20k / 20.1k / 1.8 V
-    assert converter.count_gain(200e6, 1.8) == pytest.approx(33.167, rel=1e-4)
-    assert converter.frequency_gain(200e6, 1.8) == pytest.approx(110.56e6, rel=1e-4)
+    # 200 MHz of tuning range at 1.8 V: 30 x 10 ns x 200 MHz x 40k / 40.1k / 1.8 V
+    assert converter.count_gain(200e6, 1.8) == pytest.approx(33.250, rel=1e-4)
+    assert converter.frequency_gain(200e6, 1.8) == pytest.approx(110.83e6, rel=1e-4)
 
 
 def test_cosimulation_without_its_design_fails():

@@ -1,9 +1,10 @@
 import json
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from hurla import trim
+from hurla import converter, spice, trim
 from hurla.trim import TrimError
 
 CASES = Path(__file__).parent / "cases"
@@ -151,3 +152,58 @@ def test_unmeasured_codes_are_not_dead():
     choice = trim.pick_hys({"3": 82.6e6, "4": 77.9e6})
     assert choice.code == 4
     assert choice.dropped == ()
+
+
+# the search on the simulated part
+
+def part(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 27\n.param vdd=1.8\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    return spice.Corner("tt", "tt", 1.8, 27.0, header, netlist, tmp_path)
+
+
+@pytest.mark.parametrize("dead", [None, 3])
+def test_trim_hys_gives_every_searched_frequency(tmp_path, monkeypatch, dead):
+    entries = list(FALLING)
+    if dead is not None:
+        entries[dead] = None
+    measure, calls = counting(entries)
+    monkeypatch.setattr(converter, "asdm_run", lambda header, netlist, folder, vdd, code: measure(code))
+    hys, searched = converter.trim_hys(part(tmp_path), tmp_path)
+    assert hys == 4
+    assert searched == {code: entries[code] for code in calls}
+    assert len(searched) == (8 if dead is not None else len(calls))
+
+
+def test_trimmed_part_keeps_the_searched_frequencies(tmp_path, monkeypatch):
+    monkeypatch.setattr(converter, "asdm_run", lambda header, netlist, folder, vdd, code: FALLING[code])
+
+    def ring_run(header, netlist, folder, vdd, code, ftest):
+        return 200e6 if ftest == 1 else 430e6 - 9e6 * code
+
+    monkeypatch.setattr(converter, "ring_run", ring_run)
+    codes = converter.trim_part(part(tmp_path), tmp_path)
+    assert (codes.hys, codes.r1) == (4, 3)
+    assert codes.asdm_hz[4] == FALLING[4]
+    assert set(codes.asdm_hz) >= {3, 4}
+
+
+def test_asdm_loop_saves_pwmp_once_and_reads_a_dead_loop_as_none(monkeypatch):
+    saved = []
+    time = np.linspace(0, converter.ASDM_STOP, 20001)
+
+    def simulate(title, header, netlist, text, vectors, stop, folder, step):
+        saved.append(vectors)
+        return {"time": time, "v(pwmp)": pwmp, "v(xasdm.xp)": np.zeros_like(time)}
+
+    monkeypatch.setattr(converter, "simulate", simulate)
+    pwmp = np.where((time * 80e6) % 1 < 0.5, 1.8, 0.0)
+    frequency, data = converter.asdm_loop("", "", "", 1.8, 4, ["v(pwmp)", "v(xasdm.xp)"])
+    assert frequency == pytest.approx(80e6, rel=1e-3)
+    assert saved[0] == ["v(pwmp)", "v(xasdm.xp)"]
+    assert "v(xasdm.xp)" in data
+    pwmp = np.full_like(time, 1.8)
+    assert converter.asdm_run("", "", "", 1.8, 4) is None
+    assert saved[1] == ["v(pwmp)"]

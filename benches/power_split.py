@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+"""Supply power of each block at zero input, with the codes trimmed at 1.8 V and 27 C."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from hurla import converter, spice  # noqa: E402
+
+SETTLE = 100e-9
+STOP = 300e-9
+SUPPLIES = {"bias": "vbias", "asdm": "vasdm", "vco_input": "vinput", "rings": "vring"}
+
+
+def main():
+    corner = spice.Corner.from_environment()
+    codes = converter.trim_part(corner, corner.directory)
+
+    currents = [f"i({source})" for source in SUPPLIES.values()]
+    data = converter.simulate("power split at zero input", corner.header.read_text(), corner.netlist,
+                              converter.circuit("converter_split", diff=0.0, hys=codes.hys, r1=codes.r1),
+                              ["v(pwmp)", "v(php_0)", "v(phn_0)"] + currents, STOP, corner.directory / "split",
+                              step=converter.COARSE_STEP)
+
+    # a dead loop or ring would read as a low power
+    converter.asdm_frequency(data, corner.vdd, SETTLE)
+    for node in converter.RINGS:
+        converter.ring_frequency(data, node, corner.vdd, SETTLE)
+
+    time = data["time"]
+    keep = time >= SETTLE
+    total = 0.0
+    for block, source in SUPPLIES.items():
+        current = -np.trapezoid(data[f"i({source})"][keep], time[keep]) / (time[keep][-1] - time[keep][0])
+        converter.figure(f"{block}_uw", current * corner.vdd * 1e6)
+        total += current * corner.vdd
+    converter.figure("hys_code", codes.hys)
+    converter.figure("r1_code", codes.r1)
+    converter.figure("total_mw", total * 1e3)
+    converter.cost()
+
+
+if __name__ == "__main__":
+    main()
