@@ -4,7 +4,7 @@ CONFIG := signoff/hurla.toml
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps netlist readout layout lvs picture flow test check typical logic plots timestep core-sweep crossings clean
+.PHONY: all deps netlist readout layout lvs picture flow test check typical logic plots timestep core-sweep core-wired power-split crossings clean
 
 all: netlist readout layout lvs
 
@@ -85,6 +85,14 @@ timestep: deps all
 core-sweep: deps all
 	signoff sim $(CONFIG) core_sweep --corner tt,ss_cold,ff_hot --samples 0 --out build/core_sweep/nominal
 	signoff sim $(CONFIG) core_sweep --corner tt,ss_cold,ff_hot --samples 8 -j 3 --out build/core_sweep/mismatch
+
+# the schematic core with the drawn core's wiring, over its codes at the tt trim point, outside CI
+core-wired: deps all
+	signoff sim $(CONFIG) core_wired --corner tt --samples 0 --schematic
+
+# supply power of each block at tt, outside CI; recorded in the README
+power-split: deps all
+	signoff sim $(CONFIG) power_split --corner tt --samples 0
 
 # each block's shortest bench at the crossings of the ranges, outside CI; recorded in doc/corners.rst
 CROSSINGS := ff_lowv_hot ss_lowrc_cold ff_highrc_hot

@@ -40,25 +40,14 @@ def main():
         converter.figure(f"fc_trim_code{code}_mhz", 0 if value is None else value / 1e6)
 
     if not corner.mismatch:
-        stage_figures(loop, ramp, corner.vdd)
+        for name, value in characterise.loop_breakdown(loop, ramp, corner.vdd).items():
+            converter.figure(f"{name}_ns", value)
         for stage, value in headroom.items():
             converter.figure(f"headroom_{stage}_mv", 1e3 * value)
         f1, f2 = converter.ring_band_at_corner(corner, folder / "vco_corner", codes.r1)
         converter.figure("r1_code", codes.r1)
         converter.figure("f2_f1_ratio", f2 / f1)
     converter.cost()
-
-
-def stage_figures(loop, ramp, vdd):
-    """The loop delay at the held code and each stage's share of it, as means of both edges."""
-    trips = characterise.trip_points(ramp, vdd)
-    delays, _ = characterise.loop_delays(loop, vdd, trips)
-    shares = characterise.stage_delays(loop, vdd, trips, characterise.preamp_trips(ramp, vdd))
-    converter.figure("loop_delay_ns", 1e9 * (delays["fall"] + delays["rise"]) / 2)
-    for stage in characterise.STAGES:
-        converter.figure(f"delay_{stage}_ns", 1e9 * (shares["fall"][stage] + shares["rise"][stage]) / 2)
-    converter.figure("delay_driver_fall_ns", 1e9 * shares["fall"]["driver"])
-    converter.figure("delay_driver_rise_ns", 1e9 * shares["rise"]["driver"])
 
 
 if __name__ == "__main__":

@@ -170,6 +170,19 @@ def stage_delays(data, vdd, trips, preamp_levels, settle=LOOP_SETTLE):
     return shares
 
 
+def loop_breakdown(loop, ramp, vdd):
+    """td and each stage's share of it in ns, as means of both edges, with the driver's edges apart."""
+    trips = trip_points(ramp, vdd)
+    delays, _ = loop_delays(loop, vdd, trips)
+    shares = stage_delays(loop, vdd, trips, preamp_trips(ramp, vdd))
+    figures = {"loop_delay": (delays["fall"] + delays["rise"]) / 2}
+    for stage in STAGES:
+        figures[f"delay_{stage}"] = (shares["fall"][stage] + shares["rise"][stage]) / 2
+    figures["delay_driver_fall"] = shares["fall"]["driver"]
+    figures["delay_driver_rise"] = shares["rise"]["driver"]
+    return {name: 1e9 * value for name, value in figures.items()}
+
+
 def levels(values, vdd):
     """The high and low levels of a two-level waveform, as the medians of its halves."""
     high = values[values > vdd / 2]

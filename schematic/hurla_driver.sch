@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} -200 -660 0 0 {name=l2 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l3 sig_type=std_logic lab=mA}
 C {devices/lab_pin.sym} 220 -450 0 0 {name=l4 sig_type=std_logic lab=oA}
 C {devices/lab_pin.sym} 540 -450 0 0 {name=l5 sig_type=std_logic lab=xA}
-T {leg: mirrors the Schmitt load, 1.5 um for about 15 uA, the only static current} -200 -560 0 0 0.2 0.2 {}
+T {leg: mirrors the Schmitt load, 1.5 um for about 17 uA, the only static current} -200 -560 0 0 0.2 0.2 {}
 T {7 um pull-up against the 4x mirror, equal pulls at sp = sn} 240 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 380 -250 0 0 {name=MOFFA W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 400 -280 400 -450 {lab=oA}
@@ -163,7 +163,7 @@ C {devices/lab_pin.sym} -200 40 0 0 {name=l33 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l34 sig_type=std_logic lab=mB}
 C {devices/lab_pin.sym} 220 250 0 0 {name=l35 sig_type=std_logic lab=oB}
 C {devices/lab_pin.sym} 540 250 0 0 {name=l36 sig_type=std_logic lab=xB}
-T {leg: mirrors the Schmitt load, 1.5 um for about 15 uA, the only static current} -200 140 0 0 0.2 0.2 {}
+T {leg: mirrors the Schmitt load, 1.5 um for about 17 uA, the only static current} -200 140 0 0 0.2 0.2 {}
 T {7 um pull-up against the 4x mirror, equal pulls at sp = sn} 240 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 380 100 0 0 {name=MOFFB W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 400 130 400 250 {lab=oB}

@@ -14,32 +14,66 @@ HURLA is a pseudo-differential VCO ADC for a 2 MHz baseband channel on the SKY13
 
 Every analog block is designed at transistor level. The ASDM core (two preamplifiers, the Schmitt trigger and the driver) is drawn in Magic, is DRC-clean and matches its schematic, and every converter bench simulates its extracted layout. The bias, the filter, the VCO input networks and the rings are schematics with the kit's junction areas and estimated wire loads. The real-number model of the ASDM and the rings, the SNDR bench that stands on it, the readout's self-checking testbench, reset test and OpenROAD flow, and the datasheet (`doc/datasheet.rst`) are built.
 
-The design does not yet meet its specification, for one cause: the ASDM's loop delay is 3.3 ns at tt with the core extracted (2.0 ns on the schematic), and twice that is longer than the 6.25 ns half period of 80 MHz, so the trimmed loop runs below 72 MHz at tt and ss_cold, and the delay takes about 5% off the converter's gain. SNDR over the 72 to 88 MHz window is met at every corner, on the model, by 0.8 dB at tt and ss_cold. Every row that is unmet stands in `signoff/pending` with its reason, and `doc/failures.rst` records what was tried, including the recorded attempts on each.
+The design does not yet meet its specification, and the ASDM loop is the cause. Its delay is 2.8 ns at tt with the core extracted (3.3 ns before the driver was resized), which takes about 5% off the converter's gain, and the ss part runs out of trim range: it takes the fastest hys code and runs at 60 MHz at ss_cold. At tt the part trims to code 1 at 78.4 MHz, and all eight mismatch samples trim into 78.6 to 82.5 MHz. SNDR over the 72 to 88 MHz window is met at every corner, on the model, by 0.7 dB at tt. Every row that is unmet stands in `signoff/pending` with its reason, and `doc/failures.rst` records what was tried, including the recorded attempts on each.
 
-The figures below come from one `.ci/run` (which runs `make check`, so `signoff run` on both configurations) on a clean clone of commit cadc918 with an empty HOME, on 2026-12-21 on 8 cores. Every transistor figure has the core extracted and every other block as a schematic, and SNDR comes from the model.
+The figures below come from one `.ci/run` (which runs `make check`, so `signoff run` on both configurations) on a clean clone of commit 911a078 with an empty HOME, on 2026-12-21 on 8 cores. Every transistor figure has the core extracted and every other block as a schematic, and SNDR comes from the model.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Converter gain against the design equation (convert) | within +-5% | -6.89% | -7.37% | -7.87% | missed |
-| ASDM frequency at zero input after trim (trim) | 72 to 88 MHz | 71.7 (code 0) | 47.5 (code 0) | 76.7 (code 4) | missed at tt and ss_cold |
-| ASDM frequency after trim, eight mismatch samples at tt | 72 to 88 MHz | 67.2 to 73.9 | | | missed |
-| The same on the core's own configuration | 72 to 88 MHz | 71.7 | 47.5 | 76.7 | missed |
-| Static transfer, best-fit error as a share of f2 - f1 (static) | at most 0.5% | 0.064% | 0.089% | 0.044% | met |
-| Model against transistors on the static transfer (static) | at most 1% | 0.263% | 0.560% | 0.179% | met |
-| SNDR at -6 dBFS, 200 kHz, in 2 MHz, worst over fc from 72 to 88 MHz (sndr, model) | at least 50 dB | 50.8 dB | 50.8 dB | 51.4 dB | met |
-| SNDR, stretch | at least 58 dB | 50.8 dB | 50.8 dB | 51.4 dB | missed |
-| Wake-up to within 1% of the final ring frequency (wakeup) | at most 1000 ns | 71 ns | 104 ns | 61 ns | met |
-| Supply power (power) | at most 1.6 mW | 1.575 mW | | | met |
-| Power-down current (powerdown) | at most 2 uA | | | 0.69 uA | met |
+| Converter gain against the design equation (convert) | within +-5% | -6.78% | -5.26% | -6.69% | missed |
+| ASDM frequency at zero input after trim (trim) | 72 to 88 MHz | 78.4 (code 1) | 60.1 (code 0) | 75.5 (code 6) | missed at ss_cold |
+| ASDM frequency after trim, eight mismatch samples at tt | 72 to 88 MHz | 78.6 to 82.5 | | | met |
+| The same on the core's own configuration | 72 to 88 MHz | 78.4 | 60.1 | 75.5 | missed at ss_cold |
+| Static transfer, best-fit error as a share of f2 - f1 (static) | at most 0.5% | 0.053% | 0.093% | 0.079% | met |
+| Model against transistors on the static transfer (static) | at most 1% | 0.263% | 0.415% | 0.202% | met |
+| SNDR at -6 dBFS, 200 kHz, in 2 MHz, worst over fc from 72 to 88 MHz (sndr, model) | at least 50 dB | 50.7 dB | 50.9 dB | 51.1 dB | met |
+| SNDR, stretch | at least 58 dB | 50.7 dB | 50.9 dB | 51.1 dB | missed |
+| Wake-up to within 1% of the final ring frequency (wakeup) | at most 1000 ns | 66 ns | 88 ns | 61 ns | met |
+| Supply power (power) | at most 1.6 mW | 1.551 mW | | | met |
+| Power-down current (powerdown) | at most 2 uA | | | 1.36 uA | met |
 | Readout testbench, failed checks (logic) | 0 | 0 of 444 | | | met |
 | Readout outputs unknown after reset (logic) | 0 | 0 of 2232 samples | | | met |
 | Readout flow: routing violations, slack at the slow and fast corners with a 5% derate (flow) | 0, at least 0 ns | 0, 0.030 ns, 0.191 ns | | | met |
 | Readout against ideal rings, accumulated count error (readout_cosim) | at most 2 counts | 0.84 | | | met |
 | Trimmed f2/f1, stretch | 1.9 to 2.1 | 2.01 | 2.24 | 1.93 | missed at ss_cold |
 
-The drawn core is DRC-clean in KLayout's deck and Magic's full rules and matches its schematic (83 devices, 11 ports). Its area is 3675 um2 (90.6 x 40.3 um) and its extracted wiring 450 fF, of which 10 to 16 fF sits on each preamplifier and Schmitt output. Four planted faults were caught: the power-down row fails with the bias supply switch left on, the readout testbench with the coarse count read from the counter of the latest stage 0 edge, and the SNDR row with the ring's pbias mirror device at a sixteenth of its area (46.4 to 47.7 dB over the three corners; main configuration), and LVS fails with the second preamplifier's inputs swapped (the core's configuration).
+The drawn core is DRC-clean in KLayout's deck and Magic's full rules and matches its schematic. Its area is 3777 um2 (86.7 x 43.3 um), and its extracted wiring puts 10 to 16 fF on each preamplifier and Schmitt output and 2 to 9 fF on the driver's nodes. Four planted faults were caught: the power-down row fails with the bias supply switch left on (35.9 uA), the readout testbench with the coarse count read from the counter of the latest stage 0 edge (93 failed checks), and the SNDR row with the ring's pbias mirror device at a sixteenth of its area (46.9 to 47.2 dB over the three corners; main configuration), and LVS fails with the second preamplifier's inputs swapped (the core's configuration).
 
-The gain misses for two reasons. The loop delay lowers the duty-cycle slope by about 5% at tt with the core extracted, and the VCO's control node (1.3 ns rising and 2.2 ns falling at tt) takes most of the rest; the static bench's fitted slope is 0.934 of the design gain at tt. The supply power is 1.575 mW against the limit of 1.6 mW, since the VCO input networks were widened twice for the rings' FM noise, which the SNDR row needed.
+The gain misses for two reasons. The loop delay lowers the duty-cycle slope, by about 5% at tt, and the VCO's control node (1.3 ns rising and 2.2 ns falling at tt) takes most of the rest. The ss part is short of trim range because its hysteresis does not fall as R rises and its Schmitt is slower, so even its fastest code runs at 63 MHz at the ss trim point (next section).
+
+## ASDM loop
+
+The loop's delay sets how far the trim can reach and how much of the converter's gain is lost, so the trim bench breaks it down at every corner with the held code. td runs from the differential filter node crossing the Schmitt's trip point (taken from a slow ramp of the core) to pwmp crossing Vdd/2. Each stage's share runs from its input reaching the level it has at the trip on the slow ramp to its own output reaching its level, and the Schmitt's share ends at sp = sn, so the four shares add up to td. The figures come from the `.ci/run` of commit 911a078, with the core extracted.
+
+| Figure | tt (code 1) | ss_cold (code 0) | ff_hot (code 6) |
+|---|---|---|---|
+| td (`loop_delay_ns`) | 2.82 ns | 3.67 ns | 2.39 ns |
+| First preamplifier | 0.30 ns | 0.33 ns | 0.27 ns |
+| Second preamplifier | 0.25 ns | 0.29 ns | 0.18 ns |
+| Schmitt, to sp = sn | 1.52 ns | 1.70 ns | 1.45 ns |
+| Driver, sp = sn to pwmp at Vdd/2, falling and rising edge of pwmp | 0.90 and 0.62 ns | 1.60 and 1.11 ns | 0.53 and 0.45 ns |
+| Headroom of the two preamplifiers' and the Schmitt's tails | 259, 646, 544 mV | 108, 267, 173 mV | 422, 1002, 885 mV |
+| fc at the codes the trim searched (1.8 V, 27 C) | 85.0, 78.4, 71.5, 64.2 MHz (codes 0, 1, 2, 4) | 63.0, 58.5, 52.8, 47.2 MHz (codes 0, 1, 2, 4) | 89.2, 81.0, 77.7 MHz (codes 4, 6, 7) |
+
+The driver's first stage is a pair of current mirrors, one for each output. A 1.5 um PMOS leg on one Schmitt output feeds an NMOS diode whose mirror, four times wider, pulls the stage's node down, and a 7 um PMOS on the other Schmitt output pulls it up, so that the two pulls are about equal at sp = sn. The leg on the low Schmitt output carries the driver's only static current, about 17 uA at tt (an operating point of the driver alone with its inputs at the Schmitt's levels, 0.89 and 1.55 V). An inverter, a nand and a nor that put the output at high impedance when en is low, and output devices of 10 and 4 um follow. The output devices are sized by their on-resistance, about 1% of Rfb. Rin and Rfb are 40 kohm with half the capacitance of the first cut, which keeps tau near 40 ns and halves the filter's drive current.
+
+The driver misses its budget of 0.3 ns at tt and 0.5 ns at ss_cold, and the cause is the Schmitt. At the crossing each Schmitt output moves only about 0.23 V/ns, and the rising one starts to move only there, so every node of a first stage driven from it has one fast edge and one slow one. The attempts are in `doc/failures.rst` (Driver half of the extracted loop's delay). The Schmitt itself takes about half of td and still does not regenerate at code 0, which is the next work on the loop, together with a hysteresis that falls as R rises.
+
+The driver was designed on a deck that keeps the extracted preamplifiers and Schmitt and puts a schematic driver with estimated wiring behind them. The `core_wired` bench (`signoff sim signoff/hurla.toml core_wired --corner tt --schematic`) does the same for the whole core: it adds the drawn core's extracted wiring, net by net, to the schematic core and runs the loop at every code at the trim point. On the working tree after commit 911a078 it gave 91.8, 82.9 and 74.1 MHz at codes 0, 1 and 2 and td = 2.59 ns on code 1 at tt, against 85.0, 78.4 and 71.5 MHz and 2.82 ns extracted, so the wired schematic reads about 6% fast.
+
+### Power
+
+The `power_split` bench (`signoff sim signoff/hurla.toml power_split --corner tt`) runs the converter at zero input with each block on its own supply. On the tree of commit 911a078 at tt (hys code 1, r1 code 5):
+
+| Block | Power |
+|---|---|
+| Bias | 34 uW |
+| ASDM: preamplifiers, Schmitt, driver and the filter's drive | 380 uW |
+| The two VCO input networks | 326 uW |
+| The two rings with their phase loads | 810 uW |
+| Total | 1.551 mW |
+
+The 40 kohm filter halved the filter's drive, which paid for the driver's wider first stage and left the total 24 uW lower than the 1.575 mW of the `.ci/run` of commit cadc918. The power row of the `.ci/run` of commit 911a078 reads the same 1.551 mW. The driver's wider input devices leak more when en is low, and the power-down current at ff_hot rose from 0.69 to 1.36 uA (the same two runs), against the limit of 2 uA.
 
 ## Tools
 
@@ -52,7 +86,7 @@ The project needs these tools on the path: ngspice 45 (with XSPICE and its Icaru
 | `make typical` | Installs what is missing, netlists the schematics, builds the readout and the core's layout, and runs the whole converter with its readout at the typical corner, printing its figures |
 | `make check` | The test command. Unit tests, then `signoff run` on `signoff/hurla.toml` (every row over every corner) and on `signoff/hurla_asdm_core.toml` (the drawn core), then the pending list. `.ci/run` calls it |
 
-Other targets: `make netlist` (xschem netlists into `build/xschem`, with the project's `xschemrc`, which loads the kit's and puts `schematic/` on the library path; open a schematic with `xschem --rcfile xschemrc`), `make readout` (the readout for Icarus), `make layout` (the drawn ASDM core from its Magic script into `build/layout`), `make lvs` (the core's schematic netlist), `make picture` (the core's layout as a PNG in `doc/`, made by `layout/picture.py`), `make test` (unit tests only), `make flow` (the readout through the OpenROAD flow, below), `make logic` (the readout's testbench and reset test), `make plots` (the datasheet's plots from the last whole sign-off run, by `doc/plots.py`). Design runs outside CI, whose results are recorded in `doc/corners.rst` and below: `make timestep` (the time-step study), `make core-sweep` (the ASDM over codes, supply, temperature and mismatch at the three trim points) and `make crossings` (the shortest benches at corners that the locked ones do not visit). Single benches run with `signoff sim signoff/hurla.toml BENCH --corner tt --samples 0`.
+Other targets: `make netlist` (xschem netlists into `build/xschem`, with the project's `xschemrc`, which loads the kit's and puts `schematic/` on the library path; open a schematic with `xschem --rcfile xschemrc`), `make readout` (the readout for Icarus), `make layout` (the drawn ASDM core from its Magic script into `build/layout`), `make lvs` (the core's schematic netlist), `make picture` (the core's layout as a PNG in `doc/`, made by `layout/picture.py`), `make test` (unit tests only), `make flow` (the readout through the OpenROAD flow, below), `make logic` (the readout's testbench and reset test), `make plots` (the datasheet's plots from the last whole sign-off run, by `doc/plots.py`). Design runs outside CI, whose results are recorded in `doc/corners.rst` and below: `make timestep` (the time-step study), `make core-sweep` (the ASDM over codes, supply, temperature and mismatch at the three trim points), `make core-wired` (the schematic core with the drawn core's wiring, over its codes at tt), `make power-split` (supply power by block at tt) and `make crossings` (the shortest benches at corners that the locked ones do not visit). Single benches run with `signoff sim signoff/hurla.toml BENCH --corner tt --samples 0`.
 
 ## Testbenches
 
@@ -63,6 +97,7 @@ The testbench circuits are plain ngspice files in `benches/tb`, with their codes
 | `asdm.cir` | Bias and ASDM at a DC input, loaded by both VCO input networks (trim and corner runs of the ASDM) |
 | `vco.cir` | VCO P held at f1 or f2 by ftest, pwm toggling at 80 MHz through 100 ohm, phases loaded as the readout loads them |
 | `converter.cir` | The whole converter with its phase loads |
+| `converter_split.cir` | The same converter with each block on its own supply, for the power breakdown |
 | `readout.cir` | The readout in Icarus through d_cosim, on the converter's phases; its outputs stay event nodes, written by `eprvcd` and read from the VCD file |
 | `core_ramp.cir` | Bias and core with the input ramped slowly, for the Schmitt's trip points and the core's operating point |
 | `filter.cir` | The filter with its feedback pins stepped, for tau and the input and feedback weights |
@@ -96,7 +131,7 @@ The block runs that give the model its parameters were checked against smaller s
 
 The `static` bench runs the same model, without noise, at its nine DC levels with the parameters of its own corner, and prints the largest difference of (fP - fN)/2 from the transistors as a share of f2 - f1 (`model_error_pct`).
 
-The ring control node has no filter capacitor. Its time constants come from the diode, the mirror devices and the starving gates on it: 1.3 ns rising and 2.2 ns falling at tt since the VCO input network was widened for noise (block runs of the `sndr` bench in the `.ci/run` of commit cadc918). With them, the sweep shows a dip of about 1 dB near 75 MHz at every corner: the worst pooled points are 50.8 dB at 75.1 MHz at tt, 50.8 dB at 74.5 MHz at ss_cold and 51.4 dB at 74.7 MHz at ff_hot, where the other points read again give 51.3 to 52.6 dB. The row is met with the dip. A capacitor would lower it, but a slower node takes more of the converter's gain, which the function rows already miss, so none was added.
+The ring control node has no filter capacitor. Its time constants come from the diode, the mirror devices and the starving gates on it: 1.3 ns rising and 2.2 ns falling at tt since the VCO input network was widened for noise (block runs of the `sndr` bench in the `.ci/run` of commit 911a078). With them, the sweep shows a dip of about 1 dB near 75 MHz at every corner: the worst pooled points are 50.7 dB at 75.4 MHz at tt, 50.9 dB at 75.2 MHz at ss_cold and 51.1 dB at 75.0 MHz at ff_hot, where the other points read again give 51.2 to 52.9 dB. The row is met with the dip. A capacitor would lower it, but a slower node takes more of the converter's gain, which the function rows already miss, so none was added.
 
 What stands between the design and the stretch SNDR of 58 dB is noise, and then the loop itself. In the model at the held codes at tt, with the parameters that the `sndr` bench printed at tt in the `.ci/run` of commit 70fd485 (the same in that of cadc918) and each figure pooled over six seeds (`model` runs by hand), the noise-free loop with its quantisation and PWM aliasing gives 58.4 dB, the comparator's 0.57 mV alone takes it to 55.3 dB and the rings' FM noise alone to 52.9 dB, and both together give 52.2 dB. Halving the FM noise power gives 53.6 dB, since the comparator then weighs almost as much. The FM noise comes from the rings' bias devices (the ctrl diode of the VCO input network, the ring's pbias mirror and its diode); each halving costs roughly their current again, and the last one took the supply power from 1.42 to 1.57 mW against the limit of 1.6 mW. The stretch row would need both noises some ten times lower and a loop whose noise-free SNDR is well above 58 dB, so it needs a ring bias whose noise does not move every stage at once, a quieter comparator and a differently divided power budget.
 
@@ -172,20 +207,20 @@ The shortened benches were run once more at tt at their first-cut lengths, on th
 
 The static figure moves by 0.02% of the span, which is the scatter of a mean over ten ASDM periods, and far from the 0.5% limit. The gain moves by 0.23%.
 
-CPU time of each bench in the `.ci/run` of commit cadc918, with signoff running the benches side by side on 8 cores. The counts of runs include the model's Icarus runs.
+CPU time of each bench in the `.ci/run` of commit 911a078, with signoff running the benches side by side on 8 cores. The counts of runs include the model's Icarus runs.
 
 | Bench | Corners and samples | Runs a corner | CPU per corner or sample | CPU in all |
 |---|---|---|---|---|
-| trim | tt, ss_cold, ff_hot and 8 samples at tt | 10 to 15, samples 5 | 1.9 to 3.1 min, samples 1.2 to 1.3 min | 17.4 min |
-| convert | tt, ss_cold, ff_hot | 11 to 16 | 14.1 to 15.5 min | 43.6 min |
-| static | tt, ss_cold, ff_hot | 31 to 36 | 32.1 to 36.6 min | 102.7 min |
-| sndr | tt, ss_cold, ff_hot | 104 to 109 | 9.0 to 11.0 min | 29.6 min |
-| wakeup | tt, ss_cold, ff_hot | 8 to 13 | 7.1 to 7.9 min | 22.2 min |
-| flow | one run, 4 threads | 1 flow | 8.8 min | 8.8 min |
-| power | tt | 10 | 7.0 min | 7.0 min |
-| powerdown | ff_hot | 1 | 4.1 min | 4.1 min |
+| trim | tt, ss_cold, ff_hot and 8 samples at tt | 12 to 13, samples 4 to 5 | 1.5 to 1.6 min, samples 0.5 to 0.9 min | 10.3 min |
+| convert | tt, ss_cold, ff_hot | 11 to 12 | 9.4 to 11.2 min | 31.0 min |
+| static | tt, ss_cold, ff_hot | 31 to 32 | 25.1 to 30.1 min | 83.0 min |
+| sndr | tt, ss_cold, ff_hot | 104 to 105 | 6.4 to 8.6 min | 22.9 min |
+| wakeup | tt, ss_cold, ff_hot | 8 to 9 | 5.5 to 5.7 min | 16.9 min |
+| flow | one run, 4 threads | 1 flow | 7.7 min | 7.7 min |
+| power | tt | 10 | 5.8 min | 5.8 min |
+| powerdown | ff_hot | 1 | 4.0 min | 4.0 min |
 | logic | one run | 2 | 0.1 min | 0.1 min |
-| planted faults | sndr at three corners, powerdown at ff_hot, logic | as their benches | 11.2 to 12.5 min (sndr) | 40.8 min |
-| the core's configuration | tt, ss_cold, ff_hot | 4 to 9 | 0.9 to 2.1 min | 4.1 min |
+| planted faults | sndr at three corners, powerdown at ff_hot, logic | as their benches | 6.5 to 7.8 min (sndr) | 24.9 min |
+| the core's configuration | tt, ss_cold, ff_hot | 4 to 5 | 0.8 to 1.2 min | 2.9 min |
 
-The static bench is the largest part: nine levels of the whole converter over 220 ns at a 10 ps step, and a shorter run did not hold its figure (`doc/failures.rst`, Static figure twice as large over a shorter run). The planted fault of the model reruns `sndr` at every corner. The sign-off takes about 280 CPU-minutes, and the whole `.ci/run` took 47 minutes (2804 s) on 8 cores, over the 30 minutes on 8 cores (about 180 CPU-minutes) that CI aims at. The `.ci/run` of commit f51d1fb, which changed only documentation and comments, gave the same figures in 56 minutes and about 345 CPU-minutes: its flow started last and ran alone, and the CPU time of the same runs moves with the load they put on each other. The `.ci/run` of commit 695957e (a test input moved into its test) gave the same figures again in 60 minutes (3616 s). On a 2-core machine it would take more than the 120 minutes that CI allows.
+The static bench is the largest part: nine levels of the whole converter over 220 ns at a 10 ps step, and a shorter run did not hold its figure (`doc/failures.rst`, Static figure twice as large over a shorter run). The planted fault of the model reruns `sndr` at every corner. The trim bench's breakdown of the loop delay adds one slow ramp and one operating point at each corner, about 18 s of CPU each. The sign-off took about 210 CPU-minutes, and the whole `.ci/run` took 33 minutes (1990 s) on 8 cores, over the 30 minutes on 8 cores (about 180 CPU-minutes) that CI aims at. The `.ci/run` of commit cadc918 took 47 minutes and about 280 CPU-minutes for the same benches before the driver was resized; the CPU time of the same runs also moves with the load they put on each other, and the runs of commits f51d1fb and 695957e, with only documentation changed after cadc918, took 56 and 60 minutes. On a 2-core machine the run would take at least 105 minutes, close to the 120 minutes that CI allows.
