@@ -20,6 +20,46 @@ also measures the Schmitt's trip points with a slow ramp, the loop delay td
 (from the filter node crossing a trip point to pwmp crossing Vdd/2) and, on the
 schematic core, the headroom of each pair at the corner's operating point.
 
+With the resized driver
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``make core-sweep`` on the working tree of commit 9d0f647, with the resized
+driver and the 40 kohm filter, the core extracted. ASDM frequency in MHz at
+each hys code, at the trim points:
+
+==========  =====  =====  =====  =====  =====  =====  =====  =====  ======  ===========
+Trim point  0      1      2      3      4      5      6      7      Span    Steps (%)
+==========  =====  =====  =====  =====  =====  =====  =====  =====  ======  ===========
+tt          84.9   78.4   71.5   67.5   64.2   61.5   58.4   56.4   1.51    3.5 to 9.6
+ss          63.0   58.6   52.8   50.3   47.2   45.5   42.9   41.7   1.51    3.0 to 10.9
+ff          117.5  107.3  99.4   93.0   89.2   84.7   81.0   77.7   1.51    4.2 to 9.5
+==========  =====  =====  =====  =====  =====  =====  =====  =====  ======  ===========
+
+At one code the ff trim point runs 1.87 times as fast as the ss trim point,
+against the 1.6 that the trim needs, and the codes span only 1.51:1, so the ss
+part takes end code 0 at 63.0 MHz and the ff part code 6. The tt part now
+trims to code 1.
+
+==========  ====  ==========  =============  =============  =============  =============  ========
+Trim point  Code  Trim point  1.62 V, -40 C  1.62 V, 85 C   1.98 V, -40 C  1.98 V, 85 C   td (ns)
+==========  ====  ==========  =============  =============  =============  =============  ========
+tt          1     78.4        75.7 (-3.4)    66.4 (-15.3)   90.8 (+15.8)   77.0 (-1.7)    2.82
+ss          0     63.0        60.2 (-4.4)    53.7 (-14.7)   72.3 (+14.9)   62.8 (-0.3)    3.42
+ff          6     81.0        83.6 (+3.2)    69.0 (-14.7)   92.1 (+13.8)   75.5 (-6.8)    2.33
+==========  ====  ==========  =============  =============  =============  =============  ========
+
+The drift with codes held is as large as before, -15 to +16%: the faster
+driver shortened td by 0.4 to 0.8 ns at the trim points, but the bias still
+holds neither h/s nor td over supply and temperature. With 8 fixed-seed
+samples at each trim point (``--samples 8``, same tree), the tt samples trim
+to codes 0 and 1 at 78.5 to 82.5 MHz and move to 66.2 to 97.2 MHz when held
+(td 2.76 to 2.86 ns), the ss samples all take end code 0 at 58.2 to 67.8 MHz
+(held 50.0 to 79.4 MHz, td 3.33 to 3.51 ns), and the ff samples trim to codes
+6 and 7 at 78.3 to 81.9 MHz (held 66.6 to 93.9 MHz, td 2.29 to 2.38 ns).
+
+Before the driver was resized
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
 The runs below were made with ``signoff sim signoff/hurla.toml core_sweep
 --corner tt,ss_cold,ff_hot --samples 0``, once on the extracted core and once
 with ``--schematic``, on commit 69c7dba (the ss_cold run of the extracted
@@ -96,9 +136,29 @@ the locked ones do not visit, from ``benches/crossings.toml``: fast devices at
 the low supply and hot (ff, 1.62 V, 85 C, low R and C), and passives against
 transistors (ss devices with low R and C at 1.62 V and -40 C, ff devices with
 high R and C at 1.98 V and 85 C). The codes are trimmed at the corner's process
-at 1.8 V and 27 C and held, as in production. The runs below were made with
+at 1.8 V and 27 C and held, as in production. The first table below comes
+from ``make crossings`` on the working tree of commit 9d0f647, with the resized
+driver and the core extracted. The second is the earlier run, made with
 ``signoff sim benches/crossings.toml trim`` and ``powerdown`` at those corners
-on commit a7d7dbd, with the core extracted.
+on commit a7d7dbd.
+
+==============  ====  ==========  ========  ===================  ==============  ====  ======  ===============
+Corner          hys   ASDM (MHz)  td (ns)   Driver fall, rise    Headroom (mV)   r1    f2/f1   Power-down (uA)
+==============  ====  ==========  ========  ===================  ==============  ====  ======  ===============
+ff_lowv_hot     6     69.0        2.81      0.69, 0.69 ns        265, 717, 629   4     1.83    0.69
+ss_lowrc_cold   1     75.3        3.06      1.14, 0.94 ns        95, 237, 143    1     2.30    0.04
+ff_highrc_hot   1     81.8        2.75      0.78, 0.43 ns        443, 1051, 939  7     2.01    1.36
+==============  ====  ==========  ========  ===================  ==============  ====  ======  ===============
+
+With the faster loop the ss part with low R and C now trims to code 1 and runs
+at 75.3 MHz, inside the window. The fast part at the low supply and 85 C still
+runs low, at 69.0 MHz, because the loop slows by about 15% from 27 to 85 C at
+1.62 V with its code held. At ss_lowrc_cold the first preamplifier's tail has
+95 mV of headroom, 5 mV short of the 100 mV rule, so ss devices at 1.62 V and
+-40 C leave the least room when the resistors are low, which the locked
+ss_cold corner (high R and C) does not show. The power-down current holds at
+every crossing.
+
 
 ==============  ====  ==========  ====  ======  ===============
 Corner          hys   ASDM (MHz)  r1    f2/f1   Power-down (uA)
@@ -108,8 +168,8 @@ ss_lowrc_cold   0     60.8        0     1.94    0.02
 ff_highrc_hot   0     80.2        6     1.99    0.68
 ==============  ====  ==========  ====  ======  ===============
 
-The ASDM frequency misses 72 to 88 MHz at ff_lowv_hot and ss_lowrc_cold, for
-the reason the core sweep shows: the slow loop drifts down at low supply and
+In that earlier run the ASDM frequency missed 72 to 88 MHz at ff_lowv_hot and
+ss_lowrc_cold, for the reason the core sweep shows: the slow loop drifts down at low supply and
 high temperature, and the ss part has no faster code to take. These cases are
 kept on the pending list (asdm_frequency_range), not as rows of their own,
 because they follow from the loop delay that the locked rows already fail on.

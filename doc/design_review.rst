@@ -358,8 +358,8 @@ pending list.
        poly-referred current gives R^-1/2), for a one-code spread of at most
        1.6 and eight codes over at least 1.9:1 in steps of at most 10%.
      - ``trim`` at the three corners (it prints fc at every code it runs) and
-       the core sweep. The spread is still about 1.9 at code 0 on the design
-       deck; pending hys_trim_steps.
+       the core sweep, which gives a spread of 1.87 and a span of 1.51:1 with
+       the resized driver; pending hys_trim_steps.
    * - 25
      - The driver took 1.5 to 1.6 ns from the Schmitt's decision to pwm at
        Vdd/2 on the extracted core, half of the loop's delay, because its first
@@ -405,8 +405,8 @@ pending list.
      - Waits. The half period h/s + 2 td within +-4% at every core-sweep
        point; a self-biased bias is allowed with a start-up circuit and a row
        that shows its start-up.
-     - Core sweep; asdm_frequency at ss_cold and ff_hot; pending
-       asdm_frequency_range and bias_mix.
+     - Core sweep (-15 to +16% with the resized driver); asdm_frequency at
+       ss_cold and ff_hot; pending asdm_frequency_range and bias_mix.
    * - 30
      - A span of 2.3:1 cannot be trimmed with eight codes that all regenerate,
        so the ss part sits on end code 0 and the ff part on end code 7.

@@ -142,6 +142,15 @@ Headroom read at the wrong operating point
    with the filter node at 0.4 V and en low. Headroom is read at the core's
    balanced operating point instead, inputs at Vdd/2 and en high.
 
+Headroom of 95 mV at ss with low R and C
+   The trim bench, which now prints each pair's headroom, gave the first
+   preamplifier's tail 95 mV above its saturation voltage at the crossing of
+   ss devices with low R and C at 1.62 V and -40 C, against 100 mV by the
+   rule. The bias is a (Vdd - VGS)/R reference, so low R raises every tail's
+   current and the pair's VGS with it, which the locked ss_cold corner with
+   high R does not show (107 mV there). Not fixed yet: the bias is reworked
+   with the trim (pending bias_mix and crossing_benches).
+
 Redrawn leaves lost their net names
    xschem names a net only from a label, and port order follows the iopins.
    Internal nets now carry labels and the iopins are placed in port order, and
