@@ -223,4 +223,4 @@ CPU time of each bench in the `.ci/run` of commit 911a078, with signoff running 
 | planted faults | sndr at three corners, powerdown at ff_hot, logic | as their benches | 6.5 to 7.8 min (sndr) | 24.9 min |
 | the core's configuration | tt, ss_cold, ff_hot | 4 to 5 | 0.8 to 1.2 min | 2.9 min |
 
-The static bench is the largest part: nine levels of the whole converter over 220 ns at a 10 ps step, and a shorter run did not hold its figure (`doc/failures.rst`, Static figure twice as large over a shorter run). The planted fault of the model reruns `sndr` at every corner. The trim bench's breakdown of the loop delay adds one slow ramp and one operating point at each corner, about 18 s of CPU each. The sign-off took about 210 CPU-minutes, and the whole `.ci/run` took 33 minutes (1990 s) on 8 cores, over the 30 minutes on 8 cores (about 180 CPU-minutes) that CI aims at. The `.ci/run` of commit cadc918 took 47 minutes and about 280 CPU-minutes for the same benches before the driver was resized; the CPU time of the same runs also moves with the load they put on each other, and the runs of commits f51d1fb and 695957e, with only documentation changed after cadc918, took 56 and 60 minutes. On a 2-core machine the run would take at least 105 minutes, close to the 120 minutes that CI allows.
+The static bench is the largest part: nine levels of the whole converter over 220 ns at a 10 ps step, and a shorter run did not hold its figure (`doc/failures.rst`, Static figure twice as large over a shorter run). The planted fault of the model reruns `sndr` at every corner. The trim bench's breakdown of the loop delay adds one slow ramp and one operating point at each corner, about 18 s of CPU each. The sign-off took about 210 CPU-minutes, and the whole `.ci/run` took 33 minutes (1990 s) on 8 cores (the `.ci/run` of commit d337276, which added documentation, a design bench and a refactor of the trim bench's printing, gave the same figures in 33 minutes), over the 30 minutes on 8 cores (about 180 CPU-minutes) that CI aims at. The `.ci/run` of commit cadc918 took 47 minutes and about 280 CPU-minutes for the same benches before the driver was resized; the CPU time of the same runs also moves with the load they put on each other, and the runs of commits f51d1fb and 695957e, with only documentation changed after cadc918, took 56 and 60 minutes. On a 2-core machine the run would take at least 105 minutes, close to the 120 minutes that CI allows.
