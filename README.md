@@ -193,6 +193,8 @@ A simulated ring frequency depends on the maximum time step, so the step was cho
 
 At 20 ps the span from the ring runs reads 0.65% low while the converter's own P minus N hardly moves, so the gain against the design equation read about 0.75% high. The static figure depends on the step too: on the resized ASDM with the first-cut VCO (commit 1b265b4, schematic core, `signoff sim ... static --corner tt --schematic`), it was 0.078% at 20 ps and 0.038% at 10 ps. Every run whose ring frequencies are compared therefore steps at 10 ps. The ASDM alone is within 0.01% at 20 ps, so its trim runs step at 20 ps, and so do the wake-up and power benches, whose figures compare a ring only with its own final value or hardly depend on its frequency.
 
+The trim bench's breakdown of the loop delay steps at 20 ps, as the ASDM runs do. Its closed loop and slow ramp at tt with the held code, repeated by hand at 5 ps with signoff's ngspice settings on the header and netlist of the `.ci/run` of commit d337276, gave td = 2.8192 ns against 2.8195 ns at 20 ps, the driver's share 0.7585 against 0.7587 ns (0.9001 and 0.6168 ns on its two edges against 0.9002 and 0.6171 ns), the other shares to within 0.1 ps, and fc 78.420 against 78.411 MHz.
+
 ### Benches
 
 Each bench trims its part first, by searching the two codes in three to five runs each, where the first cut swept all seventeen. On the first cut at tt the search and the sweep picked the same codes (hys 4 at 78.68 MHz, r1 4 at f2/f1 1.996). A mismatch sample of the trim row runs the ASDM alone, because that row needs only the ASDM frequency. The ring runs simulate ring P alone, since both VCOs are the same circuit on the same pwm, and the run lengths follow measured settling: a ring settles to 0.01% within 25 ns at f1 and 15 ns at f2 at tt, and the converter's ring means settle within about 60 ns of the enable.
