@@ -4,8 +4,6 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from hurla import converter, spice  # noqa: E402
@@ -30,10 +28,7 @@ def main():
         converter.asdm_frequency(data, corner.vdd, SETTLE)
         for node in converter.RINGS:
             converter.ring_frequency(data, node, corner.vdd, SETTLE)
-        time = data["time"]
-        keep = time >= SETTLE
-        # supply current flows out of the source's positive node, so it reads negative
-        current = -np.trapezoid(data["i(vsupply)"][keep], time[keep]) / (time[keep][-1] - time[keep][0])
+        current = converter.supply_current(data, "i(vsupply)", SETTLE)
         powers.append(current * corner.vdd)
         converter.note(f"{name}: {current * 1e6:.1f} uA")
     converter.figure("power_mw", max(powers) * 1e3)

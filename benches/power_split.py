@@ -4,8 +4,6 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from hurla import converter, spice  # noqa: E402
@@ -30,11 +28,9 @@ def main():
     for node in converter.RINGS:
         converter.ring_frequency(data, node, corner.vdd, SETTLE)
 
-    time = data["time"]
-    keep = time >= SETTLE
     total = 0.0
     for block, source in SUPPLIES.items():
-        current = -np.trapezoid(data[f"i({source})"][keep], time[keep]) / (time[keep][-1] - time[keep][0])
+        current = converter.supply_current(data, f"i({source})", SETTLE)
         converter.figure(f"{block}_uw", current * corner.vdd * 1e6)
         total += current * corner.vdd
     converter.figure("hys_code", codes.hys)

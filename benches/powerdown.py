@@ -4,8 +4,6 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from hurla import converter, spice  # noqa: E402
@@ -36,8 +34,7 @@ def main():
     for node in converter.RINGS:
         converter.ring_frequency({"time": time[running], f"v({node})": data[f"v({node})"][running]},
                                  node, corner.vdd, 50e-9)
-    keep = time >= END - WINDOW
-    idle_stopped = -np.trapezoid(data["i(vsupply)"][keep], time[keep]) / (time[keep][-1] - time[keep][0])
+    idle_stopped = converter.supply_current(data, "i(vsupply)", END - WINDOW)
 
     converter.note(f"idle from the operating point {idle_operating * 1e6:.3f} uA, "
                    f"after a stop {idle_stopped * 1e6:.3f} uA")

@@ -5,6 +5,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from . import measure, spice, trim
 
 TESTBENCHES = spice.ROOT / "benches" / "tb"
@@ -136,6 +138,16 @@ def ring_frequency(data, node, vdd, t_start):
     if not RING_BAND[0] < frequency < RING_BAND[1]:
         raise DeadCircuit(f"ring {node} at {frequency / 1e6:.1f} MHz, outside its band")
     return frequency
+
+
+def supply_current(data, vector, start):
+    """Mean current that a supply source delivers from start to the end of the run; the source's
+    current flows out of its positive node, so ngspice reads it negative."""
+    time = data["time"]
+    keep = time >= start
+    if np.count_nonzero(keep) < 2:
+        raise measure.MeasurementError(f"no samples of {vector} after {start * 1e9:g} ns")
+    return -np.trapezoid(data[vector][keep], time[keep]) / (time[keep][-1] - time[keep][0])
 
 
 # ASDM and ring runs

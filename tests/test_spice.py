@@ -1,6 +1,7 @@
+import numpy as np
 import pytest
 
-from hurla import converter, spice
+from hurla import converter, measure, spice
 
 HEADER = "* tt\n.option seed=1\n.temp 27\n.param vdd=1.8\n"
 
@@ -91,3 +92,20 @@ def test_count_gain_matches_hand_value():
 def test_cosimulation_without_its_design_fails():
     log = "Instance: areadout   Message: Warning: mismatched XSPICE/co-simulator input counts: 33/0.\n"
     assert spice.FATAL.search(log) is not None
+
+
+def test_supply_current_is_the_mean_delivered_current_after_start():
+    time = np.linspace(0, 100e-9, 1001)
+    # the source delivers 10 uA before 50 ns and 30 uA after, so it reads -10 and -30 uA
+    current = np.where(time < 50e-9, -10e-6, -30e-6)
+    data = {"time": time, "i(vsupply)": current}
+    assert converter.supply_current(data, "i(vsupply)", 60e-9) == pytest.approx(30e-6)
+    assert converter.supply_current(data, "i(vsupply)", 0.0) == pytest.approx(20e-6, rel=0.01)
+
+
+def test_supply_current_needs_samples_and_its_vector():
+    data = {"time": np.linspace(0, 10e-9, 11), "i(vsupply)": np.zeros(11)}
+    with pytest.raises(measure.MeasurementError):
+        converter.supply_current(data, "i(vsupply)", 20e-9)
+    with pytest.raises(KeyError):
+        converter.supply_current(data, "i(vbias)", 0.0)
