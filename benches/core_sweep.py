@@ -15,6 +15,7 @@ SETTLE = 25e-9
 STOP = 160e-9
 HELD_POINTS = [(1.62, -40.0), (1.62, 85.0), (1.98, -40.0), (1.98, 85.0)]
 WORKERS = 3
+SCHMITT_OUTPUTS = ["v(xasdm.xcore.sp)", "v(xasdm.xcore.sn)"]
 
 # operating point probes for headroom: each pair's source node and its tail device
 STAGES = {
@@ -28,7 +29,7 @@ NFET = {"xm1": "sky130_fd_pr__nfet_01v8_lvt", "xmt1": "sky130_fd_pr__nfet_01v8"}
 def loop_run(header, netlist, folder, hys):
     """Closed loop at zero input: pwmp and the differential filter node."""
     return converter.simulate(f"core sweep loop at hys {hys}", header, netlist, converter.circuit("asdm", hys=hys),
-                              ["v(pwmp)", "v(xasdm.xp)", "v(xasdm.xn)"], STOP, folder,
+                              ["v(pwmp)", "v(xasdm.xp)", "v(xasdm.xn)", *SCHMITT_OUTPUTS], STOP, folder,
                               step=converter.COARSE_STEP)
 
 
@@ -60,6 +61,15 @@ def frequency(data, vdd):
     if not converter.ASDM_BAND[0] < value < converter.ASDM_BAND[1]:
         raise converter.DeadCircuit(f"ASDM at {value / 1e6:.1f} MHz, outside its band")
     return value
+
+
+def schmitt_edge(data):
+    """Time sp - sn takes across 80% of its swing: a fraction of a nanosecond where the Schmitt
+    regenerates, several where it follows its input."""
+    time = data["time"]
+    keep = time >= SETTLE
+    difference = data[SCHMITT_OUTPUTS[0]][keep] - data[SCHMITT_OUTPUTS[1]][keep]
+    return measure.transition_time(time[keep], difference)
 
 
 def main():
@@ -96,7 +106,8 @@ def main():
         schematic = "extracted by Magic" not in Path(corner.netlist).read_text(errors="replace")
         if schematic:
             operating = pool.submit(op_run, corner.header.read_text(), corner.netlist, root / "op", code)
-        held = {point: frequency(run.result(), point[0]) for point, run in runs.items()}
+        held_runs = {point: run.result() for point, run in runs.items()}
+        held = {point: frequency(data, point[0]) for point, data in held_runs.items()}
         trips = characterise.trip_points(ramp.result(), vdd)
         if schematic:
             operating.result()
@@ -110,8 +121,11 @@ def main():
         name = f"fc_{supply:g}v_{temp:g}c".replace(".", "p").replace("-", "m")
         converter.figure(f"{name}_mhz", value / 1e6)
         converter.figure(f"{name}_drift_pct", 100 * (value / live[code] - 1))
+        converter.figure(f"{name}_schmitt_edge_ns", 1e9 * schmitt_edge(held_runs[(supply, temp)]))
     for each, value in fc.items():
         converter.figure(f"fc_code{each}_mhz", 0 if value is None else value / 1e6)
+        if value is not None:
+            converter.figure(f"schmitt_edge_code{each}_ns", 1e9 * schmitt_edge(loops[each]))
     if len(live) == len(fc):
         values = [fc[c] for c in trim.CODES]
         steps = [100 * (values[k] / values[k + 1] - 1) for k in range(len(values) - 1)]

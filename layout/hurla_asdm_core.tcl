@@ -10,11 +10,11 @@ set pre_cross_w 1;   set pre_cross_l 0.35; set pre_cross_fpu 1
 # Schmitt trigger, hysteresis branches listed from code bit 0 to bit 2
 set sch_in_w 4;      set sch_in_l 0.15;    set sch_in_fpu 1
 set sch_tail_w 12;   set sch_tail_l 0.5;   set sch_tail_m 3;   set sch_tail_fpu 3
-set sch_deg_l 13.9
+set sch_deg_l 1.5
 set sch_diode_w 3;   set sch_diode_l 0.15; set sch_diode_fpu 1
-set sch_cross_w 4.2; set sch_cross_l 0.15; set sch_cross_fpu 1
-set sch_switch_w {2 4 8}
-set sch_branch_w {0.42 0.9 2.1}
+set sch_cross_w 3;   set sch_cross_l 0.15; set sch_cross_fpu 1
+set sch_switch_w {3 6 12}
+set sch_branch_w {1.1 2.2 4.4}
 set sch_code_n_w 0.42
 set sch_code_p_w 0.84
 set sch_enable_w 0.42

@@ -206,9 +206,9 @@ C {devices/lab_pin.sym} 1380 -200 0 0 {name=l43 sig_type=std_logic lab=vss}
 T {R2 sets f1; the network is four times as wide as the first cut's, so its current and the diode's are too} 1440 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 -100 0 0 {name=R21 W=2.85 L=82.61 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1380 -100 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=MD W=20.56 L=4.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=MD W=17.8 L=4.05 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 800 0 1 {name=l45 sig_type=std_logic lab=vss}
-T {standard-Vt diode, 96 um2, W/L 4.4: about 49 uA at f1, four times the first cut's, because its noise current over its own current sets two thirds of the rings' FM noise; ctrl stays near 0.84 to 1.01 V} 1660 780 0 0 0.2 0.2 {}
+T {standard-Vt diode, W/L 4.4: about 49 uA at f1, four times the first cut's, because its noise current over its own current sets two thirds of the rings' FM noise; ctrl stays near 0.84 to 1.01 V. Its 72 um2 set the ctrl time constant, so the area trades flicker noise against the gain lost on ctrl at 80 MHz} 1660 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1860 800 0 0 {name=MOFF W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1840 800 0 0 {name=l46 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 1880 800 0 1 {name=l47 sig_type=std_logic lab=vss}

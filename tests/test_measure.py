@@ -106,6 +106,44 @@ def test_duty_cycle_dead_trace():
         measure.duty_cycle(t, np.zeros_like(t), 0.9)
 
 
+def trapezoid(rise, fall, period=12e-9, cycles=6, step=1e-12):
+    """Wave between -0.4 and 0.4 V with linear edges of the given lengths."""
+    t = np.arange(0, cycles * period, step)
+    corners = []
+    for k in range(cycles):
+        start = k * period + 1e-9
+        corners += [(start, -0.4), (start + rise, 0.4), (start + period / 2, 0.4), (start + period / 2 + fall, -0.4)]
+    return t, np.interp(t, *zip(*corners))
+
+
+def test_transition_time_of_known_edges():
+    # 80% of a linear edge takes 80% of its length; rise and fall are averaged
+    t, v = trapezoid(0.5e-9, 2.5e-9)
+    assert measure.transition_time(t, v) == pytest.approx(0.8 * 1.5e-9, rel=1e-3)
+    t, v = trapezoid(2.5e-9, 0.5e-9)
+    assert measure.transition_time(t, v, share=0.5) == pytest.approx(0.5 * 1.5e-9, rel=1e-3)
+
+
+def test_transition_time_times_from_the_last_start():
+    # a dip back below the start level restarts the edge
+    t, v = trapezoid(1e-9, 1e-9, cycles=4)
+    wavering = v.copy()
+    wavering[(t > 1.1e-9) & (t < 1.2e-9)] = -0.4
+    single = measure.transition_time(t, v)
+    assert measure.transition_time(t, wavering) < single
+
+
+def test_transition_time_flat_and_bad_share():
+    t = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(MeasurementError):
+        measure.transition_time(t, np.zeros_like(t))
+    t, v = trapezoid(1e-9, 1e-9)
+    with pytest.raises(ValueError):
+        measure.transition_time(t, v, share=1.2)
+    with pytest.raises(MeasurementError):
+        measure.transition_time(t[:2000], v[:2000])
+
+
 def test_mean_frequency_counts_part_cycles():
     # 200 MHz up to the rising crossing at 10 ns, then 400 MHz
     t = np.linspace(0, 40e-9, 40001)
