@@ -63,13 +63,13 @@ def frequency(data, vdd):
     return value
 
 
-def schmitt_edge(data):
-    """Time sp - sn takes across 80% of its swing: a fraction of a nanosecond where the Schmitt
-    regenerates, several where it follows its input."""
+def schmitt_slope(data):
+    """Slope of sp - sn where it crosses zero, in V/ns: several where the Schmitt regenerates,
+    a few tenths where it only follows its input."""
     time = data["time"]
     keep = time >= SETTLE
     difference = data[SCHMITT_OUTPUTS[0]][keep] - data[SCHMITT_OUTPUTS[1]][keep]
-    return measure.transition_time(time[keep], difference)
+    return 1e-9 * measure.crossing_slope(time[keep], difference)
 
 
 def main():
@@ -121,11 +121,11 @@ def main():
         name = f"fc_{supply:g}v_{temp:g}c".replace(".", "p").replace("-", "m")
         converter.figure(f"{name}_mhz", value / 1e6)
         converter.figure(f"{name}_drift_pct", 100 * (value / live[code] - 1))
-        converter.figure(f"{name}_schmitt_edge_ns", 1e9 * schmitt_edge(held_runs[(supply, temp)]))
+        converter.figure(f"{name}_schmitt_slope_v_per_ns", schmitt_slope(held_runs[(supply, temp)]))
     for each, value in fc.items():
         converter.figure(f"fc_code{each}_mhz", 0 if value is None else value / 1e6)
         if value is not None:
-            converter.figure(f"schmitt_edge_code{each}_ns", 1e9 * schmitt_edge(loops[each]))
+            converter.figure(f"schmitt_slope_code{each}_v_per_ns", schmitt_slope(loops[each]))
     if len(live) == len(fc):
         values = [fc[c] for c in trim.CODES]
         steps = [100 * (values[k] / values[k + 1] - 1) for k in range(len(values) - 1)]

@@ -151,6 +151,96 @@ Headroom of 95 mV at ss with low R and C
    high R does not show (107 mV there). Not fixed yet: the bias is reworked
    with the trim (pending bias_mix and crossing_benches).
 
+Hysteresis that falls as R rises
+   The one-code spread (fc at the ff trim point over fc at the ss trim point,
+   same code) must be at most 1.6 for eight codes in 10% steps to cover the
+   process. Four attempts were run on a design deck, the schematic core with
+   the drawn core's wiring added net by net (as in the ``core_wired`` bench),
+   at the three trim points; none is kept:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - One-code spread
+        - What went wrong
+      * - No degeneration, 2 um pair, so the trip is set by the pair's
+          square-law overdrive at a poly-referred current
+        - 1.77 to 1.88
+        - the trip follows R, but the delays do not
+      * - Schmitt loads at L = 0.25 to 0.5 um
+        - 1.6 to 2.1
+        - trip at ss over trip at ff at equal current fell from 1.76 to 1.15
+          to 1.3, but the loads' gate area slowed the Schmitt to 1.8 ns at the
+          ss trim point and code 7 latched there
+      * - Preamplifier gain of 1.75 (cross-coupled weight 3 of 8) with a 1 um
+          Schmitt pair
+        - 1.38 to 1.55
+        - the filter-referred hysteresis shrank so far that the eight codes
+          spanned only 1.2:1
+      * - The same tail current at every process (ideal source)
+        - 1.57 at code 0, 1.84 at code 7
+        - the trip still spreads with the PMOS loads
+
+   The cause is the loop delay. At 80 MHz 2 td is about 70% of the half
+   period, td alone spreads 1.35 to 1.45 between the ss and ff trim points,
+   and with short PMOS loads the Schmitt's trip is 1.76 times larger at ss
+   than at ff at equal current, so it adds to the filter's 1.67 instead of
+   taking from it. The spread falls to 1.6 only with td near its 1 ns budget.
+   The design keeps the short loads, a 1.5 um degeneration resistor and a
+   wider code span, and takes end codes at the ss and ff trim points
+   (pending hys_trim_steps).
+
+Half period with codes held
+   With ideal tail current sources the ASDM frequency moves only 0.18% for 1%
+   of tail current at tt (78.0, 82.1 and 84.4 MHz at 0.8, 1 and 1.25 times
+   18.3 uA, design deck), because the hysteresis grows as fast as the
+   preamplifiers and the Schmitt speed up. With the current held constant the
+   held code still drifts by -16 to +19% over 1.62 and 1.98 V and -40 and
+   85 C. No bias current can hold h/s + 2 td while td is 2 ns and most of it
+   is in the driver and the Schmitt's slow edge (pending bias_mix and
+   asdm_frequency_range).
+
+Preamplifier loads of standard PMOS
+   Standard-Vt loads at L = 0.15 um with the lvt loads' W/L cut the two
+   preamplifiers' lag by 0.1 ns at tt, but the ss part at 1.62 V and -40 C
+   stopped oscillating: each output sits one standard PMOS VSG below vdd, and
+   the next pair and its tail no longer fit. The lvt loads stay.
+
+Code 0 at the Schmitt's fold
+   Even the ss trim point's fastest code ran at 80.0 MHz on the drawn core
+   with the cross-coupled weight of code 0 at 3.3 um over a 3 um diode, and
+   its held code ran at 70.2 MHz at ss_cold (1.62 V, -40 C). Code 0 now has
+   B = A, so the Schmitt sits at its fold on that code and the loop runs on
+   its delay alone: the ss trim point reaches 86.6 MHz and ss_cold 74.0 MHz
+   (trim bench, working tree before commit 1e816e4). Code 0 does not
+   regenerate, which the core sweep prints as the Schmitt's output edge time
+   (pending hys_trim_steps).
+
+Wired deck read up to 13% fast at the fast codes
+   The schematic core with the drawn core's wiring lumped to ground read 92.2
+   MHz at code 0 at the ss trim point where the drawn core gives 80.0 MHz; the
+   ratio runs from 0.87 at code 0 to 1.0 at code 7, because the extraction
+   also couples the two sides of each differential node. The sizes were
+   chosen instead on the drawn core itself: the Magic script run with changed
+   parameters and extracted with the commands signoff uses, with the
+   schematic bias, filter and VCO input networks around it.
+
+Converter gain of -5 to -7%
+   Two terms took it. The loop delay lowers the duty-cycle slope roughly as
+   td/tau, and the ring's control node loses gain at every PWM edge, more at
+   a higher fc. A 2.9 pF filter capacitor (tau 58 ns, under the 60 ns the
+   channel edge allows) took the duty slope on the design deck from -3.9% to
+   -2.5% at tt. The control diode went from 96 to 72 um2 at the same W/L, so
+   its node is faster: with a fixed-duty PWM of 80 MHz averaged over 48
+   periods the ring's share fell from -2.37% to -1.34% at ff_hot, and at tt
+   it is -0.9% at 76 MHz against -1.95% at 80 MHz before. The SNDR bench gave
+   50.8 dB at tt with the smaller diode. With
+   the 96 um2 diode the convert bench read -5.04% at ff_hot, and -3.75% with
+   the 72 um2 one (``signoff sim``, working tree before commit 1e816e4). Half
+   the area would take the ring's share to -0.5% but would double the
+   diode's flicker noise, which sets two thirds of the rings' FM noise.
+
 Redrawn leaves lost their net names
    xschem names a net only from a label, and port order follows the iopins.
    Internal nets now carry labels and the iopins are placed in port order, and

@@ -159,30 +159,15 @@ def duty_cycle(t, v, level, min_cycles=1):
     return float(np.sum(high) / (rises[-1] - rises[0]))
 
 
-def transition_time(t, v, share=0.8, min_edges=2):
-    """Mean time v takes across the middle share of its swing, over its rising and falling edges.
-
-    The swing runs from the lowest to the highest value of the trace, so the trace should hold
-    whole cycles. An edge counts from its last crossing of the near level to its crossing of the
-    far level, so a wave that wavers inside the band is timed from where it finally leaves.
-    """
+def crossing_slope(t, v, level=0.0, min_crossings=2):
+    """Mean magnitude of the slope of v where it crosses level, both ways, from the two samples
+    around each crossing."""
     t, v = _trace(t, v)
-    if not 0 < share < 1:
-        raise ValueError(f"share must lie between 0 and 1, not {share}")
-    low, high = float(np.min(v)), float(np.max(v))
-    if not high > low:
-        raise MeasurementError("a flat trace has no edges")
-    middle, half = (high + low) / 2, share * (high - low) / 2
-    times = []
-    for edge, start, end in (("rise", middle - half, middle + half), ("fall", middle + half, middle - half)):
-        starts = crossings(t, v, start, edge)
-        for finish in crossings(t, v, end, edge):
-            earlier = starts[starts < finish]
-            if len(earlier):
-                times.append(finish - earlier[-1])
-    if len(times) < min_edges:
-        raise MeasurementError(f"{len(times)} edges across the swing, at least {min_edges} needed")
-    return float(np.mean(times))
+    before, after = v[:-1], v[1:]
+    index = np.nonzero(((before < level) & (after >= level)) | ((before > level) & (after <= level)))[0]
+    if len(index) < min_crossings:
+        raise MeasurementError(f"{len(index)} crossings of {level}, at least {min_crossings} needed")
+    return float(np.mean(np.abs(after[index] - before[index]) / (t[index + 1] - t[index])))
 
 
 def mean_frequency(t, v, level, t_start, t_stop):

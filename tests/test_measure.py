@@ -116,32 +116,20 @@ def trapezoid(rise, fall, period=12e-9, cycles=6, step=1e-12):
     return t, np.interp(t, *zip(*corners))
 
 
-def test_transition_time_of_known_edges():
-    # 80% of a linear edge takes 80% of its length; rise and fall are averaged
-    t, v = trapezoid(0.5e-9, 2.5e-9)
-    assert measure.transition_time(t, v) == pytest.approx(0.8 * 1.5e-9, rel=1e-3)
-    t, v = trapezoid(2.5e-9, 0.5e-9)
-    assert measure.transition_time(t, v, share=0.5) == pytest.approx(0.5 * 1.5e-9, rel=1e-3)
+def test_crossing_slope_of_known_edges():
+    # 0.8 V in 0.5 ns up and in 2 ns down: 1.6 and 0.4 V/ns, averaged
+    t, v = trapezoid(0.5e-9, 2e-9)
+    assert measure.crossing_slope(t, v) == pytest.approx(1.0e9, rel=1e-3)
+    t, v = trapezoid(2e-9, 2e-9)
+    assert measure.crossing_slope(t, v, level=0.2) == pytest.approx(0.4e9, rel=1e-3)
 
 
-def test_transition_time_times_from_the_last_start():
-    # a dip back below the start level restarts the edge
-    t, v = trapezoid(1e-9, 1e-9, cycles=4)
-    wavering = v.copy()
-    wavering[(t > 1.1e-9) & (t < 1.2e-9)] = -0.4
-    single = measure.transition_time(t, v)
-    assert measure.transition_time(t, wavering) < single
-
-
-def test_transition_time_flat_and_bad_share():
+def test_crossing_slope_needs_crossings():
     t = np.linspace(0, 100e-9, 1001)
     with pytest.raises(MeasurementError):
-        measure.transition_time(t, np.zeros_like(t))
-    t, v = trapezoid(1e-9, 1e-9)
-    with pytest.raises(ValueError):
-        measure.transition_time(t, v, share=1.2)
+        measure.crossing_slope(t, np.zeros_like(t) + 0.1)
     with pytest.raises(MeasurementError):
-        measure.transition_time(t[:2000], v[:2000])
+        measure.crossing_slope(t, np.linspace(-1, 1, 1001))
 
 
 def test_mean_frequency_counts_part_cycles():
