@@ -28,9 +28,11 @@ def main():
     operating = converter.read(folder / "operating.txt")
     idle_operating = -float(operating["i(vsupply)"][0])
 
-    converter.asdm_frequency(data, corner.vdd, 50e-9)
+    # the loop is checked only while en is high: after the stop pwm floats towards Vdd/2 and
+    # can cross it once, long after its last period
     time = data["time"]
     running = (time > 50e-9) & (time < STOP_AT)
+    converter.asdm_frequency({"time": time[running], "v(pwmp)": data["v(pwmp)"][running]}, corner.vdd, 50e-9)
     for node in converter.RINGS:
         converter.ring_frequency({"time": time[running], f"v({node})": data[f"v({node})"][running]},
                                  node, corner.vdd, 50e-9)

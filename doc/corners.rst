@@ -20,6 +20,74 @@ also measures the Schmitt's trip points with a slow ramp, the loop delay td
 (from the filter node crossing a trip point to pwmp crossing Vdd/2) and, on the
 schematic core, the headroom of each pair at the corner's operating point.
 
+With the trim rework
+~~~~~~~~~~~~~~~~~~~~
+
+``make core-sweep`` on the working tree of commit 1e816e4, with the Schmitt's
+short degeneration and wider code span, the 2.9 pF filter capacitors and the
+core extracted. ASDM frequency in MHz at each hys code, at the trim points:
+
+==========  =====  =====  =====  =====  =====  =====  =====  =====  ======  ===========
+Trim point  0      1      2      3      4      5      6      7      Span    Steps (%)
+==========  =====  =====  =====  =====  =====  =====  =====  =====  ======  ===========
+tt          113.5  93.3   84.5   75.5   71.3   66.3   63.8   60.4   1.88    4.0 to 21.6
+ss          86.7   69.7   62.4   55.6   52.3   48.5   46.6   44.1   1.97    4.2 to 24.4
+ff          152.1  129.9  118.0  106.3  100.2  93.2   89.6   85.1   1.79    4.0 to 17.0
+==========  =====  =====  =====  =====  =====  =====  =====  =====  ======  ===========
+
+At one code the ff trim point runs 1.75 (code 0) to 1.93 (code 7) times as
+fast as the ss trim point, against the 1.6 the trim needs. The codes now span
+1.8 to 2.0:1, enough to reach 80 MHz from both ends, so the ss part takes end
+code 0 at 86.7 MHz, the tt part code 3 at 75.5 MHz and the ff part end code 7
+at 85.1 MHz. The first step is the largest, because code 0 has equal diode and
+cross-coupled weights: the Schmitt sits at its fold there, and the loop runs
+on its delay alone.
+
+Slope of sp - sn where it crosses zero (``schmitt_slope_code*_v_per_ns``), in
+V/ns, from a second run of the same sweep with the bench of commit c36f8c2:
+
+==========  ====  ====  ====  ====  ====  ====  ====  ====
+Trim point  0     1     2     3     4     5     6     7
+==========  ====  ====  ====  ====  ====  ====  ====  ====
+tt          0.18  0.28  0.34  0.40  0.44  0.48  0.51  0.54
+ss          0.16  0.26  0.31  0.37  0.40  0.43  0.45  0.48
+ff          0.19  0.29  0.35  0.43  0.47  0.52  0.55  0.59
+==========  ====  ====  ====  ====  ====  ====  ====  ====
+
+Code 0 crosses at the pace of its input, because the Schmitt has no loop gain
+to spare there. The other codes regenerate (their trip points are apart), but
+the fastest crosses at 0.59 V/ns, slow against the 0.3 ns that the driver's
+budget leaves. At the held points the slope stays 0.34 to 0.44 V/ns on the tt
+part's code 3 and 0.49 to 0.66 V/ns on the ff part's code 7, while the ss
+part's code 0 stays at 0.14 to 0.17 V/ns; no held code latched. A 20 ps step is converged for this figure: on code 3
+at tt the loop gave 75.493 MHz and 0.4027 V/ns at 20 ps, and 75.503 MHz and
+0.4022 V/ns at 5 ps (the sweep's run deck, stepped by hand).
+
+==========  ====  ==========  =============  =============  =============  =============  ========
+Trim point  Code  Trim point  1.62 V, -40 C  1.62 V, 85 C   1.98 V, -40 C  1.98 V, 85 C   td (ns)
+==========  ====  ==========  =============  =============  =============  =============  ========
+tt          3     75.5        73.2 (-3.1)    62.2 (-17.6)   90.1 (+19.3)   74.4 (-1.4)    2.55
+ss          0     86.7        74.1 (-14.5)   71.4 (-17.6)   105.4 (+21.6)  94.9 (+9.5)    2.57
+ff          7     85.1        85.8 (+0.9)    69.5 (-18.3)   101.0 (+18.7)  80.4 (-5.5)    2.09
+==========  ====  ==========  =============  =============  =============  =============  ========
+
+The half period moves by the inverse of these shares, so it holds within +-4%
+only at 1.62 V and -40 C at tt and ff and at 1.98 V and 85 C at tt. The locked
+corners sit where supply and temperature pull against each other, and there
+the held codes give 74.1 MHz at ss_cold and 80.4 MHz at ff_hot. At 1.62 V and
+85 C every trim point runs 18% slow, and at 1.98 V and -40 C about 20% fast.
+The ss part drifts further down at ss_cold than the others do at their own
+low-supply points, because it runs on code 0, where the period is all delay.
+
+With 8 fixed-seed samples at each trim point (``--samples 8``, same tree),
+the tt samples trim to codes 2 and 3 at 76.5 to 81.9 MHz and move to 62.9 to
+97.7 MHz when held. The ss samples take codes 0 and 1 at 71.4 to 88.2 MHz, and
+at 1.62 V and -40 C they run at 64.5 to 74.3 MHz, so most of them would miss
+72 MHz at ss_cold: code 0's spread over the samples (80.0 to 92.6 MHz) and
+the 20% step to code 1 leave the trim a residual of up to 11%. The ff samples
+all take end code 7 at 82.3 to 86.9 MHz and run at 77.9 to 81.9 MHz at 1.98 V
+and 85 C.
+
 With the resized driver
 ~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -137,10 +205,29 @@ the low supply and hot (ff, 1.62 V, 85 C, low R and C), and passives against
 transistors (ss devices with low R and C at 1.62 V and -40 C, ff devices with
 high R and C at 1.98 V and 85 C). The codes are trimmed at the corner's process
 at 1.8 V and 27 C and held, as in production. The first table below comes
-from ``make crossings`` on the working tree of commit 9d0f647, with the resized
-driver and the core extracted. The second is the earlier run, made with
-``signoff sim benches/crossings.toml trim`` and ``powerdown`` at those corners
-on commit a7d7dbd.
+from ``make crossings`` on the working tree of commit 1e816e4, after the trim
+rework, with the core extracted. Its power-down runs at ss_lowrc_cold and
+ff_highrc_hot were made again with ``signoff sim benches/crossings.toml
+powerdown`` once the bench checked the loop only while en is high (the first
+run at ss_lowrc_cold read a late crossing of the floating pwmp as a 15 MHz
+loop). The second table is the run on the working tree of commit 9d0f647,
+with the resized driver, and the third the earlier run on commit a7d7dbd.
+
+==============  ====  ==========  ========  ===================  ==============  ====  ======  ===============
+Corner          hys   ASDM (MHz)  td (ns)   Driver fall, rise    Headroom (mV)   r1    f2/f1   Power-down (uA)
+==============  ====  ==========  ========  ===================  ==============  ====  ======  ===============
+ff_lowv_hot     7     69.5        2.55      0.69, 0.73 ns        265, 717, 618   3     1.88    0.69
+ss_lowrc_cold   3     73.1        2.81      1.12, 0.98 ns        95, 237, 148    1     2.27    0.04
+ff_highrc_hot   3     77.6        2.51      0.70, 0.46 ns        443, 1051, 940  7     2.00    1.36
+==============  ====  ==========  ========  ===================  ==============  ====  ======  ===============
+
+After the rework the ss part with low R and C trims to code 3 and runs at
+73.1 MHz, and the ff part with high R and C at 77.6 MHz. The fast part at the
+low supply and 85 C still misses, at 69.5 MHz on end code 7, because every
+trim point slows by 18% at 1.62 V and 85 C with its code held (core sweep).
+The first preamplifier's tail at ss_lowrc_cold keeps 95 mV of headroom, 5 mV
+short of the rule, and the power-down current holds at every crossing.
+
 
 ==============  ====  ==========  ========  ===================  ==============  ====  ======  ===============
 Corner          hys   ASDM (MHz)  td (ns)   Driver fall, rise    Headroom (mV)   r1    f2/f1   Power-down (uA)
