@@ -135,7 +135,9 @@ Codes
      - Effect
    * - hys[2:0]
      - Extra cross-coupled devices in the Schmitt trigger; a higher code gives
-       more hysteresis and a lower ASDM frequency
+       more hysteresis and a lower ASDM frequency. Code 0 has equal diode and
+       cross-coupled weights, so the loop runs on its delay alone there; it is
+       the code a slow part takes
    * - r1[2:0]
      - Segments of R1 in the VCO input networks, 2.2 to 4.4% of f2 a step
        at tt (vco_block bench at tt, by hand, on commit 70fd485); a higher
@@ -204,7 +206,7 @@ of measured frequencies.
 Layout
 ------
 
-The ASDM core is drawn (``layout/hurla_asdm_core.tcl``, 90.6 x 40.3 um).
+The ASDM core is drawn (``layout/hurla_asdm_core.tcl``, 88.0 x 45.3 um).
 The readout's counters and sampling flops must be placed beside the rings.
 Stage 0 of each ring is a clock for its two counters and must be routed as
 one, and the 14 other phases go only to sampling flops, with routes of about

@@ -464,8 +464,9 @@ After the trim rework
 The Schmitt got a short degeneration resistor and a wider code span, the
 filter a 2.9 pF capacitor on each side (tau about 58 ns at tt) and the ring's
 control diode three quarters of its area. Each case of the fourth reading is
-now covered by these runs and rows; CIRUN below is the ``.ci/run`` of commit
-CIHASH, and the core sweep and crossing runs are those of ``doc/corners.rst``.
+now covered by these runs and rows. "The CI run" below is the ``.ci/run`` of
+commit 0c5cbb4, and the core sweep and crossing runs are those of
+``doc/corners.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -482,7 +483,7 @@ CIHASH, and the core sweep and crossing runs are those of ``doc/corners.rst``.
        ``doc/failures.rst``.
    * - 25
      - ``trim`` prints td and each stage's share at every corner
-       (``delay_driver_fall_ns``, ``delay_driver_rise_ns``) in CIRUN; pending
+       (``delay_driver_fall_ns``, ``delay_driver_rise_ns``) in the CI run; pending
        asdm_loop_delay
      - Open: the driver takes 0.83 and 0.67 ns at tt and 1.76 and 1.11 ns at
        ss_cold.
@@ -492,15 +493,15 @@ CIHASH, and the core sweep and crossing runs are those of ``doc/corners.rst``.
      - Open by choice: code 0 sits at the Schmitt's fold so that the ss trim
        point reaches 80 MHz.
    * - 27
-     - asdm_frequency and asdm_frequency_core on the extracted core in CIRUN
+     - asdm_frequency and asdm_frequency_core on the extracted core in the CI run
      - The sizes were chosen on the drawn core itself, extracted with changed
        parameters, because the wired schematic read up to 13% fast.
    * - 28
-     - supply_power in CIRUN; the ``power_split`` bench in the README
+     - supply_power in the CI run; the ``power_split`` bench in the README
      - Met.
    * - 29
      - The core sweep's held points; asdm_frequency at ss_cold and ff_hot in
-       CIRUN; pending asdm_frequency_range and bias_mix
+       the CI run; pending asdm_frequency_range and bias_mix
      - The locked corners are met (74.0 and 80.4 MHz); the held code drifts
        by -18 to +22% over the whole range.
    * - 30
@@ -508,7 +509,7 @@ CIHASH, and the core sweep and crossing runs are those of ``doc/corners.rst``.
      - The codes span 1.8 to 2.0:1, and the ss and ff parts take end codes 0
        and 7.
    * - 31
-     - function_typical and function in CIRUN; sndr in CIRUN; the ring
+     - function_typical and function in the CI run; sndr in the CI run; the ring
        control node's share from a fixed-duty PWM deck (``doc/failures.rst``,
        Converter gain of -5 to -7%)
      - Met with the 72 um2 control diode: the ring's share is 1.34% at ff_hot
@@ -521,12 +522,12 @@ CIHASH, and the core sweep and crossing runs are those of ``doc/corners.rst``.
        crossing_benches and hys_trim_steps
      - No held code latches; code 0 never regenerates.
    * - 34
-     - The filter block run of ``sndr`` in CIRUN, which prints tau
+     - The filter block run of ``sndr`` in the CI run, which prints tau
      - tau is about 58 ns at tt, under 60 ns.
    * - 35
-     - function_typical and function in CIRUN
+     - function_typical and function in the CI run
      - Met.
    * - 36
-     - The README's cost table; pending ci_time
-     - CPU time of CIRUN against the run before it.
+     - The README's cost table
+     - Met in the CI run: 21 minutes and about 129 CPU-minutes on 8 cores.
 

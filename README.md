@@ -14,66 +14,68 @@ HURLA is a pseudo-differential VCO ADC for a 2 MHz baseband channel on the SKY13
 
 Every analog block is designed at transistor level. The ASDM core (two preamplifiers, the Schmitt trigger and the driver) is drawn in Magic, is DRC-clean and matches its schematic, and every converter bench simulates its extracted layout. The bias, the filter, the VCO input networks and the rings are schematics with the kit's junction areas and estimated wire loads. The real-number model of the ASDM and the rings, the SNDR bench that stands on it, the readout's self-checking testbench, reset test and OpenROAD flow, and the datasheet (`doc/datasheet.rst`) are built.
 
-The design does not yet meet its specification, and the ASDM loop is the cause. Its delay is 2.8 ns at tt with the core extracted (3.3 ns before the driver was resized), which takes about 5% off the converter's gain, and the ss part runs out of trim range: it takes the fastest hys code and runs at 60 MHz at ss_cold. At tt the part trims to code 1 at 78.4 MHz, and all eight mismatch samples trim into 78.6 to 82.5 MHz. SNDR over the 72 to 88 MHz window is met at every corner, on the model, by 0.7 dB at tt. Every row that is unmet stands in `signoff/pending` with its reason, and `doc/failures.rst` records what was tried, including the recorded attempts on each.
+Every locked row is met, and both configurations end in SIGNOFF PASS. The margins are thin where the ASDM loop sets them. The loop's delay is 2.55 ns at tt with the core extracted, against 1.0 ns in the plan, so the trim reaches 80 MHz from both ends only by taking end codes: the ss part runs on code 0, where the Schmitt sits at its fold, and gives 74.0 MHz at ss_cold, 2 MHz inside the window. The budgets behind the rows that the plan sets for the loop (the driver's delay, the code span and steps, the spread between process corners at one code, and the half period with codes held) are not met and stand in `signoff/pending` with their reasons. `doc/failures.rst` records what was tried, including the recorded attempts on each.
 
-The figures below come from one `.ci/run` (which runs `make check`, so `signoff run` on both configurations) on a clean clone of commit 911a078 with an empty HOME, on 2026-12-21 on 8 cores. Every transistor figure has the core extracted and every other block as a schematic, and SNDR comes from the model.
+The figures below come from one `.ci/run` (which runs `make check`, so `signoff run` on both configurations) on a clean clone of commit 0c5cbb4 with an empty HOME, on 2026-12-21 on 8 cores. Every transistor figure has the core extracted and every other block as a schematic, and SNDR comes from the model.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Converter gain against the design equation (convert) | within +-5% | -6.78% | -5.26% | -6.69% | missed |
-| ASDM frequency at zero input after trim (trim) | 72 to 88 MHz | 78.4 (code 1) | 60.1 (code 0) | 75.5 (code 6) | missed at ss_cold |
-| ASDM frequency after trim, eight mismatch samples at tt | 72 to 88 MHz | 78.6 to 82.5 | | | met |
-| The same on the core's own configuration | 72 to 88 MHz | 78.4 | 60.1 | 75.5 | missed at ss_cold |
-| Static transfer, best-fit error as a share of f2 - f1 (static) | at most 0.5% | 0.053% | 0.093% | 0.079% | met |
-| Model against transistors on the static transfer (static) | at most 1% | 0.263% | 0.415% | 0.202% | met |
-| SNDR at -6 dBFS, 200 kHz, in 2 MHz, worst over fc from 72 to 88 MHz (sndr, model) | at least 50 dB | 50.7 dB | 50.9 dB | 51.1 dB | met |
-| SNDR, stretch | at least 58 dB | 50.7 dB | 50.9 dB | 51.1 dB | missed |
-| Wake-up to within 1% of the final ring frequency (wakeup) | at most 1000 ns | 66 ns | 88 ns | 61 ns | met |
-| Supply power (power) | at most 1.6 mW | 1.551 mW | | | met |
+| Converter gain against the design equation (convert) | within +-5% | -3.72% | -3.64% | -3.75% | met |
+| ASDM frequency at zero input after trim (trim) | 72 to 88 MHz | 75.5 (code 3) | 74.0 (code 0) | 80.4 (code 7) | met |
+| ASDM frequency after trim, eight mismatch samples at tt | 72 to 88 MHz | 76.5 to 81.9 | | | met |
+| The same on the core's own configuration | 72 to 88 MHz | 75.5 | 74.0 | 80.4 | met |
+| Static transfer, best-fit error as a share of f2 - f1 (static) | at most 0.5% | 0.053% | 0.075% | 0.033% | met |
+| Model against transistors on the static transfer (static) | at most 1% | 0.220% | 0.305% | 0.095% | met |
+| SNDR at -6 dBFS, 200 kHz, in 2 MHz, worst over fc from 72 to 88 MHz (sndr, model) | at least 50 dB | 50.8 dB | 50.4 dB | 50.4 dB | met |
+| SNDR, stretch | at least 58 dB | 50.8 dB | 50.4 dB | 50.4 dB | missed |
+| Wake-up to within 1% of the final ring frequency (wakeup) | at most 1000 ns | 68 ns | 79 ns | 59 ns | met |
+| Supply power (power) | at most 1.6 mW | 1.525 mW | | | met |
 | Power-down current (powerdown) | at most 2 uA | | | 1.36 uA | met |
 | Readout testbench, failed checks (logic) | 0 | 0 of 444 | | | met |
 | Readout outputs unknown after reset (logic) | 0 | 0 of 2232 samples | | | met |
 | Readout flow: routing violations, slack at the slow and fast corners with a 5% derate (flow) | 0, at least 0 ns | 0, 0.030 ns, 0.191 ns | | | met |
 | Readout against ideal rings, accumulated count error (readout_cosim) | at most 2 counts | 0.84 | | | met |
-| Trimmed f2/f1, stretch | 1.9 to 2.1 | 2.01 | 2.24 | 1.93 | missed at ss_cold |
+| Trimmed f2/f1, stretch | 1.9 to 2.1 | 2.00 | 2.21 | 1.99 | missed at ss_cold |
 
-The drawn core is DRC-clean in KLayout's deck and Magic's full rules and matches its schematic. Its area is 3777 um2 (86.7 x 43.3 um), and its extracted wiring puts 10 to 16 fF on each preamplifier and Schmitt output and 2 to 9 fF on the driver's nodes. Four planted faults were caught: the power-down row fails with the bias supply switch left on (35.9 uA), the readout testbench with the coarse count read from the counter of the latest stage 0 edge (93 failed checks), and the SNDR row with the ring's pbias mirror device at a sixteenth of its area (46.9 to 47.2 dB over the three corners; main configuration), and LVS fails with the second preamplifier's inputs swapped (the core's configuration).
+The drawn core is DRC-clean in KLayout's deck and Magic's full rules and matches its schematic. Its area is 4011 um2 (88.0 x 45.3 um), and its extracted wiring puts 10 to 16 fF on each preamplifier and Schmitt output and 2 to 9 fF on the driver's nodes. Four planted faults were caught: the power-down row fails with the bias supply switch left on (35.9 uA), the readout testbench with the coarse count read from the counter of the latest stage 0 edge (93 failed checks), and the SNDR row with the ring's pbias mirror device at a sixteenth of its area (46.9 to 47.1 dB over the three corners; main configuration), and LVS fails with the second preamplifier's inputs swapped (the core's configuration).
 
-The gain misses for two reasons. The loop delay lowers the duty-cycle slope, by about 5% at tt, and the VCO's control node (1.3 ns rising and 2.2 ns falling at tt) takes most of the rest. The ss part is short of trim range because its hysteresis does not fall as R rises and its Schmitt is slower, so even its fastest code runs at 63 MHz at the ss trim point (next section).
+The gain came within its limit from two changes. The loop delay lowers the duty-cycle slope roughly as td/tau, so the filter's capacitors went from 2 to 2.9 pF (tau 57.5 ns at tt, under the 60 ns that keeps the high R and C corner's filter corner at the channel edge). The ring's control node loses gain at every PWM edge, more at a higher fc, so its diode went from 96 to 72 um2 at the same W/L, which took its time constants at tt from 1.3 and 2.2 ns to 1.2 and 1.9 ns. With a fixed-duty PWM at 80 MHz the node's share of the gain is now 1.34% at ff_hot, against 2.37% before (`doc/failures.rst`, Converter gain of -5 to -7%).
 
 ## ASDM loop
 
-The loop's delay sets how far the trim can reach and how much of the converter's gain is lost, so the trim bench breaks it down at every corner with the held code. td runs from the differential filter node crossing the Schmitt's trip point (taken from a slow ramp of the core) to pwmp crossing Vdd/2. Each stage's share runs from its input reaching the level it has at the trip on the slow ramp to its own output reaching its level, and the Schmitt's share ends at sp = sn, so the four shares add up to td. The figures come from the `.ci/run` of commit 911a078, with the core extracted.
+The loop's delay sets how far the trim can reach and how much of the converter's gain is lost, so the trim bench breaks it down at every corner with the held code. td runs from the differential filter node crossing the Schmitt's trip point (taken from a slow ramp of the core) to pwmp crossing Vdd/2. Each stage's share runs from its input reaching the level it has at the trip on the slow ramp to its own output reaching its level, and the Schmitt's share ends at sp = sn, so the four shares add up to td. The figures come from the `.ci/run` of commit 0c5cbb4, with the core extracted.
 
-| Figure | tt (code 1) | ss_cold (code 0) | ff_hot (code 6) |
+| Figure | tt (code 3) | ss_cold (code 0) | ff_hot (code 7) |
 |---|---|---|---|
-| td (`loop_delay_ns`) | 2.82 ns | 3.67 ns | 2.39 ns |
-| First preamplifier | 0.30 ns | 0.33 ns | 0.27 ns |
-| Second preamplifier | 0.25 ns | 0.29 ns | 0.18 ns |
-| Schmitt, to sp = sn | 1.52 ns | 1.70 ns | 1.45 ns |
-| Driver, sp = sn to pwmp at Vdd/2, falling and rising edge of pwmp | 0.90 and 0.62 ns | 1.60 and 1.11 ns | 0.53 and 0.45 ns |
-| Headroom of the two preamplifiers' and the Schmitt's tails | 259, 646, 544 mV | 108, 267, 173 mV | 422, 1002, 885 mV |
-| fc at the codes the trim searched (1.8 V, 27 C) | 85.0, 78.4, 71.5, 64.2 MHz (codes 0, 1, 2, 4) | 63.0, 58.5, 52.8, 47.2 MHz (codes 0, 1, 2, 4) | 89.2, 81.0, 77.7 MHz (codes 4, 6, 7) |
+| td (`loop_delay_ns`) | 2.55 ns | 2.95 ns | 2.11 ns |
+| First preamplifier | 0.29 ns | 0.31 ns | 0.26 ns |
+| Second preamplifier | 0.22 ns | 0.30 ns | 0.15 ns |
+| Schmitt, to sp = sn | 1.29 ns | 0.91 ns | 1.20 ns |
+| Driver, sp = sn to pwmp at Vdd/2, falling and rising edge of pwmp | 0.83 and 0.67 ns | 1.76 and 1.11 ns | 0.52 and 0.47 ns |
+| Headroom of the two preamplifiers' and the Schmitt's tails | 259, 646, 543 mV | 108, 267, 174 mV | 422, 1002, 909 mV |
+| fc at the codes the trim searched (1.8 V, 27 C) | 84.6, 75.5, 71.2 MHz (codes 2, 3, 4) | 86.6, 69.6, 62.4, 52.3 MHz (codes 0, 1, 2, 4) | 100.2, 89.6, 85.1 MHz (codes 4, 6, 7) |
 
-The driver's first stage is a pair of current mirrors, one for each output. A 1.5 um PMOS leg on one Schmitt output feeds an NMOS diode whose mirror, four times wider, pulls the stage's node down, and a 7 um PMOS on the other Schmitt output pulls it up, so that the two pulls are about equal at sp = sn. The leg on the low Schmitt output carries the driver's only static current, about 17 uA at tt (an operating point of the driver alone with its inputs at the Schmitt's levels, 0.89 and 1.55 V). An inverter, a nand and a nor that put the output at high impedance when en is low, and output devices of 10 and 4 um follow. The output devices are sized by their on-resistance, about 1% of Rfb. Rin and Rfb are 40 kohm with half the capacitance of the first cut, which keeps tau near 40 ns and halves the filter's drive current.
+The driver's first stage is a pair of current mirrors, one for each output. A 1.5 um PMOS leg on one Schmitt output feeds an NMOS diode whose mirror, four times wider, pulls the stage's node down, and a 7 um PMOS on the other Schmitt output pulls it up, so that the two pulls are about equal at sp = sn. The leg on the low Schmitt output carries the driver's only static current, about 17 uA at tt (an operating point of the driver alone with its inputs at the Schmitt's levels, 0.89 and 1.55 V). An inverter, a nand and a nor that put the output at high impedance when en is low, and output devices of 10 and 4 um follow. The output devices are sized by their on-resistance, about 1% of Rfb. Rin and Rfb are 40 kohm with 2.9 pF on each side, so tau is about 58 ns at tt, and the filter's drive current is half what 20 kohm would take.
 
-The driver misses its budget of 0.3 ns at tt and 0.5 ns at ss_cold, and the cause is the Schmitt. At the crossing each Schmitt output moves only about 0.23 V/ns, and the rising one starts to move only there, so every node of a first stage driven from it has one fast edge and one slow one. The attempts are in `doc/failures.rst` (Driver half of the extracted loop's delay). The Schmitt itself takes about half of td and still does not regenerate at code 0, which is the next work on the loop, together with a hysteresis that falls as R rises.
+The Schmitt's pair has a 1.5 um degeneration resistor instead of 13.9 um, so its pair's overdrive sets most of the trip point, and its code weights are 1.1, 2.2 and 4.4 um of cross-coupled PMOS over a 3 um diode with 3 um of fixed cross-coupled load. The eight codes span 1.8 to 2.0:1 at the three trim points, enough to reach 80 MHz from both ends, but fc at the ff trim point is 1.75 to 1.93 times fc at the ss trim point at one code, against the 1.6 that would let the nominal parts take inner codes. The loop is the reason: 2 td is about 70% of the half period at 80 MHz, and the delay alone spreads about 1.4 times between the ss and ff trim points. Code 0 has equal diode and cross-coupled weights, so the Schmitt sits at its fold there and the loop runs on its delay alone. That is the code the ss part needs, and it does not regenerate; the core sweep prints the slope at which sp - sn crosses zero, 0.16 to 0.19 V/ns on code 0 against 0.26 to 0.59 V/ns on the others (`doc/corners.rst`). Four recorded attempts at a hysteresis that falls as R rises, and why they failed, are in `doc/failures.rst`.
 
-The driver was designed on a deck that keeps the extracted preamplifiers and Schmitt and puts a schematic driver with estimated wiring behind them. The `core_wired` bench (`signoff sim signoff/hurla.toml core_wired --corner tt --schematic`) does the same for the whole core: it adds the drawn core's extracted wiring, net by net, to the schematic core and runs the loop at every code at the trim point. On the working tree after commit 911a078 it gave 91.8, 82.9 and 74.1 MHz at codes 0, 1 and 2 and td = 2.59 ns on code 1 at tt, against 85.0, 78.4 and 71.5 MHz and 2.82 ns extracted, so the wired schematic reads about 6% fast.
+The driver misses its budget of 0.3 ns at tt and 0.5 ns at ss_cold, and the cause is the Schmitt. Its outputs cross at 0.6 V/ns at best, and the rising one starts to move only at the crossing, so every node of a first stage driven from it has one fast edge and one slow one. The attempts are in `doc/failures.rst` (Driver half of the extracted loop's delay). With codes held, the loop drifts by -18 to +22% over supply and temperature (core sweep), mostly through the driver and the Schmitt's slow edge; the locked corners are met because supply and temperature pull against each other there.
+
+The `core_wired` bench (`signoff sim signoff/hurla.toml core_wired --corner tt --schematic`) adds the drawn core's extracted wiring, net by net, to the schematic core and runs the loop at every code at the trim point. It read about 6% fast on the previous Schmitt, but on the present one it reads up to 13% fast on the fast codes (92.2 against 80.0 MHz on code 0 at the ss trim point), because the extraction also couples the two sides of each differential node. The Schmitt's sizes were therefore chosen on the drawn core itself, by running the Magic script with changed parameters and extracting it as signoff does.
 
 ### Power
 
-The `power_split` bench (`signoff sim signoff/hurla.toml power_split --corner tt`) runs the converter at zero input with each block on its own supply. On the tree of commit 911a078 at tt (hys code 1, r1 code 5):
+The `power_split` bench (`signoff sim signoff/hurla.toml power_split --corner tt`) runs the converter at zero input with each block on its own supply. On the working tree of commit c36f8c2 at tt (hys code 3, r1 code 5):
 
 | Block | Power |
 |---|---|
 | Bias | 34 uW |
-| ASDM: preamplifiers, Schmitt, driver and the filter's drive | 380 uW |
-| The two VCO input networks | 326 uW |
-| The two rings with their phase loads | 810 uW |
-| Total | 1.551 mW |
+| ASDM: preamplifiers, Schmitt, driver and the filter's drive | 364 uW |
+| The two VCO input networks | 323 uW |
+| The two rings with their phase loads | 804 uW |
+| Total | 1.525 mW |
 
-The 40 kohm filter halved the filter's drive, which paid for the driver's wider first stage and left the total 24 uW lower than the 1.575 mW of the `.ci/run` of commit cadc918. The power row of the `.ci/run` of commit 911a078 reads the same 1.551 mW. The driver's wider input devices leak more when en is low, and the power-down current at ff_hot rose from 0.69 to 1.36 uA (the same two runs), against the limit of 2 uA.
+The power row of the `.ci/run` of commit 0c5cbb4 reads the same 1.525 mW, 26 uW below the 1.551 mW of the run of commit 911a078. The ASDM takes 16 uW less while it runs at 75.5 MHz against 78.4 MHz; its bias currents did not change, and the split was not taken further. The power-down current at ff_hot is 1.36 uA, against the limit of 2 uA and over the 1 uA of leakage that the plan budgets (pending powerdown_leakage).
 
 ## Tools
 
@@ -131,7 +133,7 @@ The block runs that give the model its parameters were checked against smaller s
 
 The `static` bench runs the same model, without noise, at its nine DC levels with the parameters of its own corner, and prints the largest difference of (fP - fN)/2 from the transistors as a share of f2 - f1 (`model_error_pct`).
 
-The ring control node has no filter capacitor. Its time constants come from the diode, the mirror devices and the starving gates on it: 1.3 ns rising and 2.2 ns falling at tt since the VCO input network was widened for noise (block runs of the `sndr` bench in the `.ci/run` of commit 911a078). With them, the sweep shows a dip of about 1 dB near 75 MHz at every corner: the worst pooled points are 50.7 dB at 75.4 MHz at tt, 50.9 dB at 75.2 MHz at ss_cold and 51.1 dB at 75.0 MHz at ff_hot, where the other points read again give 51.2 to 52.9 dB. The row is met with the dip. A capacitor would lower it, but a slower node takes more of the converter's gain, which the function rows already miss, so none was added.
+The ring control node has no filter capacitor. Its time constants come from the diode, the mirror devices and the starving gates on it: 1.17 ns rising and 1.93 ns falling at tt with the 72 um2 diode (block runs of the `sndr` bench in the `.ci/run` of commit 0c5cbb4; 1.3 and 2.2 ns with the 96 um2 diode before). The sweep shows a dip near 75 MHz at every corner: the worst pooled points are 50.8 dB at 75.6 MHz at tt, 50.4 dB at 75.2 MHz at ss_cold and 50.4 dB at 75.2 MHz at ff_hot. The row is met with the dip, but with 0.4 dB to spare at ss_cold and ff_hot, against 0.9 and 1.1 dB in the `.ci/run` of commit 911a078, before the diode, the filter and the Schmitt changed. The node is where gain and SNDR are traded: a slower node lifts the dip and takes more of the converter's gain, and a smaller diode does the reverse and adds flicker noise. Half the area would take the node's share of the gain at ff_hot to 0.5%, so 72 um2 was taken, and no capacitor was added.
 
 What stands between the design and the stretch SNDR of 58 dB is noise, and then the loop itself. In the model at the held codes at tt, with the parameters that the `sndr` bench printed at tt in the `.ci/run` of commit 70fd485 (the same in that of cadc918) and each figure pooled over six seeds (`model` runs by hand), the noise-free loop with its quantisation and PWM aliasing gives 58.4 dB, the comparator's 0.57 mV alone takes it to 55.3 dB and the rings' FM noise alone to 52.9 dB, and both together give 52.2 dB. Halving the FM noise power gives 53.6 dB, since the comparator then weighs almost as much. The FM noise comes from the rings' bias devices (the ctrl diode of the VCO input network, the ring's pbias mirror and its diode); each halving costs roughly their current again, and the last one took the supply power from 1.42 to 1.57 mW against the limit of 1.6 mW. The stretch row would need both noises some ten times lower and a loop whose noise-free SNDR is well above 58 dB, so it needs a ring bias whose noise does not move every stage at once, a quieter comparator and a differently divided power budget.
 
@@ -193,7 +195,7 @@ A simulated ring frequency depends on the maximum time step, so the step was cho
 
 At 20 ps the span from the ring runs reads 0.65% low while the converter's own P minus N hardly moves, so the gain against the design equation read about 0.75% high. The static figure depends on the step too: on the resized ASDM with the first-cut VCO (commit 1b265b4, schematic core, `signoff sim ... static --corner tt --schematic`), it was 0.078% at 20 ps and 0.038% at 10 ps. Every run whose ring frequencies are compared therefore steps at 10 ps. The ASDM alone is within 0.01% at 20 ps, so its trim runs step at 20 ps, and so do the wake-up and power benches, whose figures compare a ring only with its own final value or hardly depend on its frequency.
 
-The trim bench's breakdown of the loop delay steps at 20 ps, as the ASDM runs do. Its closed loop and slow ramp at tt with the held code, repeated by hand at 5 ps with signoff's ngspice settings on the header and netlist of the `.ci/run` of commit d337276, gave td = 2.8192 ns against 2.8195 ns at 20 ps, the driver's share 0.7585 against 0.7587 ns (0.9001 and 0.6168 ns on its two edges against 0.9002 and 0.6171 ns), the other shares to within 0.1 ps, and fc 78.420 against 78.411 MHz.
+The trim bench's breakdown of the loop delay steps at 20 ps, as the ASDM runs do. Its closed loop and slow ramp at tt with the held code, repeated by hand at 5 ps with signoff's ngspice settings on the header and netlist of the `.ci/run` of commit d337276, gave td = 2.8192 ns against 2.8195 ns at 20 ps, the driver's share 0.7585 against 0.7587 ns (0.9001 and 0.6168 ns on its two edges against 0.9002 and 0.6171 ns), the other shares to within 0.1 ps, and fc 78.420 against 78.411 MHz. The core sweep's slope of the Schmitt's output at its crossing is converged at 20 ps as well: on code 3 at tt the loop gave 0.4027 V/ns and 75.493 MHz at 20 ps and 0.4022 V/ns and 75.503 MHz at 5 ps (the sweep's run deck on the working tree of commit 1e816e4, stepped by hand).
 
 ### Benches
 
@@ -209,20 +211,20 @@ The shortened benches were run once more at tt at their first-cut lengths, on th
 
 The static figure moves by 0.02% of the span, which is the scatter of a mean over ten ASDM periods, and far from the 0.5% limit. The gain moves by 0.23%.
 
-CPU time of each bench in the `.ci/run` of commit 911a078, with signoff running the benches side by side on 8 cores. The counts of runs include the model's Icarus runs.
+CPU time of each bench in the `.ci/run` of commit 0c5cbb4, with signoff running the benches side by side on 8 cores. The counts of runs include the model's Icarus runs.
 
 | Bench | Corners and samples | Runs a corner | CPU per corner or sample | CPU in all |
 |---|---|---|---|---|
-| trim | tt, ss_cold, ff_hot and 8 samples at tt | 12 to 13, samples 4 to 5 | 1.5 to 1.6 min, samples 0.5 to 0.9 min | 10.3 min |
-| convert | tt, ss_cold, ff_hot | 11 to 12 | 9.4 to 11.2 min | 31.0 min |
-| static | tt, ss_cold, ff_hot | 31 to 32 | 25.1 to 30.1 min | 83.0 min |
-| sndr | tt, ss_cold, ff_hot | 104 to 105 | 6.4 to 8.6 min | 22.9 min |
-| wakeup | tt, ss_cold, ff_hot | 8 to 9 | 5.5 to 5.7 min | 16.9 min |
-| flow | one run, 4 threads | 1 flow | 7.7 min | 7.7 min |
-| power | tt | 10 | 5.8 min | 5.8 min |
-| powerdown | ff_hot | 1 | 4.0 min | 4.0 min |
+| trim | tt, ss_cold, ff_hot and 8 samples at tt | 12 to 13, samples 4 | 1.2 to 1.4 min, samples 0.5 to 0.6 min | 8.1 min |
+| convert | tt, ss_cold, ff_hot | 11 to 12 | 6.0 to 7.0 min | 19.3 min |
+| static | tt, ss_cold, ff_hot | 31 to 32 | 14.0 to 16.3 min | 45.8 min |
+| sndr | tt, ss_cold, ff_hot | 104 to 106 | 4.3 to 6.1 min | 15.4 min |
+| wakeup | tt, ss_cold, ff_hot | 8 to 9 | 3.0 to 3.3 min | 9.4 min |
+| flow | one run, 4 threads | 1 flow | 5.2 min | 5.2 min |
+| power | tt | 9 | 3.1 min | 3.1 min |
+| powerdown | ff_hot | 1 | 1.9 min | 1.9 min |
 | logic | one run | 2 | 0.1 min | 0.1 min |
-| planted faults | sndr at three corners, powerdown at ff_hot, logic | as their benches | 6.5 to 7.8 min (sndr) | 24.9 min |
-| the core's configuration | tt, ss_cold, ff_hot | 4 to 5 | 0.8 to 1.2 min | 2.9 min |
+| planted faults | sndr at three corners, powerdown at ff_hot, logic | as their benches | 4.8 to 6.2 min (sndr) | 18.6 min |
+| the core's configuration | tt, ss_cold, ff_hot | 4 to 5 | 0.5 to 0.7 min | 1.7 min |
 
-The static bench is the largest part: nine levels of the whole converter over 220 ns at a 10 ps step, and a shorter run did not hold its figure (`doc/failures.rst`, Static figure twice as large over a shorter run). The planted fault of the model reruns `sndr` at every corner. The trim bench's breakdown of the loop delay adds one slow ramp and one operating point at each corner, about 18 s of CPU each. The sign-off took about 210 CPU-minutes, and the whole `.ci/run` took 33 minutes (1990 s) on 8 cores (the `.ci/run` of commit d337276, which added documentation, a design bench and a refactor of the trim bench's printing, gave the same figures in 33 minutes), over the 30 minutes on 8 cores (about 180 CPU-minutes) that CI aims at. The `.ci/run` of commit cadc918 took 47 minutes and about 280 CPU-minutes for the same benches before the driver was resized; the CPU time of the same runs also moves with the load they put on each other, and the runs of commits f51d1fb and 695957e, with only documentation changed after cadc918, took 56 and 60 minutes. On a 2-core machine the run would take at least 105 minutes, close to the 120 minutes that CI allows.
+The static bench is the largest part: nine levels of the whole converter over 220 ns at a 10 ps step, and a shorter run did not hold its figure (`doc/failures.rst`, Static figure twice as large over a shorter run). The planted fault of the model reruns `sndr` at every corner. The sign-off took about 129 CPU-minutes, and the whole `.ci/run` took 21 minutes on 8 cores, inside the 30 minutes on 8 cores (about 180 CPU-minutes) that CI aims at; on 2 cores it would take at least 65 minutes of the 120 that CI allows. The `.ci/run` of commit 911a078 took 33 minutes and about 210 CPU-minutes for the same benches. Part of the difference is the machine, not the design: the trim bench's ring runs, whose circuits hardly changed, took about a fifth less CPU in this run (5.0 against 6.1 s for f1 at tt).
