@@ -64,8 +64,8 @@ def frequency(data, vdd):
 
 
 def schmitt_slope(data):
-    """Slope of sp - sn where it crosses zero, in V/ns: several where the Schmitt regenerates,
-    a few tenths where it only follows its input."""
+    """Slope of sp - sn where it crosses zero, in V/ns. A code at the Schmitt's fold crosses at
+    the pace of its input, a regenerating one faster."""
     time = data["time"]
     keep = time >= SETTLE
     difference = data[SCHMITT_OUTPUTS[0]][keep] - data[SCHMITT_OUTPUTS[1]][keep]
