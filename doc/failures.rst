@@ -203,14 +203,15 @@ Half period with codes held
 
 Preamplifier loads of standard PMOS
    Standard-Vt loads at L = 0.15 um with the lvt loads' W/L cut the two
-   preamplifiers' lag by 0.1 ns at tt, but the ss part at 1.62 V and -40 C
-   stopped oscillating: each output sits one standard PMOS VSG below vdd, and
+   preamplifiers' lag by 0.1 ns at tt on the design deck, but the ss part at
+   1.62 V and -40 C stopped oscillating there: each output sits one standard PMOS VSG below vdd, and
    the next pair and its tail no longer fit. The lvt loads stay.
 
 Code 0 at the Schmitt's fold
    Even the ss trim point's fastest code ran at 80.0 MHz on the drawn core
    with the cross-coupled weight of code 0 at 3.3 um over a 3 um diode, and
-   its held code ran at 70.2 MHz at ss_cold (1.62 V, -40 C). Code 0 now has
+   its held code ran at 70.2 MHz at ss_cold (1.62 V, -40 C; trim bench on the
+   working tree before commit 1e816e4). Code 0 now has
    B = A, so the Schmitt sits at its fold on that code and the loop runs on
    its delay alone: the ss trim point reaches 86.6 MHz and ss_cold 74.0 MHz
    (trim bench, working tree before commit 1e816e4). Code 0 does not
@@ -219,7 +220,8 @@ Code 0 at the Schmitt's fold
 
 Wired deck read up to 13% fast at the fast codes
    The schematic core with the drawn core's wiring lumped to ground read 92.2
-   MHz at code 0 at the ss trim point where the drawn core gives 80.0 MHz; the
+   MHz at code 0 at the ss trim point where the drawn core gives 80.0 MHz
+   (trim bench at ss_cold on the working tree before commit 1e816e4); the
    ratio runs from 0.87 at code 0 to 1.0 at code 7, because the extraction
    also couples the two sides of each differential node. The sizes were
    chosen instead on the drawn core itself: the Magic script run with changed

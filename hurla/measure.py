@@ -121,16 +121,21 @@ def _trace(t, v):
     return t, v
 
 
+def _crossing_index(v, level, edge):
+    """Index of the sample just before each crossing of level on the given edge."""
+    before, after = v[:-1], v[1:]
+    if edge == "rise":
+        return np.nonzero((before < level) & (after >= level))[0]
+    if edge == "fall":
+        return np.nonzero((before > level) & (after <= level))[0]
+    raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+
+
 def crossings(t, v, level, edge="rise"):
     """Linearly interpolated times at which v crosses level on the given edge."""
     t, v = _trace(t, v)
+    index = _crossing_index(v, level, edge)
     before, after = v[:-1], v[1:]
-    if edge == "rise":
-        index = np.nonzero((before < level) & (after >= level))[0]
-    elif edge == "fall":
-        index = np.nonzero((before > level) & (after <= level))[0]
-    else:
-        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
     share = (level - before[index]) / (after[index] - before[index])
     return t[index] + share * (t[index + 1] - t[index])
 
@@ -163,8 +168,8 @@ def crossing_slope(t, v, level=0.0, min_crossings=2):
     """Mean magnitude of the slope of v where it crosses level, both ways, from the two samples
     around each crossing."""
     t, v = _trace(t, v)
+    index = np.concatenate([_crossing_index(v, level, edge) for edge in ("rise", "fall")])
     before, after = v[:-1], v[1:]
-    index = np.nonzero(((before < level) & (after >= level)) | ((before > level) & (after <= level)))[0]
     if len(index) < min_crossings:
         raise MeasurementError(f"{len(index)} crossings of {level}, at least {min_crossings} needed")
     return float(np.mean(np.abs(after[index] - before[index]) / (t[index + 1] - t[index])))
