@@ -15,7 +15,6 @@ SETTLE = 25e-9
 STOP = 160e-9
 HELD_POINTS = [(1.62, -40.0), (1.62, 85.0), (1.98, -40.0), (1.98, 85.0)]
 WORKERS = 3
-SCHMITT_OUTPUTS = ["v(xasdm.xcore.sp)", "v(xasdm.xcore.sn)"]
 
 # operating point probes for headroom: each pair's source node and its tail device
 STAGES = {
@@ -29,7 +28,7 @@ NFET = {"xm1": "sky130_fd_pr__nfet_01v8_lvt", "xmt1": "sky130_fd_pr__nfet_01v8"}
 def loop_run(header, netlist, folder, hys):
     """Closed loop at zero input: pwmp and the differential filter node."""
     return converter.simulate(f"core sweep loop at hys {hys}", header, netlist, converter.circuit("asdm", hys=hys),
-                              ["v(pwmp)", "v(xasdm.xp)", "v(xasdm.xn)", *SCHMITT_OUTPUTS], STOP, folder,
+                              ["v(pwmp)", "v(xasdm.xp)", "v(xasdm.xn)", *characterise.SCHMITT_VECTORS], STOP, folder,
                               step=converter.COARSE_STEP)
 
 
@@ -61,15 +60,6 @@ def frequency(data, vdd):
     if not converter.ASDM_BAND[0] < value < converter.ASDM_BAND[1]:
         raise converter.DeadCircuit(f"ASDM at {value / 1e6:.1f} MHz, outside its band")
     return value
-
-
-def schmitt_slope(data):
-    """Slope of sp - sn where it crosses zero, in V/ns. A code at the Schmitt's fold crosses at
-    the pace of its input, a regenerating one faster."""
-    time = data["time"]
-    keep = time >= SETTLE
-    difference = data[SCHMITT_OUTPUTS[0]][keep] - data[SCHMITT_OUTPUTS[1]][keep]
-    return 1e-9 * measure.crossing_slope(time[keep], difference)
 
 
 def main():
@@ -121,11 +111,12 @@ def main():
         name = f"fc_{supply:g}v_{temp:g}c".replace(".", "p").replace("-", "m")
         converter.figure(f"{name}_mhz", value / 1e6)
         converter.figure(f"{name}_drift_pct", 100 * (value / live[code] - 1))
-        converter.figure(f"{name}_schmitt_slope_v_per_ns", schmitt_slope(held_runs[(supply, temp)]))
+        converter.figure(f"{name}_schmitt_slope_v_per_ns",
+                         characterise.schmitt_slope(held_runs[(supply, temp)], SETTLE))
     for each, value in fc.items():
         converter.figure(f"fc_code{each}_mhz", 0 if value is None else value / 1e6)
         if value is not None:
-            converter.figure(f"schmitt_slope_code{each}_v_per_ns", schmitt_slope(loops[each]))
+            converter.figure(f"schmitt_slope_code{each}_v_per_ns", characterise.schmitt_slope(loops[each], SETTLE))
     if len(live) == len(fc):
         values = [fc[c] for c in trim.CODES]
         steps = [100 * (values[k] / values[k + 1] - 1) for k in range(len(values) - 1)]

@@ -40,8 +40,11 @@ def main():
         converter.figure(f"fc_trim_code{code}_mhz", 0 if value is None else value / 1e6)
 
     if not corner.mismatch:
-        for name, value in characterise.loop_breakdown(loop, ramp, corner.vdd).items():
+        breakdown = characterise.loop_breakdown(loop, ramp, corner.vdd)
+        for name, value in breakdown.items():
             converter.figure(f"{name}_ns", value)
+        converter.figure("hs_ns", 1e9 * characterise.hysteresis_time(asdm, 1e-9 * breakdown["loop_delay"]))
+        converter.figure("schmitt_slope_v_per_ns", characterise.schmitt_slope(loop))
         for stage, value in headroom.items():
             converter.figure(f"headroom_{stage}_mv", 1e3 * value)
         f1, f2 = converter.ring_band_at_corner(corner, folder / "vco_corner", codes.r1)

@@ -9,6 +9,47 @@ other combinations of supply and temperature. Two design runs outside CI cover
 them: the core sweep and the crossing runs. This page records what they gave,
 failures included.
 
+The locked row at the ends of the range
+---------------------------------------
+
+The ASDM frequency row now holds the trimmed codes at 1.62 and 1.98 V and -40
+and 85 C at each process corner, and the trim bench prints at every point the
+loop delay td with each stage's share, the part of the half period that the
+hysteresis sets (``hs_ns``, 1/(2 fc) - 2 td) and the slope of the Schmitt's
+output where it crosses. ``signoff sim signoff/hurla.toml trim --corner
+tt,ss_cold,ff_hot`` on the working tree after commit 05b7911, with the core
+extracted (ns, except fc in MHz):
+
+========  =============  ====  =====  =====  ====  ========  =======  ======  ====  =====
+Part      Point          Code  fc     td     Pre1  Pre2      Schmitt  Driver  hs    Slope
+========  =============  ====  =====  =====  ====  ========  =======  ======  ====  =====
+tt        1.62 V, -40 C  3     73.1   2.71   0.30  0.24      1.13     1.05    1.41  0.35
+tt        1.62 V, 85 C   3     62.2   3.07   0.36  0.27      1.53     0.91    1.89  0.34
+tt        1.98 V, -40 C  3     90.1   2.12   0.22  0.17      1.09     0.63    1.31  0.44
+tt        1.98 V, 85 C   3     74.4   2.54   0.29  0.21      1.41     0.64    1.63  0.43
+ss        1.62 V, -40 C  0     74.0   2.95   0.31  0.30      0.91     1.43    0.86  0.17
+ss        1.62 V, 85 C   0     71.3   3.06   0.37  0.35      1.05     1.28    0.90  0.14
+ss        1.98 V, -40 C  0     105.2  2.14   0.23  0.22      0.79     0.91    0.48  0.16
+ss        1.98 V, 85 C   0     95.0   2.35   0.29  0.27      0.88     0.91    0.56  0.15
+ff        1.62 V, -40 C  7     85.8   2.19   0.27  0.18      0.94     0.80    1.44  0.50
+ff        1.62 V, 85 C   7     69.5   2.55   0.33  0.19      1.32     0.71    2.09  0.49
+ff        1.98 V, -40 C  7     101.0  1.71   0.21  0.12      0.90     0.47    1.53  0.66
+ff        1.98 V, 85 C   7     80.4   2.11   0.26  0.15      1.20     0.49    2.01  0.64
+========  =============  ====  =====  =====  ====  ========  =======  ======  ====  =====
+
+Seven of the twelve points leave 72 to 88 MHz. Two td are three quarters of
+the half period or more, so the loop runs as a delay oscillator. The driver
+carries most of the drift with supply (1.05 against 0.63 ns at tt and -40 C,
+1.43 against 0.91 ns at ss), and the Schmitt and the preamplifiers most of
+the drift with temperature (1.13 against 1.53 ns for the Schmitt at tt and
+1.62 V). The hysteresis makes it worse, because hs also grows with
+temperature (1.44 to 2.09 ns at ff and 1.62 V). With 8 fixed-seed samples at
+each corner the core's own configuration (``signoff run
+signoff/hurla_asdm_core.toml``, same tree) gives 64.4 to 81.9 MHz, and 6 of
+the 8 ss_cold samples run below 72 MHz. The attempts to move the loop to
+a trip that follows Vdd and a shorter delay are recorded in
+``doc/failures.rst`` (Held codes out of the window at the ends of the range).
+
 Core sweep
 ----------
 

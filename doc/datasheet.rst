@@ -203,6 +203,13 @@ when it had to take an end code. The codes are then held over supply and
 temperature. ``python3 -m hurla.trim FILE.json`` picks the codes from a file
 of measured frequencies.
 
+With the codes held, the ASDM frequency does not stay inside 72 to 88 MHz
+over the whole supply and temperature range. The loop's delay is most of its
+half period, so fc follows the speed of the Schmitt trigger and the driver:
+it falls by up to 18% at 1.62 V and 85 C and rises by up to 22% at 1.98 V and
+-40 C against the trim point. Seven of the twelve ends of the range leave the
+window (``doc/corners.rst``, The locked row at the ends of the range).
+
 Layout
 ------
 

@@ -531,3 +531,109 @@ commit 0c5cbb4, and the core sweep and crossing runs are those of
      - The README's cost table
      - Met in the CI run: 21 minutes and about 129 CPU-minutes on 8 cores.
 
+
+Fifth reading
+-------------
+
+With every locked row met at the three corners, the landed design was read
+again and its trimmed ASDM was run with the codes held at the four ends of
+the supply and temperature range at each process corner (the trim bench
+through ``signoff sim`` at 12 points, and with 8 mismatch samples at each
+corner, cases 37 to 40). The planned changes to the loop's regime, the
+second channel and the calibrated gain were then read by one reviewer who had
+no part in them, by reading and hand arithmetic (cases 41 to 45). The loop's
+new regime was not reached, so the fixes of cases 39, 40, 44 and 45 stand as
+attempts, and cases 41 to 43 wait for the second channel and the calibrated
+gain. "The trim runs" below are the trim bench at the 12 ends and with 8
+samples at each corner on the working tree after commit 05b7911
+(``doc/corners.rst``, The locked row at the ends of the range).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - The three locked corners sit where supply and temperature pull against
+       each other. With the codes held, tt runs at 62.2 MHz at 1.62 V and
+       85 C and at 90.1 MHz at 1.98 V and -40 C, and 7 of the 12 ends leave
+       72 to 88 MHz while the row passes at its corners.
+     - serious
+     - The row holds the codes at 1.62 and 1.98 V and -40 and 85 C at each
+       corner, and so does the core's own row.
+     - asdm_frequency and asdm_frequency_core, missed at 7 of the 12 ends
+       (pending).
+   * - 38
+     - The mismatch row ran at tt only. At ss_cold 6 of the 8 samples run
+       below 72 MHz (64.4 to 74.2 MHz).
+     - serious
+     - The mismatch rows run 8 samples at each of the three corners.
+     - asdm_frequency_mismatch and asdm_frequency_core_mismatch, missed at
+       ss_cold (pending).
+   * - 39
+     - 2 td is 4.2 to 6.1 ns of the half period at tt and h/s only 1.3 to
+       1.9 ns, so the loop is a delay oscillator that neither code nor bias
+       holds, and the bias makes h/s rise with temperature.
+     - serious
+     - A trip that follows Vdd and is flat in temperature, so that the period
+       follows tau. The trim bench prints td, each stage's share, hs and the
+       Schmitt's output slope at every point. A Vdd/R bias with a trip set by
+       degeneration was built and tried, and h then follows Vdd, but td is
+       still 2.3 ns and fc drifts as before.
+     - The trim runs; ``doc/failures.rst``, Held codes out of the window at
+       the ends of the range; pending bias_mix and asdm_frequency_range.
+   * - 40
+     - td drifts by about 20% over the range, which at td = 1 ns is already
+       6% of the half period next to a trim residual of 5%.
+     - serious
+     - td near 0.5 ns, or a trip tilted against the delay. Neither was
+       reached: a tilted current slows the stages as much as it moves h, and
+       the Schmitt alone takes about 0.75 ns through its fold with no load.
+     - The trim runs (td 1.71 to 3.07 ns); pending asdm_loop_delay.
+   * - 41
+     - A gain word of 1 + (g - 128)/1024 cannot reach a common gain, because
+       f1 is not trimmed and R2's corners alone spread the counts per volt
+       1.34:1 between the ss and ff trim points.
+     - serious
+     - Waits for the calibrated gain. The word's range follows f1 at the ss
+       and ff trim points with mismatch, with the nominal gain at or below the
+       slowest part.
+     - Not built.
+   * - 42
+     - First-order shaped rounding to one count costs about 0.5 dB of SNDR at
+       ss_cold, and plain rounding to one count gives about 36 dB.
+     - serious
+     - Waits for the calibrated gain. At least 5 fractional bits rounded
+       plainly, or 2 with first-order shaping, and the SNDR bench converts
+       through the scaled readout.
+     - Not built.
+   * - 43
+     - Raising the ASDM's power would take it from the VCO input networks and
+       the ring bias, which carry 97% of the FM noise.
+     - serious
+     - The ASDM stays at most 0.41 mW. More current was tried only on the
+       design deck (40 uA of bias, about 0.58 mW), where it still did not hold
+       fc.
+     - supply_power and sndr in the CI run; ``doc/failures.rst``.
+   * - 44
+     - The Schmitt's output node is spent before the Schmitt is counted: the
+       driver's input, about 11 fF, and 10 to 16 fF of wiring.
+     - serious
+     - The node lightened on the design deck (8 fF of wiring, 2 to 3 um of
+       driver input). The Schmitt gained 0.1 to 0.3 ns and the driver lost
+       more, and the Schmitt's delay does not follow C over its net
+       transconductance.
+     - ``doc/failures.rst``, Held codes out of the window at the ends of the
+       range; pending asdm_loop_delay.
+   * - 45
+     - At tau = 30 ns the ff part's top code needs a trip where the Schmitt
+       sticks.
+     - moderate
+     - tau stays 57.5 ns at tt. The 40 to 45 ns of the plan goes with the new
+       regime, which was not reached, and the held codes were not changed.
+     - The core sweep's slope at every code (``doc/corners.rst``); no code
+       latches at the trim points or the ends.

@@ -201,6 +201,91 @@ Half period with codes held
    is in the driver and the Schmitt's slow edge (pending bias_mix and
    asdm_frequency_range).
 
+Held codes out of the window at the ends of the range
+   With the codes trimmed at 1.8 V and 27 C and held at 1.62 and 1.98 V and
+   -40 and 85 C, the loop leaves 72 to 88 MHz at 7 of the 12 ends (62.2 MHz at
+   tt, 1.62 V, 85 C and 90.1 MHz at tt, 1.98 V, -40 C; trim bench through
+   ``signoff sim`` on the working tree after commit 05b7911). The half period
+   is h/s + 2 td, and 2 td is three quarters of it, so fc follows the speed of
+   the Schmitt and the driver. Five attempts were run on a design deck, the
+   schematic core with the drawn core's wiring added net by net (the netlist
+   of the ``core_wired`` bench) in the trim bench's loop, at tt with hys code 3
+   unless named. The deck reads fast against the drawn core, so a drift it
+   shows is not smaller there. The table gives fc at the trim point and then at
+   1.62 V and -40 C, 1.62 V and 85 C, 1.98 V and -40 C, 1.98 V and 85 C.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 30 36
+
+      * - Attempt
+        - fc (MHz) and drift
+        - What went wrong
+      * - None (the design as drawn)
+        - 77.3, then 76.1, 63.9, 90.8, 75.9 (-1.6, -17.3, +17.5, -1.8%)
+        - td is 2.33 ns, of which the Schmitt takes 1.25 and the driver 0.63
+      * - A trip that follows Vdd: a tail current of Vdd/R with R of
+          res_high_po, a 6 um degeneration resistor in the Schmitt so that
+          I Rdeg sets most of its trip, tau 42.5 ns (2.1 pF)
+        - 76.3, then 76.9, 65.0, 87.7, 73.9 (+0.8, -14.8, +14.9, -3.2%)
+        - h now follows Vdd (with a 12 um resistor h/Vdd moves by +1.6 to
+          +8.7% at the four ends, against -7.3 to +18.9% today), but td is
+          still 2.34 ns and drifts by -17 to +18%
+      * - The same with the current tilted against the delay (rising as
+          Vdd^1.5, falling 0.3%/K)
+        - 76.3, then 76.8, 62.7, 83.5, 73.6 (+0.6, -17.9, +9.5, -3.5%)
+        - at 1.62 V and 85 C the smaller current slows the preamplifiers and
+          the Schmitt (td 3.02 ns against 2.77), which takes back what the
+          smaller h gives
+      * - The Schmitt's output node lightened: 8 fF of wiring on sp and sn
+          instead of 15.7, and the driver's input cut from 8.5 to 2 um of
+          gate (mirror legs of 0.42 to 0.8 um with mirror ratios of 8 to 10,
+          pull-ups of 1.2 to 1.6 um)
+        - td 2.88 to 3.07 ns against 2.40 (6 um degeneration)
+        - the Schmitt gained 0.25 to 0.29 ns and the driver lost 0.7 to 0.9
+          ns. The wiring cut alone took td from 2.33 to 2.19 ns.
+      * - The same node with 3 um of gate on each Schmitt output: 1.8 um
+          pull-ups and 1.2 um mirror legs over a 1.5 times mirror, both of
+          the driver's edges matched
+        - td 2.93, 2.43 and 2.52 ns at ss 1.62 V -40 C, ss 1.98 V -40 C and
+          tt, against 2.64, 2.22 and 2.33
+        - the Schmitt gained 0.12 to 0.18 ns, and the first stage lost more
+          on a third of the current and drifts more with supply
+      * - More current: the Vdd/R source at 25, 32 and 40 uA instead of 19,
+          with I Rdeg held, code 2
+        - -13.8 and +11.6%, -11.9 and +8.6%, -10.0 and +5.9% at 1.62 V and
+          85 C and at 1.98 V and -40 C (-15.5 and +14.9% at 19 uA)
+        - 40 uA would take the core to about 0.58 mW against its 0.41 mW,
+          and the Schmitt's share stays 1.3 to 1.6 ns
+
+   The bias of the second attempt was also built as a block, a (Vdd - VGS)/R
+   branch with a self-biased VGS/R loop and a start-up device, whose VGS terms
+   cancel. It gave 18.9 uA at tt, I R/Vdd within +-0.34% over three processes,
+   three supplies and three temperatures, 55 uW and a start-up within 85 ns.
+   It was not taken, because the loop gains little from it while the delay
+   sets the period.
+
+   With no wiring on any net of the core and every tail doubled (about
+   0.55 mW), td is still 1.29 ns at tt and code 5 drifts by -12.2 and +8.5%.
+   The plan takes the Schmitt's delay as its regeneration, C over the
+   difference of the cross-coupled and diode transconductances, but the delay
+   does not follow it. With the filter node driven by a ramp of 30 mV/ns the
+   core took 1.61, 1.63 and 1.62 ns from the slow-ramp trip to sp = sn at
+   codes 1, 4 and 7, whose regenerative transconductances at balance differ
+   3.6:1, and 1.87 and 1.56 ns at 15 and 60 mV/ns. The pair is linear, so
+   through the half period the high output's cross-coupled load moves from
+   deep triode toward saturation and the output droops all the way. It leaves
+   the fold at the pace of its input, with a conductance that goes to zero
+   there, so neither current nor capacitance moves it much. Driven from ideal
+   sources with no driver and no wiring, the Schmitt alone still takes 0.75 to
+   0.94 ns from its trip to sp = sn at 30 mV/ns. With every device a third as
+   wide it takes 0.72 and 0.67 ns at codes 4 and 7, and 1.40 and 1.30 ns once
+   the driver and 8 fF of wiring load it. The half period's drift must stay within about 5% next to
+   a trim residual of 5%, which with td drifting by 20% needs td near 0.5 ns.
+   No design of this topology within the power budget was found that holds
+   80 MHz inside the window at the ends of the range, so none was taken
+   (pending asdm_frequency and asdm_loop_delay).
+
 Preamplifier loads of standard PMOS
    Standard-Vt loads at L = 0.15 um with the lvt loads' W/L cut the two
    preamplifiers' lag by 0.1 ns at tt on the design deck, but the ss part at

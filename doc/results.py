@@ -67,24 +67,38 @@ def limits():
     return rows
 
 
+# a value at a corner, at one of its mismatch samples, or at a point of the supply and
+# temperature range ("tt temp=-40 vdd=1.62")
+WHERE = re.compile(r"^(?P<corner>[a-z_]+)(?: sample (?P<sample>[0-9]+)| (?P<point>temp=\S+ vdd=\S+))?$")
+
+
 def values(spec):
+    """Each row's values at each corner, with what they are: the corner, samples or points."""
     table = {}
     with open(spec / "values.csv") as handle:
         for record in csv.DictReader(handle):
             where = record["where"]
-            corner = where.split(" sample ")[0]
-            if corner not in CORNERS:
-                raise SystemExit(f"values.csv: row {record['row']} at '{where}', not a corner or its sample")
-            cell = table.setdefault(record["row"], {}).setdefault(corner, [])
-            cell.append(float(record["value"]))
+            match = WHERE.match(where)
+            if not match or match.group("corner") not in CORNERS:
+                raise SystemExit(f"values.csv: row {record['row']} at '{where}', not a corner, its sample or a point")
+            kind = "samples" if match.group("sample") else "points" if match.group("point") else "corner"
+            cell = table.setdefault(record["row"], {}).setdefault(match.group("corner"), {})
+            cell.setdefault(kind, []).append(float(record["value"]))
     return table
 
 
 def cell(values):
-    """One value, or the range of a corner's mismatch samples."""
-    if len(values) == 1:
-        return f"{values[0]:.4g}"
-    return f"{min(values):.4g} to {max(values):.4g} ({len(values)} samples)"
+    """One value, or the range of a corner's mismatch samples or of its points of the range."""
+    if set(values) == {"corner"} and len(values["corner"]) == 1:
+        return f"{values['corner'][0]:.4g}"
+    parts = []
+    for kind in ("samples", "points"):
+        if kind in values:
+            found = values[kind]
+            parts.append(f"{min(found):.4g} to {max(found):.4g} ({len(found)} {kind})")
+    if "corner" in values or not parts:
+        raise SystemExit(f"values.csv: a corner's own value stands beside samples or points: {values}")
+    return ", ".join(parts)
 
 
 def printed(spec, bench, corner):

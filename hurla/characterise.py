@@ -20,8 +20,9 @@ RAMP_START = 20e-9
 
 # the core's stages: both preamplifiers on the ramp, and every stage in the closed loop
 PREAMP_VECTORS = ["v(xcore.a1p)", "v(xcore.a1n)", "v(xcore.a2p)", "v(xcore.a2n)"]
+SCHMITT_VECTORS = ["v(xasdm.xcore.sp)", "v(xasdm.xcore.sn)"]
 STAGE_VECTORS = ["v(pwmp)", "v(xasdm.xp)", "v(xasdm.xn)", "v(xasdm.xcore.a1p)", "v(xasdm.xcore.a1n)",
-                 "v(xasdm.xcore.a2p)", "v(xasdm.xcore.a2n)", "v(xasdm.xcore.sp)", "v(xasdm.xcore.sn)"]
+                 "v(xasdm.xcore.a2p)", "v(xasdm.xcore.a2n)", *SCHMITT_VECTORS]
 STAGES = ("pre1", "pre2", "schmitt", "driver")
 
 # headroom of the differential pairs' tails
@@ -181,6 +182,20 @@ def loop_breakdown(loop, ramp, vdd):
     figures["delay_driver_fall"] = shares["fall"]["driver"]
     figures["delay_driver_rise"] = shares["rise"]["driver"]
     return {name: 1e9 * value for name, value in figures.items()}
+
+
+def schmitt_slope(data, settle=LOOP_SETTLE):
+    """Slope of the Schmitt's output sp - sn where it crosses zero in the closed loop, in V/ns,
+    as the mean magnitude over both directions. A code at the Schmitt's fold crosses at the
+    pace of its input, a regenerating one faster."""
+    time = data["time"]
+    keep = time >= settle
+    return 1e-9 * measure.crossing_slope(time[keep], differential(data, "xasdm.xcore.s")[keep])
+
+
+def hysteresis_time(frequency, delay):
+    """The part of the half period that the hysteresis sets, 1/(2 fc) - 2 td."""
+    return 1 / (2 * frequency) - 2 * delay
 
 
 def levels(values, vdd):

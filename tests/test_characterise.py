@@ -117,6 +117,54 @@ def test_stage_delays_refuse_a_still_pwm():
         characterise.stage_delays(data, VDD, TRIPS, PREAMP_LEVELS)
 
 
+# Schmitt output: +-0.6 V, rising at 2 V/ns and falling at 1 V/ns once settled, and at 10 V/ns before
+
+SCHMITT_SWING = 0.6
+
+
+def schmitt_data():
+    points, level, now = [(0.0, -SCHMITT_SWING)], -SCHMITT_SWING, 0.0
+    while now < 140e-9:
+        if now < characterise.LOOP_SETTLE - 6e-9:
+            slope = 10.0
+        else:
+            slope = 2.0 if level < 0 else 1.0
+        now += 5e-9
+        points.append((now, level))
+        level = -level
+        now += 1e-9 * 2 * SCHMITT_SWING / slope
+        points.append((now, level))
+    time, values = sampled({"s": points}, 140e-9)
+    return {"time": time, "v(xasdm.xcore.sp)": VDD / 2 + values["s"] / 2,
+            "v(xasdm.xcore.sn)": VDD / 2 - values["s"] / 2}
+
+
+def test_schmitt_slope_of_both_directions_after_settling():
+    assert characterise.schmitt_slope(schmitt_data()) == pytest.approx(1.5, rel=1e-6)
+
+
+def test_schmitt_slope_counts_the_settling_only_when_asked():
+    assert characterise.schmitt_slope(schmitt_data(), settle=0) > 2.0
+
+
+def test_schmitt_slope_refuses_a_missing_vector():
+    data = schmitt_data()
+    del data["v(xasdm.xcore.sn)"]
+    with pytest.raises(MeasurementError):
+        characterise.schmitt_slope(data)
+
+
+def test_schmitt_slope_refuses_an_output_that_does_not_switch():
+    data = schmitt_data()
+    data["v(xasdm.xcore.sp)"] = data["v(xasdm.xcore.sn)"] + 0.3
+    with pytest.raises(MeasurementError):
+        characterise.schmitt_slope(data)
+
+
+def test_hysteresis_time_from_the_period_and_the_loop_delay():
+    assert characterise.hysteresis_time(80e6, 1.5e-9) == pytest.approx(3.25e-9, rel=1e-12)
+
+
 # slow ramp: a1 = 5 x + 10 mV and a2 = 20 x - 50 mV, trips at +20 and -30 mV
 
 def ramp_data(switches=1):

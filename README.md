@@ -14,16 +14,16 @@ HURLA is a pseudo-differential VCO ADC for a 2 MHz baseband channel on the SKY13
 
 Every analog block is designed at transistor level. The ASDM core (two preamplifiers, the Schmitt trigger and the driver) is drawn in Magic, is DRC-clean and matches its schematic, and every converter bench simulates its extracted layout. The bias, the filter, the VCO input networks and the rings are schematics with the kit's junction areas and estimated wire loads. The real-number model of the ASDM and the rings, the SNDR bench that stands on it, the readout's self-checking testbench, reset test and OpenROAD flow, and the datasheet (`doc/datasheet.rst`) are built.
 
-Every locked row is met, and both configurations end in SIGNOFF PASS. The margins are thin where the ASDM loop sets them. The loop's delay is 2.55 ns at tt with the core extracted, against 1.0 ns in the plan, so the trim reaches 80 MHz from both ends only by taking end codes: the ss part runs on code 0, where the Schmitt sits at its fold, and gives 74.0 MHz at ss_cold, 2 MHz inside the window. The budgets behind the rows that the plan sets for the loop (the driver's delay, the code span and steps, the spread between process corners at one code, and the half period with codes held) are not met and stand in `signoff/pending` with their reasons. `doc/failures.rst` records what was tried, including the recorded attempts on each.
+Both configurations end in SIGNOFF OPEN. The ASDM frequency row now holds the trimmed codes at the four ends of the supply and temperature range at each process corner, and there the loop leaves the window: 7 of the 12 ends run outside 72 to 88 MHz (62.2 to 105.2 MHz), and at ss_cold 6 of the 8 mismatch samples run below 72 MHz. Every other locked row is met. The loop's delay is 2.55 ns at tt with the core extracted, against 1.0 ns in the plan, so 2 td is three quarters of the half period and fc follows the speed of the Schmitt and the driver over supply and temperature. Five recorded attempts on a design deck (a trip that follows Vdd, a tilted bias, lighter Schmitt outputs, a smaller driver input and more current) did not bring the delay near the 0.5 ns that the range needs, and they show why: the Schmitt's share is the time its high output takes to leave its fold at the pace of its input, about 0.75 ns even with no load at all (`doc/failures.rst`, Held codes out of the window at the ends of the range). These rows and the loop's budgets stand in `signoff/pending` with their best figures.
 
 The figures below come from one `.ci/run` (which runs `make check`, so `signoff run` on both configurations) on a clean clone of commit 0c5cbb4 with an empty HOME, on 2026-12-21 on 8 cores. Every transistor figure has the core extracted and every other block as a schematic, and SNDR comes from the model.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | Converter gain against the design equation (convert) | within +-5% | -3.72% | -3.64% | -3.75% | met |
-| ASDM frequency at zero input after trim (trim) | 72 to 88 MHz | 75.5 (code 3) | 74.0 (code 0) | 80.4 (code 7) | met |
-| ASDM frequency after trim, eight mismatch samples at tt | 72 to 88 MHz | 76.5 to 81.9 | | | met |
-| The same on the core's own configuration | 72 to 88 MHz | 75.5 | 74.0 | 80.4 | met |
+| ASDM frequency at zero input after trim, codes held at 1.62 and 1.98 V and -40 and 85 C (trim) | 72 to 88 MHz | 62.2 to 90.1 (code 3), 2 of 4 outside | 71.3 to 105.2 (code 0), 3 of 4 outside | 69.5 to 101.0 (code 7), 2 of 4 outside | missed |
+| ASDM frequency after trim, eight mismatch samples at each corner | 72 to 88 MHz | 76.5 to 81.9 | 64.4 to 74.2, 6 of 8 outside | 77.9 to 81.9 | missed at ss_cold |
+| The same two rows on the core's own configuration | 72 to 88 MHz | as above | as above | as above | missed |
 | Static transfer, best-fit error as a share of f2 - f1 (static) | at most 0.5% | 0.053% | 0.075% | 0.033% | met |
 | Model against transistors on the static transfer (static) | at most 1% | 0.220% | 0.305% | 0.095% | met |
 | SNDR at -6 dBFS, 200 kHz, in 2 MHz, worst over fc from 72 to 88 MHz (sndr, model) | at least 50 dB | 50.8 dB | 50.4 dB | 50.4 dB | met |
@@ -59,7 +59,7 @@ The driver's first stage is a pair of current mirrors, one for each output. A 1.
 
 The Schmitt's pair has a 1.5 um degeneration resistor instead of 13.9 um, so its pair's overdrive sets most of the trip point, and its code weights are 1.1, 2.2 and 4.4 um of cross-coupled PMOS over a 3 um diode with 3 um of fixed cross-coupled load. The eight codes span 1.8 to 2.0:1 at the three trim points, enough to reach 80 MHz from both ends, but fc at the ff trim point is 1.75 to 1.93 times fc at the ss trim point at one code, against the 1.6 that would let the nominal parts take inner codes. The loop is the reason: 2 td is about 70% of the half period at 80 MHz, and the delay alone spreads about 1.4 times between the ss and ff trim points. Code 0 has equal diode and cross-coupled weights, so the Schmitt sits at its fold there and the loop runs on its delay alone. That is the code the ss part needs, and it does not regenerate; the core sweep prints the slope at which sp - sn crosses zero, 0.16 to 0.19 V/ns on code 0 against 0.26 to 0.59 V/ns on the others (`doc/corners.rst`). Four recorded attempts at a hysteresis that falls as R rises, and why they failed, are in `doc/failures.rst`.
 
-The driver misses its budget of 0.3 ns at tt and 0.5 ns at ss_cold, and the cause is the Schmitt. Its outputs cross at 0.6 V/ns at best, and the rising one starts to move only at the crossing, so every node of a first stage driven from it has one fast edge and one slow one. The attempts are in `doc/failures.rst` (Driver half of the extracted loop's delay). With codes held, the loop drifts by -18 to +22% over supply and temperature (core sweep), mostly through the driver and the Schmitt's slow edge; the locked corners are met because supply and temperature pull against each other there.
+The driver misses its budget of 0.3 ns at tt and 0.5 ns at ss_cold, and the cause is the Schmitt. Its outputs cross at 0.6 V/ns at best, and the rising one starts to move only at the crossing, so every node of a first stage driven from it has one fast edge and one slow one. The attempts are in `doc/failures.rst` (Driver half of the extracted loop's delay). With codes held the loop drifts by -18 to +22% at the 12 ends of the supply and temperature range, and 7 of them leave the window. The driver carries most of the drift with supply (1.05 against 0.63 ns at tt and -40 C) and the Schmitt and the preamplifiers most of the drift with temperature, while hs, the part of the half period that the hysteresis sets, also grows with temperature. The trim bench prints td, each stage's share, hs and the Schmitt's output slope at every point (`doc/corners.rst`, The locked row at the ends of the range).
 
 The `core_wired` bench (`signoff sim signoff/hurla.toml core_wired --corner tt --schematic`) adds the drawn core's extracted wiring, net by net, to the schematic core and runs the loop at every code at the trim point. It read about 6% fast on the previous Schmitt, but on the present one it reads up to 13% fast on the fast codes (92.2 against 80.0 MHz on code 0 at the ss trim point), because the extraction also couples the two sides of each differential node. The Schmitt's sizes were therefore chosen on the drawn core itself, by running the Magic script with changed parameters and extracting it as signoff does.
 
