@@ -269,6 +269,13 @@ trim point slows by 18% at 1.62 V and 85 C with its code held (core sweep).
 The first preamplifier's tail at ss_lowrc_cold keeps 95 mV of headroom, 5 mV
 short of the rule, and the power-down current holds at every crossing.
 
+The trim runs were made again at the three crossings with the trim bench that
+prints hs and the Schmitt's output slope (``signoff sim benches/crossings.toml
+trim``, working tree after commit 05b7911, same circuits). They gave the same
+frequencies, delays and headroom as above, with hs 2.09, 1.22 and 1.43 ns and
+slopes of 0.49, 0.49 and 0.27 V/ns at ff_lowv_hot, ss_lowrc_cold and
+ff_highrc_hot.
+
 
 ==============  ====  ==========  ========  ===================  ==============  ====  ======  ===============
 Corner          hys   ASDM (MHz)  td (ns)   Driver fall, rise    Headroom (mV)   r1    f2/f1   Power-down (uA)

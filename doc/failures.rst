@@ -262,8 +262,13 @@ Held codes out of the window at the ends of the range
    branch with a self-biased VGS/R loop and a start-up device, whose VGS terms
    cancel. It gave 18.9 uA at tt, I R/Vdd within +-0.34% over three processes,
    three supplies and three temperatures, 55 uW and a start-up within 85 ns.
-   It was not taken, because the loop gains little from it while the delay
-   sets the period.
+   The second attempt was also drawn and extracted: the Magic script with the
+   6 um resistor, the built bias and 2.1 pF, trimmed at the three corners with
+   the trim bench (``signoff sim`` on a copy of the working tree after commit
+   05b7911). The tt part trims to code 2 at 79.3 MHz and drifts by -16.3% at
+   1.62 V and 85 C and +17.9% at 1.98 V and -40 C, and 6 of the 12 ends leave
+   the window (66.4 to 99.6 MHz). Neither the bias nor the resistor was taken,
+   because the loop gains little from them while the delay sets the period.
 
    With no wiring on any net of the core and every tail doubled (about
    0.55 mW), td is still 1.29 ns at tt and code 5 drifts by -12.2 and +8.5%.

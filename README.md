@@ -14,7 +14,7 @@ HURLA is a pseudo-differential VCO ADC for a 2 MHz baseband channel on the SKY13
 
 Every analog block is designed at transistor level. The ASDM core (two preamplifiers, the Schmitt trigger and the driver) is drawn in Magic, is DRC-clean and matches its schematic, and every converter bench simulates its extracted layout. The bias, the filter, the VCO input networks and the rings are schematics with the kit's junction areas and estimated wire loads. The real-number model of the ASDM and the rings, the SNDR bench that stands on it, the readout's self-checking testbench, reset test and OpenROAD flow, and the datasheet (`doc/datasheet.rst`) are built.
 
-Both configurations end in SIGNOFF OPEN. The ASDM frequency row now holds the trimmed codes at the four ends of the supply and temperature range at each process corner, and there the loop leaves the window: 7 of the 12 ends run outside 72 to 88 MHz (62.2 to 105.2 MHz), and at ss_cold 6 of the 8 mismatch samples run below 72 MHz. Every other locked row is met. The loop's delay is 2.55 ns at tt with the core extracted, against 1.0 ns in the plan, so 2 td is three quarters of the half period and fc follows the speed of the Schmitt and the driver over supply and temperature. Five recorded attempts on a design deck (a trip that follows Vdd, a tilted bias, lighter Schmitt outputs, a smaller driver input and more current) did not bring the delay near the 0.5 ns that the range needs, and they show why: the Schmitt's share is the time its high output takes to leave its fold at the pace of its input, about 0.75 ns even with no load at all (`doc/failures.rst`, Held codes out of the window at the ends of the range). These rows and the loop's budgets stand in `signoff/pending` with their best figures.
+Both configurations end in SIGNOFF OPEN. The ASDM frequency row now holds the trimmed codes at the four ends of the supply and temperature range at each process corner, and there the loop leaves the window: 7 of the 12 ends run outside 72 to 88 MHz (62.2 to 105.2 MHz), and at ss_cold 6 of the 8 mismatch samples run below 72 MHz. Every other locked row is met. The loop's delay is 2.55 ns at tt with the core extracted, against 1.0 ns in the plan, so 2 td is three quarters of the half period and fc follows the speed of the Schmitt and the driver over supply and temperature. Five recorded attempts on a design deck (a trip that follows Vdd, a tilted bias, lighter Schmitt outputs, a smaller driver input and more current), the first of them also drawn and extracted, did not bring the delay near the 0.5 ns that the range needs, and they show why: the Schmitt's share is the time its high output takes to leave its fold at the pace of its input, 0.75 to 0.94 ns even with no load at all (`doc/failures.rst`, Held codes out of the window at the ends of the range). These rows and the loop's budgets stand in `signoff/pending` with their best figures.
 
 The figures below come from one `.ci/run` (which runs `make check`, so `signoff run` on both configurations) on a clean clone of commit 0c5cbb4 with an empty HOME, on 2026-12-21 on 8 cores. Every transistor figure has the core extracted and every other block as a schematic, and SNDR comes from the model.
 
