@@ -16,7 +16,7 @@ Every analog block is designed at transistor level. The ASDM core (two preamplif
 
 Both configurations end in SIGNOFF OPEN. The ASDM frequency row now holds the trimmed codes at the four ends of the supply and temperature range at each process corner, and there the loop leaves the window: 7 of the 12 ends run outside 72 to 88 MHz (62.2 to 105.2 MHz), and at ss_cold 6 of the 8 mismatch samples run below 72 MHz. Every other locked row is met. The loop's delay is 2.55 ns at tt with the core extracted, against 1.0 ns in the plan, so 2 td is three quarters of the half period and fc follows the speed of the Schmitt and the driver over supply and temperature. Five recorded attempts on a design deck (a trip that follows Vdd, a tilted bias, lighter Schmitt outputs, a smaller driver input and more current), the first of them also drawn and extracted, did not bring the delay near the 0.5 ns that the range needs, and they show why: the Schmitt's share is the time its high output takes to leave its fold at the pace of its input, 0.75 to 0.94 ns even with no load at all (`doc/failures.rst`, Held codes out of the window at the ends of the range). These rows and the loop's budgets stand in `signoff/pending` with their best figures.
 
-The figures below come from one `.ci/run` (which runs `make check`, so `signoff run` on both configurations) on a clean clone of commit 0c5cbb4 with an empty HOME, on 2026-12-21 on 8 cores. Every transistor figure has the core extracted and every other block as a schematic, and SNDR comes from the model.
+The figures below come from one `.ci/run` (which runs `make check`, so `signoff run` on both configurations) on a clean clone of commit 558e55b with an empty HOME, on 2026-12-22 on 8 cores. Every figure that the run of commit 0c5cbb4 also gave is the same to the printed digits. Every transistor figure has the core extracted and every other block as a schematic, and SNDR comes from the model.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -211,20 +211,20 @@ The shortened benches were run once more at tt at their first-cut lengths, on th
 
 The static figure moves by 0.02% of the span, which is the scatter of a mean over ten ASDM periods, and far from the 0.5% limit. The gain moves by 0.23%.
 
-CPU time of each bench in the `.ci/run` of commit 0c5cbb4, with signoff running the benches side by side on 8 cores. The counts of runs include the model's Icarus runs.
+CPU time of each bench in the `.ci/run` of commit 558e55b, with signoff running the benches side by side on 8 cores. The counts of runs include the model's Icarus runs.
 
-| Bench | Corners and samples | Runs a corner | CPU per corner or sample | CPU in all |
+| Bench | Corners, points and samples | Runs each | CPU each | CPU in all |
 |---|---|---|---|---|
-| trim | tt, ss_cold, ff_hot and 8 samples at tt | 12 to 13, samples 4 | 1.2 to 1.4 min, samples 0.5 to 0.6 min | 8.1 min |
-| convert | tt, ss_cold, ff_hot | 11 to 12 | 6.0 to 7.0 min | 19.3 min |
-| static | tt, ss_cold, ff_hot | 31 to 32 | 14.0 to 16.3 min | 45.8 min |
-| sndr | tt, ss_cold, ff_hot | 104 to 106 | 4.3 to 6.1 min | 15.4 min |
-| wakeup | tt, ss_cold, ff_hot | 8 to 9 | 3.0 to 3.3 min | 9.4 min |
-| flow | one run, 4 threads | 1 flow | 5.2 min | 5.2 min |
-| power | tt | 9 | 3.1 min | 3.1 min |
-| powerdown | ff_hot | 1 | 1.9 min | 1.9 min |
-| logic | one run | 2 | 0.1 min | 0.1 min |
-| planted faults | sndr at three corners, powerdown at ff_hot, logic | as their benches | 4.8 to 6.2 min (sndr) | 18.6 min |
-| the core's configuration | tt, ss_cold, ff_hot | 4 to 5 | 0.5 to 0.7 min | 1.7 min |
+| trim | tt, ss_cold, ff_hot; the 4 ends of the range at each; 8 samples at each | 12 to 13, samples 4 to 5 | 1.2 to 1.6 min, samples 0.5 to 0.6 min | 32.6 min |
+| convert | tt, ss_cold, ff_hot | 11 to 12 | 6.5 to 7.2 min | 20.5 min |
+| static | tt, ss_cold, ff_hot | 31 to 32 | 15.1 to 17.2 min | 48.5 min |
+| sndr | tt, ss_cold, ff_hot | 104 to 106 | 4.1 to 5.9 min | 14.9 min |
+| wakeup | tt, ss_cold, ff_hot | 8 to 9 | 3.1 to 3.3 min | 9.5 min |
+| flow | one run, 4 threads | 1 flow | not printed (5.2 min in the run of commit 0c5cbb4) | |
+| power | tt | 9 | 3.2 min | 3.2 min |
+| powerdown | ff_hot | 1 | 2.4 min | 2.4 min |
+| logic | one run | 2 | 2.8 s | 0.05 min |
+| planted faults | sndr at three corners, powerdown at ff_hot, logic | as their benches | 3.9 to 5.5 min (sndr), 1.5 min (powerdown) | 15.5 min |
+| the core's configuration | the 4 ends at each of tt, ss_cold, ff_hot; 8 samples at each | 4 to 5 | 0.45 to 0.6 min | 17.9 min |
 
-The static bench is the largest part: nine levels of the whole converter over 220 ns at a 10 ps step, and a shorter run did not hold its figure (`doc/failures.rst`, Static figure twice as large over a shorter run). The planted fault of the model reruns `sndr` at every corner. The sign-off took about 129 CPU-minutes, and the whole `.ci/run` took 21 minutes on 8 cores, inside the 30 minutes on 8 cores (about 180 CPU-minutes) that CI aims at; on 2 cores it would take at least 65 minutes of the 120 that CI allows. The `.ci/run` of commit 911a078 took 33 minutes and about 210 CPU-minutes for the same benches. Part of the difference is the machine, not the design: the trim bench's ring runs, whose circuits hardly changed, took about a fifth less CPU in this run (5.0 against 6.1 s for f1 at tt).
+The static bench is the largest part: nine levels of the whole converter over 220 ns at a 10 ps step, and a shorter run did not hold its figure (`doc/failures.rst`, Static figure twice as large over a shorter run). The ASDM frequency rows at the ends of the range and with samples at every corner added about 41 CPU-minutes to the trim bench and the core's configuration, and the planted fault of the model reruns `sndr` at every corner. The whole `.ci/run` took 25 minutes on 8 cores and about 171 CPU-minutes (the user time of `time` over it), inside the 30 minutes on 8 cores and the 200 CPU-minutes that CI aims at; on 2 cores it would take at least 86 minutes of the 120 that CI allows. The `.ci/run` of commit 0c5cbb4 took 21 minutes and about 129 CPU-minutes for the sign-off before these rows were added, and the benches it shares with this run took 3 to 6% more CPU here on the same circuits.
