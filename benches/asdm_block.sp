@@ -17,8 +17,8 @@ vsn sn 0 {vdd/2-vdiff/2}
 rsp sp inp {rsource}
 rsn sn inn {rsource}
 
-xbias vddb 0 en nbias hurla_bias
-xasdm vdd 0 inp inn en hys_2 hys_1 hys_0 nbias pwmp pwmn hurla_asdm
+xbias vddb 0 en nbias vfb hurla_bias
+xasdm vdd 0 vfb inp inn en hys_2 hys_1 hys_0 nbias pwmp pwmn hurla_asdm
 
 * VCO input gates
 cgp pwmp 0 5f

@@ -15,14 +15,19 @@ READOUT = spice.ROOT / "build" / "readout" / "hurla_readout.vvp"
 
 READOUT_COPY = "readout.vvp"
 LEVELS = (-0.25, 0.25)
-SETTLE = 100e-9
-STOP = 400e-9
+# the bias starts with en: vfb comes within 0.2% of its level about 190 ns after en at tt and
+# 320 ns at ss_cold, where it is within 0.7% at 300 ns
+SETTLE = 300e-9
+STOP = 600e-9
 CLOCK_DELAY = 5e-9
 
 # The readout marks samples valid only once it has seen en low at a clk edge after its reset
 # (released at 3.1 ns), so en rises after the first edge at 5 ns.
 ENABLE_AT = 6e-9
 
+
+# the feedback rail, whose level sets the design gain
+RAIL = "v(xhurla.vfb)"
 
 # the readout's outputs, read as event nodes (benches/tb/readout.cir)
 OUTPUTS = [f"dq{bit}" for bit in range(8)] + ["dvalid"]
@@ -54,7 +59,7 @@ def main():
     f1, f2 = converter.ring_band_at_corner(corner, corner.directory / "vco_corner", codes.r1)
     span = f2 - f1
 
-    vectors = ["v(pwmp)", "v(php_0)", "v(phn_0)"]
+    vectors = ["v(pwmp)", "v(php_0)", "v(phn_0)", RAIL]
     folders = [corner.directory / f"level_{index}" for index in range(len(LEVELS))]
     for folder in folders:
         folder.mkdir(parents=True, exist_ok=True)
@@ -65,8 +70,9 @@ def main():
             for level, folder in zip(LEVELS, folders)]
     results = converter.simulate_all(corner.header.read_text(), corner.netlist, jobs, len(jobs), events=OUTPUTS)
 
-    rates = []
+    rates, rails = [], []
     for level, data in zip(LEVELS, results):
+        rails.append(converter.mean_level(data, RAIL, SETTLE))
         converter.asdm_frequency(data, corner.vdd, SETTLE)
         for node in converter.RINGS:
             converter.ring_frequency(data, node, corner.vdd, SETTLE)
@@ -76,8 +82,11 @@ def main():
         converter.note(f"{level:+.3f} V: {len(dout)} samples, {rate:.3f} counts per sample")
 
     gain = (rates[1] - rates[0]) / (LEVELS[1] - LEVELS[0])
-    expected = converter.count_gain(span, corner.vdd)
-    converter.note(f"gain {gain:.3f} counts/V against {expected:.3f} (f2 - f1 = {span / 1e6:.1f} MHz)")
+    rail = sum(rails) / len(rails)
+    expected = converter.count_gain(span, rail)
+    converter.note(f"gain {gain:.3f} counts/V against {expected:.3f} (f2 - f1 = {span / 1e6:.1f} MHz, "
+                   f"feedback rail {rail:.4f} V)")
+    converter.figure("feedback_rail_v", rail)
     converter.figure("gain_counts_per_volt", gain)
     converter.figure("gain_error_pct", 100 * (gain / expected - 1))
     converter.cost()

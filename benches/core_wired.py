@@ -13,18 +13,18 @@ from hurla import characterise, converter, spice, trim  # noqa: E402
 
 WORKERS = 3
 
-# wiring of each net in fF, to ground, from the extraction of the drawn core on commit 911a078;
-# a cell used twice gets the mean of its instances
+# wiring of each net in fF, to ground, from the extraction of the drawn core with the feedback
+# inverters on vfb; a cell used twice gets the mean of its instances
 WIRING = {
-    "hurla_asdm_core": {"a1p": 10.2, "a1n": 10.7, "a2p": 10.9, "a2n": 12.2, "sp": 15.7, "sn": 15.8,
-                        "xp": 2.4, "xn": 1.4, "en": 15.2, "nbias": 22.1, "pwmp": 2.7, "pwmn": 2.7,
-                        "hys_0": 7.6, "hys_1": 9.3, "hys_2": 9.2},
+    "hurla_asdm_core": {"a1p": 10.2, "a1n": 10.8, "a2p": 11.0, "a2n": 12.2, "sp": 15.6, "sn": 16.1,
+                        "xp": 2.4, "xn": 1.4, "en": 14.8, "nbias": 22.1, "pwmp": 2.7, "pwmn": 2.7,
+                        "fbp": 3.2, "fbn": 3.2, "vfb": 15.2, "hys_0": 7.1, "hys_1": 8.7, "hys_2": 8.7},
     "hurla_preamp": {"srcp": 9.0, "srcn": 9.05},
-    "hurla_schmitt": {"srcp": 10.3, "srcn": 12.0, "src0p": 4.3, "src0n": 4.1, "src1p": 3.8, "src1n": 3.6,
-                      "src2p": 3.8, "src2n": 3.8, "hys_b0": 9.2, "hys_b1": 10.0, "hys_b2": 9.4},
-    "hurla_driver": {"mA": 3.0, "oA": 7.5, "xA": 8.2, "gAp": 4.5, "gAn": 5.7, "nA": 2.4, "qA": 2.1,
-                     "mB": 3.6, "oB": 5.7, "xB": 8.8, "gBp": 4.4, "gBn": 5.2, "nB": 2.0, "qB": 2.1,
-                     "en_b": 12.0},
+    "hurla_schmitt": {"srcp": 10.4, "srcn": 11.8, "src0p": 4.1, "src0n": 3.9, "src1p": 4.0, "src1n": 4.0,
+                      "src2p": 4.6, "src2n": 4.5, "hys_b0": 8.3, "hys_b1": 10.1, "hys_b2": 9.9},
+    "hurla_driver": {"mA": 2.9, "oA": 7.1, "xA": 8.2, "gAp": 6.6, "gAn": 7.0, "nA": 2.4, "qA": 1.0,
+                     "mB": 3.6, "oB": 5.4, "xB": 10.3, "gBp": 6.6, "gBn": 6.8, "nB": 2.0, "qB": 2.0,
+                     "en_b": 13.3},
 }
 
 

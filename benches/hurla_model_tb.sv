@@ -4,10 +4,11 @@
 // from a plusarg. Writes dout for each valid sample and each ring's mean frequency over
 // the whole ASDM periods of the record.
 module hurla_model_tb;
+  import hurla_model_pkg::*;
 
   real vdd, level, amplitude, tone, input_step;
   real tau, input_weight, feedback_weight, trip_up, trip_down, delay_fall, delay_rise;
-  real pwmp_high, pwmp_low, pwmn_high, pwmn_low, comparator_noise;
+  real fbp_high, fbp_low, fbn_high, fbn_low, comparator_noise, reference_noise, reference_corner;
   real f1_p, f2_p, rise_p, fall_p, noise_p, f1_n, f2_n, rise_n, fall_n, noise_n;
   integer seed, settle, samples, out;
   string dout_path;
@@ -19,6 +20,9 @@ module hurla_model_tb;
   real cycles_p, cycles_n;
   logic [7:0] dout;
   logic valid, testp, testn;
+  real reference_scale = 1.0, reference_deviate, reference_state = 0.0, reference_pole;
+  integer reference_seed;
+  logic reference_seeded = 1'b0;
 
   function automatic real required(input string name);
     real value;
@@ -39,11 +43,13 @@ module hurla_model_tb;
     trip_down = required("trip_down");
     delay_fall = required("delay_fall");
     delay_rise = required("delay_rise");
-    pwmp_high = required("pwmp_high");
-    pwmp_low = required("pwmp_low");
-    pwmn_high = required("pwmn_high");
-    pwmn_low = required("pwmn_low");
+    fbp_high = required("fbp_high");
+    fbp_low = required("fbp_low");
+    fbn_high = required("fbn_high");
+    fbn_low = required("fbn_low");
     comparator_noise = required("comparator_noise");
+    reference_noise = required("reference_noise");
+    reference_corner = required("reference_corner");
     f1_p = required("f1_p");
     f2_p = required("f2_p");
     rise_p = required("rise_p");
@@ -64,9 +70,9 @@ module hurla_model_tb;
   hurla_asdm_model asdm (
       .en(en), .vinp(vinp), .vinn(vinn), .tau(tau), .input_weight(input_weight),
       .feedback_weight(feedback_weight), .trip_up(trip_up), .trip_down(trip_down),
-      .delay_fall(delay_fall), .delay_rise(delay_rise), .pwmp_high(pwmp_high),
-      .pwmp_low(pwmp_low), .pwmn_high(pwmn_high), .pwmn_low(pwmn_low),
-      .noise_rms(comparator_noise), .input_step(input_step), .seed(seed),
+      .delay_fall(delay_fall), .delay_rise(delay_rise), .fbp_high(fbp_high),
+      .fbp_low(fbp_low), .fbn_high(fbn_high), .fbn_low(fbn_low),
+      .noise_rms(comparator_noise), .reference_scale(reference_scale), .input_step(input_step), .seed(seed),
       .pwmp(pwmp), .pwmn(pwmn));
 
   // ring P runs on pwmn and ring N on pwmp
@@ -82,10 +88,24 @@ module hurla_model_tb;
       .clk(clk), .rst_n(rst_n), .en(en), .php(php), .phn(phn), .dout(dout), .valid(valid),
       .testp(testp), .testn(testn));
 
-  // Input, held over input_step
+  // Input and the feedback rail's noise, held over input_step
+  // A white sequence held for input_step has the one-sided density 2 sigma^2 input_step at
+  // low frequencies, so sigma comes from the rail's density in the band; a one-pole filter
+  // with unit gain at DC then ends it at the rail's corner.
   always begin
     vinp = vdd / 2 + (level + amplitude * $sin(6.283185307179586 * tone * $realtime * 1e-9)) / 2;
     vinn = vdd - vinp;
+    if (reference_noise > 0.0 && en) begin
+      if (!reference_seeded) begin
+        reference_seed = seed + 3;
+        reference_pole = $exp(-6.283185307179586 * reference_corner * input_step);
+        reference_seeded = 1'b1;
+      end
+      gaussian(reference_seed, reference_deviate);
+      reference_state = reference_pole * reference_state
+                        + (1.0 - reference_pole) * $sqrt(reference_noise / (2.0 * input_step)) * reference_deviate;
+      reference_scale = 1.0 + reference_state;
+    end
     #(input_step * 1e9);
   end
 

@@ -8,8 +8,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from hurla import converter, spice  # noqa: E402
 
-SETTLE = 100e-9
-STOP = 300e-9
+# the bias starts with en: vfb comes within 0.2% of its level about 190 ns after en at tt and
+# 320 ns at ss_cold, where it is within 0.7% at 300 ns
+SETTLE = 300e-9
+STOP = 500e-9
 SUPPLIES = {"bias": "vbias", "asdm": "vasdm", "vco_input": "vinput", "rings": "vring"}
 
 

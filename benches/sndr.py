@@ -23,6 +23,7 @@ CONFIRM_POINTS = 10
 CONFIRM_SEEDS = (2, 3, 4, 5)
 CALIBRATION_SAMPLES = 300
 CALIBRATION_RUNS = 8
+INTERIOR_TARGETS = (76e6, 80e6, 84e6)
 WORKERS = 3
 
 
@@ -56,6 +57,12 @@ def calibrate(program, parameters, folder):
         (s1, f1), (s2, f2) = ordered
         slope = (1 / f2 - 1 / f1) / (s2 - s1)
         scale = s1 + (1 / target - 1 / f1) / slope
+        points[scale] = measure(scale, index)
+    # fc is far from linear in the scale between the bracketing points, so three more points
+    # inside the window keep the sweep's targets within reach of its interpolation
+    for index, target in enumerate(INTERIOR_TARGETS, start=CALIBRATION_RUNS):
+        known = np.array(sorted(points))
+        scale = scale_for(target, known, np.array([points[each] for each in known]))
         points[scale] = measure(scale, index)
     scales = np.array(sorted(points))
     frequencies = np.array([points[scale] for scale in scales])
@@ -104,7 +111,13 @@ def main():
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(one, range(len(points))))
-    inside = [index for index, (_, fc) in enumerate(results) if WINDOW[0] - 0.1e6 <= fc <= WINDOW[1] + 0.1e6]
+    # The window is that of the zero-input fc, and the tone lowers a record's mean fc by a factor
+    # that the hysteresis hardly moves (about 1 - m^2/2 for a modulation depth m, 3% at ss_cold),
+    # so each record's fc is judged after dividing by the factor the held codes show.
+    tone_factor = held_fc / float(frequencies[np.argmin(np.abs(scales - 1.0))])
+    converter.note(f"the tone lowers the model's mean fc by a factor of {tone_factor:.4f}")
+    inside = [index for index, (_, fc) in enumerate(results)
+              if WINDOW[0] - 0.1e6 <= fc / tone_factor <= WINDOW[1] + 0.1e6]
     if len(inside) < len(points) * 0.9:
         raise converter.DeadCircuit(f"only {len(inside)} of {len(points)} sweep points fell in the window")
     screen, screen_index = min((results[index][0], index) for index in inside)
@@ -129,7 +142,8 @@ def main():
         if max(abs(fc / results[index][1] - 1) for fc in frequencies) > 0.01:
             raise converter.DeadCircuit(f"sweep point {index} runs at another fc with another seed")
     worst, worst_index = min((pooled, index) for index, (pooled, _) in confirmed.items())
-    worst_fc = results[worst_index][1]
+    # the zero-input fc of the worst point, as the window counts it
+    worst_fc = results[worst_index][1] / tone_factor
     converter.note(f"single reads: lowest {screen:.2f} dB at {results[screen_index][1] / 1e6:.2f} MHz over "
                    f"{len(inside)} points; the {len(lowest)} lowest read again over {len(CONFIRM_SEEDS)} seeds: "
                    f"worst {worst:.2f} dB at {worst_fc / 1e6:.2f} MHz, sweep in {sweep}")

@@ -12,8 +12,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from hurla import characterise, converter, measure, model, spice  # noqa: E402
 
 LEVELS = np.linspace(-0.5, 0.5, 9)
-SETTLE = 80e-9
-STOP = 220e-9
+# the bias starts with en: vfb comes within 0.2% of its level about 190 ns after en at tt and
+# 320 ns at ss_cold, where it is within 0.7% at 300 ns
+SETTLE = 300e-9
+STOP = 440e-9
 WORKERS = 3
 
 # model runs: 2 us of record after settling, about 160 ASDM periods
@@ -78,7 +80,8 @@ def transistor_levels(corner, codes, span):
     """(fP - fN)/2 of the whole converter at the nine levels, and the static figures."""
     jobs = [(f"static level {level:+.3f} V",
              converter.circuit("converter", diff=level, hys=codes.hys, r1=codes.r1),
-             ["v(pwmp)"] + converter.phases("php_0") + converter.phases("phn_0"), STOP,
+             ["v(pwmp)", "v(xhurla.vfb)"] + converter.phases("php_0")
+             + converter.phases("phn_0"), STOP,
              corner.directory / f"level_{index}")
             for index, level in enumerate(LEVELS)]
     results = converter.simulate_all(corner.header.read_text(), corner.netlist, jobs, WORKERS)
@@ -91,7 +94,8 @@ def transistor_levels(corner, codes, span):
     half_difference = np.array(half_difference)
 
     slope, intercept = measure.fit_line(LEVELS, half_difference)
-    expected = converter.frequency_gain(span, corner.vdd) / 2
+    rail = np.mean([converter.mean_level(data, "v(xhurla.vfb)", SETTLE) for data in results])
+    expected = converter.frequency_gain(span, rail) / 2
     converter.note(f"slope {slope / 1e6:.3f} MHz/V against {expected / 1e6:.3f} MHz/V")
     if not 0.8 < slope / expected < 1.2:
         raise converter.DeadCircuit(f"static slope {slope / expected:.3f} of the design gain")

@@ -12,10 +12,12 @@ from hurla import converter, measure, spice  # noqa: E402
 
 # The first wake starts from the operating point with en low, which stands for a long
 # power-down; the restart after a short stop covers a ring that starts from a real stop.
+# Each run is 450 ns long: vfb comes within 0.2% of its level about 320 ns after en at ss_cold, and the final
+# window then sits well after it.
 FIRST_START = 1e-9
-STOP_AT = 251e-9
+STOP_AT = 451e-9
 RESTART_AT = STOP_AT + 100e-9
-END = RESTART_AT + 300e-9
+END = RESTART_AT + 450e-9
 FINAL_WINDOW = 150e-9
 STOPPED_AFTER = 50e-9
 BAND = 0.01
@@ -26,12 +28,13 @@ PERIODS = 4
 
 
 def settle_time(data, vdd, start, stop, final):
-    """Time from start to the end of the last four ASDM periods whose mean ring frequency is off by over 1%."""
+    """Time from start to the end of the last four ASDM periods whose mean ring frequency is off by
+    over 1%, and at least to the ASDM's first edge, since no mean exists before the loop runs."""
     time = data["time"]
     edges = converter.asdm_edges(data, vdd, start, stop)
     if len(edges) < 10:
         raise converter.DeadCircuit(f"ASDM gave {len(edges)} periods after {start * 1e9:.0f} ns")
-    settled_at = start
+    settled_at = edges[0]
     for node in converter.RINGS:
         stages = [data[vector] for vector in converter.phases(node)]
         events, _ = measure.ring_phase(time, stages, vdd / 2)

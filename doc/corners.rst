@@ -12,43 +12,76 @@ failures included.
 The locked row at the ends of the range
 ---------------------------------------
 
-The ASDM frequency row now holds the trimmed codes at 1.62 and 1.98 V and -40
-and 85 C at each process corner, and the trim bench prints at every point the
+The ASDM frequency row holds the trimmed codes at 1.62 and 1.98 V and -40 and
+85 C at each process corner, and the trim bench prints at every point the
 loop delay td with each stage's share, the part of the half period that the
-hysteresis sets (``hs_ns``, 1/(2 fc) - 2 td) and the slope of the Schmitt's
-output where it crosses. ``signoff sim signoff/hurla.toml trim --corner
-tt,ss_cold,ff_hot`` on the working tree after commit 05b7911, with the core
-extracted (ns, except fc in MHz):
+hysteresis sets (``hs_ns``, 1/(2 fc) - 2 td), the slope of the Schmitt's
+output where it crosses and the first preamplifier's tail headroom.
+``signoff sim signoff/hurla.toml trim --corner X --samples 0`` at the three
+corners on the working tree after commit 0a4e3d3, with the core extracted
+and the filter fed from the bias's rail vfb (ns, except fc in MHz, slope in
+V/ns and headroom in mV):
 
-========  =============  ====  =====  =====  ====  ========  =======  ======  ====  =====
-Part      Point          Code  fc     td     Pre1  Pre2      Schmitt  Driver  hs    Slope
-========  =============  ====  =====  =====  ====  ========  =======  ======  ====  =====
-tt        1.62 V, -40 C  3     73.1   2.71   0.30  0.24      1.13     1.05    1.41  0.35
-tt        1.62 V, 85 C   3     62.2   3.07   0.36  0.27      1.53     0.91    1.89  0.34
-tt        1.98 V, -40 C  3     90.1   2.12   0.22  0.17      1.09     0.63    1.31  0.44
-tt        1.98 V, 85 C   3     74.4   2.54   0.29  0.21      1.41     0.64    1.63  0.43
-ss        1.62 V, -40 C  0     74.0   2.95   0.31  0.30      0.91     1.43    0.86  0.17
-ss        1.62 V, 85 C   0     71.3   3.06   0.37  0.35      1.05     1.28    0.90  0.14
-ss        1.98 V, -40 C  0     105.2  2.14   0.23  0.22      0.79     0.91    0.48  0.16
-ss        1.98 V, 85 C   0     95.0   2.35   0.29  0.27      0.88     0.91    0.56  0.15
-ff        1.62 V, -40 C  7     85.8   2.19   0.27  0.18      0.94     0.80    1.44  0.50
-ff        1.62 V, 85 C   7     69.5   2.55   0.33  0.19      1.32     0.71    2.09  0.49
-ff        1.98 V, -40 C  7     101.0  1.71   0.21  0.12      0.90     0.47    1.53  0.66
-ff        1.98 V, 85 C   7     80.4   2.11   0.26  0.15      1.20     0.49    2.01  0.64
-========  =============  ====  =====  =====  ====  ========  =======  ======  ====  =====
+========  =============  ====  =====  =====  ====  ========  =======  ======  ====  =====  ========
+Part      Point          Code  fc     td     Pre1  Pre2      Schmitt  Driver  hs    Slope  Headroom
+========  =============  ====  =====  =====  ====  ========  =======  ======  ====  =====  ========
+tt        1.62 V, -40 C  2     77.4   2.48   0.27  0.21      0.93     1.07    1.50  0.21   22
+tt        1.62 V, 85 C   2     73.6   2.81   0.32  0.28      1.27     0.94    1.17  0.25   166
+tt        1.98 V, -40 C  2     83.8   2.18   0.23  0.19      1.01     0.74    1.60  0.20   89
+tt        1.98 V, 85 C   2     78.2   2.59   0.31  0.26      1.29     0.73    1.21  0.25   238
+ss        1.62 V, -40 C  0     71.6   2.58   0.35  0.23      0.54     1.46    1.82  0.11   -22
+ss        1.62 V, 85 C   0     71.4   2.90   0.32  0.30      1.05     1.23    1.20  0.14   111
+ss        1.98 V, -40 C  0     83.4   2.15   0.23  0.20      0.65     1.06    1.70  0.09   33
+ss        1.98 V, 85 C   0     79.0   2.57   0.30  0.28      1.01     0.98    1.20  0.13   178
+ff        1.62 V, -40 C  7     82.0   2.13   0.25  0.15      0.94     0.80    1.83  0.38   91
+ff        1.62 V, 85 C   7     75.5   2.47   0.31  0.21      1.23     0.73    1.68  0.43   237
+ff        1.98 V, -40 C  7     84.6   1.88   0.23  0.13      0.99     0.53    2.15  0.39   166
+ff        1.98 V, 85 C   7     77.6   2.30   0.29  0.19      1.25     0.56    1.85  0.44   316
+========  =============  ====  =====  =====  ====  ========  =======  ======  ====  =====  ========
 
-Seven of the twelve points leave 72 to 88 MHz. Two td are three quarters of
-the half period or more, so the loop runs as a delay oscillator. The driver
-carries most of the drift with supply (1.05 against 0.63 ns at tt and -40 C,
-1.43 against 0.91 ns at ss), and the Schmitt and the preamplifiers most of
-the drift with temperature (1.13 against 1.53 ns for the Schmitt at tt and
-1.62 V). The hysteresis makes it worse, because hs also grows with
-temperature (1.44 to 2.09 ns at ff and 1.62 V). With 8 fixed-seed samples at
-each corner the core's own configuration (``signoff run
-signoff/hurla_asdm_core.toml``, same tree) gives 64.4 to 81.9 MHz, and 6 of
-the 8 ss_cold samples run below 72 MHz. The attempts to move the loop to
-a trip that follows Vdd and a shorter delay are recorded in
-``doc/failures.rst`` (Held codes out of the window at the ends of the range).
+Ten of the twelve points lie inside 72 to 88 MHz, and the ss part at 1.62 V
+runs 0.4 and 0.6 MHz below it. The loop still runs on its delay, 1.88 to
+2.90 ns, but the feedback rail vfb falls as the supply rises and rises with
+temperature, so the filter's slope moves with the delay and fc drifts by
+-7.6 to +7.9% against the trim point instead of -18 to +22%. The first
+preamplifier's tail has -22 mV of headroom for the ss part at 1.62 V and
+-40 C, and 22 mV for the tt part there, because the filter's common mode sits
+halfway between Vdd/2 and vfb/2.
+
+SNDR with the codes held
+------------------------
+
+The ``sndr_held`` bench trims each part at 1.8 V and 27 C and holds its codes
+at the four ends of the range. At each end it takes the model's parameters
+from block runs there, scales the model's hysteresis so that its zero-input
+fc matches the transistor loop's (it fails if the unscaled model is more than
+5% off), and pools the SNDR over four seeds. ``signoff sim signoff/hurla.toml
+sndr_held --corner X`` at the three corners on the same working tree (dB,
+fc of the transistor loop in MHz):
+
+========  =============  ====  =====  =====
+Part      Point          Code  fc     SNDR
+========  =============  ====  =====  =====
+tt        1.62 V, -40 C  2     77.4   53.3
+tt        1.62 V, 85 C   2     73.6   50.7
+tt        1.98 V, -40 C  2     83.8   53.4
+tt        1.98 V, 85 C   2     78.2   51.8
+ss        1.62 V, -40 C  0     71.6   53.0
+ss        1.62 V, 85 C   0     71.4   51.3
+ss        1.98 V, -40 C  0     83.4   52.3
+ss        1.98 V, 85 C   0     79.0   51.6
+ff        1.62 V, -40 C  7     82.0   54.8
+ff        1.62 V, 85 C   7     75.5   52.2
+ff        1.98 V, -40 C  7     84.6   54.7
+ff        1.98 V, 85 C   7     77.6   51.9
+========  =============  ====  =====  =====
+
+Every end meets 50 dB, the worst being the tt part at 1.62 V and 85 C, where
+vfb is highest against the supply and the fed-back signal is smallest in
+counts. The model's fc at the unscaled hysteresis was within -0.8 to +1.4% of
+the transistors'. The landed design before the feedback rail gave 25.6 dB
+for the ff part at 1.98 V and -40 C (``doc/failures.rst``, SNDR of 25 to 29
+dB with codes held next to the readout clock).
 
 Core sweep
 ----------

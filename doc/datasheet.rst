@@ -23,17 +23,27 @@ Block diagram
     inp --Rs--+--Rin--+ xp   preamp -> preamp -> Schmitt -> driver --+--> pwmp --> VCO N --> phn[14:0] --+
               |       C                            hys[2:0]  (tristate)|                 r1[2:0]          |
     inn --Rs--+--Rin--+ xn                                             +--> pwmn --> VCO P --> php[14:0] --+
-                 xp, xn <-- Rfb -- pwmp, pwmn                                                              |
-    en --> bias and every block                         clk 100 MHz, rst_n --> hurla_readout <-------------+--> dout[7:0], valid
+                 xp, xn <-- Rfb -- fbp, fbn (feedback inverters on vfb)                                    |
+    en --> bias (vfb) and every block                       clk 100 MHz, rst_n --> hurla_readout <-------------+--> dout[7:0], valid
                                                                                                                testp, testn
 
-The loop holds the mean differential filter voltage near zero, so the duty
-cycle of pwmp is D = (1 - Vd Rfb / (Vdd Rin')) / 2, where Vd is the
-differential input and Rin' includes the source resistance. Ring P runs on
-pwmn and ring N on pwmp, so fP - fN = (f2 - f1) Vd Rfb / (Vdd Rin'). The gain
-is ratiometric to the supply. The readout counts 30 phase steps a ring cycle,
-so at 100 MHz one sample carries 30 Ts (fP - fN) counts, about 33 counts per
-volt at f2 - f1 = 200 MHz.
+The filter is fed back from fbp and fbn, two inverters that switch between
+vss and vfb, a rail of the bias, in step with pwmp and pwmn. The loop holds
+the mean differential filter voltage near zero, so the duty cycle of pwmp is
+D = (1 - Vd Rfb / (Vfb Rin')) / 2, where Vd is the differential input, Vfb
+the rail's level and Rin' includes the source resistance. Ring P runs on
+pwmn and ring N on pwmp, so fP - fN = (f2 - f1) Vd Rfb / (Vfb Rin'). The
+readout counts 30 phase steps a ring cycle, so at 100 MHz one sample carries
+30 Ts (fP - fN) counts, about 45 counts per volt at tt (f2 - f1 = 178 MHz,
+Vfb = 1.20 V).
+
+Vfb holds the ASDM frequency over supply and temperature, against the
+loop's delay, which shrinks as the supply rises and grows with temperature:
+it is 1.20 V at tt and falls about 0.29 of its level per volt of supply and
+rises about 0.30%/K (a fit over 1.62 to 1.98 V and -40 to 85 C by the
+``bias_block`` bench at tt). The gain is therefore referred to Vfb, not to
+the supply: at a held code it falls by about a third from -40 to 85 C and
+rises about 10% from 1.62 to 1.98 V.
 
 Pins
 ----
@@ -171,8 +181,9 @@ The input impedance is set by the filter's input resistors: 2 x 40 kohm
 (res_high_po) differential, plus the source resistance, moving with the
 kit's resistor corners by the same ratio as the filter's time constant
 (tau, in the table of model parameters printed by the ``sndr`` bench).
-The converter's gain is ratiometric to the supply, and the static gain
-row above gives it against the design equation at each corner. The offset
+The converter's gain is referred to the feedback rail Vfb (Block diagram),
+and the static gain row above gives it against the design equation at each
+corner, with Vfb as the run measured it. The offset
 is the input at which the best-fit line of the static transfer crosses
 zero. It comes from the circuit's own asymmetry without mismatch, so a part
 with mismatch will show more.
@@ -203,17 +214,17 @@ when it had to take an end code. The codes are then held over supply and
 temperature. ``python3 -m hurla.trim FILE.json`` picks the codes from a file
 of measured frequencies.
 
-With the codes held, the ASDM frequency does not stay inside 72 to 88 MHz
-over the whole supply and temperature range. The loop's delay is most of its
-half period, so fc follows the speed of the Schmitt trigger and the driver:
-it falls by up to 18% at 1.62 V and 85 C and rises by up to 22% at 1.98 V and
--40 C against the trim point. Seven of the twelve ends of the range leave the
-window (``doc/corners.rst``, The locked row at the ends of the range).
+With the codes held, the ASDM frequency stays within 71.4 to 84.6 MHz at
+the twelve ends of the supply and temperature range (three processes, 1.62
+and 1.98 V, -40 and 85 C), so it stays clear of the 100 MHz sample clock and
+of 50 MHz. Two ends fall just below 72 MHz: the ss part at 1.62 V runs at
+71.6 MHz at -40 C and 71.4 MHz at 85 C (``doc/corners.rst``, The locked row
+at the ends of the range).
 
 Layout
 ------
 
-The ASDM core is drawn (``layout/hurla_asdm_core.tcl``, 88.0 x 45.3 um).
+The ASDM core is drawn (``layout/hurla_asdm_core.tcl``, 98.3 x 41.5 um).
 The readout's counters and sampling flops must be placed beside the rings.
 Stage 0 of each ring is a clock for its two counters and must be routed as
 one, and the 14 other phases go only to sampling flops, with routes of about

@@ -637,3 +637,9 @@ samples at each corner on the working tree after commit 05b7911
        regime, which was not reached, and the held codes were not changed.
      - The core sweep's slope at every code (``doc/corners.rst``); no code
        latches at the trim points or the ends.
+   * - 46
+     - Held codes put the loop at the 100 MHz readout clock at 1.98 V and
+       -40 C; its PWM ripple folds into the band.
+     - critical
+     - Filter fed from a bias rail falling with Vdd, rising with temperature.
+     - ``sndr_held``, 12 ends.

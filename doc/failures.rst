@@ -291,6 +291,72 @@ Held codes out of the window at the ends of the range
    80 MHz inside the window at the ends of the range, so none was taken
    (pending asdm_frequency and asdm_loop_delay).
 
+SNDR of 25 to 29 dB with codes held next to the readout clock
+   With the codes trimmed at 1.8 V and 27 C and held, the loop ran on its
+   delay and rose with the supply, and at 1.98 V and -40 C it reached the
+   100 MHz sample clock: the ff part at 101.0 MHz on the trim bench. The ring
+   phase carries a ripple at fc of a few counts, and sampling at 100 MHz
+   folds it to |fc - 100 MHz|, inside the band, where the first difference
+   does not remove it. The ``sndr_held`` bench runs the model at each of the
+   12 ends with the block parameters taken there and its hysteresis scaled
+   so that its fc matches the transistor loop's; on the landed design
+   (commit 0a4e3d3) it gave 25.6 dB for the ff part at 1.98 V and -40 C.
+   The SNDR bench had swept the model's fc over 72 to 88 MHz at the three
+   locked corners only, so it never met fc next to 100 MHz.
+
+   The filter was fed from vdd through the driver, so the slope of the
+   filter node, and with it fc, followed the supply. It is now fed from a
+   rail of the bias, vfb = 2.48 fb - 0.43 Vdd, where fb is a reference made
+   of PTAT and flat currents in a resistor: vfb falls as Vdd rises and rises
+   about 0.3%/K, against the loop's delay, which shrinks with Vdd and grows
+   with temperature. Two feedback inverters, with lvt PMOS on their own
+   n-well whose source and body sit on vfb, drive the filter, and the PWM
+   inverters drive only the VCO inputs. The tails take a current that is
+   flat in temperature and supply. The attempts, at tt unless named:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 30 36
+
+      * - Attempt
+        - Figure
+        - What went wrong, what was kept
+      * - The rail from ideal sources on the design deck, before any circuit
+        - held drift about -9 to +10% against -18 to +22%
+        - kept as the target of the bias
+      * - Feedback inverters with standard PMOS on vfb
+        - too weak at the cold rail of about 0.95 V; the model's fc missed
+          the transistors' by more than 5%
+        - lvt PMOS of 16/0.35 um; the model now misses by -0.8 to +1.4%
+      * - The bias with a PTAT core of 0.95 uA
+        - vfb noise 2.56 mV rms over 0.1 to 2 MHz at tt; ``sndr_held``
+          49.6 to 51.7 dB, failing at the 85 C ends
+        - vfb's noise scales the fed-back signal, so it sets an SNR of about
+          1/(relative noise); the core went to 3.8 uA on four times the area
+          at the same density, 1.51 mV rms
+      * - The rail decoupled by 0.66 pF of MIM alone
+        - vfb dipped about 50 mV at each feedback edge; with 1.36 pF of
+          gate oxide and the error amplifier's 20 fF the converter gain at
+          ff_hot read -5.63%
+        - 6.8 pF of gate oxide (MCD) with 82 fF of compensation (CG), so
+          that vfb starts without ringing: -5.24% at ff_hot
+      * - Bench windows of 30 to 130 ns after en
+        - the bias now takes about 190 ns at tt and 320 ns at ss_cold to
+          reach 0.2% of vfb, and at ss the trim found no live code
+        - the ASDM and core benches start the bias at its operating point;
+          the converter benches settle for 300 ns, the wake-up runs 450 ns
+
+   With codes held, ``sndr_held`` now gives 50.7 to 54.8 dB at the 12 ends
+   (worst at tt, 1.62 V and 85 C) and fc stays within 71.4 to 84.6 MHz, with
+   only the ss part at 1.62 V (71.6 and 71.4 MHz) below 72 MHz (``signoff
+   sim`` of ``sndr_held`` and ``trim`` at the three corners on the working
+   tree after commit 0a4e3d3). Two figures got worse. The gain at ff_hot,
+   where tau is shortest, reads -5.24% against -3.75% before; the loop
+   delay's share, about td/tau, is 4.8 to 5.3% there. The first
+   preamplifier's tail has -22 mV of headroom at ss, 1.62 V and -40 C and
+   22 mV at tt there, because the filter's common mode now sits halfway
+   between Vdd/2 and vfb/2 (pending function and crossing_benches).
+
 Preamplifier loads of standard PMOS
    Standard-Vt loads at L = 0.15 um with the lvt loads' W/L cut the two
    preamplifiers' lag by 0.1 ns at tt on the design deck, but the ss part at

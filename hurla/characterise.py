@@ -25,9 +25,12 @@ STAGE_VECTORS = ["v(pwmp)", "v(xasdm.xp)", "v(xasdm.xn)", "v(xasdm.xcore.a1p)", 
                  "v(xasdm.xcore.a2p)", "v(xasdm.xcore.a2n)", *SCHMITT_VECTORS]
 STAGES = ("pre1", "pre2", "schmitt", "driver")
 
+# the driver's feedback outputs into the filter, on the vfb rail
+FEEDBACK_VECTORS = ["v(xasdm.fbp)", "v(xasdm.fbn)"]
+
 # headroom of the differential pairs' tails
 HEADROOM_STAGES = ("pre1", "pre2", "schmitt")
-BIAS_DIODE = "@m.xbias.xmnd.msky130_fd_pr__nfet_01v8"
+BIAS_DIODE = "@m.xbias.xmnd1.msky130_fd_pr__nfet_01v8"
 
 # filter step
 STEP_AT = 5e-9
@@ -47,7 +50,8 @@ RING_BAND = (1e5, 2e6)
 def loop_run(header, netlist, folder, codes):
     return converter.simulate("loop at zero input", header, netlist,
                               converter.circuit("asdm", hys=codes.hys, r1=codes.r1),
-                              ["v(pwmp)", "v(pwmn)", "v(xasdm.xp)", "v(xasdm.xn)"], LOOP_STOP, folder,
+                              ["v(pwmp)", "v(pwmn)", "v(xasdm.xp)", "v(xasdm.xn)", *FEEDBACK_VECTORS], LOOP_STOP,
+                              folder,
                               step=converter.COARSE_STEP)
 
 
@@ -198,15 +202,6 @@ def hysteresis_time(frequency, delay):
     return 1 / (2 * frequency) - 2 * delay
 
 
-def levels(values, vdd):
-    """The high and low levels of a two-level waveform, as the medians of its halves."""
-    high = values[values > vdd / 2]
-    low = values[values <= vdd / 2]
-    if len(high) < 10 or len(low) < 10:
-        raise measure.MeasurementError("waveform does not switch")
-    return float(np.median(high)), float(np.median(low))
-
-
 def filter_weights(data, vdd):
     """tau from the step's 63% point, and the weights of input and feedback in x."""
     time, xp = data["time"], data["v(xp)"]
@@ -310,6 +305,34 @@ def ring_noise(header, netlist, folder, r1, ftest):
     return values["density"]
 
 
+def reference_noise(header, netlist, folder):
+    """Noise of the feedback rail vfb relative to its level: the one-sided density in 1/Hz,
+    averaged over the converter's band, and the frequency where the density falls to half of
+    that. Both feedback outputs take their high level from vfb, so its noise in the band scales
+    the fed-back signal, and its noise near the ASDM frequency is mixed down by the PWM; the
+    rail's decoupling ends the flat part well below the ASDM frequency."""
+    control = ("op\nlet rail = v(vfb)\necho rail $&rail\n"
+               f"noise v(vfb) iprobe lin 200 {RING_BAND[0]:g} {RING_BAND[1]:g}\n"
+               "setplot noise1\nlet density = mean(onoise_spectrum * onoise_spectrum)\n"
+               "echo density $&density\n"
+               f"noise v(vfb) iprobe dec 50 {RING_BAND[1]:g} 1g\n"
+               "setplot noise3\nlet half = noise1.density / 2\nlet k = 0\nlet corner = 0\n"
+               "while k < length(onoise_spectrum)\n"
+               "  if onoise_spectrum[k] * onoise_spectrum[k] < half\n"
+               "    let corner = frequency[k]\n    break\n  end\n  let k = k + 1\nend\n"
+               "echo corner $&corner\n")
+    text = converter.circuit("bias")
+    spice.run(spice.deck("feedback rail noise", header, netlist, text, control, solver=None), folder)
+    values = echoed(folder, ("rail", "density", "corner"))
+    if "Transient op started" in (Path(folder) / "run.log").read_text(errors="replace"):
+        raise measure.MeasurementError("bias operating point not found")
+    if not 0.5 < values["rail"] < 2.0:
+        raise measure.MeasurementError(f"vfb at {values['rail']:.3f} V")
+    if not RING_BAND[1] < values["corner"] < 1e9:
+        raise measure.MeasurementError(f"rail noise has no corner between {RING_BAND[1]:g} Hz and 1 GHz")
+    return values["density"] / values["rail"] ** 2, values["corner"]
+
+
 def headroom(header, netlist, folder, hys):
     """Each differential pair's source node above its tail's Vdsat, at the core's balanced
     operating point.
@@ -369,17 +392,21 @@ def parameters(corner, folder, codes, f1, f2, workers=3, noise=True):
             comparator = pool.submit(comparator_noise, header, netlist, folder / "comparator_noise", codes.hys)
             slow_noise = pool.submit(ring_noise, header, netlist, folder / "ring_noise_f1", codes.r1, 1)
             fast_noise = pool.submit(ring_noise, header, netlist, folder / "ring_noise_f2", codes.r1, 2)
+            rail_noise = pool.submit(reference_noise, header, netlist, folder / "reference_noise")
         loop, ramp, step, control = loop.result(), ramp.result(), step.result(), control.result()
         if noise:
             comparator, slow_noise, fast_noise = comparator.result(), slow_noise.result(), fast_noise.result()
+            rail_noise, rail_corner = rail_noise.result()
         else:
-            comparator = slow_noise = fast_noise = 0.0
+            comparator = slow_noise = fast_noise = rail_noise = 0.0
+            rail_corner = 1e9
 
     fc = converter.asdm_frequency(loop, vdd, LOOP_SETTLE)
     trips = trip_points(ramp, vdd)
     delays, difference = loop_delays(loop, vdd, trips)
-    pwmp_high, pwmp_low = levels(loop["v(pwmp)"][loop["time"] >= LOOP_SETTLE], vdd)
-    pwmn_high, pwmn_low = levels(loop["v(pwmn)"][loop["time"] >= LOOP_SETTLE], vdd)
+    settled = loop["time"] >= LOOP_SETTLE
+    fbp_high, fbp_low = measure.two_levels(loop["v(xasdm.fbp)"][settled])
+    fbn_high, fbn_low = measure.two_levels(loop["v(xasdm.fbn)"][settled])
     tau, input_weight, feedback_weight = filter_weights(step, vdd)
     rise, fall = control_times(control)
 
@@ -394,10 +421,11 @@ def parameters(corner, folder, codes, f1, f2, workers=3, noise=True):
     found = model.Parameters(
         vdd=vdd, tau=tau, input_weight=input_weight, feedback_weight=feedback_weight,
         trip_up=trips[0], trip_down=trips[1], delay_fall=delays["fall"], delay_rise=delays["rise"],
-        pwmp_high=pwmp_high, pwmp_low=pwmp_low, pwmn_high=pwmn_high, pwmn_low=pwmn_low,
-        comparator_noise=decision_noise,
+        fbp_high=fbp_high, fbp_low=fbp_low, fbn_high=fbn_high, fbn_low=fbn_low,
+        comparator_noise=decision_noise, reference_noise=rail_noise, reference_corner=rail_corner,
         f1_p=f1, f2_p=f2, rise_p=rise, fall_p=fall, noise_p=frequency_noise,
         f1_n=f1, f2_n=f2, rise_n=rise, fall_n=fall, noise_n=frequency_noise)
     details = {"fc_hz": fc, "filter_swing_v": float(np.ptp(difference)), "preamp_noise_v": comparator,
-               "capacitance_f": capacitance, "relative_fm_f1": slow_noise, "relative_fm_f2": fast_noise}
+               "capacitance_f": capacitance, "relative_fm_f1": slow_noise, "relative_fm_f2": fast_noise,
+               "reference_noise": rail_noise, "reference_corner_hz": rail_corner}
     return found, details

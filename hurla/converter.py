@@ -242,14 +242,24 @@ def ring_band_at_corner(corner, folder, r1):
     return band
 
 
-def frequency_gain(span, vdd):
-    """fP - fN per volt of input: (f2 - f1) Rfb / (Vdd Rin'), Rin' with the source."""
-    return span * FILTER_OHMS / (vdd * (FILTER_OHMS + SOURCE_OHMS))
+def frequency_gain(span, reference):
+    """fP - fN per volt of input: (f2 - f1) Rfb / (Vfb Rin'), with Vfb the feedback rail, the
+    level the feedback outputs switch to, and Rin' the input resistor with the source."""
+    return span * FILTER_OHMS / (reference * (FILTER_OHMS + SOURCE_OHMS))
 
 
-def count_gain(span, vdd):
+def count_gain(span, reference):
     """P minus N counts per sample and per volt."""
-    return PHASE_STEPS * SAMPLE_PERIOD * frequency_gain(span, vdd)
+    return PHASE_STEPS * SAMPLE_PERIOD * frequency_gain(span, reference)
+
+
+def mean_level(data, vector, start):
+    """Time average of a node from start to the end of the run."""
+    time = data["time"]
+    keep = time >= start
+    if np.count_nonzero(keep) < 2:
+        raise measure.MeasurementError(f"no samples of {vector} after {start * 1e9:g} ns")
+    return float(np.trapezoid(data[vector][keep], time[keep]) / (time[keep][-1] - time[keep][0]))
 
 
 def note(text):

@@ -256,3 +256,17 @@ def _points(x, y):
     if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
         raise MeasurementError("non-finite point")
     return x, y
+
+
+def two_levels(values):
+    """The high and low levels of a two-level waveform, as the medians of the samples above and
+    below the middle of its span."""
+    values = np.asarray(values, dtype=float)
+    if len(values) == 0:
+        raise MeasurementError("no samples")
+    middle = (np.max(values) + np.min(values)) / 2
+    high = values[values > middle]
+    low = values[values <= middle]
+    if len(high) < 10 or len(low) < 10:
+        raise MeasurementError("waveform does not switch")
+    return float(np.median(high)), float(np.median(low))

@@ -37,11 +37,13 @@ class Parameters:
     trip_down: float
     delay_fall: float
     delay_rise: float
-    pwmp_high: float
-    pwmp_low: float
-    pwmn_high: float
-    pwmn_low: float
+    fbp_high: float
+    fbp_low: float
+    fbn_high: float
+    fbn_low: float
     comparator_noise: float
+    reference_noise: float
+    reference_corner: float
     f1_p: float
     f2_p: float
     rise_p: float

@@ -10,11 +10,11 @@ set pre_cross_w 1;   set pre_cross_l 0.35; set pre_cross_fpu 1
 # Schmitt trigger, hysteresis branches listed from code bit 0 to bit 2
 set sch_in_w 4;      set sch_in_l 0.15;    set sch_in_fpu 1
 set sch_tail_w 12;   set sch_tail_l 0.5;   set sch_tail_m 3;   set sch_tail_fpu 3
-set sch_deg_l 1.5
+set sch_deg_l 2
 set sch_diode_w 3;   set sch_diode_l 0.15; set sch_diode_fpu 1
-set sch_cross_w 3;   set sch_cross_l 0.15; set sch_cross_fpu 1
+set sch_cross_w 3.4; set sch_cross_l 0.15; set sch_cross_fpu 1
 set sch_switch_w {3 6 12}
-set sch_branch_w {1.1 2.2 4.4}
+set sch_branch_w {0.6 1.2 2.8}
 set sch_code_n_w 0.42
 set sch_code_p_w 0.84
 set sch_enable_w 0.42
@@ -28,7 +28,8 @@ set drv_off_w 0.42
 set drv_inv_n_w 1;      set drv_inv_p_w 2
 set drv_nand_w 1.5
 set drv_nor_p_w 3;      set drv_nor_n_w 0.75
-set drv_out_p_w 10;     set drv_out_n_w 4;   set drv_out_nf 2
+set drv_pwm_p_w 3;      set drv_pwm_n_w 1.5
+set drv_fb_p_w 16;      set drv_fb_n_w 4;    set drv_fb_nf 2;   set drv_fb_p_l 0.35
 set drv_l 0.15
 
 # drawing rules (um)
@@ -46,17 +47,25 @@ set ring_w 0.42
 set pad_h 0.5
 set ring_gap 0.2
 set well_gap 0.5
+set well_margin 0.3
+set well_space 1.27
+set tap_w 0.42
+set tap_h 1.0
 # room beside each trim inverter's NMOS, whose gate and drain both climb to channel c
 set code_space 0.6
 
 # Rows from the bottom: degeneration resistors and tails face channel a, input pairs,
 # driver NMOS and the signal PMOS face channel b, and the trim PMOS face channel c on top.
 # Rows back to back share one tap strip.
-set row_names {res tail pair p trim}
-array set row_kind    {res res  tail n    pair n   p p     trim p}
-array set row_facing  {res up   tail down pair up  p down  trim up}
-array set row_channel {res a    tail a    pair b   p b     trim c}
-array set finger_max  {res 1    tail 6    pair 6   p 4     trim 4}
+# The feedback PMOS sit on vfb, so they share the input pairs' band in a well of their own
+# with its own tap. Their row has no rail, and vfb runs in channel b like a signal.
+set row_names {res tail pair fb p trim}
+array set row_kind    {res res  tail n    pair n   fb p    p p     trim p}
+array set row_facing  {res up   tail down pair up  fb up   p down  trim up}
+array set row_channel {res a    tail a    pair b   fb b    p b     trim c}
+array set row_rail    {res {}   tail vss  pair vss fb {}   p vdd   trim vdd}
+array set row_band    {res res  tail tail pair pair fb pair p p    trim trim}
+array set finger_max  {res 1    tail 6    pair 6   fb 6    p 4     trim 4}
 
 if {![info exists out]} { set out build/layout/hurla_asdm_core.gds }
 
@@ -68,26 +77,35 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# columns of parts: each column holds a list of islands per row
+# columns of parts: each column holds a list of islands per band, in the order given
 set columns {}
 set column [dict create]
+
+proc add {row item} {
+    global column row_band
+    dict lappend column $row_band($row) [dict set item row $row]
+}
 
 # An island whose first stripe goes to the rail takes its gate contact beside that stripe,
 # on the channel side, where no terminal of its own passes; others take it on the right.
 proc island {row type wf l nets gate} {
-    global column
     set pad [expr {[lindex $nets 0] eq [rail $row] ? "left" : "right"}]
-    dict lappend column $row [dict create kind mos type $type wf [grid $wf] l $l nets $nets gate $gate pad $pad]
+    add $row [dict create kind mos type $type wf [grid $wf] l $l nets $nets gate $gate pad $pad]
 }
 
 proc space {row width} {
-    global column
-    dict lappend column $row [dict create kind space type space width $width]
+    add $row [dict create kind space type space width $width]
+}
+
+# well or substrate tap that takes its net to the channel like a stripe, spaced as a device
+# of its row
+proc tap {row net} {
+    global tap_h
+    add $row [dict create kind tap type [fettype $row std] wf $tap_h l 0 nets [list $net] pad none]
 }
 
 proc resistor {l a b} {
-    global column
-    dict lappend column res [dict create kind res type res l $l nets [list $a $b]]
+    add res [dict create kind res type res l $l nets [list $a $b]]
 }
 
 proc next_column {{align centre}} {
@@ -105,8 +123,8 @@ proc alternate {first second count} {
 }
 
 proc rail {row} {
-    global row_kind
-    return [expr {$row_kind($row) eq "n" ? "vss" : "vdd"}]
+    global row_rail
+    return $row_rail($row)
 }
 
 proc fettype {row flavour} {
@@ -115,10 +133,11 @@ proc fettype {row flavour} {
     return [expr {$flavour eq "lvt" ? "${base}lvt" : $base}]
 }
 
-# one device, folded into fingers no taller than its row allows
+# One device, folded into fingers no taller than its row allows. The width is taken as a
+# double because Tcl divides two integers as integers.
 proc device {row flavour w l d g s {nf 1}} {
     global finger_max
-    set fingers [expr {max($nf, int(ceil($w / $finger_max($row) - 1e-9)))}]
+    set fingers [expr {max($nf, int(ceil(double($w) / $finger_max($row) - 1e-9)))}]
     island $row [fettype $row $flavour] [expr {double($w) / $fingers}] $l [alternate $s $d $fingers] $g
 }
 
@@ -173,13 +192,15 @@ proc schmitt {name inp inn outp outn nbias en hys} {
     pairs p std $sch_diode_l [list \
         [list $sch_diode_w 1 $sch_diode_fpu [list $outn $outn vdd] [list $outp $outp vdd]] \
         [list $sch_cross_w 1 $sch_cross_fpu [list $outn $outp vdd] [list $outp $outn vdd]]]
-    device p std $sch_enable_w $sch_logic_l $outp $en vdd
-    device p std $sch_enable_w $sch_logic_l $outn $en vdd
     foreach bit {0 1 2} {
         set branch [lindex $sch_branch_w $bit]
         device p std $branch $sch_logic_l $outn $outp ${name}_src${bit}n
         device p std $branch $sch_logic_l $outp $outn ${name}_src${bit}p
     }
+    # The enable pull-ups come last, so that the en track runs beside sp and sn only near
+    # the driver.
+    device p std $sch_enable_w $sch_logic_l $outp $en vdd
+    device p std $sch_enable_w $sch_logic_l $outn $en vdd
     foreach bit {0 1 2} {
         set code [lindex $hys [expr {2 - $bit}]]
         set code_b ${name}_hys_b$bit
@@ -193,11 +214,43 @@ proc schmitt {name inp inn outp outn nbias en hys} {
     next_column {left trim right}
 }
 
-# driver: level shifts and inverters of both sides share a column each, then each side's
-# nand and nor and its output stage; NMOS under PMOS
-proc driver {name inp inn en pwmp pwmn} {
+# Nand and nor that tristate one side's output stage. The nand PMOS and the nor NMOS take
+# the ends next to the output stage, so that both gate nets of the stage stay short.
+proc tristate {name side en} {
+    global drv_nand_w drv_nor_p_w drv_nor_n_w drv_l
+    set en_b ${name}_en_b
+    set x ${name}_x$side
+    set gp ${name}_gp$side
+    set gn ${name}_gn$side
+    set nn ${name}_n$side
+    set q ${name}_q$side
+    device p std $drv_nor_p_w $drv_l $q $en_b vdd
+    device p std $drv_nor_p_w $drv_l $gn $x $q
+    device p std $drv_nand_w $drv_l $gp $en vdd
+    device p std $drv_nand_w $drv_l $gp $x vdd
+    device pair std $drv_nand_w $drv_l $nn $en vss
+    device pair std $drv_nand_w $drv_l $gp $x $nn
+    device pair std $drv_nor_n_w $drv_l $gn $x vss
+    device pair std $drv_nor_n_w $drv_l $gn $en_b vss
+}
+
+# one side's output stage: the pwm inverter, then the feedback inverter on the same gates
+# with its lvt PMOS in a well of its own and that well's tap
+proc output_stage {name side pwm vfb fb} {
+    global drv_pwm_p_w drv_pwm_n_w drv_fb_p_w drv_fb_n_w drv_fb_nf drv_fb_p_l drv_l
+    set gp ${name}_gp$side
+    set gn ${name}_gn$side
+    device p std $drv_pwm_p_w $drv_l $pwm $gp vdd
+    device pair std $drv_pwm_n_w $drv_l $pwm $gn vss
+    device pair std $drv_fb_n_w $drv_l $fb $gn vss $drv_fb_nf
+    device fb lvt $drv_fb_p_w $drv_fb_p_l $fb $gp $vfb $drv_fb_nf
+    tap fb $vfb
+}
+
+# driver: level shifts and inverters of both sides share a column each; NMOS under PMOS
+proc driver {name inp inn en pwmp pwmn vfb fbp fbn} {
     global drv_en_n_w drv_en_p_w drv_leg_w drv_diode_w drv_pull_w drv_mirror_w drv_off_w drv_inv_n_w drv_inv_p_w
-    global drv_nand_w drv_nor_p_w drv_nor_n_w drv_out_p_w drv_out_n_w drv_out_nf drv_l
+    global drv_l
     set en_b ${name}_en_b
     set sides [list a $inp $inn $pwmp b $inn $inp $pwmn]
 
@@ -224,25 +277,11 @@ proc driver {name inp inn en pwmp pwmn} {
     }
     next_column
 
-    # nand and nor that tristate the output stage, then the output stage
-    foreach {side in other out} $sides {
-        set x ${name}_x$side
-        set gp ${name}_gp$side
-        set gn ${name}_gn$side
-        set nn ${name}_n$side
-        set q ${name}_q$side
-        device p std $drv_nand_w $drv_l $gp $en vdd
-        device p std $drv_nand_w $drv_l $gp $x vdd
-        device pair std $drv_nand_w $drv_l $nn $en vss
-        device pair std $drv_nand_w $drv_l $gp $x $nn
-        device pair std $drv_nor_n_w $drv_l $gn $x vss
-        device pair std $drv_nor_n_w $drv_l $gn $en_b vss
-        device p std $drv_nor_p_w $drv_l $gn $x $q
-        device p std $drv_nor_p_w $drv_l $q $en_b vdd
-        next_column
-        device p std $drv_out_p_w $drv_l $out $gp vdd $drv_out_nf
-        device pair std $drv_out_n_w $drv_l $out $gn vss $drv_out_nf
-        next_column
+    # each side's nand, nor and output stage, drawn alike
+    foreach {side in other out} $sides fb [list $fbp $fbn] {
+        tristate $name $side $en
+        output_stage $name $side $out $vfb $fb
+        next_column left
     }
 
     # enable inverter
@@ -255,7 +294,7 @@ proc driver {name inp inn en pwmp pwmn} {
 preamp xpre1 xp xn a1p a1n nbias
 preamp xpre2 a1p a1n a2p a2n nbias
 schmitt xschmitt a2p a2n sp sn nbias en {hys_2 hys_1 hys_0}
-driver xdriver sp sn en pwmp pwmn
+driver xdriver sp sn en pwmp pwmn vfb fbp fbn
 
 # down-facing rows may drop on metal3 from via stacks, so their pitch must hold a stack
 proc sd_width {row l} {
@@ -272,7 +311,9 @@ proc contact_offset {row} {
 }
 
 proc island_width {row item} {
+    global tap_w
     if {[dict get $item kind] eq "space"} { return [dict get $item width] }
+    if {[dict get $item kind] eq "tap"} { return $tap_w }
     if {[dict get $item kind] eq "res"} {
         return [expr {4.32 + [dict get $item l] - 0.16}]
     }
@@ -282,6 +323,8 @@ proc island_width {row item} {
 }
 
 proc stripe_x {row item i} {
+    global tap_w
+    if {[dict get $item kind] eq "tap"} { return [expr {[dict get $item x] + $tap_w / 2}] }
     set width [sd_width $row [dict get $item l]]
     return [expr {[dict get $item x] + $i * ($width + [dict get $item l]) + $width / 2}]
 }
@@ -291,16 +334,18 @@ proc gate_x {row item} {
     return [expr {[dict get $item x] + [island_width $row $item] + [contact_offset $row]}]
 }
 
+# what the gap beside an item depends on: its type, its gate pad and its row
 proc kind_of {item} {
-    if {[dict get $item kind] eq "res"} { return {res left} }
-    if {[dict get $item kind] eq "space"} { return {space left} }
-    return [list [dict get $item type] [dict get $item pad]]
+    set row [dict get $item row]
+    if {[dict get $item kind] eq "res"} { return [list res left $row] }
+    if {[dict get $item kind] eq "space"} { return [list space left $row] }
+    return [list [dict get $item type] [dict get $item pad] $row]
 }
 
-proc gap {row previous next} {
+proc gap {previous next} {
     global gap_same gap_type gap_res
     if {$previous eq ""} { return 0.0 }
-    lassign $previous previous pad
+    lassign $previous previous pad row
     set type [lindex $next 0]
     if {$type eq "space" || $previous eq "space"} {
         set gap 0.0
@@ -316,46 +361,46 @@ proc gap {row previous next} {
     return $gap
 }
 
-# placement: every column starts where all its rows are free, each row aligned in it as
+# placement: every column starts where all its bands are free, each band aligned in it as
 # the column asks (centred unless told otherwise)
 foreach row $row_names {
-    set cursor($row) 0.0
-    set last($row) ""
+    set cursor($row_band($row)) 0.0
+    set last($row_band($row)) ""
     set placed($row) {}
 }
 foreach entry $columns {
     lassign $entry align part
     set start 0.0
     set widest 0.0
-    foreach row [dict keys $part] {
-        set items [dict get $part $row]
-        set start [expr {max($start, $cursor($row) + [gap $row $last($row) [kind_of [lindex $items 0]]])}]
+    dict for {band items} $part {
+        set start [expr {max($start, $cursor($band) + [gap $last($band) [kind_of [lindex $items 0]]])}]
         set previous ""
         set width 0.0
         foreach item $items {
-            set width [expr {$width + [gap $row $previous [kind_of $item]] + [island_width $row $item]}]
+            set width [expr {$width + [gap $previous [kind_of $item]] + [island_width [dict get $item row] $item]}]
             set previous [kind_of $item]
         }
-        set row_width($row) $width
+        set band_width($band) $width
         set widest [expr {max($widest, $width)}]
     }
-    foreach row [dict keys $part] {
-        # alignment: one word for every row, then row and word pairs that differ
+    dict for {band items} $part {
+        # alignment: one word for every band, then band and word pairs that differ
         set how [lindex $align 0]
-        foreach {name word} [lrange $align 1 end] { if {$name eq $row} { set how $word } }
+        foreach {name word} [lrange $align 1 end] { if {$name eq $band} { set how $word } }
         set x $start
-        if {$how eq "centre"} { set x [expr {$start + ($widest - $row_width($row)) / 2}] }
-        if {$how eq "right"} { set x [expr {$start + $widest - $row_width($row)}] }
+        if {$how eq "centre"} { set x [expr {$start + ($widest - $band_width($band)) / 2}] }
+        if {$how eq "right"} { set x [expr {$start + $widest - $band_width($band)}] }
         set previous ""
-        foreach item [dict get $part $row] {
-            set x [grid [expr {$x + [gap $row $previous [kind_of $item]]}]]
+        foreach item $items {
+            set row [dict get $item row]
+            set x [grid [expr {$x + [gap $previous [kind_of $item]]}]]
             dict set item x $x
             lappend placed($row) $item
             set x [expr {$x + [island_width $row $item]}]
             set previous [kind_of $item]
         }
-        set cursor($row) $x
-        set last($row) $previous
+        set cursor($band) $x
+        set last($band) $previous
     }
 }
 
@@ -380,6 +425,7 @@ foreach row $row_names {
             if {$net ne $r} { lappend terminals($side) [list $net [stripe_x $row $item $i] $row] }
             incr i
         }
+        if {[dict get $item kind] eq "tap"} { continue }
         if {[dict get $item gate] ne $r} { lappend terminals($side) [list [dict get $item gate] [gate_x $row $item] $row] }
     }
 }
@@ -463,17 +509,22 @@ lassign [assign_tracks $spread(a) $terminals(a) res] tracks(a) track(a)
 lassign [assign_tracks $spread(b) $terminals(b) pair] tracks(b) track(b)
 lassign [assign_tracks $spread(c) $terminals(c) trim] tracks(c) track(c)
 
+# the height of the row's whole band
 proc row_height {row} {
-    global placed
+    global placed row_names row_band
     set height 0.69
-    foreach item $placed($row) {
-        if {[dict get $item kind] eq "mos"} { set height [expr {max($height, [dict get $item wf])}] }
+    foreach other $row_names {
+        if {$row_band($other) ne $row_band($row)} { continue }
+        foreach item $placed($other) {
+            if {[dict get $item kind] eq "mos"} { set height [expr {max($height, [dict get $item wf])}] }
+        }
     }
     return $height
 }
 
-# heights: resistors, channel a, tails, the substrate strip, input pairs, channel b, then
-# inside the well ring the signal PMOS, the well strip, the trim PMOS and channel c.
+# heights: resistors, channel a, tails, the substrate strip, input pairs and feedback PMOS,
+# channel b, then inside the well ring the signal PMOS, the well strip, the trim PMOS and
+# channel c.
 # Channel b lies over the substrate ring's top side and the well ring's bottom side, so
 # that risers and drops cross the rings instead of waiting for them.
 set base(n) 0.0
@@ -484,6 +535,7 @@ set strip [expr {$body(tail) + [row_height tail] + 0.6}]
 set rail_edge(tail) [expr {$strip - 0.08}]
 set rail_edge(pair) [expr {$strip + 0.5}]
 set body(pair) [expr {$strip + 1.1}]
+set body(fb) $body(pair)
 set ring_top(n) [expr {$body(pair) + [row_height pair] + 0.53 + $ring_gap}]
 set well_bottom [expr {$ring_top(n) + $ring_w + $well_gap}]
 set base(p) [expr {$well_bottom + 0.3}]
@@ -496,7 +548,7 @@ set body(trim) [expr {$well_strip + 1.1}]
 set channel(c) [expr {$body(trim) + [row_height trim] + 1.0}]
 set ring_top(p) [expr {$channel(c) + ($tracks(c) - 1) * $track_pitch + $track_w / 2 + 0.5}]
 set well_top [expr {$ring_top(p) + $ring_w + 0.3}]
-set right_edge [expr {[tcl::mathfunc::max {*}[lmap row $row_names {set cursor($row)}]] + 1.4}]
+set right_edge [expr {[tcl::mathfunc::max {*}[lmap row $row_names {set cursor($row_band($row))}]] + 1.4}]
 set left_edge -1.2
 
 proc track_y {side net} {
@@ -551,15 +603,17 @@ proc stack {x y} {
 # devices: straps and terminals on the side that faces the row's channel
 array set diff  {n ndiff p pdiff}
 array set diffc {n ndiffc p pdiffc}
+array set tap_layer   {n psd p nsd}
+array set tap_contact {n psc p nsc}
 set risers {}
 foreach row $row_names {
     set r [rail $row]
     set kind $row_kind($row)
     set facing $row_facing($row)
     set side $row_channel($row)
-    set y0 $body($row)
     foreach item $placed($row) {
         set x [dict get $item x]
+        set y0 $body($row)
         if {[dict get $item kind] eq "space"} { continue }
         if {[dict get $item kind] eq "res"} {
             set body_l [expr {[dict get $item l] - 0.16}]
@@ -575,6 +629,7 @@ foreach row $row_names {
             continue
         }
         set wf [dict get $item wf]
+        if {[dict get $item kind] eq "tap" && $facing eq "up"} { set y0 [expr {$y0 + [row_height $row] - $wf}] }
         set l [dict get $item l]
         set nets [dict get $item nets]
         set nf [expr {[llength $nets] - 1}]
@@ -588,38 +643,44 @@ foreach row $row_names {
             set strap [expr {$y0 - 0.53}]
             set far [expr {$top + 0.13}]
         }
-        set xc [gate_x $row $item]
-        rect $diff($kind) $x $y0 [expr {$x + $width}] $top
-        for {set i 0} {$i < $nf} {incr i} {
-            set xg [expr {$x + [sd_width $row $l] + $i * $pitch}]
-            rect poly $xg [expr {min($far, $y0)}] [expr {$xg + $l}] [expr {max($far, $top)}]
-            if {$facing eq "up"} {
-                rect poly $xg $top [expr {$xg + $l}] $strap
-            } else {
-                rect poly $xg [expr {$strap + 0.33}] [expr {$xg + $l}] $y0
-            }
-            rect [dict get $item type] $xg $y0 [expr {$xg + $l}] $top
-        }
-        set first_gate [expr {$x + [sd_width $row $l]}]
-        set last_gate [expr {$x + $width - [sd_width $row $l]}]
-        rect poly [expr {min($first_gate, $xc - 0.165)}] $strap [expr {max($last_gate, $xc + 0.165)}] [expr {$strap + 0.33}]
-        rect pc [expr {$xc - 0.085}] [expr {$strap + 0.08}] [expr {$xc + 0.085}] [expr {$strap + 0.25}]
-        rect locali [expr {$xc - 0.165}] [expr {$strap + 0.04}] [expr {$xc + 0.165}] [expr {$strap + 0.29}]
-        rect viali [expr {$xc - 0.085}] [expr {$strap + 0.08}] [expr {$xc + 0.085}] [expr {$strap + 0.25}]
-        rect metal1 [expr {$xc - 0.145}] [expr {$strap + 0.05}] [expr {$xc + 0.145}] [expr {$strap + 0.28}]
-        set gate [dict get $item gate]
-        set pad [expr {$strap + 0.165}]
-        if {$gate eq $r} {
-            rect metal1 [expr {$xc - $riser_w / 2}] [expr {min($rail_edge($row), $pad)}] [expr {$xc + $riser_w / 2}] [expr {max($rail_edge($row), $pad)}]
-        } elseif {$facing eq "up"} {
-            lappend risers [list up $side $gate $xc [expr {$strap + 0.05}]]
+        set contact $diffc($kind)
+        if {[dict get $item kind] eq "tap"} {
+            set contact $tap_contact($kind)
+            rect $tap_layer($kind) $x $y0 [expr {$x + $width}] $top
         } else {
-            lappend risers [list down $side $gate $xc $pad]
+            set xc [gate_x $row $item]
+            rect $diff($kind) $x $y0 [expr {$x + $width}] $top
+            for {set i 0} {$i < $nf} {incr i} {
+                set xg [expr {$x + [sd_width $row $l] + $i * $pitch}]
+                rect poly $xg [expr {min($far, $y0)}] [expr {$xg + $l}] [expr {max($far, $top)}]
+                if {$facing eq "up"} {
+                    rect poly $xg $top [expr {$xg + $l}] $strap
+                } else {
+                    rect poly $xg [expr {$strap + 0.33}] [expr {$xg + $l}] $y0
+                }
+                rect [dict get $item type] $xg $y0 [expr {$xg + $l}] $top
+            }
+            set first_gate [expr {$x + [sd_width $row $l]}]
+            set last_gate [expr {$x + $width - [sd_width $row $l]}]
+            rect poly [expr {min($first_gate, $xc - 0.165)}] $strap [expr {max($last_gate, $xc + 0.165)}] [expr {$strap + 0.33}]
+            rect pc [expr {$xc - 0.085}] [expr {$strap + 0.08}] [expr {$xc + 0.085}] [expr {$strap + 0.25}]
+            rect locali [expr {$xc - 0.165}] [expr {$strap + 0.04}] [expr {$xc + 0.165}] [expr {$strap + 0.29}]
+            rect viali [expr {$xc - 0.085}] [expr {$strap + 0.08}] [expr {$xc + 0.085}] [expr {$strap + 0.25}]
+            rect metal1 [expr {$xc - 0.145}] [expr {$strap + 0.05}] [expr {$xc + 0.145}] [expr {$strap + 0.28}]
+            set gate [dict get $item gate]
+            set pad [expr {$strap + 0.165}]
+            if {$gate eq $r} {
+                rect metal1 [expr {$xc - $riser_w / 2}] [expr {min($rail_edge($row), $pad)}] [expr {$xc + $riser_w / 2}] [expr {max($rail_edge($row), $pad)}]
+            } elseif {$facing eq "up"} {
+                lappend risers [list up $side $gate $xc [expr {$strap + 0.05}]]
+            } else {
+                lappend risers [list down $side $gate $xc $pad]
+            }
         }
         set i 0
         foreach net $nets {
             set xs [stripe_x $row $item $i]
-            rect $diffc($kind) [expr {$xs - 0.085}] [expr {$y0 + 0.06}] [expr {$xs + 0.085}] [expr {$top - 0.06}]
+            rect $contact [expr {$xs - 0.085}] [expr {$y0 + 0.06}] [expr {$xs + 0.085}] [expr {$top - 0.06}]
             rect locali [expr {$xs - 0.085}] [expr {$y0 - 0.02}] [expr {$xs + 0.085}] [expr {$top + 0.02}]
 
             # metal1 only at the stripe's end that faces where the net goes
@@ -640,6 +701,26 @@ foreach row $row_names {
             }
             incr i
         }
+    }
+}
+
+# wells of their own around rows with no rail, one for each run of islands that lie closer
+# than the well spacing
+foreach row $row_names {
+    if {[rail $row] ne "" || $row_kind($row) ne "p"} { continue }
+    set wells {}
+    foreach item $placed($row) {
+        set x1 [expr {[dict get $item x] - $well_margin}]
+        set x2 [expr {[dict get $item x] + [island_width $row $item] + $well_margin}]
+        if {[llength $wells] && $x1 < [lindex $wells end 1] + $well_space} {
+            lset wells end 1 $x2
+        } else {
+            lappend wells [list $x1 $x2]
+        }
+    }
+    foreach well $wells {
+        lassign $well x1 x2
+        rect nwell $x1 [expr {$body($row) - $well_margin}] $x2 [expr {$body($row) + [row_height $row] + $well_margin}]
     }
 }
 
@@ -741,7 +822,7 @@ proc port_label {name layer x y} {
     label $name c $layer
 }
 set order 1
-foreach name {vdd vss xp xn en hys_2 hys_1 hys_0 nbias pwmp pwmn} {
+foreach name {vdd vss vfb xp xn en hys_2 hys_1 hys_0 nbias pwmp pwmn fbp fbn} {
     if {$name eq "vss"} {
         port_label vss metal1 [expr {$left_edge + 0.5}] [expr {$base(n) + 0.2}]
     } elseif {$name eq "vdd"} {

@@ -2,9 +2,10 @@
 
 // Real-number ASDM. Between events the differential filter node x follows
 // x' = (x_inf - x) / tau, with x_inf = a (vinp - vinn) + b (fbp - fbn) set by the input
-// and the fed-back PWM levels. The Schmitt flips when x crosses its trip point, drawn
-// afresh with the comparator noise at each decision, and the PWM follows one loop
-// delay later. The input is held over steps of at most input_step.
+// and the fed-back levels, whose high level carries the feedback rail's noise. The
+// Schmitt flips when x crosses its trip point, drawn afresh with the comparator noise at
+// each decision, and the PWM follows one loop delay later. The input is held over steps
+// of at most input_step.
 module hurla_asdm_model
   import hurla_model_pkg::*;
 (
@@ -18,11 +19,12 @@ module hurla_asdm_model
     input  real    trip_down,        // V, x at which pwmp is sent high
     input  real    delay_fall,       // s, up trip to pwmp falling
     input  real    delay_rise,       // s, down trip to pwmp rising
-    input  real    pwmp_high,
-    input  real    pwmp_low,
-    input  real    pwmn_high,
-    input  real    pwmn_low,
+    input  real    fbp_high,
+    input  real    fbp_low,
+    input  real    fbn_high,
+    input  real    fbn_low,
     input  real    noise_rms,        // V at the filter node, per decision
+    input  real    reference_scale,  // the feedback rail against its mean, high levels only
     input  real    input_step,       // s
     input  integer seed,
     output logic   pwmp,
@@ -38,7 +40,7 @@ module hurla_asdm_model
 
   function real settled_level();
     real feedback;
-    feedback = (pwmp ? pwmp_high : pwmp_low) - (pwmn ? pwmn_high : pwmn_low);
+    feedback = (pwmp ? reference_scale * fbp_high : fbp_low) - (pwmn ? reference_scale * fbn_high : fbn_low);
     return input_weight * (vinp - vinn) + feedback_weight * feedback;
   endfunction
 

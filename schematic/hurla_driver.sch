@@ -87,8 +87,8 @@ N 1040 -450 1040 -250 {lab=xA}
 N 1040 -250 1080 -250 {lab=xA}
 C {devices/lab_pin.sym} 1120 -360 0 0 {name=l15 sig_type=std_logic lab=gAn}
 T {predriver nor, sets the output pull-down} 1140 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -600 0 0 {name=MPFA W=10 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -250 0 0 {name=MNFA W=4 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -600 0 0 {name=MPFA W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -250 0 0 {name=MNFA W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 900 -500 1400 -500 {lab=gAp}
 N 1400 -500 1400 -600 {lab=gAp}
 N 1400 -600 1480 -600 {lab=gAp}
@@ -98,7 +98,7 @@ N 1420 -250 1480 -250 {lab=gAn}
 N 1520 -570 1520 -430 {lab=pwmp}
 N 1520 -430 1520 -280 {lab=pwmp}
 N 1520 -430 1700 -430 {lab=pwmp}
-T {output, Ron under 1% of Rfb = 40 kohm} 1540 -660 0 0 0.2 0.2 {}
+T {pwm to the VCO input, one gate load} 1540 -660 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -600 0 0 {name=l16 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 -600 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 540 -600 0 0 {name=l18 sig_type=std_logic lab=vdd}
@@ -219,8 +219,8 @@ N 1040 250 1040 450 {lab=xB}
 N 1040 450 1080 450 {lab=xB}
 C {devices/lab_pin.sym} 1120 340 0 0 {name=l46 sig_type=std_logic lab=gBn}
 T {predriver nor, sets the output pull-down} 1140 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 100 0 0 {name=MPFB W=10 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 450 0 0 {name=MNFB W=4 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 100 0 0 {name=MPFB W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 450 0 0 {name=MNFB W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 900 200 1400 200 {lab=gBp}
 N 1400 200 1400 100 {lab=gBp}
 N 1400 100 1480 100 {lab=gBp}
@@ -230,7 +230,7 @@ N 1420 450 1480 450 {lab=gBn}
 N 1520 130 1520 270 {lab=pwmn}
 N 1520 270 1520 420 {lab=pwmn}
 N 1520 270 1700 270 {lab=pwmn}
-T {output, Ron under 1% of Rfb = 40 kohm} 1540 40 0 0 0.2 0.2 {}
+T {pwm to the VCO input, one gate load} 1540 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 100 0 0 {name=l48 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 540 100 0 0 {name=l49 sig_type=std_logic lab=vdd}
@@ -301,3 +301,34 @@ N -700 -640 -640 -640 {lab=inp}
 C {devices/lab_pin.sym} -640 -640 0 0 {name=l68 sig_type=std_logic lab=inp}
 N -700 -600 -640 -600 {lab=inn}
 C {devices/lab_pin.sym} -640 -600 0 0 {name=l69 sig_type=std_logic lab=inn}
+C {devices/iopin.sym} 2100 -760 0 1 {name=p8 lab=vfb}
+C {devices/iopin.sym} 2100 -430 0 1 {name=p9 lab=fbp}
+C {devices/iopin.sym} 2100 270 0 1 {name=p10 lab=fbn}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -600 0 0 {name=MPQA W=16 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -250 0 0 {name=MNQA W=4 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1880 -600 0 0 {name=l70 sig_type=std_logic lab=gAp}
+C {devices/lab_pin.sym} 1880 -250 0 0 {name=l71 sig_type=std_logic lab=gAn}
+C {devices/lab_pin.sym} 1920 -600 0 1 {name=l72 sig_type=std_logic lab=vfb}
+C {devices/lab_pin.sym} 1920 -250 0 1 {name=l73 sig_type=std_logic lab=vss}
+N 1920 -570 1920 -430 {lab=fbp}
+N 1920 -430 1920 -280 {lab=fbp}
+N 1920 -430 2100 -430 {lab=fbp}
+N 1920 -630 1920 -760 {lab=vfb}
+N 1920 -760 2100 -760 {lab=vfb}
+N 1920 -220 1920 -100 {lab=vss}
+N 1520 -100 1920 -100 {lab=vss}
+T {feedback to Rfb from the vfb rail, own well on vfb; lvt, because the rail is under 1 V when cold} 1940 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 100 0 0 {name=MPQB W=16 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 450 0 0 {name=MNQB W=4 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1880 100 0 0 {name=l74 sig_type=std_logic lab=gBp}
+C {devices/lab_pin.sym} 1880 450 0 0 {name=l75 sig_type=std_logic lab=gBn}
+C {devices/lab_pin.sym} 1920 100 0 1 {name=l76 sig_type=std_logic lab=vfb}
+C {devices/lab_pin.sym} 1920 450 0 1 {name=l77 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1920 20 0 1 {name=l78 sig_type=std_logic lab=vfb}
+N 1920 130 1920 270 {lab=fbn}
+N 1920 270 1920 420 {lab=fbn}
+N 1920 270 2100 270 {lab=fbn}
+N 1920 70 1920 20 {lab=vfb}
+N 1920 480 1920 600 {lab=vss}
+N 1520 600 1920 600 {lab=vss}
+T {feedback to Rfb from the vfb rail, own well on vfb} 1940 40 0 0 0.2 0.2 {}

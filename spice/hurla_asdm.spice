@@ -1,5 +1,9 @@
-* HURLA ASDM: core and passive loop filter, each output fed back to its own side
-.subckt hurla_asdm vdd vss inp inn en hys_2 hys_1 hys_0 nbias pwmp pwmn
-xcore vdd vss xp xn en hys_2 hys_1 hys_0 nbias pwmp pwmn hurla_asdm_core
-xfilter inp inn pwmp pwmn xp xn vss hurla_filter
+* HURLA ASDM: core and passive loop filter, each feedback output to its own side
+.subckt hurla_asdm vdd vss vfb inp inn en hys_2 hys_1 hys_0 nbias pwmp pwmn
+xcore vdd vss vfb xp xn en hys_2 hys_1 hys_0 nbias pwmp pwmn fbp fbn hurla_asdm_core
+xfilter inp inn fbp fbn xp xn vss hurla_filter
+
+* core to filter, wire estimate
+cwire_fbp fbp vss 3f
+cwire_fbn fbn vss 3f
 .ends

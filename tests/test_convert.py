@@ -26,10 +26,10 @@ def outputs(words, valid_from=0, unknown_at=None):
 def test_samples_are_twos_complement_words_after_settling():
     words = [((37 * k) % 256) - 128 for k in range(60)]
     dout = convert.samples(outputs(words))
-    # samples are read mid-period, from 10 ns on in steps of 10 ns; the first kept, at 100 ns,
-    # holds the word of the edge at 95 ns, edge 9
-    first = 9
-    assert convert.SETTLE == 100e-9 and convert.CLOCK_DELAY == 5e-9
+    # samples are read mid-period, from 10 ns on in steps of 10 ns; the first kept, at 300 ns,
+    # holds the word of the edge at 295 ns, edge 29
+    first = 29
+    assert convert.SETTLE == 300e-9 and convert.CLOCK_DELAY == 5e-9
     assert list(dout) == words[first:]
     assert dout.min() < 0 < dout.max()
 

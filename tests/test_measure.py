@@ -290,3 +290,23 @@ def test_read_vcd_timescale_in_picoseconds(tmp_path):
 def test_read_vcd_missing_file(tmp_path):
     with pytest.raises(MeasurementError):
         measure.read_vcd(tmp_path / "none.vcd", ["a"])
+
+
+# two-level waveforms
+
+def test_two_levels_reads_each_level_of_a_pulse():
+    t, v = pulse(80e6, 0.3)
+    levels = measure.two_levels(0.2 + 1.05 * v / 1.8)
+    assert levels == pytest.approx((1.25, 0.2))
+
+
+def test_two_levels_with_a_short_high_phase_or_in_the_other_order():
+    t, v = pulse(80e6, 0.1)
+    assert measure.two_levels(v) == pytest.approx((1.8, 0.0))
+    assert measure.two_levels(1.8 - v) == pytest.approx((1.8, 0.0))
+
+
+@pytest.mark.parametrize("values", [[], np.full(500, 1.2), np.r_[np.zeros(500), [1.0] * 5]])
+def test_two_levels_needs_a_switching_waveform(values):
+    with pytest.raises(MeasurementError):
+        measure.two_levels(values)

@@ -109,3 +109,24 @@ def test_supply_current_needs_samples_and_its_vector():
         converter.supply_current(data, "i(vsupply)", 20e-9)
     with pytest.raises(KeyError):
         converter.supply_current(data, "i(vbias)", 0.0)
+
+
+def test_design_gain_follows_the_feedback_rail():
+    # a 1.2 V rail reads 1.5 times the counts of 1.8 V
+    assert converter.count_gain(200e6, 1.2) == pytest.approx(1.5 * converter.count_gain(200e6, 1.8))
+
+
+def test_mean_level_is_the_time_average_after_start():
+    time = np.linspace(0, 100e-9, 4001)
+    data = {"time": time, "v(vfb)": np.where(time < 20e-9, 0.0, 1.2 + 0.01 * np.sin(2 * np.pi * 80e6 * time))}
+    assert converter.mean_level(data, "v(vfb)", 25e-9) == pytest.approx(1.2, abs=2e-4)
+    assert converter.mean_level(data, "v(vfb)", 0.0) == pytest.approx(0.96, abs=2e-3)
+
+
+def test_mean_level_needs_samples_and_its_vector():
+    time = np.linspace(0, 10e-9, 11)
+    data = {"time": time, "v(vfb)": np.ones(11)}
+    with pytest.raises(measure.MeasurementError):
+        converter.mean_level(data, "v(vfb)", 20e-9)
+    with pytest.raises(KeyError):
+        converter.mean_level(data, "v(vbias)", 0.0)

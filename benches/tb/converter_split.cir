@@ -8,8 +8,8 @@ vasdm vdd_asdm 0 dc {vdd}
 vinput vdd_input 0 dc {vdd}
 vring vdd_ring 0 dc {vdd}
 
-xbias vdd_bias 0 en nbias hurla_bias
-xasdm vdd_asdm 0 inp inn en hys_2 hys_1 hys_0 nbias pwmp pwmn hurla_asdm
+xbias vdd_bias 0 en nbias vfb hurla_bias
+xasdm vdd_asdm 0 vfb inp inn en hys_2 hys_1 hys_0 nbias pwmp pwmn hurla_asdm
 
 * ring P follows pwmn
 xinputp vdd_input 0 pwmn en ftest_1 ftest_0 r1_2 r1_1 r1_0 ctrlp hurla_vco_input
@@ -23,6 +23,7 @@ xringn vdd_ring 0 ctrln en
 cwire_ctrlp ctrlp 0 5f
 cwire_ctrln ctrln 0 5f
 cwire_nbias nbias 0 2f
+cwire_vfb vfb 0 3f
 cwire_pwmp pwmp 0 4f
 cwire_pwmn pwmn 0 4f
 

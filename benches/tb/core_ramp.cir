@@ -1,5 +1,5 @@
 * HURLA core testbench circuit: bias and core, loaded by the filter, with the core's input driven
-* straight from a slow differential ramp around vdd/2, for the Schmitt's trip points and for the
+* straight from a slow differential ramp around the loop's common mode, for the Schmitt's trip points and for the
 * core's balanced operating point (rampspan=0, en0=1)
 .param hys=4 r1=4 ftest=0 diff=0 en0=0 ton=1n toff=1 tback=2 rsource=100
 .param rampstart=20n ramptime=200n rampspan=0.3
@@ -7,9 +7,14 @@
 
 vramp ramp 0 pwl(0 {-rampspan / 2} {rampstart} {-rampspan / 2} {rampstart + ramptime} {rampspan / 2}
 + {rampstart + 2 * ramptime} {-rampspan / 2}) ac 1
-bxp xp 0 v = {vdd / 2} + v(ramp) / 2
-bxn xn 0 v = {vdd / 2} - v(ramp) / 2
+* the loop's filter node sits halfway between the input's common mode and the feedback's
+bxp xp 0 v = {vdd / 4} + v(vfb) / 4 + v(ramp) / 2
+bxn xn 0 v = {vdd / 4} + v(vfb) / 4 - v(ramp) / 2
 
-xbias vdd 0 en nbias hurla_bias
-xcore vdd 0 xp xn en hys_2 hys_1 hys_0 nbias pwmp pwmn hurla_asdm_core
-xfilter inp inn pwmp pwmn xfp xfn 0 hurla_filter
+* the bias is enabled from the start, at its operating point, so that the loop starts on a settled
+* vfb; its own start (to within 0.2% about 190 ns after en at tt and 320 ns at ss_cold) is part of
+* the converter benches and of the wake-up
+venbias enbias 0 dc {vdd}
+xbias vdd 0 enbias nbias vfb hurla_bias
+xcore vdd 0 vfb xp xn en hys_2 hys_1 hys_0 nbias pwmp pwmn fbp fbn hurla_asdm_core
+xfilter inp inn fbp fbn xfp xfn 0 hurla_filter

@@ -6,76 +6,81 @@ HURLA is a pseudo-differential VCO ADC for a 2 MHz baseband channel on the SKY13
  inp --Rs--+--Rin--+ xp    hurla_asdm_core                       pwmn --> hurla_vco P --> php[14:0] --+
            |       C       preamp -> preamp -> schmitt -> driver                                       |
  inn --Rs--+--Rin--+ xn              (hys[2:0])       (tristate) pwmp --> hurla_vco N --> phn[14:0] --+
-              xp, xn <-- Rfb -- pwmp, pwmn                                  (r1[2:0], ftest[1:0])     |
- en --> hurla_bias, every block                               clk 100 MHz --> hurla_readout <---------+--> dout[7:0]
+              xp, xn <-- Rfb -- fbp, fbn (on vfb)                           (r1[2:0], ftest[1:0])     |
+ en --> hurla_bias (vfb), every block                         clk 100 MHz --> hurla_readout <---------+--> dout[7:0]
 ```
 
 ## Status
 
 Every analog block is designed at transistor level. The ASDM core (two preamplifiers, the Schmitt trigger and the driver) is drawn in Magic, is DRC-clean and matches its schematic, and every converter bench simulates its extracted layout. The bias, the filter, the VCO input networks and the rings are schematics with the kit's junction areas and estimated wire loads. The real-number model of the ASDM and the rings, the SNDR bench that stands on it, the readout's self-checking testbench, reset test and OpenROAD flow, and the datasheet (`doc/datasheet.rst`) are built.
 
-Both configurations end in SIGNOFF OPEN. The ASDM frequency row now holds the trimmed codes at the four ends of the supply and temperature range at each process corner, and there the loop leaves the window: 7 of the 12 ends run outside 72 to 88 MHz (62.2 to 105.2 MHz), and at ss_cold 6 of the 8 mismatch samples run below 72 MHz. Every other locked row is met. The loop's delay is 2.55 ns at tt with the core extracted, against 1.0 ns in the plan, so 2 td is three quarters of the half period and fc follows the speed of the Schmitt and the driver over supply and temperature. Five recorded attempts on a design deck (a trip that follows Vdd, a tilted bias, lighter Schmitt outputs, a smaller driver input and more current), the first of them also drawn and extracted, did not bring the delay near the 0.5 ns that the range needs, and they show why: the Schmitt's share is the time its high output takes to leave its fold at the pace of its input, 0.75 to 0.94 ns even with no load at all (`doc/failures.rst`, Held codes out of the window at the ends of the range). These rows and the loop's budgets stand in `signoff/pending` with their best figures.
+Both configurations end in SIGNOFF OPEN. The filter is fed back from two inverters on vfb, a rail of the bias that falls as the supply rises and rises about 0.3%/K, so that the slope of the filter node follows the loop's delay; with codes held, the ASDM then stays within 71.4 to 84.6 MHz at the twelve ends of the supply and temperature range (-7.6 to +7.9% from the trim point, against -18 to +22% with the filter fed from vdd), clear of the 100 MHz sample clock, and the SNDR with held codes is 50.7 to 54.8 dB there. Two ends of the ss part at 1.62 V fall 0.4 and 0.6 MHz below 72 MHz, 6 of the 8 ss_cold mismatch samples run below it, and the converter gain reads -5.24% at ff_hot against +-5%, where the loop delay over the filter's time constant takes most of it. These rows and the loop's budgets stand in `signoff/pending` with their best figures (`doc/failures.rst`, SNDR of 25 to 29 dB with codes held next to the readout clock, and Held codes out of the window at the ends of the range).
 
-The figures below come from one `.ci/run` (which runs `make check`, so `signoff run` on both configurations) on a clean clone of commit 558e55b with an empty HOME, on 2026-12-22 on 8 cores. Every figure that the run of commit 0c5cbb4 also gave is the same to the printed digits. Every transistor figure has the core extracted and every other block as a schematic, and SNDR comes from the model.
+The figures below come from `signoff sim signoff/hurla.toml BENCH --corner X` of each bench at its corners on the working tree after commit 0a4e3d3, run side by side on 8 cores, and the readout rows, which that tree did not change, from the `.ci/run` of commit 558e55b. Every transistor figure has the core extracted and every other block as a schematic, and SNDR comes from the model.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Converter gain against the design equation (convert) | within +-5% | -3.72% | -3.64% | -3.75% | met |
-| ASDM frequency at zero input after trim, codes held at 1.62 and 1.98 V and -40 and 85 C (trim) | 72 to 88 MHz | 62.2 to 90.1 (code 3), 2 of 4 outside | 71.3 to 105.2 (code 0), 3 of 4 outside | 69.5 to 101.0 (code 7), 2 of 4 outside | missed |
-| ASDM frequency after trim, eight mismatch samples at each corner | 72 to 88 MHz | 76.5 to 81.9 | 64.4 to 74.2, 6 of 8 outside | 77.9 to 81.9 | missed at ss_cold |
-| The same two rows on the core's own configuration | 72 to 88 MHz | as above | as above | as above | missed |
-| Static transfer, best-fit error as a share of f2 - f1 (static) | at most 0.5% | 0.053% | 0.075% | 0.033% | met |
-| Model against transistors on the static transfer (static) | at most 1% | 0.220% | 0.305% | 0.095% | met |
-| SNDR at -6 dBFS, 200 kHz, in 2 MHz, worst over fc from 72 to 88 MHz (sndr, model) | at least 50 dB | 50.8 dB | 50.4 dB | 50.4 dB | met |
-| SNDR, stretch | at least 58 dB | 50.8 dB | 50.4 dB | 50.4 dB | missed |
-| Wake-up to within 1% of the final ring frequency (wakeup) | at most 1000 ns | 68 ns | 79 ns | 59 ns | met |
-| Supply power (power) | at most 1.6 mW | 1.525 mW | | | met |
-| Power-down current (powerdown) | at most 2 uA | | | 1.36 uA | met |
+| Converter gain against the design equation (convert) | within +-5% | -3.99% | -3.91% | -5.24% | missed at ff_hot |
+| ASDM frequency at zero input after trim, codes held at 1.62 and 1.98 V and -40 and 85 C (trim) | 72 to 88 MHz | 73.6 to 83.8 (code 2) | 71.4 to 83.4 (code 0), 2 of 4 outside | 75.5 to 84.6 (code 7) | missed at ss |
+| ASDM frequency after trim, eight mismatch samples at each corner | 72 to 88 MHz | 75.6 to 82.4 | 64.3 to 74.1, 6 of 8 outside | 75.8 to 83.3 | missed at ss_cold |
+| Static transfer, best-fit error as a share of f2 - f1 (static) | at most 0.5% | 0.078% | 0.150% | 0.073% | met |
+| Model against transistors on the static transfer (static) | at most 1% | 0.328% | 0.900% | 0.159% | met |
+| The same two rows on the core's own configuration (`signoff run signoff/hurla_asdm_core.toml`) | 72 to 88 MHz | as above | as above | as above | missed at ss and ss_cold |
+| SNDR at -6 dBFS, 200 kHz, in 2 MHz, worst over fc from 72 to 88 MHz (sndr, model) | at least 50 dB | 52.2 dB | 52.8 dB | 51.7 dB | met |
+| SNDR with the codes held at 1.62 and 1.98 V and -40 and 85 C (sndr_held, model) | at least 50 dB | 50.7 to 53.4 dB | 51.3 to 53.0 dB | 51.9 to 54.8 dB | met |
+| SNDR, stretch | at least 58 dB | 52.2 dB | 52.8 dB | 51.7 dB | missed |
+| Wake-up to within 1% of the final ring frequency (wakeup) | at most 1000 ns | 106 ns | 265 ns | 87 ns | met |
+| Supply power (power) | at most 1.6 mW | 1.598 mW | | | met |
+| Power-down current (powerdown) | at most 2 uA | | | 1.20 uA | met |
 | Readout testbench, failed checks (logic) | 0 | 0 of 444 | | | met |
 | Readout outputs unknown after reset (logic) | 0 | 0 of 2232 samples | | | met |
 | Readout flow: routing violations, slack at the slow and fast corners with a 5% derate (flow) | 0, at least 0 ns | 0, 0.030 ns, 0.191 ns | | | met |
 | Readout against ideal rings, accumulated count error (readout_cosim) | at most 2 counts | 0.84 | | | met |
 | Trimmed f2/f1, stretch | 1.9 to 2.1 | 2.00 | 2.21 | 1.99 | missed at ss_cold |
 
-The drawn core is DRC-clean in KLayout's deck and Magic's full rules and matches its schematic. Its area is 4011 um2 (88.0 x 45.3 um), and its extracted wiring puts 10 to 16 fF on each preamplifier and Schmitt output and 2 to 9 fF on the driver's nodes. Four planted faults were caught: the power-down row fails with the bias supply switch left on (35.9 uA), the readout testbench with the coarse count read from the counter of the latest stage 0 edge (93 failed checks), and the SNDR row with the ring's pbias mirror device at a sixteenth of its area (46.9 to 47.1 dB over the three corners; main configuration), and LVS fails with the second preamplifier's inputs swapped (the core's configuration).
+The supply power sits 2 uW under its limit: the bias's PTAT core runs at 3.8 uA, four times its first current, so that vfb's noise stays under the converter's own (below, Bias).
 
-The gain came within its limit from two changes. The loop delay lowers the duty-cycle slope roughly as td/tau, so the filter's capacitors went from 2 to 2.9 pF (tau 57.5 ns at tt, under the 60 ns that keeps the high R and C corner's filter corner at the channel edge). The ring's control node loses gain at every PWM edge, more at a higher fc, so its diode went from 96 to 72 um2 at the same W/L, which took its time constants at tt from 1.3 and 2.2 ns to 1.2 and 1.9 ns. With a fixed-duty PWM at 80 MHz the node's share of the gain is now 1.34% at ff_hot, against 2.37% before (`doc/failures.rst`, Converter gain of -5 to -7%).
+The drawn core is DRC-clean in KLayout's deck and Magic's full rules and matches its schematic. Its area is 4101 um2 as signoff measures it (98.3 x 41.5 um drawn), and its extracted wiring puts 10 to 16 fF on each preamplifier and Schmitt output, 1 to 10 fF on the driver's nodes, 3.2 fF on each feedback output and 15.2 fF on vfb. Four planted faults are part of the sign-off: the power-down row fails with the bias's follower supply switch left on (103 uA at ff_hot, `signoff sim` of the powerdown bench on a patched copy of the working tree after commit 0a4e3d3), the readout testbench with the coarse count read from the counter of the latest stage 0 edge (93 failed checks), and the SNDR row with the ring's pbias mirror device at a sixteenth of its area (46.9 to 47.1 dB over the three corners in the `.ci/run` of commit 558e55b; main configuration), and LVS fails with the second preamplifier's inputs swapped (the core's configuration).
+
+The gain came within its limit at tt and ss_cold from two changes, and at ff_hot it now reads -5.24%, where tau is shortest (about 44 ns) and the loop delay's share, about td/tau, is 4.8 to 5.3% (pending function). The loop delay lowers the duty-cycle slope roughly as td/tau, so the filter's capacitors went from 2 to 2.9 pF (tau 57.5 ns at tt, under the 60 ns that keeps the high R and C corner's filter corner at the channel edge). The ring's control node loses gain at every PWM edge, more at a higher fc, so its diode went from 96 to 72 um2 at the same W/L, which took its time constants at tt from 1.3 and 2.2 ns to 1.2 and 1.9 ns. With a fixed-duty PWM at 80 MHz the node's share of the gain is now 1.34% at ff_hot, against 2.37% before (`doc/failures.rst`, Converter gain of -5 to -7%).
 
 ## ASDM loop
 
-The loop's delay sets how far the trim can reach and how much of the converter's gain is lost, so the trim bench breaks it down at every corner with the held code. td runs from the differential filter node crossing the Schmitt's trip point (taken from a slow ramp of the core) to pwmp crossing Vdd/2. Each stage's share runs from its input reaching the level it has at the trip on the slow ramp to its own output reaching its level, and the Schmitt's share ends at sp = sn, so the four shares add up to td. The figures come from the `.ci/run` of commit 0c5cbb4, with the core extracted.
+The loop's delay sets how far the trim can reach and how much of the converter's gain is lost, so the trim bench breaks it down at every corner with the held code. td runs from the differential filter node crossing the Schmitt's trip point (taken from a slow ramp of the core) to pwmp crossing Vdd/2. Each stage's share runs from its input reaching the level it has at the trip on the slow ramp to its own output reaching its level, and the Schmitt's share ends at sp = sn, so the four shares add up to td. The figures come from the trim bench (`signoff sim`, working tree after commit 0a4e3d3), with the core extracted.
 
-| Figure | tt (code 3) | ss_cold (code 0) | ff_hot (code 7) |
+| Figure | tt (code 2) | ss_cold (code 0) | ff_hot (code 7) |
 |---|---|---|---|
-| td (`loop_delay_ns`) | 2.55 ns | 2.95 ns | 2.11 ns |
-| First preamplifier | 0.29 ns | 0.31 ns | 0.26 ns |
-| Second preamplifier | 0.22 ns | 0.30 ns | 0.15 ns |
-| Schmitt, to sp = sn | 1.29 ns | 0.91 ns | 1.20 ns |
-| Driver, sp = sn to pwmp at Vdd/2, falling and rising edge of pwmp | 0.83 and 0.67 ns | 1.76 and 1.11 ns | 0.52 and 0.47 ns |
-| Headroom of the two preamplifiers' and the Schmitt's tails | 259, 646, 543 mV | 108, 267, 174 mV | 422, 1002, 909 mV |
-| fc at the codes the trim searched (1.8 V, 27 C) | 84.6, 75.5, 71.2 MHz (codes 2, 3, 4) | 86.6, 69.6, 62.4, 52.3 MHz (codes 0, 1, 2, 4) | 100.2, 89.6, 85.1 MHz (codes 4, 6, 7) |
+| td (`loop_delay_ns`) | 2.49 ns | 2.58 ns | 2.30 ns |
+| First preamplifier | 0.28 ns | 0.35 ns | 0.29 ns |
+| Second preamplifier | 0.24 ns | 0.23 ns | 0.19 ns |
+| Schmitt, to sp = sn | 1.14 ns | 0.54 ns | 1.25 ns |
+| Driver, sp = sn to pwmp at Vdd/2, falling and rising edge of pwmp | 1.00 and 0.66 ns | 1.87 and 1.05 ns | 0.63 and 0.50 ns |
+| Headroom of the two preamplifiers' and the Schmitt's tails | 132, 652, 542 mV | -22, 272, 150 mV | 316, 1040, 928 mV |
+| fc at the codes the trim searched (1.8 V, 27 C) | 87.9, 79.4, 68.0 MHz (codes 1, 2, 4) | 77.3, 66.0, 57.8, 48.2 MHz (codes 0, 1, 2, 4) | 97.0, 86.3, 81.4 MHz (codes 4, 6, 7) |
 
-The driver's first stage is a pair of current mirrors, one for each output. A 1.5 um PMOS leg on one Schmitt output feeds an NMOS diode whose mirror, four times wider, pulls the stage's node down, and a 7 um PMOS on the other Schmitt output pulls it up, so that the two pulls are about equal at sp = sn. The leg on the low Schmitt output carries the driver's only static current, about 17 uA at tt (an operating point of the driver alone with its inputs at the Schmitt's levels, 0.89 and 1.55 V). An inverter, a nand and a nor that put the output at high impedance when en is low, and output devices of 10 and 4 um follow. The output devices are sized by their on-resistance, about 1% of Rfb. Rin and Rfb are 40 kohm with 2.9 pF on each side, so tau is about 58 ns at tt, and the filter's drive current is half what 20 kohm would take.
+The driver's first stage is a pair of current mirrors, one for each output. A 1.5 um PMOS leg on one Schmitt output feeds an NMOS diode whose mirror, four times wider, pulls the stage's node down, and a 7 um PMOS on the other Schmitt output pulls it up, so that the two pulls are about equal at sp = sn. The leg on the low Schmitt output carries the driver's only static current. An inverter, a nand and a nor that put the outputs at high impedance when en is low follow, and then two pairs of inverters on each side: the PWM inverters (3 and 1.5 um) drive only the VCO input networks, and the feedback inverters drive the filter. Each feedback inverter has a 16/0.35 um lvt PMOS whose source and body sit on vfb, in an n-well of its own, and a 4 um NMOS, so the feedback switches between vss and vfb; standard PMOS were too weak at the cold rail of about 0.95 V. Rin and Rfb are 40 kohm with 2.9 pF on each side, so tau is about 58 ns at tt, and the filter's drive current is half what 20 kohm would take.
 
-The Schmitt's pair has a 1.5 um degeneration resistor instead of 13.9 um, so its pair's overdrive sets most of the trip point, and its code weights are 1.1, 2.2 and 4.4 um of cross-coupled PMOS over a 3 um diode with 3 um of fixed cross-coupled load. The eight codes span 1.8 to 2.0:1 at the three trim points, enough to reach 80 MHz from both ends, but fc at the ff trim point is 1.75 to 1.93 times fc at the ss trim point at one code, against the 1.6 that would let the nominal parts take inner codes. The loop is the reason: 2 td is about 70% of the half period at 80 MHz, and the delay alone spreads about 1.4 times between the ss and ff trim points. Code 0 has equal diode and cross-coupled weights, so the Schmitt sits at its fold there and the loop runs on its delay alone. That is the code the ss part needs, and it does not regenerate; the core sweep prints the slope at which sp - sn crosses zero, 0.16 to 0.19 V/ns on code 0 against 0.26 to 0.59 V/ns on the others (`doc/corners.rst`). Four recorded attempts at a hysteresis that falls as R rises, and why they failed, are in `doc/failures.rst`.
+The feedback rail vfb comes from the bias. A weak-inversion PTAT core (3.8 uA at tt) and a CTAT branch give a flat current for the tails (18.8 uA into the tail reference) and a reference fb of PTAT and flat currents in a resistor, and an error amplifier with a native follower drives vfb = 2.48 fb - 0.43 Vdd through a divider. vfb is 1.20 V at tt, 0.98 V at ss_cold and 1.41 V at ff_hot; it falls about 0.29 of its level per volt of supply and rises about 0.30%/K (the `bias_block` bench's fit at tt), which cancels most of the delay's drift: the delay shrinks with the supply and grows with temperature, and the filter's slope, proportional to vfb, moves with it. 6.8 pF of gate oxide holds vfb within a few mV through each feedback edge, and 82 fF of compensation keeps it from ringing at start-up. The rail's noise scales the fed-back signal, so the core runs at four times its first current on four times the area, which took vfb's noise over 0.1 to 2 MHz from 2.56 to 1.51 mV rms at tt; the model draws it as the reference noise. The bias takes 69 uW and brings vfb within 0.2% of its level about 190 ns after en at tt and 320 ns at ss_cold (`bias_block` bench at the three corners, working tree after commit 0a4e3d3).
 
-The driver misses its budget of 0.3 ns at tt and 0.5 ns at ss_cold, and the cause is the Schmitt. Its outputs cross at 0.6 V/ns at best, and the rising one starts to move only at the crossing, so every node of a first stage driven from it has one fast edge and one slow one. The attempts are in `doc/failures.rst` (Driver half of the extracted loop's delay). With codes held the loop drifts by -18 to +22% at the 12 ends of the supply and temperature range, and 7 of them leave the window. The driver carries most of the drift with supply (1.05 against 0.63 ns at tt and -40 C) and the Schmitt and the preamplifiers most of the drift with temperature, while hs, the part of the half period that the hysteresis sets, also grows with temperature. The trim bench prints td, each stage's share, hs and the Schmitt's output slope at every point (`doc/corners.rst`, The locked row at the ends of the range).
+The Schmitt's pair has a 2 um degeneration resistor, so its pair's overdrive sets most of the trip point, and its code weights are 0.6, 1.2 and 2.8 um of cross-coupled PMOS over a 3 um diode with 3.4 um of fixed cross-coupled load, so that code 0 sits just past the fold (1.13 times the diode's weight). The codes were sized for the feedback rail on the drawn core; at the trim points the trim bench found 87.9 to 68.0 MHz over codes 1 to 4 at tt, 77.3 to 48.2 MHz over codes 0 to 4 at ss and 97.0 to 81.4 MHz over codes 4 to 7 at ff (table above). The ss part takes end code 0, 3.4% below 80 MHz, and the ff part end code 7, 1.7% above it. The core sweep, which gives every code's fc and slope, was last run on the Schmitt before these sizes (commit 1e816e4, `doc/corners.rst`), and not on the present one. Four recorded attempts at a hysteresis that falls as R rises, and why they failed, are in `doc/failures.rst`.
+
+The driver misses its budget of 0.3 ns at tt and 0.5 ns at ss_cold, and the cause is the Schmitt. Its outputs cross at 0.6 V/ns at best, and the rising one starts to move only at the crossing, so every node of a first stage driven from it has one fast edge and one slow one. The attempts are in `doc/failures.rst` (Driver half of the extracted loop's delay). The delay still drifts with supply and temperature (2.18 to 2.81 ns at tt over the 12 ends), the driver carrying most of the drift with supply and the Schmitt and the preamplifiers most of the drift with temperature, but the feedback rail moves the filter's slope with it, so with codes held fc drifts by -7.6 to +7.9% at the 12 ends, against -18 to +22% with the filter fed from vdd. The trim bench prints td, each stage's share, hs and the Schmitt's output slope at every point (`doc/corners.rst`, The locked row at the ends of the range).
 
 The `core_wired` bench (`signoff sim signoff/hurla.toml core_wired --corner tt --schematic`) adds the drawn core's extracted wiring, net by net, to the schematic core and runs the loop at every code at the trim point. It read about 6% fast on the previous Schmitt, but on the present one it reads up to 13% fast on the fast codes (92.2 against 80.0 MHz on code 0 at the ss trim point), because the extraction also couples the two sides of each differential node. The Schmitt's sizes were therefore chosen on the drawn core itself, by running the Magic script with changed parameters and extracting it as signoff does.
 
 ### Power
 
-The `power_split` bench (`signoff sim signoff/hurla.toml power_split --corner tt`) runs the converter at zero input with each block on its own supply. On the working tree of commit c36f8c2 at tt (hys code 3, r1 code 5):
+The `power_split` bench (`signoff sim signoff/hurla.toml power_split --corner tt`) runs the converter at zero input with each block on its own supply. On the working tree after commit 0a4e3d3 at tt (hys code 2, r1 code 5):
 
 | Block | Power |
 |---|---|
-| Bias | 34 uW |
-| ASDM: preamplifiers, Schmitt, driver and the filter's drive | 364 uW |
-| The two VCO input networks | 323 uW |
-| The two rings with their phase loads | 804 uW |
-| Total | 1.525 mW |
+| Bias, with the feedback rail's load | 107 uW |
+| ASDM: preamplifiers, Schmitt, driver and the PWM inverters | 351 uW |
+| The two VCO input networks | 327 uW |
+| The two rings with their phase loads | 813 uW |
+| Total | 1.598 mW |
 
-The power row of the `.ci/run` of commit 0c5cbb4 reads the same 1.525 mW, 26 uW below the 1.551 mW of the run of commit 911a078. The ASDM takes 16 uW less while it runs at 75.5 MHz against 78.4 MHz; its bias currents did not change, and the split was not taken further. The power-down current at ff_hot is 1.36 uA, against the limit of 2 uA and over the 1 uA of leakage that the plan budgets (pending powerdown_leakage).
+The bias's supply now carries the filter's drive through vfb, which the driver's supply carried before, and its PTAT core runs at 3.8 uA for vfb's noise; the total is 2 uW under the limit of 1.6 mW. The power-down current at ff_hot is 1.20 uA, against the limit of 2 uA and over the 1 uA of leakage that the plan budgets (pending powerdown_leakage).
 
 ## Tools
 
@@ -96,12 +101,13 @@ The testbench circuits are plain ngspice files in `benches/tb`, with their codes
 
 | File | Circuit |
 |---|---|
-| `asdm.cir` | Bias and ASDM at a DC input, loaded by both VCO input networks (trim and corner runs of the ASDM) |
+| `asdm.cir` | Bias and ASDM at a DC input, loaded by both VCO input networks (trim and corner runs of the ASDM); the bias is enabled from the start at its operating point, so the loop starts on a settled vfb |
 | `vco.cir` | VCO P held at f1 or f2 by ftest, pwm toggling at 80 MHz through 100 ohm, phases loaded as the readout loads them |
 | `converter.cir` | The whole converter with its phase loads |
 | `converter_split.cir` | The same converter with each block on its own supply, for the power breakdown |
 | `readout.cir` | The readout in Icarus through d_cosim, on the converter's phases; its outputs stay event nodes, written by `eprvcd` and read from the VCD file |
-| `core_ramp.cir` | Bias and core with the input ramped slowly, for the Schmitt's trip points and the core's operating point |
+| `core_ramp.cir` | Bias and core with the input ramped slowly, for the Schmitt's trip points and the core's operating point; the bias is enabled from the start |
+| `bias.cir` | The bias with the filter as vfb's load, for the rail's noise |
 | `filter.cir` | The filter with its feedback pins stepped, for tau and the input and feedback weights |
 | `ring_bias.cir` | A VCO input network and the ring's bias devices, for the rings' FM noise |
 
@@ -118,7 +124,8 @@ The `sndr` bench trims the part, measures f1 and f2 at the corner with the held 
 | tau, input and feedback weights | The filter stepped from its feedback pins, inputs at Vdd/2 through 100 ohm |
 | Trip points | Bias and core with the input ramped at 1.5 mV/ns, filter on the core's outputs |
 | Loop delays (pwmp falling, rising) | The ASDM at zero input, from the filter node crossing each trip point to pwmp crossing Vdd/2 |
-| PWM levels | The same run, medians of the high and low halves of pwmp and pwmn |
+| Feedback levels | The same run, medians of the high and low halves of fbp and fbn |
+| Feedback rail noise | .noise of vfb on the bias loaded by the filter, relative to its level, averaged over 0.1 to 2 MHz, with the frequency where it falls to half |
 | Ring control time constants | VCO P with its pwm at 25 MHz, 10 to 90% of the control node |
 | Comparator noise | .noise of both preamplifiers at the balanced operating point, referred to the filter node, over 1 kHz to 10 GHz, with the filter's kT/C added |
 | Ring FM noise | .noise of the input network and the ring's bias devices at f1 and at f2, through gm/I of the starving mirrors, averaged over 0.1 to 2 MHz |
@@ -133,7 +140,7 @@ The block runs that give the model its parameters were checked against smaller s
 
 The `static` bench runs the same model, without noise, at its nine DC levels with the parameters of its own corner, and prints the largest difference of (fP - fN)/2 from the transistors as a share of f2 - f1 (`model_error_pct`).
 
-The ring control node has no filter capacitor. Its time constants come from the diode, the mirror devices and the starving gates on it: 1.17 ns rising and 1.93 ns falling at tt with the 72 um2 diode (block runs of the `sndr` bench in the `.ci/run` of commit 0c5cbb4; 1.3 and 2.2 ns with the 96 um2 diode before). The sweep shows a dip near 75 MHz at every corner: the worst pooled points are 50.8 dB at 75.6 MHz at tt, 50.4 dB at 75.2 MHz at ss_cold and 50.4 dB at 75.2 MHz at ff_hot. The row is met with the dip, but with 0.4 dB to spare at ss_cold and ff_hot, against 0.9 and 1.1 dB in the `.ci/run` of commit 911a078, before the diode, the filter and the Schmitt changed. The node is where gain and SNDR are traded: a slower node lifts the dip and takes more of the converter's gain, and a smaller diode does the reverse and adds flicker noise. Half the area would take the node's share of the gain at ff_hot to 0.5%, so 72 um2 was taken, and no capacitor was added.
+The ring control node has no filter capacitor. Its time constants come from the diode, the mirror devices and the starving gates on it: 1.17 ns rising and 1.93 ns falling at tt with the 72 um2 diode (block runs of the `sndr` bench in the `.ci/run` of commit 0c5cbb4; 1.3 and 2.2 ns with the 96 um2 diode before). The worst pooled points of the sweep are 52.2 dB at tt, 52.8 dB at ss_cold and 51.7 dB at ff_hot (`signoff sim` on the working tree after commit 0a4e3d3), against 50.8, 50.4 and 50.4 dB with the filter fed from vdd (the `.ci/run` of commit 558e55b), a rise whose cause was not separated out; the fed-back level falling from Vdd to vfb, which deepens the modulation, is the likely one. The tone lowers a record's mean fc by 1 - m^2/2 for a modulation depth m (3% at ss_cold), so the sweep judges each record's fc against the window after that factor, which the held codes give, and `sndr_worst_fc_mhz` is the worst point's zero-input fc. The node is where gain and SNDR are traded: a slower node lifts the dip and takes more of the converter's gain, and a smaller diode does the reverse and adds flicker noise. Half the area would take the node's share of the gain at ff_hot to 0.5%, so 72 um2 was taken, and no capacitor was added.
 
 What stands between the design and the stretch SNDR of 58 dB is noise, and then the loop itself. In the model at the held codes at tt, with the parameters that the `sndr` bench printed at tt in the `.ci/run` of commit 70fd485 (the same in that of cadc918) and each figure pooled over six seeds (`model` runs by hand), the noise-free loop with its quantisation and PWM aliasing gives 58.4 dB, the comparator's 0.57 mV alone takes it to 55.3 dB and the rings' FM noise alone to 52.9 dB, and both together give 52.2 dB. Halving the FM noise power gives 53.6 dB, since the comparator then weighs almost as much. The FM noise comes from the rings' bias devices (the ctrl diode of the VCO input network, the ring's pbias mirror and its diode); each halving costs roughly their current again, and the last one took the supply power from 1.42 to 1.57 mW against the limit of 1.6 mW. The stretch row would need both noises some ten times lower and a loop whose noise-free SNDR is well above 58 dB, so it needs a ring bias whose noise does not move every stage at once, a quieter comparator and a differently divided power budget.
 
