@@ -98,11 +98,19 @@ def corner_slack(corner, liberty, odb, work):
         slack[check] = float(value[0])
         if not -1e3 < slack[check] < 1e3:
             fail(f"{corner}: no {check} path was timed")
+    alignment = {}
+    for name in ("stage0_margin_ns", "stage0_skew_ns_p", "stage0_skew_ns_n"):
+        value = re.findall(rf"^{name} = (\S+)$", text, re.M)
+        if len(value) != 1:
+            fail(f"no {name} in {log}")
+        alignment[name] = float(value[0])
+        if not -1e3 < alignment[name] < 1e3:
+            fail(f"{corner}: {name} was not timed")
     for line in re.findall(r"^ring [pn]: .*$", text, re.M):
         note(f"{corner}: {line}")
     note(f"{corner}: setup slack {slack['setup']:.3f} ns, hold slack {slack['hold']:.3f} ns, "
          f"counter window slack {slack['window']:.3f} ns ({log})")
-    return min(slack.values())
+    return min(slack.values()), alignment
 
 
 def main():
@@ -129,12 +137,16 @@ def main():
     if not odb.exists():
         fail(f"no routed design {odb}")
     violations = route_violations(folders)
-    slow = corner_slack("slow", folders["SLOW_LIB_FILES"], odb, work)
-    fast = corner_slack("fast", folders["FAST_LIB_FILES"], odb, work)
+    slow, slow_alignment = corner_slack("slow", folders["SLOW_LIB_FILES"], odb, work)
+    fast, fast_alignment = corner_slack("fast", folders["FAST_LIB_FILES"], odb, work)
 
     print(f"route_violations = {violations}")
     print(f"slack_slow_ns = {slow:.4f}")
     print(f"slack_fast_ns = {fast:.4f}")
+    for corner, alignment in (("slow", slow_alignment), ("fast", fast_alignment)):
+        print(f"stage0_margin_{corner}_ns = {alignment['stage0_margin_ns']:.4f}")
+        print(f"stage0_skew_{corner}_p_ns = {alignment['stage0_skew_ns_p']:.4f}")
+        print(f"stage0_skew_{corner}_n_ns = {alignment['stage0_skew_ns_n']:.4f}")
 
 
 if __name__ == "__main__":

@@ -84,9 +84,23 @@ module hurla_model_tb;
       .en(en), .pwm(pwmp), .ftest(2'b00), .strobe(strobe), .f1(f1_n), .f2(f2_n), .tau_rise(rise_n),
       .tau_fall(fall_n), .frequency_noise(noise_n), .seed(seed + 2), .ph(phn), .cycles(cycles_n));
 
+  // Stage 0 of each ring as the readout sees it, late by stage0_delay_p and stage0_delay_n
+  // (s, optional plusargs, 0 by default) at its counters and its sampling flop alike, while
+  // the other stages reach their flops in line
+  real stage0_delay_p = 0.0, stage0_delay_n = 0.0;
+  logic php_0_seen = 1'b0, phn_0_seen = 1'b0;
+
+  initial begin
+    if (!$value$plusargs("stage0_delay_p=%f", stage0_delay_p)) stage0_delay_p = 0.0;
+    if (!$value$plusargs("stage0_delay_n=%f", stage0_delay_n)) stage0_delay_n = 0.0;
+  end
+
+  always @(php[0]) php_0_seen <= #(stage0_delay_p * 1e9) php[0];
+  always @(phn[0]) phn_0_seen <= #(stage0_delay_n * 1e9) phn[0];
+
   hurla_readout readout (
-      .clk(clk), .rst_n(rst_n), .en(en), .php(php), .phn(phn), .dout(dout), .valid(valid),
-      .testp(testp), .testn(testn));
+      .clk(clk), .rst_n(rst_n), .en(en), .php({php[14:1], php_0_seen}), .phn({phn[14:1], phn_0_seen}),
+      .dout(dout), .valid(valid), .testp(testp), .testn(testn));
 
   // Input and the feedback rail's noise, held over input_step
   // A white sequence held for input_step has the one-sided density 2 sigma^2 input_step at

@@ -4,9 +4,11 @@
 
 // One readout with its two model rings. The models' own phases, quantised to
 // the readout's 30 steps a cycle at each clk edge, give the dout and valid
-// that the readout must show three edges later, sample by sample.
+// that the readout must show five edges later, sample by sample.
 module hurla_readout_harness #(
-    parameter int COUNTER_DELAY = 0  // counter clock-to-output, ps
+    parameter int COUNTER_DELAY = 0,  // counter clock-to-output, ps
+    parameter int STAGE0_DELAY = 0,   // stage 0 of both rings late at the readout, ps
+    parameter int TOLERANCE = 0       // counts by which a valid dout may miss the reference
 ) (
     input logic clk,
     input logic strobe
@@ -33,18 +35,26 @@ module hurla_readout_harness #(
       .tau_rise(1.55e-9), .tau_fall(2.35e-9), .frequency_noise(0.0), .seed(12), .ph(phn),
       .cycles(cycles_n));
 
+  // Stage 0 as the readout sees it: late by STAGE0_DELAY at the counters' clocks and its
+  // sampling flop alike, as a route through the ring clock's tree makes it, while the
+  // other stages reach their flops in line
+  logic php_0_seen, phn_0_seen;
+  assign #(STAGE0_DELAY * 1e-3) php_0_seen = php[0];
+  assign #(STAGE0_DELAY * 1e-3) phn_0_seen = phn[0];
+
   hurla_readout #(.COUNTER_DELAY(COUNTER_DELAY)) readout (
-      .clk(clk), .rst_n(rst_n), .en(en), .php(php), .phn(phn), .dout(dout), .valid(valid),
+      .clk(clk), .rst_n(rst_n), .en(en), .php({php[14:1], php_0_seen}),
+      .phn({phn[14:1], phn_0_seen}), .dout(dout), .valid(valid),
       .testp(testp), .testn(testn));
 
-  // Reference phases at the last four clk edges
+  // Reference phases at the last six clk edges
   // A sample is live when it was taken with en high and the readout out of
   // reset ever since.
-  integer steps_p[4] = '{0, 0, 0, 0}, steps_n[4] = '{0, 0, 0, 0};
-  logic live[4] = '{1'b0, 1'b0, 1'b0, 1'b0};
+  integer steps_p[6] = '{0, 0, 0, 0, 0, 0}, steps_n[6] = '{0, 0, 0, 0, 0, 0};
+  logic live[6] = '{1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0};
 
   always @(posedge clk) begin
-    for (int i = 3; i > 0; i--) begin
+    for (int i = 5; i > 0; i--) begin
       steps_p[i] = steps_p[i-1];
       steps_n[i] = steps_n[i-1];
       live[i] = live[i-1];
@@ -55,7 +65,7 @@ module hurla_readout_harness #(
   end
 
   always @(negedge rst_n)
-    for (int i = 0; i < 4; i++) live[i] = 1'b0;
+    for (int i = 0; i < 6; i++) live[i] = 1'b0;
 
   // Power-up reset
   initial begin
@@ -73,7 +83,7 @@ module hurla_readout_harness #(
   logic [STEPS-1:0] seen_p, seen_n;
 
   always @(negedge clk) begin
-    expected_valid = live[2] & live[3];
+    expected_valid = live[4] & live[5];
     if (valid !== 1'b0 && valid !== 1'b1 || valid && !expected_valid
         || !valid && expected_valid && !valid_optional) begin
       wrong_valid++;
@@ -81,21 +91,22 @@ module hurla_readout_harness #(
         $display("%m: %0.3f ns valid %b, expected %b", $realtime, valid, expected_valid);
     end
     if (valid === 1'b1 && expected_valid) begin
-      expected = (steps_p[2] - steps_p[3]) - (steps_n[2] - steps_n[3]);
+      expected = (steps_p[4] - steps_p[5]) - (steps_n[4] - steps_n[5]);
       if (expected > 127) expected = 127;
       if (expected < -128) expected = -128;
-      if ($signed(dout) !== expected) begin
+      if ($signed(dout) - expected > TOLERANCE || expected - $signed(dout) > TOLERANCE
+          || ^dout === 1'bx) begin
         wrong_samples++;
         if (wrong_samples <= 3)
           $display("%m: %0.3f ns dout %0d, expected %0d (steps P %0d to %0d, N %0d to %0d)",
-                   $realtime, $signed(dout), expected, steps_p[3] % STEPS, steps_p[2] % STEPS,
-                   steps_n[3] % STEPS, steps_n[2] % STEPS);
+                   $realtime, $signed(dout), expected, steps_p[5] % STEPS, steps_p[4] % STEPS,
+                   steps_n[5] % STEPS, steps_n[4] % STEPS);
       end
       if (recording) begin
         accumulated += $signed(dout);
         recorded++;
-        seen_p[steps_p[2] % STEPS] = 1'b1;
-        seen_n[steps_n[2] % STEPS] = 1'b1;
+        seen_p[steps_p[4] % STEPS] = 1'b1;
+        seen_n[steps_n[4] % STEPS] = 1'b1;
       end
     end
   end
@@ -142,7 +153,7 @@ module hurla_readout_harness #(
     integer waited;
     recording = 1'b1;
     waited = 0;
-    while (recorded < samples && waited < samples + 4) begin
+    while (recorded < samples && waited < samples + 6) begin
       @(posedge clk);
       waited++;
     end
@@ -152,7 +163,7 @@ module hurla_readout_harness #(
   // Stop the rings, then check valid through the readout's pipeline
   task automatic stop();
     en = 1'b0;
-    repeat (6) @(posedge clk);
+    repeat (8) @(posedge clk);
     @(negedge clk);
     #1;
   endtask
@@ -302,6 +313,21 @@ module hurla_readout_tb;
   // 1 ns against half a period of 0.87 ns, which the readout must get wrong
   hurla_readout_harness #(.COUNTER_DELAY(1000)) past_limit (.clk(clk), .strobe(strobe));
 
+  // Stage 0 out of line: late through the ring clock's tree by what the routed readout shows
+  // at its slow and fast corners (0.34 and 0.12 ns at most), and by the datasheet's limit,
+  // six ring steps at the fastest ring of each corner (300 and 625 MHz: 0.66 and 0.32 ns), with
+  // the rings run near those frequencies.
+  // A sample read a step off moves two differences by a count each, so dout may miss the
+  // reference by 2 counts; the accumulated count must still hold within 2.
+  hurla_readout_harness #(.COUNTER_DELAY(1200), .STAGE0_DELAY(340), .TOLERANCE(2)) skew_slow (
+      .clk(clk), .strobe(strobe));
+  hurla_readout_harness #(.COUNTER_DELAY(300), .STAGE0_DELAY(120), .TOLERANCE(2)) skew_fast (
+      .clk(clk), .strobe(strobe));
+  hurla_readout_harness #(.COUNTER_DELAY(1200), .STAGE0_DELAY(660), .TOLERANCE(2)) skew_slow_limit (
+      .clk(clk), .strobe(strobe));
+  hurla_readout_harness #(.COUNTER_DELAY(300), .STAGE0_DELAY(320), .TOLERANCE(2)) skew_fast_limit (
+      .clk(clk), .strobe(strobe));
+
   // Ring frequencies
   // Ring N is set a little off ring P, so that dout is not zero when both rings
   // share a mode, and no frequency is a simple ratio of the 100 MHz clock, so
@@ -330,6 +356,14 @@ module hurla_readout_tb;
           398.4e6, 203.0e6, 395.6e6);
     rings(past_limit.f1_p, past_limit.f2_p, past_limit.f1_n, past_limit.f2_n, 287.7e6, 574.4e6,
           290.7e6, 569.0e6);
+    rings(skew_slow.f1_p, skew_slow.f2_p, skew_slow.f1_n, skew_slow.f2_n, 138.0e6, 275.7e6, 135.9e6,
+          279.7e6);
+    rings(skew_fast.f1_p, skew_fast.f2_p, skew_fast.f1_n, skew_fast.f2_n, 287.7e6, 574.4e6, 290.7e6,
+          569.0e6);
+    rings(skew_slow_limit.f1_p, skew_slow_limit.f2_p, skew_slow_limit.f1_n, skew_slow_limit.f2_n,
+          144.3e6, 289.1e6, 142.3e6, 292.6e6);
+    rings(skew_fast_limit.f1_p, skew_fast_limit.f2_p, skew_fast_limit.f1_n, skew_fast_limit.f2_n,
+          311.2e6, 622.0e6, 309.5e6, 618.3e6);
 
     fork
       ff_hot.run_modes();
@@ -343,6 +377,10 @@ module hurla_readout_tb;
         past_limit.run(2'b00, 1'b1, 1'b0, 1.17, 100, 1'b1, 1'b0);
         past_limit.run(2'b00, 1'b0, 1'b1, 7.73, 100, 1'b1, 1'b0);
       end
+      skew_slow.run_modes();
+      skew_fast.run_modes();
+      skew_slow_limit.run_modes();
+      skew_fast_limit.run_modes();
     join
 
     checks = ff_hot.checks + between_ff_tt.checks + tt.checks + between_tt_ss.checks
@@ -352,6 +390,10 @@ module hurla_readout_tb;
              + past_limit.failures;
     $display("checks_run %0d", checks);
     $display("checks_failed %0d", failures);
+    $display("skew_checks_run %0d", skew_slow.checks + skew_fast.checks + skew_slow_limit.checks
+             + skew_fast_limit.checks);
+    $display("skew_checks_failed %0d", skew_slow.failures + skew_fast.failures
+             + skew_slow_limit.failures + skew_fast_limit.failures);
     $finish;
   end
 

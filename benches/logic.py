@@ -60,12 +60,15 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     folder.mkdir(parents=True, exist_ok=True)
 
-    bench, output = simulate(BENCH, folder, ["checks_run", "checks_failed"])
-    if bench["checks_run"] == 0:
+    bench, output = simulate(BENCH, folder, ["checks_run", "checks_failed", "skew_checks_run", "skew_checks_failed"])
+    if bench["checks_run"] == 0 or bench["skew_checks_run"] == 0:
         raise LogicError(f"{BENCH} ran no check")
-    failed_lines = sum(": FAILED " in line for line in output.splitlines())
-    if failed_lines != bench["checks_failed"]:
-        raise LogicError(f"{BENCH} counts {bench['checks_failed']} failed checks but names {failed_lines}")
+    # the harnesses with stage 0 out of line are named skew_*, and are counted apart
+    failed = [line for line in output.splitlines() if ": FAILED " in line]
+    skew_lines = sum(".skew_" in line for line in failed)
+    if len(failed) - skew_lines != bench["checks_failed"] or skew_lines != bench["skew_checks_failed"]:
+        raise LogicError(f"{BENCH} counts {bench['checks_failed']} and {bench['skew_checks_failed']} failed checks "
+                         f"but names {len(failed) - skew_lines} and {skew_lines}")
 
     reset, _ = simulate(RESET, folder, ["samples_checked", "unknown_samples"])
     if reset["samples_checked"] == 0:
@@ -73,9 +76,11 @@ def main():
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"logic: {bench['checks_failed']} of {bench['checks_run']} checks failed, "
+          f"{bench['skew_checks_failed']} of {bench['skew_checks_run']} with stage 0 out of line, "
           f"{reset['unknown_samples']} of {reset['samples_checked']} output samples unknown, "
           f"{usage.ru_utime + usage.ru_stime:.1f} s of CPU", file=sys.stderr)
     print(f"failures = {bench['checks_failed']}")
+    print(f"stage0_skew_failures = {bench['skew_checks_failed']}")
     print(f"reset_unknowns = {reset['unknown_samples']}")
 
 

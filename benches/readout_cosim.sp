@@ -103,8 +103,9 @@ echo "testn_error_pct = $&testn_error"
 let dval = o0 + 2*o1 + 4*o2 + 8*o3 + 16*o4 + 32*o5 + 64*o6 - 128*o7
 linearize dval valid
 
-* valid must have fallen while en is low
-let lo = ceil((t3c - 40n)/10n)
+* valid must have fallen while en is low, once the samples taken before en fell have
+* left the readout's pipeline (en falls 70 ns before t3)
+let lo = ceil((t3c - 20n)/10n)
 let hi = floor((t3c - 5n)/10n)
 let valid_off = vecmax(valid[lo,hi])
 echo "valid_while_off = $&valid_off"

@@ -24,6 +24,7 @@ CONFIRM_SEEDS = (2, 3, 4, 5)
 CALIBRATION_SAMPLES = 300
 CALIBRATION_RUNS = 8
 INTERIOR_TARGETS = (76e6, 80e6, 84e6)
+STAGE0_STEPS = 6
 WORKERS = 3
 
 
@@ -97,6 +98,13 @@ def main():
     converter.note(f"held codes: model fc {held_fc / 1e6:.2f} MHz against {details['fc_hz'] / 1e6:.2f} MHz "
                    f"on transistors, SNDR {held_sndr:.2f} dB")
 
+    # Stage 0 late at the readout by the datasheet's limit, six ring steps at each ring's own f2,
+    # as a route through the ring clock's tree makes it, pooled over the confirming seeds
+    delays = (STAGE0_STEPS / (30 * parameters.f2_p), STAGE0_STEPS / (30 * parameters.f2_n))
+    late_sndr, _ = model.pooled_sndr(program, parameters, folder / "stage0_late", CONFIRM_SEEDS, delays)
+    converter.note(f"held codes, stage 0 late by {delays[0] * 1e9:.3f} and {delays[1] * 1e9:.3f} ns: "
+                   f"SNDR {late_sndr:.2f} dB over seeds {CONFIRM_SEEDS}")
+
     # the window
     scales, frequencies = calibrate(program, parameters, folder)
     if not (frequencies.max() >= WINDOW[1] and frequencies.min() <= WINDOW[0]):
@@ -151,6 +159,7 @@ def main():
     converter.figure("sndr_db", worst)
     converter.figure("sndr_worst_fc_mhz", worst_fc / 1e6)
     converter.figure("sndr_single_read_db", screen)
+    converter.figure("sndr_stage0_late_db", late_sndr)
     converter.figure("sndr_held_db", held_sndr)
     converter.figure("model_fc_error_pct", 100 * (held_fc / details["fc_hz"] - 1))
     converter.figure("comparator_noise_mv", 1e3 * parameters.comparator_noise)

@@ -123,7 +123,7 @@ With en high, the ASDM starts at once and the rings follow the PWM. Every
 block is enabled by en, and nothing needs a start-up sequence. When en falls,
 each ring runs on to the end of its cycle and stops with stage 0 low, and
 then every ring node is held at its resting rail. The readout clears its
-counters once en has been low for two clk edges, and raises valid again two
+counters once en has been low for two clk edges, and raises valid again four
 samples after en rises. After rst_n, valid stays low until en has been low
 for two clk edges, because the counters of a ring that runs through the reset
 can leave their clear half a cycle apart.
@@ -228,9 +228,16 @@ The ASDM core is drawn (``layout/hurla_asdm_core.tcl``, 98.3 x 41.5 um).
 The readout's counters and sampling flops must be placed beside the rings.
 Stage 0 of each ring is a clock for its two counters and must be routed as
 one, and the 14 other phases go only to sampling flops, with routes of about
-10 fF or less, which is the load the power figure assumes. In the readout's
-own flow, the phase inputs reach their sampling flops within 0.3 ns of each
-other at the slow corner; the first difference removes a fixed skew, but the
-routes from the rings should be matched within about 0.3 ns as well.
+10 fF or less, which is the load the power figure assumes. Stages 1 to 14
+must reach their sampling flops in line with each other, within about a ring
+step (0.11 ns at 300 MHz, 0.05 ns at 625 MHz). The decoder reads the half
+cycle from stages 1 to 14 and takes stage 0 only where they cannot tell, so
+stage 0, which reaches its flop through the ring clock's tree, may be sampled
+up to six ring steps after the other phases: 0.66 ns with rings up to
+300 MHz at the slow corner and 0.32 ns up to 625 MHz at the fast one. A
+stage 0 that arrives early was not tested. In the readout's own flow stage 0
+is sampled 0.37 ns after the mean of the others at the slow corner and
+0.13 ns at the fast one (``flow`` bench, ``signoff sim`` on the working tree
+after commit f8e69eb).
 
 .. image:: hurla_asdm_core_layout.png

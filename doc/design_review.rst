@@ -643,3 +643,9 @@ samples at each corner on the working tree after commit 05b7911
      - critical
      - Filter fed from a bias rail falling with Vdd, rising with temperature.
      - ``sndr_held``, 12 ends.
+   * - 47
+     - Stage 0 reaches its flop through the ring clock's tree; a decoder
+       taking the half cycle from it misreads samples near its edges.
+     - serious
+     - The half cycle comes from stages 1 to 14.
+     - ``logic``, stage 0 late; the flow's stage-0 margin.

@@ -608,6 +608,36 @@ No valid sample in the converter runs after the reset fix
    3 ns and raises en at 6 ns, after the first clk edge, as a system must
    (release rst_n with en low).
 
+Readout misread samples near stage 0's edges
+   Stage 0 of each ring clocks that ring's counters, so the flow routes it
+   through the ring clock's tree to its sampling flop as well, and it was
+   sampled 0.31 to 0.34 ns after the other phases at the slow corner and
+   0.11 to 0.12 ns at the fast one. The decoder took the half cycle from
+   stage 0 alone and counted the flipped stages among all 15, so a sample
+   within that skew of a stage 0 edge was put in the wrong half and read wrong
+   by about 2k - 1 steps for k steps of skew; the error changes from sample to
+   sample, so the first difference keeps it, though the running sum does not.
+   The readout testbench had only in-line phases, and its accumulated-count
+   check is blind to errors that cancel. With stage 0 made late in the
+   testbench (0.34 and 0.12 ns with rings at the slow and fast corners'
+   frequencies, and six ring steps near 300 and 625 MHz) that decoder failed
+   29 of 168 checks, dout off by up to 12 counts, and the model at tt with
+   stage 0 six steps late gave 41.9 dB against 52.5 dB in line. The decoder
+   now reads the half cycle from stages 1 to 14, comparing how many of
+   stages 1 to 7 and of 8 to 14 are flipped, and takes stage 0 only where
+   they tie; stage 0 still picks the counter, which shares its tree, and a
+   step up to seven steps away from the expected half goes to the
+   neighbouring cycle. The stage count added to the path from the sampling
+   flops took the slow corner's setup slack to -2.0 ns and a second register
+   stage before the first difference's adders to -1.24 ns, so both register
+   stages came in; the window of ring N then read -0.05 ns, and the counters'
+   crossing bound went from 0.45 to 0.40 ring period. The flow now closes
+   with 0.085 and 0.190 ns of slack, stage 0 lags by 0.35 to 0.37 ns and 0.12
+   to 0.13 ns against the 0.67 and 0.32 ns the decoder tolerates, and the
+   testbench passes all 168 checks (``signoff sim`` of ``flow`` and
+   ``logic`` on the working tree after commit f8e69eb). The pipeline adds two
+   clk cycles of latency.
+
 Model
 -----
 

@@ -9,6 +9,10 @@ set ring_period 1.6
 # period. The bound ignores clock latency and keeps 5% of the period for the
 # ring clock's tree, which the bench's counter window then times in full.
 set crossing_bound [expr {0.45 * $ring_period}]
+# The counters' paths get 10%, since the ring clock's tree to stage 0's own
+# sampling flop is shorter than the tree to the counters by up to a few tenths
+# of a ns at the slow corner.
+set counter_bound [expr {0.40 * $ring_period}]
 
 create_clock -name clk -period $clk_period [get_ports clk]
 create_clock -name ring_p -period $ring_period [get_ports {php[0]}]
@@ -48,9 +52,10 @@ set_false_path -hold -from $asynchronous_inputs
 
 # Counters to sampling flops
 # The decoder reads the counter whose last edge is half a period to a period
-# old, so that counter must reach the sampling flops within half a period.
+# old, so that counter must reach the sampling flops within half a period,
+# with the tree's share counted in the bench's window.
 set rings [get_clocks {ring_p ring_n}]
-set_max_delay $crossing_bound -ignore_clock_latency -from $rings -to [get_clocks clk]
+set_max_delay $counter_bound -ignore_clock_latency -from $rings -to [get_clocks clk]
 set_false_path -hold -from $rings -to [get_clocks clk]
 
 # Counter clear from the en synchroniser

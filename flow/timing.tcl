@@ -77,7 +77,7 @@ proc counter_window {ring} {
       set clock_pin [single_pin "ring_$ring.${counter}_count\[$bit\]*/CLK*"]
       set data_pin [single_pin "ring_$ring.sampled_${counter}\[$bit\]*/D"]
       set settled [expr {[get_property $clock_pin arrival_max_$edge] \
-                         + $::crossing_bound - [get_property $data_pin slack_max]}]
+                         + $::counter_bound - [get_property $data_pin slack_max]}]
       set window [expr {min($window, $seen - $settled)}]
       set earliest [expr {min([get_property $data_pin arrival_min_rise], \
                               [get_property $data_pin arrival_min_fall])}]
@@ -89,6 +89,44 @@ proc counter_window {ring} {
 }
 
 puts "window_slack_ns = [expr {min([counter_window p], [counter_window n])}]"
+
+# Phase alignment
+# Each phase is sampled at its flop's clk edge, so the instant in the ring's
+# phase that a flop sees is its D arrival less its clk arrival, both from the
+# ports. The decoder takes the half cycle from stages 1 to 14 and stage 0 only
+# where they tie, so stage 0 may lie up to six ring steps (a fifth of the
+# declared ring period) out of line with the others; the margin left is
+# printed, with the late arrivals at this corner's derate. The spread of
+# stages 1 to 14, which the stage count tolerates to a step, is printed too.
+proc sampled_at {ring stage} {
+  set data_pin [single_pin "ring_$ring.sampled_phases\[$stage\]*/D"]
+  set clock_pin [single_pin "ring_$ring.sampled_phases\[$stage\]*/CLK*"]
+  set data [expr {([get_property $data_pin arrival_max_rise] + [get_property $data_pin arrival_max_fall]) / 2}]
+  # stage 0 is the ring clock, whose fall is launched half a period after its rise
+  if {$stage == 0} {
+    set data [expr {$data - [get_property [get_clocks ring_$ring] period] / 4}]
+  }
+  set clock [get_property $clock_pin arrival_max_rise]
+  return [expr {$data - $clock}]
+}
+
+proc phase_alignment {ring} {
+  set period [get_property [get_clocks ring_$ring] period]
+  set others {}
+  for {set stage 1} {$stage < 15} {incr stage} {
+    lappend others [sampled_at $ring $stage]
+  }
+  set mean [expr {[tcl::mathop::+ {*}$others] / 14.0}]
+  set skew [expr {[sampled_at $ring 0] - $mean}]
+  set spread [expr {[tcl::mathfunc::max {*}$others] - [tcl::mathfunc::min {*}$others]}]
+  set margin [expr {6.0 * $period / 30.0 - abs($skew)}]
+  puts "ring $ring: stage 0 sampled [format %.3f $skew] ns after the mean of stages 1 to 14,\
+        whose spread is [format %.3f $spread] ns; [format %.3f $margin] ns left of six ring steps"
+  puts "stage0_skew_ns_$ring = [format %.4f $skew]"
+  return $margin
+}
+
+puts "stage0_margin_ns = [expr {min([phase_alignment p], [phase_alignment n])}]"
 
 # in ns; no timed path leaves them at about 1e39
 puts "setup_slack_ns = [expr {[sta::worst_slack_cmd max] * 1e9}]"

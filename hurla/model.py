@@ -79,15 +79,17 @@ def build(folder):
 
 
 def run(program, parameters, folder, level=0.0, amplitude=0.0, tone=0.0, samples=RECORD,
-        settle=SETTLE_SAMPLES, seed=1):
-    """One model run: dout of each valid sample after settle, and the ring and ASDM means."""
+        settle=SETTLE_SAMPLES, seed=1, stage0_delays=(0.0, 0.0)):
+    """One model run: dout of each valid sample after settle, and the ring and ASDM means.
+    stage0_delays makes stage 0 of ring P and of ring N late at the readout, in s."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     dout = folder / "dout.txt"
     arguments = [f"+{key}={value:.9g}" for key, value in asdict(parameters).items()]
     arguments += [f"+level={level:.9g}", f"+amplitude={amplitude:.9g}", f"+tone={tone:.9g}",
                   f"+input_step={INPUT_STEP:g}", f"+seed={seed}", f"+settle={settle}",
-                  f"+samples={samples}", f"+dout={dout}"]
+                  f"+samples={samples}", f"+dout={dout}",
+                  f"+stage0_delay_p={stage0_delays[0]:.6e}", f"+stage0_delay_n={stage0_delays[1]:.6e}"]
     log_path = folder / "model.log"
     with open(log_path, "w") as log:
         process = subprocess.Popen(["vvp", "-n", str(program)] + arguments, cwd=folder, stdout=log,
@@ -115,14 +117,14 @@ def sndr(program, parameters, folder, seed=1):
     return spectrum.sndr_db(values, SAMPLE_HZ, cycles, BAND_HZ), means["asdm_hz"]
 
 
-def pooled_sndr(program, parameters, folder, seeds):
+def pooled_sndr(program, parameters, folder, seeds, stage0_delays=(0.0, 0.0)):
     """SNDR of the tone from one record for each noise seed, pooled in power, and the
     model's ASDM frequency in each record."""
     cycles, tone = spectrum.coherent_tone(TONE_HZ, SAMPLE_HZ, RECORD)
     records, frequencies = [], []
     for seed in seeds:
         values, means = run(program, parameters, Path(folder) / f"seed_{seed}", amplitude=AMPLITUDE, tone=tone,
-                            seed=seed)
+                            seed=seed, stage0_delays=stage0_delays)
         records.append(values)
         frequencies.append(means["asdm_hz"])
     return spectrum.pooled_sndr_db(records, SAMPLE_HZ, cycles, BAND_HZ), frequencies

@@ -22,9 +22,10 @@ module hurla_readout #(
   logic       en_meta, en_sync, rested;
   logic [1:0] armed;
   logic       counter_clear_n;
-  logic       sample_en, phase_en, previous_en;
+  logic       sample_en, decode_en, phase_en, previous_en;
   logic [8:0] phase_p, phase_n, previous_p, previous_n;
   logic [8:0] step_p, step_n;
+  logic       step_valid;
   logic [9:0] difference;
 
   // Enable synchroniser
@@ -73,9 +74,10 @@ module hurla_readout #(
   // Sample tags
   // en is sampled on the same edge as the phases, so a tag marks a sample
   // taken while the ring ran and its counters were live.
+  // A tag follows its sample through the decoder's two stages.
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) {previous_en, phase_en, sample_en} <= 3'b000;
-    else {previous_en, phase_en, sample_en} <= {phase_en, sample_en, en};
+    if (!rst_n) {previous_en, phase_en, decode_en, sample_en} <= 4'b0000;
+    else {previous_en, phase_en, decode_en, sample_en} <= {phase_en, decode_en, sample_en, en};
 
   // First difference
   always_ff @(posedge clk or negedge rst_n)
@@ -87,9 +89,20 @@ module hurla_readout #(
       previous_n <= phase_n;
     end
 
-  // Rings only advance, so each step is wrapped into 0 to 479.
-  assign step_p = wrap_step(phase_p, previous_p);
-  assign step_n = wrap_step(phase_n, previous_n);
+  // Rings only advance, so each step is wrapped into 0 to 479. The steps are
+  // registered before they are subtracted, so that no ripple through both
+  // adders has to fit in one clk period at the slow corner.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      step_p     <= '0;
+      step_n     <= '0;
+      step_valid <= 1'b0;
+    end else begin
+      step_p     <= wrap_step(phase_p, previous_p);
+      step_n     <= wrap_step(phase_n, previous_n);
+      step_valid <= phase_en & previous_en & rested;
+    end
+
   assign difference = {1'b0, step_p} - {1'b0, step_n};
 
   always_ff @(posedge clk or negedge rst_n)
@@ -98,7 +111,7 @@ module hurla_readout #(
       valid <= 1'b0;
     end else begin
       dout  <= saturate(difference);
-      valid <= phase_en & previous_en & rested;
+      valid <= step_valid;
     end
 
   function automatic logic [8:0] wrap_step(input logic [8:0] later, input logic [8:0] earlier);
@@ -133,7 +146,15 @@ module hurla_readout_ring #(
   logic [14:0] sampled_phases, flipped;
   logic [7:0]  sampled_rise, sampled_fall;
   logic [3:0]  cycles;
-  logic [8:0]  coarse, base, total;
+  logic [8:0]  coarse, total;
+  logic [2:0]  early_flipped, late_flipped;
+  logic [3:0]  stages_flipped;
+  logic        first_half;
+  logic [4:0]  step, step_seen;
+  logic        stage0_seen;
+  logic [3:0]  cycles_seen;
+  logic [5:0]  offset;
+  logic [9:0]  sum;
 
   // Cycle counters
   // Johnson counters, so a sample caught mid-count is off by one count and
@@ -173,12 +194,23 @@ module hurla_readout_ring #(
     end
 
   // Fine phase
-  // At rest the odd stages are high. Counting the stages that differ from
-  // rest gives the fine phase whatever the order of the flipped bits, so a
-  // bubble near the wavefront moves the result by a step at most. While
-  // stage 0 is high the wavefront is in its first half cycle (steps 1 to
-  // 15), while it is low in its second (16 to 30, 30 being step 0).
+  // At rest the odd stages are high, and stage 0 flips first. In the first
+  // half cycle (steps 1 to 15) the flipped stages run from stage 0 up, in the
+  // second (16 to 30, 30 being step 0) the stages at rest again run from
+  // stage 0 up. Stages 1 to 14 reach their sampling flops in line, but stage 0
+  // also clocks the ring's counters, so it may be sampled out of line with
+  // them. The half is therefore read from stages 1 to 14 alone: in the first
+  // half more of stages 1 to 7 are flipped than of stages 8 to 14, in the
+  // second fewer. Only when both groups agree (none or all flipped, steps 0,
+  // 1, 15 and 16) does stage 0 decide, and a stage 0 seen out of line moves
+  // the result there by one step. Counting the flipped stages, not their
+  // positions, keeps a bubble near the wavefront to a step.
   assign flipped = sampled_phases ^ 15'h2aaa;
+  assign early_flipped = count_ones(flipped[7:1]);
+  assign late_flipped = count_ones(flipped[14:8]);
+  assign stages_flipped = {1'b0, early_flipped} + {1'b0, late_flipped};
+  assign first_half = early_flipped > late_flipped || (early_flipped == late_flipped && flipped[0]);
+  assign step = first_half ? {1'b0, stages_flipped} + 5'd1 : 5'd30 - {1'b0, stages_flipped};
 
   // Coarse count
   // The counter clocked by the last edge of stage 0 can be caught mid-change,
@@ -186,28 +218,48 @@ module hurla_readout_ring #(
   // back, which leaves the counter's clock-to-output delay and the sampling
   // flops' setup inside half a period (1.25 ns at 400 MHz), and its next edge
   // cannot reach the sampling flops before clock-to-output has passed.
+  // Stage 0 reaches its sampling flop through the same clock tree as the
+  // counters, so the choice follows the sampled stage 0.
   // Stage 0 high: the rise is fresh, the fall counter holds the cycles done.
   // Stage 0 low: the fall is fresh, the rise counter holds the cycles begun.
   assign cycles = sampled_phases[0] ? johnson_count(sampled_fall) : johnson_count(sampled_rise);
-  assign coarse = {cycles, 5'b00000} - {4'b0000, cycles, 1'b0};
+
+  // The step, stage 0 and the cycle count are registered before they are
+  // added, so that the stage count and the adders need not fit in one clk
+  // period together at the slow corner.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      step_seen   <= 5'd30;
+      stage0_seen <= 1'b0;
+      cycles_seen <= '0;
+    end else begin
+      step_seen   <= step;
+      stage0_seen <= sampled_phases[0];
+      cycles_seen <= cycles;
+    end
+
+  assign coarse = {cycles_seen, 5'b00000} - {4'b0000, cycles_seen, 1'b0};
 
   // Ring phase, modulo 480
-  // Stage 0 high adds the flipped stages to the cycles done, stage 0 low
-  // takes them from the cycles begun (480 for none). Taking them away is
-  // done as adding the stages still at rest to the cycles less 15, so that
-  // one adder follows the stage count, which keeps the path within a clk
-  // period at the slow corner. Only stage 0 low with no cycle and no stage
-  // flipped reaches 480, and that is phase 0.
-  assign base  = sampled_phases[0] ? coarse : (coarse == 9'd0 ? 9'd465 : coarse - 9'd15);
-  assign total = base + {5'd0, count_ones(sampled_phases[0] ? flipped : ~flipped)};
+  // Stage 0 high adds the step to the cycles done, stage 0 low adds it less
+  // 30 to the cycles begun. A step that stage 0 has not yet seen, up to 7
+  // steps either side of its edges, belongs to the neighbouring cycle: after
+  // the fall of stage 0 while it still reads high (steps 23 to 30, 30 less),
+  // before its rise while it still reads low (steps 1 to 7, 30 more). Stage 0
+  // may therefore be sampled up to about 7 ring steps out of line with the
+  // other stages, and a negative phase wraps to 480 less.
+  assign offset = stage0_seen ? (step_seen >= 5'd23 ? 6'(step_seen) - 6'd30 : 6'(step_seen))
+                              : (step_seen <= 5'd7 ? 6'(step_seen) : 6'(step_seen) - 6'd30);
+  assign sum = {1'b0, coarse} + {{4{offset[5]}}, offset};
+  assign total = sum[9] ? 9'(sum + 10'd480) : sum[8:0];
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) phase <= '0;
-    else phase <= !sampled_phases[0] && cycles == 4'd0 && flipped == 15'd0 ? 9'd0 : total;
+    else phase <= total;
 
-  function automatic logic [3:0] count_ones(input logic [14:0] bits);
+  function automatic logic [2:0] count_ones(input logic [6:0] bits);
     count_ones = '0;
-    for (int i = 0; i < 15; i++) count_ones += {3'b000, bits[i]};
+    for (int i = 0; i < 7; i++) count_ones += {2'b00, bits[i]};
   endfunction
 
   // Johnson state to count: 0 to 7 fill ones from bit 0, 8 to 15 empty them.

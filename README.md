@@ -16,7 +16,7 @@ Every analog block is designed at transistor level. The ASDM core (two preamplif
 
 Both configurations end in SIGNOFF OPEN. The filter is fed back from two inverters on vfb, a rail of the bias that falls as the supply rises and rises about 0.3%/K, so that the slope of the filter node follows the loop's delay; with codes held, the ASDM then stays within 71.4 to 84.6 MHz at the twelve ends of the supply and temperature range (-7.6 to +7.9% from the trim point, against -18 to +22% with the filter fed from vdd), clear of the 100 MHz sample clock, and the SNDR with held codes is 50.7 to 54.8 dB there. Two ends of the ss part at 1.62 V fall 0.4 and 0.6 MHz below 72 MHz, 6 of the 8 ss_cold mismatch samples run below it, and the converter gain reads -5.24% at ff_hot against +-5%, where the loop delay over the filter's time constant takes most of it. These rows and the loop's budgets stand in `signoff/pending` with their best figures (`doc/failures.rst`, SNDR of 25 to 29 dB with codes held next to the readout clock, and Held codes out of the window at the ends of the range).
 
-The figures below come from `signoff sim signoff/hurla.toml BENCH --corner X` of each bench at its corners on the working tree after commit 0a4e3d3, run side by side on 8 cores, and the readout rows, which that tree did not change, from the `.ci/run` of commit 558e55b. Every transistor figure has the core extracted and every other block as a schematic, and SNDR comes from the model.
+The figures below come from `signoff sim signoff/hurla.toml BENCH --corner X` of each bench at its corners on the working tree after commit 0a4e3d3, run side by side on 8 cores, and the readout's logic, readout_cosim, SNDR and flow rows from the same runs on the working tree after commit f8e69eb. Every transistor figure has the core extracted and every other block as a schematic, and SNDR comes from the model.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -26,16 +26,19 @@ The figures below come from `signoff sim signoff/hurla.toml BENCH --corner X` of
 | Static transfer, best-fit error as a share of f2 - f1 (static) | at most 0.5% | 0.078% | 0.150% | 0.073% | met |
 | Model against transistors on the static transfer (static) | at most 1% | 0.328% | 0.900% | 0.159% | met |
 | The same two rows on the core's own configuration (`signoff run signoff/hurla_asdm_core.toml`) | 72 to 88 MHz | as above | as above | as above | missed at ss and ss_cold |
-| SNDR at -6 dBFS, 200 kHz, in 2 MHz, worst over fc from 72 to 88 MHz (sndr, model) | at least 50 dB | 52.2 dB | 52.8 dB | 51.7 dB | met |
+| SNDR at -6 dBFS, 200 kHz, in 2 MHz, worst over fc from 72 to 88 MHz (sndr, model) | at least 50 dB | 52.4 dB | 52.4 dB | 51.8 dB | met |
+| SNDR at the held codes with stage 0 late at the readout by six ring steps (sndr, model) | at least 50 dB | 52.1 dB | 52.4 dB | 52.9 dB | met |
 | SNDR with the codes held at 1.62 and 1.98 V and -40 and 85 C (sndr_held, model) | at least 50 dB | 50.7 to 53.4 dB | 51.3 to 53.0 dB | 51.9 to 54.8 dB | met |
-| SNDR, stretch | at least 58 dB | 52.2 dB | 52.8 dB | 51.7 dB | missed |
+| SNDR, stretch | at least 58 dB | 52.4 dB | 52.4 dB | 51.8 dB | missed |
 | Wake-up to within 1% of the final ring frequency (wakeup) | at most 1000 ns | 106 ns | 265 ns | 87 ns | met |
 | Supply power (power) | at most 1.6 mW | 1.598 mW | | | met |
 | Power-down current (powerdown) | at most 2 uA | | | 1.20 uA | met |
 | Readout testbench, failed checks (logic) | 0 | 0 of 444 | | | met |
-| Readout outputs unknown after reset (logic) | 0 | 0 of 2232 samples | | | met |
-| Readout flow: routing violations, slack at the slow and fast corners with a 5% derate (flow) | 0, at least 0 ns | 0, 0.030 ns, 0.191 ns | | | met |
-| Readout against ideal rings, accumulated count error (readout_cosim) | at most 2 counts | 0.84 | | | met |
+| Readout outputs unknown after reset (logic) | 0 | 0 of 2222 samples | | | met |
+| Readout testbench with stage 0 late at the readout, failed checks (logic) | 0 | 0 of 168 | | | met |
+| Readout flow: routing violations, slack at the slow and fast corners with a 5% derate (flow) | 0, at least 0 ns | 0, 0.085 ns, 0.190 ns | | | met |
+| Routed readout: margin of stage 0's lag against six ring steps, slow and fast corners (flow) | at least 0 ns | 0.298 ns, 0.193 ns | | | met |
+| Readout against ideal rings, accumulated count error (readout_cosim) | at most 2 counts | 1 | | | met |
 | Trimmed f2/f1, stretch | 1.9 to 2.1 | 2.00 | 2.21 | 1.99 | missed at ss_cold |
 
 The supply power sits 2 uW under its limit: the bias's PTAT core runs at 3.8 uA, four times its first current, so that vfb's noise stays under the converter's own (below, Bias).
@@ -140,13 +143,13 @@ The block runs that give the model its parameters were checked against smaller s
 
 The `static` bench runs the same model, without noise, at its nine DC levels with the parameters of its own corner, and prints the largest difference of (fP - fN)/2 from the transistors as a share of f2 - f1 (`model_error_pct`).
 
-The ring control node has no filter capacitor. Its time constants come from the diode, the mirror devices and the starving gates on it: 1.17 ns rising and 1.93 ns falling at tt with the 72 um2 diode (block runs of the `sndr` bench in the `.ci/run` of commit 0c5cbb4; 1.3 and 2.2 ns with the 96 um2 diode before). The worst pooled points of the sweep are 52.2 dB at tt, 52.8 dB at ss_cold and 51.7 dB at ff_hot (`signoff sim` on the working tree after commit 0a4e3d3), against 50.8, 50.4 and 50.4 dB with the filter fed from vdd (the `.ci/run` of commit 558e55b), a rise whose cause was not separated out; the fed-back level falling from Vdd to vfb, which deepens the modulation, is the likely one. The tone lowers a record's mean fc by 1 - m^2/2 for a modulation depth m (3% at ss_cold), so the sweep judges each record's fc against the window after that factor, which the held codes give, and `sndr_worst_fc_mhz` is the worst point's zero-input fc. The node is where gain and SNDR are traded: a slower node lifts the dip and takes more of the converter's gain, and a smaller diode does the reverse and adds flicker noise. Half the area would take the node's share of the gain at ff_hot to 0.5%, so 72 um2 was taken, and no capacitor was added.
+The ring control node has no filter capacitor. Its time constants come from the diode, the mirror devices and the starving gates on it: 1.17 ns rising and 1.93 ns falling at tt with the 72 um2 diode (block runs of the `sndr` bench in the `.ci/run` of commit 0c5cbb4; 1.3 and 2.2 ns with the 96 um2 diode before). The worst pooled points of the sweep are 52.4 dB at tt, 52.4 dB at ss_cold and 51.8 dB at ff_hot (`signoff sim` on the working tree after commit 0a4e3d3), against 50.8, 50.4 and 50.4 dB with the filter fed from vdd (the `.ci/run` of commit 558e55b), a rise whose cause was not separated out; the fed-back level falling from Vdd to vfb, which deepens the modulation, is the likely one. The tone lowers a record's mean fc by 1 - m^2/2 for a modulation depth m (3% at ss_cold), so the sweep judges each record's fc against the window after that factor, which the held codes give, and `sndr_worst_fc_mhz` is the worst point's zero-input fc. The node is where gain and SNDR are traded: a slower node lifts the dip and takes more of the converter's gain, and a smaller diode does the reverse and adds flicker noise. Half the area would take the node's share of the gain at ff_hot to 0.5%, so 72 um2 was taken, and no capacitor was added.
 
 What stands between the design and the stretch SNDR of 58 dB is noise, and then the loop itself. In the model at the held codes at tt, with the parameters that the `sndr` bench printed at tt in the `.ci/run` of commit 70fd485 (the same in that of cadc918) and each figure pooled over six seeds (`model` runs by hand), the noise-free loop with its quantisation and PWM aliasing gives 58.4 dB, the comparator's 0.57 mV alone takes it to 55.3 dB and the rings' FM noise alone to 52.9 dB, and both together give 52.2 dB. Halving the FM noise power gives 53.6 dB, since the comparator then weighs almost as much. The FM noise comes from the rings' bias devices (the ctrl diode of the VCO input network, the ring's pbias mirror and its diode); each halving costs roughly their current again, and the last one took the supply power from 1.42 to 1.57 mW against the limit of 1.6 mW. The stretch row would need both noises some ten times lower and a loop whose noise-free SNDR is well above 58 dB, so it needs a ring bias whose noise does not move every stage at once, a quieter comparator and a differently divided power budget.
 
 ### Readout testbench
 
-The `logic` bench (`benches/logic.py`) runs two Icarus testbenches on the readout RTL with model rings. `benches/hurla_readout_tb.sv` checks every valid sample exactly against the rings' own quantised phases, over all four ftest settings at f1 and f2, with en raised at 32 ring phases and rst_n released at 32, and with the counters' clock-to-output swept with the ring frequency that goes with it (0.3 ns at 574 MHz to 1.2 ns at 276 MHz). One case, 1.0 ns at 574 MHz, is past the half-period limit and must fail. It also checks the accumulated dout against 30 (fP - fN) N Ts within 2 counts, the testp and testn periods against 16 ring periods within 0.1%, and that valid stays low while en is low. `benches/hurla_readout_reset_tb.sv` counts unknown outputs after reset with the rings stopped and running. The counters' clock-to-output is a simulation-only parameter of the RTL (`COUNTER_DELAY`, 0 by default), which synthesis ignores.
+The `logic` bench (`benches/logic.py`) runs two Icarus testbenches on the readout RTL with model rings. `benches/hurla_readout_tb.sv` checks every valid sample exactly against the rings' own quantised phases, over all four ftest settings at f1 and f2, with en raised at 32 ring phases and rst_n released at 32, and with the counters' clock-to-output swept with the ring frequency that goes with it (0.3 ns at 574 MHz to 1.2 ns at 276 MHz). One case, 1.0 ns at 574 MHz, is past the half-period limit and must fail. It also checks the accumulated dout against 30 (fP - fN) N Ts within 2 counts, the testp and testn periods against 16 ring periods within 0.1%, and that valid stays low while en is low. `benches/hurla_readout_reset_tb.sv` counts unknown outputs after reset with the rings stopped and running. The counters' clock-to-output is a simulation-only parameter of the RTL (`COUNTER_DELAY`, 0 by default), which synthesis ignores. Four more harnesses make stage 0 of both rings late at the readout, at its counters and its sampling flop alike, as a route through the ring clock's tree does: by 0.34 and 0.12 ns with rings at the slow and fast corners' frequencies (about what the routed readout shows), and by six ring steps near 300 and 625 MHz (0.66 and 0.32 ns), the datasheet's limit. There a sample read a step off moves two differences by a count each, so each dout may miss the reference by 2 counts, and the accumulated count must still hold within 2; their failed checks are the `stage0_skew_failures` figure. The decoder before the present one took the half cycle from stage 0 alone and failed 29 of these 168 checks, with dout off by up to 12 counts. The `sndr` bench also reads the SNDR at the held codes with stage 0 late by six steps at each ring's own f2 (`sndr_stage0_late_db`): with the parameters of its tt run on the working tree after commit f8e69eb, by hand, the earlier decoder gave 52.5, 51.2 and 41.9 dB at 0, 2 and 6 steps over four seeds and the present one 52.5, 52.3 and 52.3 dB.
 
 ### Readout flow
 
@@ -157,15 +160,17 @@ The readout is taken through the stock OpenROAD flow on sky130hd by the `flow` b
 | slow | ss_n40C_1v60 | 300 MHz (f2 at ss_cold was 276 MHz on the first cut and is 201.5 MHz at the held codes) | 1.50 ns | max |
 | fast | ff_100C_1v95 | 625 MHz (f2 at ff_hot was 575 MHz on the first cut and is 511 MHz at the held codes) | 0.72 ns | min |
 
-clk runs at 100 MHz at both corners, and stage 0 of each ring (`php[0]`, `phn[0]`) clocks that ring's two counters. The counters' paths to the sampling flops, the phases, en, and the path from the en synchroniser to the counter clear are asynchronous, so each is held to a max delay of 0.45 ring period without clock latency and has no hold check. The bench also times the counter window in full: the counter that the decoder reads must settle at its sampling flop before the next edge of stage 0 reaches stage 0's own sampling flop, counted from the ring's edge at the port, clock tree included.
+clk runs at 100 MHz at both corners, and stage 0 of each ring (`php[0]`, `phn[0]`) clocks that ring's two counters. The phases, en, and the path from the en synchroniser to the counter clear are asynchronous, so each is held to a max delay of 0.45 ring period without clock latency and has no hold check; the counters' paths to the sampling flops are held to 0.40 ring period, since the ring clock's tree takes more of the period to the counters than to stage 0's own flop. The bench also times the counter window in full: the counter that the decoder reads must settle at its sampling flop before the next edge of stage 0 reaches stage 0's own sampling flop, counted from the ring's edge at the port, clock tree included. Stage 0 reaches its sampling flop through the ring clock's tree as well, so the bench also times where in the ring's phase each sampling flop samples (its D arrival less its clk arrival, both from the ports, late arrivals at the 5% derate) and prints how far stage 0 lies behind the mean of stages 1 to 14, against the six ring steps at the declared ring clock that the decoder tolerates.
 
 | Figure | What it is | Value |
 |---|---|---|
 | `route_violations` | The detailed router's DRC faults and nets with antenna faults | 0 |
-| `slack_slow_ns` | The worst of setup (with recovery), hold (with removal) and the counter window, slow corner | 0.030 ns (window of ring N, ring P 0.072; setup 0.248, hold 0.588) |
-| `slack_fast_ns` | The same at the fast corner | 0.191 ns (hold; setup 0.346, window 0.302) |
+| `slack_slow_ns` | The worst of setup (with recovery), hold (with removal) and the counter window, slow corner | 0.085 ns (window of ring P, ring N 0.097; setup 0.136, hold 0.584) |
+| `slack_fast_ns` | The same at the fast corner | 0.190 ns (hold; setup 0.312, window 0.325) |
+| `stage0_margin_slow_ns` | Six ring steps at 300 MHz (0.666 ns) less stage 0's lag behind stages 1 to 14, slow corner | 0.298 ns (ring P 0.368 ns late, ring N 0.352; stages 1 to 14 within 0.048 ns) |
+| `stage0_margin_fast_ns` | The same with six steps at 625 MHz (0.320 ns), fast corner | 0.193 ns (ring P 0.127 ns late, ring N 0.120; stages 1 to 14 within 0.016 ns) |
 
-The figures come from the `.ci/run` of commit cadc918 (348 s, 525 CPU-seconds on 4 cores). On commit 2b5fafd, `signoff sim signoff/hurla.toml flow --corner tt` gave 0.071 ns at the slow corner (window; setup 0.259, hold 0.586) and 0.190 ns at the fast one; the flow was run three times there and gave the same routed DEF each time, and the readout's reset logic has changed since (commits b5fd586 and edcadc3); which path brought the slow window of ring N down to 0.030 ns was not traced. The block holds 1142 cells and 319 taps on a 158 x 158 um die at 49% utilisation, and the flow took 400 to 430 s (800 to 860 CPU-seconds on 4 cores) on a loaded machine, most of it in pin access and detailed routing. At the slow corner the ring clock's tree is about 1 ns, some 0.3 ns longer than stage 0's path to its sampling flop, so the window is what binds there.
+The figures come from `signoff sim signoff/hurla.toml flow --corner tt` on the working tree after commit f8e69eb (340 s, 999 CPU-seconds on 4 cores, on a loaded machine). The block is 12328 um2 of cells at 47% utilisation. The decoder's two register stages, one after the stage count and one after the first difference, came in because the added stage count took the slow corner's setup slack to -2.0 ns, and the tighter counter bound because the window of ring N read -0.05 ns (`doc/failures.rst`, Readout misread samples near stage 0's edges).
 
 ## Repository
 
