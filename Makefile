@@ -4,15 +4,24 @@ CONFIG := signoff/hurla.toml
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all deps netlist readout layout lvs picture flow test check typical logic plots timestep core-sweep core-wired power-split crossings clean
+.PHONY: all deps python-packages netlist readout layout lvs picture flow test check typical logic plots timestep core-sweep core-wired power-split crossings clean
 
 all: netlist readout layout lvs
 
 deps:
-	@$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
-	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	@$(PYTHON) -c 'import numpy, pytest, matplotlib' 2>/dev/null || $(MAKE) --no-print-directory python-packages
 	@for tool in ngspice xschem iverilog magic openroad yosys signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+
+# Debian's own python3 refuses pip (PEP 668), so its packages come from apt; any other
+# python3 takes them from pip
+python-packages:
+	@if $(PYTHON) -c 'import sys, sysconfig, pathlib; sys.exit(not pathlib.Path(sysconfig.get_path("stdlib"), "EXTERNALLY-MANAGED").exists())'; then \
+	  apt-get update -qq && apt-get install -y -qq --no-install-recommends python3-numpy python3-pytest python3-matplotlib; \
+	else \
+	  $(PYTHON) -m pip install --quiet numpy pytest matplotlib; \
+	fi
+	@$(PYTHON) -c 'import numpy, pytest, matplotlib'
 
 netlist: $(LEAVES:%=build/xschem/%.spice)
 

@@ -21,6 +21,11 @@ FIGURE = re.compile(r"^([a-z_0-9]+) = (-?[0-9.eE+-]+|nan|inf)$")
 SOURCE = {
     "sndr": "model",
     "sndr_stretch": "model",
+    "sndr_held": "model",
+    "sndr_stage0_late": "model",
+    "readout_stage0_skew": "RTL",
+    "readout_stage0_margin_slow": "routed readout",
+    "readout_stage0_margin_fast": "routed readout",
     "model_agreement": "model against extracted",
     "logic_bench": "RTL",
     "logic_reset": "RTL",

@@ -87,7 +87,7 @@ The bias's supply now carries the filter's drive through vfb, which the driver's
 
 ## Tools
 
-The project needs these tools on the path: ngspice 45 (with XSPICE and its Icarus shim), xschem, Magic, Icarus Verilog, Python 3 with NumPy, pytest and matplotlib (the last two installed by `make` when missing), GNU make, OpenROAD and Yosys with OpenROAD-flow-scripts in `$FLOW_HOME` (for the readout's flow), and `signoff`, the project's sign-off command. `signoff` judges every figure against the locked limits in `signoff/hurla.limits.toml`, and runs DRC, LVS and extraction of the drawn core. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs these tools on the path: ngspice 45 (with XSPICE and its Icarus shim), xschem, Magic, Icarus Verilog, Python 3 with NumPy, pytest and matplotlib (installed by `make` when missing: from apt for Debian's own python3, which refuses pip installs, and from pip for any other), GNU make, OpenROAD and Yosys with OpenROAD-flow-scripts in `$FLOW_HOME` (for the readout's flow), and `signoff`, the project's sign-off command. `signoff` judges every figure against the locked limits in `signoff/hurla.limits.toml`, and runs DRC, LVS and extraction of the drawn core. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Commands
 
