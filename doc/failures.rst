@@ -350,12 +350,15 @@ SNDR of 25 to 29 dB with codes held next to the readout clock
    (worst at tt, 1.62 V and 85 C) and fc stays within 71.4 to 84.6 MHz, with
    only the ss part at 1.62 V (71.6 and 71.4 MHz) below 72 MHz (``signoff
    sim`` of ``sndr_held`` and ``trim`` at the three corners on the working
-   tree after commit 0a4e3d3). Two figures got worse. The gain at ff_hot,
-   where tau is shortest, reads -5.24% against -3.75% before; the loop
-   delay's share, about td/tau, is 4.8 to 5.3% there. The first
-   preamplifier's tail has -22 mV of headroom at ss, 1.62 V and -40 C and
-   22 mV at tt there, because the filter's common mode now sits halfway
-   between Vdd/2 and vfb/2 (pending function and crossing_benches).
+   tree after commit 0a4e3d3). The gain at ff_hot, where tau is shortest,
+   read -5.24% on that tree and -4.40% in the ``.ci/run`` of commit 1720efb,
+   whose only change on the converter's path is the readout's decoder, two
+   clk cycles longer, which moves the 30 samples that each level's gain is
+   read from; the figure therefore scatters by nearly 1% with the window,
+   and the loop delay's share, about td/tau, is 4.8 to 5.3% there. The
+   first preamplifier's tail has -22 mV of headroom at ss, 1.62 V and -40 C
+   and 22 mV at tt there, because the filter's common mode now sits halfway
+   between Vdd/2 and vfb/2 (pending crossing_benches).
 
 Preamplifier loads of standard PMOS
    Standard-Vt loads at L = 0.15 um with the lvt loads' W/L cut the two
