@@ -76,7 +76,10 @@ ff        1.98 V, -40 C  7     84.6   54.7
 ff        1.98 V, 85 C   7     77.6   51.9
 ========  =============  ====  =====  =====
 
-Every end meets 50 dB, the worst being the tt part at 1.62 V and 85 C, where
+The ``.ci/run`` of commit 15bdaa6, whose readout takes the half cycle from
+stages 1 to 14 and has two more register stages, gave 50.5 to 55.1 dB at the
+same ends, the worst for the ss part at 1.62 V and 85 C. In the run above
+every end meets 50 dB, the worst being the tt part at 1.62 V and 85 C, where
 vfb is highest against the supply and the fed-back signal is smallest in
 counts. The model's fc at the unscaled hysteresis was within -0.8 to +1.4% of
 the transistors'. The landed design before the feedback rail gave 25.6 dB

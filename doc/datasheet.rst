@@ -221,8 +221,9 @@ of 50 MHz. Two ends fall just below 72 MHz: the ss part at 1.62 V runs at
 71.6 MHz at -40 C and 71.4 MHz at 85 C (``doc/corners.rst``, The locked row
 at the ends of the range). The SNDR row is met at the three locked corners
 (worst over fc from 72 to 88 MHz) and also with the codes held at the twelve
-ends, 50.7 to 54.8 dB in the model, the worst at tt, 1.62 V and 85 C
-(``doc/corners.rst``, SNDR with the codes held).
+ends, 50.5 to 55.1 dB in the model, the worst for the ss part at 1.62 V and
+85 C (the ``.ci/run`` of commit 15bdaa6; ``doc/corners.rst``, SNDR with the
+codes held).
 
 Layout
 ------

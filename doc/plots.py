@@ -91,8 +91,9 @@ def wakeup(runs, out, corner="tt"):
     data = converter.read(runs / "wakeup" / corner / "wake" / "out.txt")
     vdd = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}[corner]
     edges = measure.crossings(data["time"], data["v(pwmp)"], vdd / 2, "rise")
-    windows = {"first wake, from the operating point": (1e-9, 251e-9),
-               "restart after a 100 ns stop": (351e-9, data["time"][-1])}
+    # the wake-up bench's enable edges (benches/wakeup.py): en up at 1 ns, down at 451 ns, up at 551 ns
+    windows = {"first wake, from the operating point": (1e-9, 451e-9),
+               "restart after a 100 ns stop": (551e-9, data["time"][-1])}
     means = {}
     for name, (start, stop) in windows.items():
         inside = edges[(edges > start) & (edges < stop - converter.RING_MARGIN)]

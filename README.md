@@ -14,22 +14,22 @@ HURLA is a pseudo-differential VCO ADC for a 2 MHz baseband channel on the SKY13
 
 Every analog block is designed at transistor level. The ASDM core (two preamplifiers, the Schmitt trigger and the driver) is drawn in Magic, is DRC-clean and matches its schematic, and every converter bench simulates its extracted layout. The bias, the filter, the VCO input networks and the rings are schematics with the kit's junction areas and estimated wire loads. The real-number model of the ASDM and the rings, the SNDR bench that stands on it, the readout's self-checking testbench, reset test and OpenROAD flow, and the datasheet (`doc/datasheet.rst`) are built.
 
-Both configurations end in SIGNOFF OPEN. The filter is fed back from two inverters on vfb, a rail of the bias that falls as the supply rises and rises about 0.3%/K, so that the slope of the filter node follows the loop's delay; with codes held, the ASDM then stays within 71.4 to 84.6 MHz at the twelve ends of the supply and temperature range (-7.6 to +7.9% from the trim point, against -18 to +22% with the filter fed from vdd), clear of the 100 MHz sample clock, and the SNDR with held codes is 50.7 to 54.8 dB there. Two ends of the ss part at 1.62 V fall 0.4 and 0.6 MHz below 72 MHz, 6 of the 8 ss_cold mismatch samples run below it, and the converter gain, -3.7 to -4.6% against +-5%, has less than 0.5% to spare at tt and ff_hot, where the loop delay over the filter's time constant takes most of it. These rows and the loop's budgets stand in `signoff/pending` with their best figures (`doc/failures.rst`, SNDR of 25 to 29 dB with codes held next to the readout clock, and Held codes out of the window at the ends of the range).
+Both configurations end in SIGNOFF OPEN. The filter is fed back from two inverters on vfb, a rail of the bias that falls as the supply rises and rises about 0.3%/K, so that the slope of the filter node follows the loop's delay; with codes held, the ASDM then stays within 71.4 to 84.6 MHz at the twelve ends of the supply and temperature range (-7.6 to +7.9% from the trim point, against -18 to +22% with the filter fed from vdd), clear of the 100 MHz sample clock, and the SNDR with held codes is 50.5 to 55.1 dB there. Two ends of the ss part at 1.62 V fall 0.4 and 0.6 MHz below 72 MHz, 6 of the 8 ss_cold mismatch samples run below it, and the converter gain, -3.7 to -4.6% against +-5%, has less than 0.5% to spare at tt and ff_hot, where the loop delay over the filter's time constant takes most of it. These rows and the loop's budgets stand in `signoff/pending` with their best figures (`doc/failures.rst`, SNDR of 25 to 29 dB with codes held next to the readout clock, and Held codes out of the window at the ends of the range).
 
-The figures below come from `signoff sim signoff/hurla.toml BENCH --corner X` of each bench at its corners on the working tree after commit 0a4e3d3, run side by side on 8 cores, and the readout's logic, readout_cosim, SNDR and flow rows from the same runs on the working tree after commit f8e69eb. Every transistor figure has the core extracted and every other block as a schematic, and SNDR comes from the model.
+The figures below come from one `.ci/run` (which runs `make check`, so `signoff run` on both configurations) on a clean clone of commit 15bdaa6 with an empty HOME, on 2026-12-23 on 8 cores; the run of commit 1720efb gave the same figures. Every transistor figure has the core extracted and every other block as a schematic, and SNDR comes from the model.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Converter gain against the design equation (convert) | within +-5% | -3.99% | -3.91% | -5.24% | missed at ff_hot |
+| Converter gain against the design equation (convert) | within +-5% | -4.55% | -3.66% | -4.40% | met |
 | ASDM frequency at zero input after trim, codes held at 1.62 and 1.98 V and -40 and 85 C (trim) | 72 to 88 MHz | 73.6 to 83.8 (code 2) | 71.4 to 83.4 (code 0), 2 of 4 outside | 75.5 to 84.6 (code 7) | missed at ss |
 | ASDM frequency after trim, eight mismatch samples at each corner | 72 to 88 MHz | 75.6 to 82.4 | 64.3 to 74.1, 6 of 8 outside | 75.8 to 83.3 | missed at ss_cold |
 | Static transfer, best-fit error as a share of f2 - f1 (static) | at most 0.5% | 0.078% | 0.150% | 0.073% | met |
-| Model against transistors on the static transfer (static) | at most 1% | 0.328% | 0.900% | 0.159% | met |
+| Model against transistors on the static transfer (static) | at most 1% | 0.259% | 0.786% | 0.131% | met |
 | The same two rows on the core's own configuration (`signoff run signoff/hurla_asdm_core.toml`) | 72 to 88 MHz | as above | as above | as above | missed at ss and ss_cold |
-| SNDR at -6 dBFS, 200 kHz, in 2 MHz, worst over fc from 72 to 88 MHz (sndr, model) | at least 50 dB | 52.4 dB | 52.4 dB | 51.8 dB | met |
+| SNDR at -6 dBFS, 200 kHz, in 2 MHz, worst over fc from 72 to 88 MHz (sndr, model) | at least 50 dB | 51.6 dB | 52.8 dB | 51.7 dB | met |
 | SNDR at the held codes with stage 0 late at the readout by six ring steps (sndr, model) | at least 50 dB | 52.1 dB | 52.4 dB | 52.9 dB | met |
-| SNDR with the codes held at 1.62 and 1.98 V and -40 and 85 C (sndr_held, model) | at least 50 dB | 50.7 to 53.4 dB | 51.3 to 53.0 dB | 51.9 to 54.8 dB | met |
-| SNDR, stretch | at least 58 dB | 52.4 dB | 52.4 dB | 51.8 dB | missed |
+| SNDR with the codes held at 1.62 and 1.98 V and -40 and 85 C (sndr_held, model) | at least 50 dB | 51.0 to 53.8 dB | 50.5 to 53.0 dB | 52.0 to 55.1 dB | met |
+| SNDR, stretch | at least 58 dB | 51.6 dB | 52.8 dB | 51.7 dB | missed |
 | Wake-up to within 1% of the final ring frequency (wakeup) | at most 1000 ns | 106 ns | 265 ns | 87 ns | met |
 | Supply power (power) | at most 1.6 mW | 1.598 mW | | | met |
 | Power-down current (powerdown) | at most 2 uA | | | 1.20 uA | met |
@@ -143,7 +143,7 @@ The block runs that give the model its parameters were checked against smaller s
 
 The `static` bench runs the same model, without noise, at its nine DC levels with the parameters of its own corner, and prints the largest difference of (fP - fN)/2 from the transistors as a share of f2 - f1 (`model_error_pct`).
 
-The ring control node has no filter capacitor. Its time constants come from the diode, the mirror devices and the starving gates on it: 1.17 ns rising and 1.93 ns falling at tt with the 72 um2 diode (block runs of the `sndr` bench in the `.ci/run` of commit 0c5cbb4; 1.3 and 2.2 ns with the 96 um2 diode before). The worst pooled points of the sweep are 52.4 dB at tt, 52.4 dB at ss_cold and 51.8 dB at ff_hot (`signoff sim` on the working tree after commit 0a4e3d3), against 50.8, 50.4 and 50.4 dB with the filter fed from vdd (the `.ci/run` of commit 558e55b), a rise whose cause was not separated out; the fed-back level falling from Vdd to vfb, which deepens the modulation, is the likely one. The tone lowers a record's mean fc by 1 - m^2/2 for a modulation depth m (3% at ss_cold), so the sweep judges each record's fc against the window after that factor, which the held codes give, and `sndr_worst_fc_mhz` is the worst point's zero-input fc. The node is where gain and SNDR are traded: a slower node lifts the dip and takes more of the converter's gain, and a smaller diode does the reverse and adds flicker noise. Half the area would take the node's share of the gain at ff_hot to 0.5%, so 72 um2 was taken, and no capacitor was added.
+The ring control node has no filter capacitor. Its time constants come from the diode, the mirror devices and the starving gates on it: 1.17 ns rising and 1.93 ns falling at tt with the 72 um2 diode (block runs of the `sndr` bench in the `.ci/run` of commit 0c5cbb4; 1.3 and 2.2 ns with the 96 um2 diode before). The worst pooled points of the sweep are 51.6 dB at tt, 52.8 dB at ss_cold and 51.7 dB at ff_hot (the `.ci/run` of commit 15bdaa6), against 50.8, 50.4 and 50.4 dB with the filter fed from vdd (the `.ci/run` of commit 558e55b), a rise whose cause was not separated out; the fed-back level falling from Vdd to vfb, which deepens the modulation, is the likely one. The tone lowers a record's mean fc by 1 - m^2/2 for a modulation depth m (3% at ss_cold), so the sweep judges each record's fc against the window after that factor, which the held codes give, and `sndr_worst_fc_mhz` is the worst point's zero-input fc. The node is where gain and SNDR are traded: a slower node lifts the dip and takes more of the converter's gain, and a smaller diode does the reverse and adds flicker noise. Half the area would take the node's share of the gain at ff_hot to 0.5%, so 72 um2 was taken, and no capacitor was added.
 
 What stands between the design and the stretch SNDR of 58 dB is noise, and then the loop itself. In the model at the held codes at tt, with the parameters that the `sndr` bench printed at tt in the `.ci/run` of commit 70fd485 (the same in that of cadc918) and each figure pooled over six seeds (`model` runs by hand), the noise-free loop with its quantisation and PWM aliasing gives 58.4 dB, the comparator's 0.57 mV alone takes it to 55.3 dB and the rings' FM noise alone to 52.9 dB, and both together give 52.2 dB. Halving the FM noise power gives 53.6 dB, since the comparator then weighs almost as much. The FM noise comes from the rings' bias devices (the ctrl diode of the VCO input network, the ring's pbias mirror and its diode); each halving costs roughly their current again, and the last one took the supply power from 1.42 to 1.57 mW against the limit of 1.6 mW. The stretch row would need both noises some ten times lower and a loop whose noise-free SNDR is well above 58 dB, so it needs a ring bias whose noise does not move every stage at once, a quieter comparator and a differently divided power budget.
 
@@ -223,20 +223,18 @@ The shortened benches were run once more at tt at their first-cut lengths, on th
 
 The static figure moves by 0.02% of the span, which is the scatter of a mean over ten ASDM periods, and far from the 0.5% limit. The gain moves by 0.23%.
 
-CPU time of each bench in the `.ci/run` of commit 558e55b, with signoff running the benches side by side on 8 cores. The counts of runs include the model's Icarus runs.
+CPU time of each bench in the `.ci/run` of commit 1720efb, with signoff running the benches side by side on 8 cores (a run whose sign-off failed on a pending row that was no longer needed, after every bench had run).
 
-| Bench | Corners, points and samples | Runs each | CPU each | CPU in all |
-|---|---|---|---|---|
-| trim | tt, ss_cold, ff_hot; the 4 ends of the range at each; 8 samples at each | 12 to 13, samples 4 to 5 | 1.2 to 1.6 min, samples 0.5 to 0.6 min | 32.6 min |
-| convert | tt, ss_cold, ff_hot | 11 to 12 | 6.5 to 7.2 min | 20.5 min |
-| static | tt, ss_cold, ff_hot | 31 to 32 | 15.1 to 17.2 min | 48.5 min |
-| sndr | tt, ss_cold, ff_hot | 104 to 106 | 4.1 to 5.9 min | 14.9 min |
-| wakeup | tt, ss_cold, ff_hot | 8 to 9 | 3.1 to 3.3 min | 9.5 min |
-| flow | one run, 4 threads | 1 flow | not printed (5.2 min in the run of commit 0c5cbb4) | |
-| power | tt | 9 | 3.2 min | 3.2 min |
-| powerdown | ff_hot | 1 | 2.4 min | 2.4 min |
-| logic | one run | 2 | 2.8 s | 0.05 min |
-| planted faults | sndr at three corners, powerdown at ff_hot, logic | as their benches | 3.9 to 5.5 min (sndr), 1.5 min (powerdown) | 15.5 min |
-| the core's configuration | the 4 ends at each of tt, ss_cold, ff_hot; 8 samples at each | 4 to 5 | 0.45 to 0.6 min | 17.9 min |
+| Bench | Corners, points and samples | CPU each | CPU in all |
+|---|---|---|---|
+| trim | tt, ss_cold, ff_hot; the 4 ends of the range at each; 8 samples at each | 1.9 to 2.3 min, samples 0.8 to 1.8 min | 54.5 min |
+| convert | tt, ss_cold, ff_hot | 12.3 to 14.1 min | 39.6 min |
+| static | tt, ss_cold, ff_hot | 42.8 to 49.4 min | 139.2 min |
+| sndr | tt, ss_cold, ff_hot | 6.8 to 8.7 min | 23.5 min |
+| sndr_held | the 4 ends of the range at each of tt, ss_cold, ff_hot | 2.4 to 2.9 min | 30.5 min |
+| wakeup | tt, ss_cold, ff_hot | 7.3 to 7.5 min | 22.2 min |
+| power | tt | 7.1 min | 7.1 min |
+| powerdown | ff_hot | 3.3 min | 3.3 min |
+| planted faults | sndr at three corners, powerdown at ff_hot, logic | as their benches | 21.2 min |
 
-The static bench is the largest part: nine levels of the whole converter over 220 ns at a 10 ps step, and a shorter run did not hold its figure (`doc/failures.rst`, Static figure twice as large over a shorter run). The ASDM frequency rows at the ends of the range and with samples at every corner added about 41 CPU-minutes to the trim bench and the core's configuration, and the planted fault of the model reruns `sndr` at every corner. The whole `.ci/run` took 25 minutes on 8 cores and about 171 CPU-minutes (the user time of `time` over it), inside the 30 minutes on 8 cores and the 200 CPU-minutes that CI aims at; on 2 cores it would take at least 86 minutes of the 120 that CI allows. The `.ci/run` of commit 0c5cbb4 took 21 minutes and about 129 CPU-minutes for the sign-off before these rows were added, and the benches it shares with this run took 3 to 6% more CPU here on the same circuits.
+The static bench is the largest part: nine levels of the whole converter over 440 ns at a 10 ps step, of which the first 300 ns wait for the bias, whose feedback rail now takes up to 320 ns to settle after en, and a shorter run did not hold its figure (`doc/failures.rst`, Static figure twice as large over a shorter run). The same wait took convert from 400 to 600 ns a level and the wake-up runs from 250 to 450 ns, and `sndr_held` adds 30.5 CPU-minutes. The `.ci/run` of commit 15bdaa6 took 49 minutes on 8 cores and about 323 CPU-minutes (the user time of `time` over it) for both configurations, against the 30 minutes on 8 cores and the 200 CPU-minutes that CI aims at (pending ci_time); the `.ci/run` of commit 558e55b took 25 minutes and about 171 CPU-minutes for both configurations. No study of shorter windows with the present bias was run.
