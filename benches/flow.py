@@ -72,6 +72,17 @@ def route_violations(folders):
     return drc + antenna
 
 
+def printed(text, name, corner, log):
+    """The one figure that the timing script printed as 'name = value'; no timed path
+    leaves it at about 1e39, which fails."""
+    value = re.findall(rf"^{name} = (\S+)$", text, re.M)
+    if len(value) != 1:
+        fail(f"no {name} in {log}")
+    if not -1e3 < float(value[0]) < 1e3:
+        fail(f"{corner}: {name} was not timed")
+    return float(value[0])
+
+
 def corner_slack(corner, liberty, odb, work):
     sdc, rules = CORNERS[corner]
     log = work / f"timing_{corner}.log"
@@ -90,22 +101,9 @@ def corner_slack(corner, liberty, odb, work):
     if not re.search(r"^Found 0 partially unannotated drivers\.$", text, re.M):
         fail(f"{corner}: drivers with partial parasitics, see {log}")
 
-    slack = {}
-    for check in ("setup", "hold", "window"):
-        value = re.findall(rf"^{check}_slack_ns = (\S+)$", text, re.M)
-        if len(value) != 1:
-            fail(f"no {check} slack in {log}")
-        slack[check] = float(value[0])
-        if not -1e3 < slack[check] < 1e3:
-            fail(f"{corner}: no {check} path was timed")
-    alignment = {}
-    for name in ("stage0_margin_ns", "stage0_skew_ns_p", "stage0_skew_ns_n"):
-        value = re.findall(rf"^{name} = (\S+)$", text, re.M)
-        if len(value) != 1:
-            fail(f"no {name} in {log}")
-        alignment[name] = float(value[0])
-        if not -1e3 < alignment[name] < 1e3:
-            fail(f"{corner}: {name} was not timed")
+    slack = {check: printed(text, f"{check}_slack_ns", corner, log) for check in ("setup", "hold", "window")}
+    alignment = {name: printed(text, name, corner, log)
+                 for name in ("stage0_margin_ns", "stage0_skew_ns_p", "stage0_skew_ns_n")}
     for line in re.findall(r"^ring [pn]: .*$", text, re.M):
         note(f"{corner}: {line}")
     note(f"{corner}: setup slack {slack['setup']:.3f} ns, hold slack {slack['hold']:.3f} ns, "

@@ -82,12 +82,7 @@ def scale_for(frequency, scales, frequencies):
 
 def main():
     corner = spice.Corner.from_environment()
-    if corner.mismatch:
-        raise spice.SimulationError("the model takes its parameters from the nominal blocks")
-    codes = converter.trim_part(corner, corner.directory)
-    f1, f2 = converter.ring_band_at_corner(corner, corner.directory / "vco_corner", codes.r1)
-    parameters, details = characterise.parameters(corner, corner.directory / "blocks", codes, f1, f2)
-    converter.note("model parameters: " + parameters.report())
+    _, parameters, details = characterise.trimmed_parameters(corner)
     converter.note("blocks: " + ", ".join(f"{key} {value:.4g}" for key, value in details.items()))
 
     program = model.build(corner.directory / "model")

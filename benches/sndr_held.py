@@ -49,12 +49,7 @@ def matched_scale(program, parameters, target, folder):
 
 def main():
     corner = spice.Corner.from_environment()
-    if corner.mismatch:
-        raise spice.SimulationError("the model takes its parameters from the nominal blocks")
-    codes = converter.trim_part(corner, corner.directory)
-    f1, f2 = converter.ring_band_at_corner(corner, corner.directory / "vco_corner", codes.r1)
-    parameters, details = characterise.parameters(corner, corner.directory / "blocks", codes, f1, f2)
-    converter.note("model parameters: " + parameters.report())
+    codes, parameters, details = characterise.trimmed_parameters(corner)
 
     folder = corner.directory / "model"
     program = model.build(folder)

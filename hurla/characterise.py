@@ -375,6 +375,18 @@ def echoed(folder, names):
 
 # the model's parameters at the corner
 
+def trimmed_parameters(corner):
+    """The part trimmed at the corner's process, its rings' band with the held r1 code, and
+    the model parameters of block runs at the corner with the held codes."""
+    if corner.mismatch:
+        raise spice.SimulationError("the model takes its parameters from the nominal blocks")
+    codes = converter.trim_part(corner, corner.directory)
+    f1, f2 = converter.ring_band_at_corner(corner, corner.directory / "vco_corner", codes.r1)
+    parameters_, details = parameters(corner, corner.directory / "blocks", codes, f1, f2)
+    converter.note("model parameters: " + parameters_.report())
+    return codes, parameters_, details
+
+
 def parameters(corner, folder, codes, f1, f2, workers=3, noise=True):
     """Block runs at the corner with the held codes, and the model parameters they give.
 
