@@ -17,36 +17,43 @@ The ASDM frequency row holds the trimmed codes at 1.62 and 1.98 V and -40 and
 loop delay td with each stage's share, the part of the half period that the
 hysteresis sets (``hs_ns``, 1/(2 fc) - 2 td), the slope of the Schmitt's
 output where it crosses and the first preamplifier's tail headroom.
-``signoff sim signoff/hurla.toml trim --corner X --samples 0`` at the three
-corners on the working tree after commit 0a4e3d3, with the core extracted
-and the filter fed from the bias's rail vfb (ns, except fc in MHz, slope in
-V/ns and headroom in mV):
+``signoff sim signoff/hurla.toml trim`` at its rows' three corners on the
+working tree after commit 2596aea, with the Schmitt's fixed
+cross-coupled load at 3.25 um, the core extracted and the filter fed from the
+bias's rail vfb (ns, except fc in MHz, slope in V/ns and headroom in mV):
 
 ========  =============  ====  =====  =====  ====  ========  =======  ======  ====  =====  ========
 Part      Point          Code  fc     td     Pre1  Pre2      Schmitt  Driver  hs    Slope  Headroom
 ========  =============  ====  =====  =====  ====  ========  =======  ======  ====  =====  ========
-tt        1.62 V, -40 C  2     77.4   2.48   0.27  0.21      0.93     1.07    1.50  0.21   22
-tt        1.62 V, 85 C   2     73.6   2.81   0.32  0.28      1.27     0.94    1.17  0.25   166
-tt        1.98 V, -40 C  2     83.8   2.18   0.23  0.19      1.01     0.74    1.60  0.20   89
-tt        1.98 V, 85 C   2     78.2   2.59   0.31  0.26      1.29     0.73    1.21  0.25   238
-ss        1.62 V, -40 C  0     71.6   2.58   0.35  0.23      0.54     1.46    1.82  0.11   -22
-ss        1.62 V, 85 C   0     71.4   2.90   0.32  0.30      1.05     1.23    1.20  0.14   111
-ss        1.98 V, -40 C  0     83.4   2.15   0.23  0.20      0.65     1.06    1.70  0.09   33
-ss        1.98 V, 85 C   0     79.0   2.57   0.30  0.28      1.01     0.98    1.20  0.13   178
-ff        1.62 V, -40 C  7     82.0   2.13   0.25  0.15      0.94     0.80    1.83  0.38   91
+tt        1.62 V, -40 C  2     77.5   2.48   0.27  0.21      0.93     1.08    1.49  0.21   22
+tt        1.62 V, 85 C   2     73.7   2.81   0.32  0.28      1.27     0.94    1.16  0.25   166
+tt        1.98 V, -40 C  2     83.9   2.18   0.23  0.19      1.01     0.74    1.59  0.20   89
+tt        1.98 V, 85 C   2     78.3   2.59   0.31  0.26      1.29     0.73    1.21  0.25   238
+ss        1.62 V, -40 C  0     73.4   2.51   0.34  0.23      0.44     1.49    1.80  0.10   -22
+ss        1.62 V, 85 C   0     73.7   2.82   0.32  0.30      0.95     1.25    1.15  0.13   111
+ss        1.98 V, -40 C  0     86.7   2.07   0.23  0.20      0.54     1.10    1.63  0.08   33
+ss        1.98 V, 85 C   0     82.3   2.47   0.30  0.28      0.89     1.00    1.14  0.11   178
+ff        1.62 V, -40 C  7     82.1   2.13   0.25  0.15      0.94     0.80    1.82  0.38   91
 ff        1.62 V, 85 C   7     75.5   2.47   0.31  0.21      1.23     0.73    1.68  0.43   237
-ff        1.98 V, -40 C  7     84.6   1.88   0.23  0.13      0.99     0.53    2.15  0.39   166
-ff        1.98 V, 85 C   7     77.6   2.30   0.29  0.19      1.25     0.56    1.85  0.44   316
+ff        1.98 V, -40 C  7     84.6   1.88   0.23  0.13      0.99     0.53    2.14  0.39   166
+ff        1.98 V, 85 C   7     77.7   2.30   0.29  0.19      1.25     0.56    1.84  0.44   316
 ========  =============  ====  =====  =====  ====  ========  =======  ======  ====  =====  ========
 
-Ten of the twelve points lie inside 72 to 88 MHz, and the ss part at 1.62 V
-runs 0.4 and 0.6 MHz below it. The loop still runs on its delay, 1.88 to
-2.90 ns, but the feedback rail vfb falls as the supply rises and rises with
-temperature, so the filter's slope moves with the delay and fc drifts by
--7.6 to +7.9% against the trim point instead of -18 to +22%. The first
-preamplifier's tail has -22 mV of headroom for the ss part at 1.62 V and
--40 C, and 22 mV for the tt part there, because the filter's common mode sits
-halfway between Vdd/2 and vfb/2.
+All twelve points lie inside 72 to 88 MHz, from 73.4 MHz (the ss part at
+1.62 V and -40 C) to 86.7 MHz (the ss part at 1.98 V and -40 C). The trim
+points run at 79.5 MHz (tt, code 2), 80.2 MHz (ss, code 0) and 81.4 MHz (ff,
+code 7). The loop still runs on its delay, 1.88 to 2.82 ns, but the feedback
+rail vfb falls as the supply rises and rises with temperature, so the
+filter's slope moves with the delay and fc drifts by -8.5 to +8.2% against
+the trim point instead of -18 to +22%; the ss part on code 0 drifts most,
+because code 0 sits near the Schmitt's fold, where the period is more of the
+delay. The first preamplifier's tail has -22 mV of headroom for the ss part
+at 1.62 V and -40 C, and 22 mV for the tt part there, because the filter's
+common mode sits halfway between Vdd/2 and vfb/2. With eight fixed-seed
+samples at each corner (same run), the tt samples run at 75.7 to 83.4 MHz
+and the ff_hot samples at 75.9 to 83.3 MHz, and at ss_cold 4 of the 8 run
+below 72 MHz (65.8 to 75.9 MHz): code 0 is the ss part's fastest code, so a
+slow sample has nothing to trim to.
 
 SNDR with the codes held
 ------------------------
@@ -56,35 +63,33 @@ at the four ends of the range. At each end it takes the model's parameters
 from block runs there, scales the model's hysteresis so that its zero-input
 fc matches the transistor loop's (it fails if the unscaled model is more than
 5% off), and pools the SNDR over four seeds. ``signoff sim signoff/hurla.toml
-sndr_held --corner X`` at the three corners on the same working tree (dB,
-fc of the transistor loop in MHz):
+sndr_held`` at its three corners on the same working tree (dB, fc of the
+transistor loop in MHz):
 
 ========  =============  ====  =====  =====
 Part      Point          Code  fc     SNDR
 ========  =============  ====  =====  =====
-tt        1.62 V, -40 C  2     77.4   53.3
-tt        1.62 V, 85 C   2     73.6   50.7
-tt        1.98 V, -40 C  2     83.8   53.4
-tt        1.98 V, 85 C   2     78.2   51.8
-ss        1.62 V, -40 C  0     71.6   53.0
-ss        1.62 V, 85 C   0     71.4   51.3
-ss        1.98 V, -40 C  0     83.4   52.3
-ss        1.98 V, 85 C   0     79.0   51.6
-ff        1.62 V, -40 C  7     82.0   54.8
+tt        1.62 V, -40 C  2     77.5   53.7
+tt        1.62 V, 85 C   2     73.7   50.8
+tt        1.98 V, -40 C  2     83.9   53.3
+tt        1.98 V, 85 C   2     78.3   51.0
+ss        1.62 V, -40 C  0     73.4   52.8
+ss        1.62 V, 85 C   0     73.7   50.5
+ss        1.98 V, -40 C  0     86.7   52.0
+ss        1.98 V, 85 C   0     82.3   51.4
+ff        1.62 V, -40 C  7     82.1   54.7
 ff        1.62 V, 85 C   7     75.5   52.2
-ff        1.98 V, -40 C  7     84.6   54.7
-ff        1.98 V, 85 C   7     77.6   51.9
+ff        1.98 V, -40 C  7     84.6   54.5
+ff        1.98 V, 85 C   7     77.7   52.3
 ========  =============  ====  =====  =====
 
-The ``.ci/run`` of commit 15bdaa6, whose readout takes the half cycle from
-stages 1 to 14 and has two more register stages, gave 50.5 to 55.1 dB at the
-same ends, the worst for the ss part at 1.62 V and 85 C. In the run above
-every end meets 50 dB, the worst being the tt part at 1.62 V and 85 C, where
-vfb is highest against the supply and the fed-back signal is smallest in
-counts. The model's fc at the unscaled hysteresis was within -0.8 to +1.4% of
-the transistors'. The landed design before the feedback rail gave 25.6 dB
-for the ff part at 1.98 V and -40 C (``doc/failures.rst``, SNDR of 25 to 29
-dB with codes held next to the readout clock).
+Every end meets 50 dB, the worst being the ss part at 1.62 V and 85 C
+(50.45 dB) and the tt part there (50.8 dB), where vfb is highest against the
+supply and the fed-back signal is smallest in counts. The model's fc at the
+unscaled hysteresis was within -0.8 to +1.5% of the transistors'. The landed
+design before the feedback rail gave 25.6 dB for the ff part at 1.98 V and
+-40 C (``doc/failures.rst``, SNDR of 25 to 29 dB with codes held next to the
+readout clock).
 
 Core sweep
 ----------
@@ -96,6 +101,52 @@ taken, and that code is held at 1.62 and 1.98 V and at -40 and 85 C. The bench
 also measures the Schmitt's trip points with a slow ramp, the loop delay td
 (from the filter node crossing a trip point to pwmp crossing Vdd/2) and, on the
 schematic core, the headroom of each pair at the corner's operating point.
+
+With the present Schmitt
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/hurla.toml core_sweep --corner tt,ss_cold,ff_hot
+--samples 0`` on the working tree after commit 2596aea, with the filter on
+the feedback rail, the Schmitt's fixed cross-coupled load at 3.25 um over its
+3 um diode, code weights of 0.6, 1.35 and 2.8 um, and the core extracted.
+ASDM frequency in MHz at each hys code, at the trim points:
+
+==========  =====  =====  =====  =====  =====  =====  =====  =====  ======  ===========
+Trim point  0      1      2      3      4      5      6      7      Span    Steps (%)
+==========  =====  =====  =====  =====  =====  =====  =====  =====  ======  ===========
+tt          104.2  90.0   79.6   71.9   68.9   63.7   59.8   56.4   1.85    4.4 to 15.7
+ss          80.2   68.0   57.9   52.2   49.1   45.4   42.1   39.8   2.02    5.8 to 17.9
+ff          136.6  122.8  111.8  101.5  98.1   91.0   86.4   81.4   1.68    3.4 to 11.3
+==========  =====  =====  =====  =====  =====  =====  =====  =====  ======  ===========
+
+At one code the ff trim point runs 1.70 (code 0) to 2.05 (code 7) times as
+fast as the ss trim point, against the 1.6 that the trim needs, so the ss
+part takes end code 0 at 80.2 MHz, the tt part code 2 at 79.6 MHz and the ff
+part end code 7 at 81.4 MHz. The steps are largest over codes 0 to 2, where
+the Schmitt is nearest its fold.
+
+Slope of sp - sn where it crosses zero, in V/ns, same run:
+
+==========  ====  ====  ====  ====  ====  ====  ====  ====
+Trim point  0     1     2     3     4     5     6     7
+==========  ====  ====  ====  ====  ====  ====  ====  ====
+tt          0.13  0.18  0.24  0.28  0.30  0.34  0.37  0.41
+ss          0.11  0.16  0.22  0.26  0.28  0.31  0.35  0.38
+ff          0.14  0.19  0.24  0.29  0.31  0.36  0.39  0.43
+==========  ====  ====  ====  ====  ====  ====  ====  ====
+
+Held at the four ends, in MHz with the drift from the trim point in %:
+
+==========  ====  ==========  =============  =============  =============  =============
+Trim point  Code  Trim point  1.62 V, -40 C  1.62 V, 85 C   1.98 V, -40 C  1.98 V, 85 C
+==========  ====  ==========  =============  =============  =============  =============
+tt          2     79.6        77.5 (-2.6)    73.7 (-7.4)    84.0 (+5.5)    78.3 (-1.6)
+ss          0     80.2        73.4 (-8.5)    73.7 (-8.1)    86.7 (+8.1)    82.3 (+2.6)
+ff          7     81.4        82.1 (+0.8)    75.5 (-7.2)    84.6 (+3.9)    77.7 (-4.6)
+==========  ====  ==========  =============  =============  =============  =============
+
+These agree with the trim bench's within 0.1 MHz. The mismatch samples were
+not run in this sweep; the trim bench's are in the section above.
 
 With the trim rework
 ~~~~~~~~~~~~~~~~~~~~

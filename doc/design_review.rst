@@ -649,3 +649,9 @@ samples at each corner on the working tree after commit 05b7911
      - serious
      - The half cycle comes from stages 1 to 14.
      - ``logic``, stage 0 late; the flow's stage-0 margin.
+   * - 48
+     - The ss part trims to code 0, 3.4% slow; held, it drifts under
+       72 MHz at 1.62 V.
+     - moderate
+     - Fixed cross-coupled load 3.25 um, bit 1 1.35 um: code 0 at 80.2 MHz.
+     - Trim bench, 12 ends.

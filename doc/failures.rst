@@ -360,6 +360,45 @@ SNDR of 25 to 29 dB with codes held next to the readout clock
    and 22 mV at tt there, because the filter's common mode now sits halfway
    between Vdd/2 and vfb/2 (pending crossing_benches).
 
+The ss part's held code below 72 MHz at 1.62 V
+   The ss part trims to end code 0, and with the Schmitt sized for the
+   feedback rail (3.4 um of fixed cross-coupled load over a 3 um diode) code
+   0 ran at 77.3 MHz at the ss trim point, 3.4% slow with no faster code. Held
+   at 1.62 V the loop drifts by about -7.7%, so the ss part ran at 71.6 MHz at
+   -40 C, the ss_cold corner itself, and 71.4 MHz at 85 C (trim bench at the
+   12 ends, ``signoff sim`` on the working tree after commit 0a4e3d3). Before
+   the rail, with the load at 3 um, code 0 ran at 87.1 MHz there. The ss part
+   drifts by -7.7 to +7.8% at code 0, so its four ends fit in 72 to 88 MHz
+   only if code 0 runs at 78.0 to 81.6 MHz at its trim point. The fixed load
+   is now 3.25 um and bit 1 1.35 um, so that code 2, where the tt part trims,
+   keeps its 4.6 um and code 7, where the ff part trims, its 8 um. Trim bench
+   at the 12 ends with eight samples at each corner, on the drawn and
+   extracted core (``signoff sim`` on the working tree after commit 2596aea):
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 30 20 50
+
+      * - Fixed load and bit 1
+        - ss code 0 at its trim point
+        - Held at the 12 ends
+      * - 3.4 and 1.2 um (as before)
+        - 77.3 MHz
+        - 71.4 to 84.6 MHz, the ss part's two ends at 1.62 V outside
+      * - 3.3 and 1.3 um (ss and tt only)
+        - 79.2 MHz
+        - ss 72.8 to 85.6 MHz, tt 73.6 to 83.9 MHz: met, 0.8 MHz above 72 MHz
+      * - 3.25 and 1.35 um, kept
+        - 80.2 MHz
+        - 73.4 to 86.7 MHz, all met; ss_cold samples 65.8 to 75.9 MHz with 4
+          of 8 below 72 MHz, against 64.3 to 74.1 MHz with 6 of 8 before
+
+   The tt and ff trim points moved by less than 0.1 MHz at their codes, and
+   the held drift of the ss part grew to -8.5 to +8.2%, because code 0 now
+   sits closer to the Schmitt's fold, where the period is more of the delay.
+   The SNDR with codes held stays 50.5 to 54.7 dB and the supply power at tt
+   1.5988 mW (same tree).
+
 Preamplifier loads of standard PMOS
    Standard-Vt loads at L = 0.15 um with the lvt loads' W/L cut the two
    preamplifiers' lag by 0.1 ns at tt on the design deck, but the ss part at

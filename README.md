@@ -14,7 +14,7 @@ HURLA is a pseudo-differential VCO ADC for a 2 MHz baseband channel on the SKY13
 
 Every analog block is designed at transistor level. The ASDM core (two preamplifiers, the Schmitt trigger and the driver) is drawn in Magic, is DRC-clean and matches its schematic, and every converter bench simulates its extracted layout. The bias, the filter, the VCO input networks and the rings are schematics with the kit's junction areas and estimated wire loads. The real-number model of the ASDM and the rings, the SNDR bench that stands on it, the readout's self-checking testbench, reset test and OpenROAD flow, and the datasheet (`doc/datasheet.rst`) are built.
 
-Both configurations end in SIGNOFF OPEN. The filter is fed back from two inverters on vfb, a rail of the bias that falls as the supply rises and rises about 0.3%/K, so that the slope of the filter node follows the loop's delay; with codes held, the ASDM then stays within 71.4 to 84.6 MHz at the twelve ends of the supply and temperature range (-7.6 to +7.9% from the trim point, against -18 to +22% with the filter fed from vdd), clear of the 100 MHz sample clock, and the SNDR with held codes is 50.5 to 55.1 dB there. Two ends of the ss part at 1.62 V fall 0.4 and 0.6 MHz below 72 MHz, 6 of the 8 ss_cold mismatch samples run below it, and the converter gain, -3.7 to -4.6% against +-5%, has less than 0.5% to spare at tt and ff_hot, where the loop delay over the filter's time constant takes most of it. These rows and the loop's budgets stand in `signoff/pending` with their best figures (`doc/failures.rst`, SNDR of 25 to 29 dB with codes held next to the readout clock, and Held codes out of the window at the ends of the range).
+Both configurations end in SIGNOFF OPEN. The filter is fed back from two inverters on vfb, a rail of the bias that falls as the supply rises and rises about 0.3%/K, so that the slope of the filter node follows the loop's delay; with codes held, the ASDM then stays within 73.4 to 86.7 MHz at the twelve ends of the supply and temperature range (-8.5 to +8.2% from the trim point, against -18 to +22% with the filter fed from vdd), clear of the 100 MHz sample clock, and the SNDR with held codes is 50.5 to 54.7 dB there (`signoff sim` on the working tree after commit 2596aea). The ss part trims to its fastest code, code 0, at 80.2 MHz, so 4 of the 8 ss_cold mismatch samples, slower than the nominal part and with no faster code, run below 72 MHz; and the converter gain, -3.7 to -4.6% against +-5%, has less than 0.5% to spare at tt and ff_hot, where the loop delay over the filter's time constant takes most of it. The mismatch rows and the loop's budgets stand in `signoff/pending` with their best figures (`doc/failures.rst`, SNDR of 25 to 29 dB with codes held next to the readout clock, The ss part's held code below 72 MHz at 1.62 V, and Held codes out of the window at the ends of the range).
 
 The figures below come from one `.ci/run` (which runs `make check`, so `signoff run` on both configurations) on a clean clone of commit 15bdaa6 with an empty HOME, on 2026-12-23 on 8 cores; the run of commit 1720efb gave the same figures. Every transistor figure has the core extracted and every other block as a schematic, and SNDR comes from the model.
 
@@ -49,25 +49,25 @@ The gain came within its limit from two changes, and it has less than 0.5% to sp
 
 ## ASDM loop
 
-The loop's delay sets how far the trim can reach and how much of the converter's gain is lost, so the trim bench breaks it down at every corner with the held code. td runs from the differential filter node crossing the Schmitt's trip point (taken from a slow ramp of the core) to pwmp crossing Vdd/2. Each stage's share runs from its input reaching the level it has at the trip on the slow ramp to its own output reaching its level, and the Schmitt's share ends at sp = sn, so the four shares add up to td. The figures come from the trim bench (`signoff sim`, working tree after commit 0a4e3d3), with the core extracted.
+The loop's delay sets how far the trim can reach and how much of the converter's gain is lost, so the trim bench breaks it down at every corner with the held code. td runs from the differential filter node crossing the Schmitt's trip point (taken from a slow ramp of the core) to pwmp crossing Vdd/2. Each stage's share runs from its input reaching the level it has at the trip on the slow ramp to its own output reaching its level, and the Schmitt's share ends at sp = sn, so the four shares add up to td. The figures come from the trim bench (`signoff sim`, working tree after commit 2596aea with the present Schmitt), with the core extracted.
 
 | Figure | tt (code 2) | ss_cold (code 0) | ff_hot (code 7) |
 |---|---|---|---|
-| td (`loop_delay_ns`) | 2.49 ns | 2.58 ns | 2.30 ns |
-| First preamplifier | 0.28 ns | 0.35 ns | 0.29 ns |
+| td (`loop_delay_ns`) | 2.49 ns | 2.51 ns | 2.30 ns |
+| First preamplifier | 0.28 ns | 0.34 ns | 0.29 ns |
 | Second preamplifier | 0.24 ns | 0.23 ns | 0.19 ns |
-| Schmitt, to sp = sn | 1.14 ns | 0.54 ns | 1.25 ns |
-| Driver, sp = sn to pwmp at Vdd/2, falling and rising edge of pwmp | 1.00 and 0.66 ns | 1.87 and 1.05 ns | 0.63 and 0.50 ns |
+| Schmitt, to sp = sn | 1.14 ns | 0.44 ns | 1.25 ns |
+| Driver, sp = sn to pwmp at Vdd/2, falling and rising edge of pwmp | 1.00 and 0.66 ns | 1.94 and 1.05 ns | 0.63 and 0.50 ns |
 | Headroom of the two preamplifiers' and the Schmitt's tails | 132, 652, 542 mV | -22, 272, 150 mV | 316, 1040, 928 mV |
-| fc at the codes the trim searched (1.8 V, 27 C) | 87.9, 79.4, 68.0 MHz (codes 1, 2, 4) | 77.3, 66.0, 57.8, 48.2 MHz (codes 0, 1, 2, 4) | 97.0, 86.3, 81.4 MHz (codes 4, 6, 7) |
+| fc at the codes the trim searched (1.8 V, 27 C) | 90.0, 79.5, 68.9 MHz (codes 1, 2, 4) | 80.2, 68.0, 57.9, 49.0 MHz (codes 0, 1, 2, 4) | 98.2, 86.4, 81.4 MHz (codes 4, 6, 7) |
 
 The driver's first stage is a pair of current mirrors, one for each output. A 1.5 um PMOS leg on one Schmitt output feeds an NMOS diode whose mirror, four times wider, pulls the stage's node down, and a 7 um PMOS on the other Schmitt output pulls it up, so that the two pulls are about equal at sp = sn. The leg on the low Schmitt output carries the driver's only static current. An inverter, a nand and a nor that put the outputs at high impedance when en is low follow, and then two pairs of inverters on each side: the PWM inverters (3 and 1.5 um) drive only the VCO input networks, and the feedback inverters drive the filter. Each feedback inverter has a 16/0.35 um lvt PMOS whose source and body sit on vfb, in an n-well of its own, and a 4 um NMOS, so the feedback switches between vss and vfb; standard PMOS were too weak at the cold rail of about 0.95 V. Rin and Rfb are 40 kohm with 2.9 pF on each side, so tau is about 58 ns at tt, and the filter's drive current is half what 20 kohm would take.
 
 The feedback rail vfb comes from the bias. A weak-inversion PTAT core (3.8 uA at tt) and a CTAT branch give a flat current for the tails (18.8 uA into the tail reference) and a reference fb of PTAT and flat currents in a resistor, and an error amplifier with a native follower drives vfb = 2.48 fb - 0.43 Vdd through a divider. vfb is 1.20 V at tt, 0.98 V at ss_cold and 1.41 V at ff_hot; it falls about 0.29 of its level per volt of supply and rises about 0.30%/K (the `bias_block` bench's fit at tt), which cancels most of the delay's drift: the delay shrinks with the supply and grows with temperature, and the filter's slope, proportional to vfb, moves with it. 6.8 pF of gate oxide holds vfb within a few mV through each feedback edge, and 82 fF of compensation keeps it from ringing at start-up. The rail's noise scales the fed-back signal, so the core runs at four times its first current on four times the area, which took vfb's noise over 0.1 to 2 MHz from 2.56 to 1.51 mV rms at tt; the model draws it as the reference noise. The bias takes 69 uW and brings vfb within 0.2% of its level about 190 ns after en at tt and 320 ns at ss_cold (`bias_block` bench at the three corners, working tree after commit 0a4e3d3).
 
-The Schmitt's pair has a 2 um degeneration resistor, so its pair's overdrive sets most of the trip point, and its code weights are 0.6, 1.2 and 2.8 um of cross-coupled PMOS over a 3 um diode with 3.4 um of fixed cross-coupled load, so that code 0 sits just past the fold (1.13 times the diode's weight). The codes were sized for the feedback rail on the drawn core; at the trim points the trim bench found 87.9 to 68.0 MHz over codes 1 to 4 at tt, 77.3 to 48.2 MHz over codes 0 to 4 at ss and 97.0 to 81.4 MHz over codes 4 to 7 at ff (table above). The ss part takes end code 0, 3.4% below 80 MHz, and the ff part end code 7, 1.7% above it. The core sweep, which gives every code's fc and slope, was last run on the Schmitt before these sizes (commit 1e816e4, `doc/corners.rst`), and not on the present one. Four recorded attempts at a hysteresis that falls as R rises, and why they failed, are in `doc/failures.rst`.
+The Schmitt's pair has a 2 um degeneration resistor, so its pair's overdrive sets most of the trip point, and its code weights are 0.6, 1.35 and 2.8 um of cross-coupled PMOS over a 3 um diode with 3.25 um of fixed cross-coupled load, so that code 0 sits just past the fold (1.08 times the diode's weight). The fixed load sets code 0, the ss part's code, at 80.2 MHz at the ss trim point: the ss part drifts by about -8.5 to +8.2% with code 0 held, so its four ends fit in 72 to 88 MHz only with code 0 at 78.0 to 81.6 MHz there (`doc/failures.rst`, The ss part's held code below 72 MHz at 1.62 V). Bit 1 keeps the tt part's code 2 at 4.6 um and the three bits keep code 7, the ff part's, at 8 um. At the trim points the trim bench found 90.0 to 68.9 MHz over codes 1 to 4 at tt, 80.2 to 49.0 MHz over codes 0 to 4 at ss and 98.2 to 81.4 MHz over codes 4 to 7 at ff (table above). The ss part takes end code 0, 0.2% above 80 MHz, and the ff part end code 7, 1.7% above it. The core sweep gives every code's fc and slope on these sizes (`doc/corners.rst`, With the present Schmitt): the codes span 1.85, 2.02 and 1.68:1 at the tt, ss and ff trim points, in steps of up to 17.9% next to code 0, and the ff trim point runs 1.70 to 2.05 times as fast as the ss one at one code, so the trim reaches 80 MHz only with end codes at ss and ff (pending hys_trim_steps). Four recorded attempts at a hysteresis that falls as R rises, and why they failed, are in `doc/failures.rst`.
 
-The driver misses its budget of 0.3 ns at tt and 0.5 ns at ss_cold, and the cause is the Schmitt. Its outputs cross at 0.6 V/ns at best, and the rising one starts to move only at the crossing, so every node of a first stage driven from it has one fast edge and one slow one. The attempts are in `doc/failures.rst` (Driver half of the extracted loop's delay). The delay still drifts with supply and temperature (2.18 to 2.81 ns at tt over the 12 ends), the driver carrying most of the drift with supply and the Schmitt and the preamplifiers most of the drift with temperature, but the feedback rail moves the filter's slope with it, so with codes held fc drifts by -7.6 to +7.9% at the 12 ends, against -18 to +22% with the filter fed from vdd. The trim bench prints td, each stage's share, hs and the Schmitt's output slope at every point (`doc/corners.rst`, The locked row at the ends of the range).
+The driver misses its budget of 0.3 ns at tt and 0.5 ns at ss_cold, and the cause is the Schmitt. Its outputs cross at 0.6 V/ns at best, and the rising one starts to move only at the crossing, so every node of a first stage driven from it has one fast edge and one slow one. The attempts are in `doc/failures.rst` (Driver half of the extracted loop's delay). The delay still drifts with supply and temperature (2.18 to 2.81 ns at tt over the 12 ends), the driver carrying most of the drift with supply and the Schmitt and the preamplifiers most of the drift with temperature, but the feedback rail moves the filter's slope with it, so with codes held fc drifts by -8.5 to +8.2% at the 12 ends, against -18 to +22% with the filter fed from vdd. The trim bench prints td, each stage's share, hs and the Schmitt's output slope at every point (`doc/corners.rst`, The locked row at the ends of the range).
 
 The `core_wired` bench (`signoff sim signoff/hurla.toml core_wired --corner tt --schematic`) adds the drawn core's extracted wiring, net by net, to the schematic core and runs the loop at every code at the trim point. It read about 6% fast on the previous Schmitt, but on the present one it reads up to 13% fast on the fast codes (92.2 against 80.0 MHz on code 0 at the ss trim point), because the extraction also couples the two sides of each differential node. The Schmitt's sizes were therefore chosen on the drawn core itself, by running the Magic script with changed parameters and extracting it as signoff does.
 
