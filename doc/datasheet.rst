@@ -234,10 +234,20 @@ Layout
 The ASDM core is drawn (``layout/hurla_asdm_core.tcl``, 98.3 x 41.5 um).
 The readout's counters and sampling flops must be placed beside the rings.
 Stage 0 of each ring is a clock for its two counters and must be routed as
-one, and the 14 other phases go only to sampling flops, with routes of about
-10 fF or less, which is the load the power figure assumes. Stages 1 to 14
-must reach their sampling flops in line with each other, within about a ring
-step (0.11 ns at 300 MHz, 0.05 ns at 625 MHz). The decoder reads the half
+one, and the 14 other phases go only to sampling flops. The supply power
+figure assumes a total load on each phase, the readout's own port load
+included: 12 fF on each of stages 1 to 14 and 40 fF on stage 0. The
+project's readout, routed by its flow at seed 1, presents 2.3 to 4.7 fF at
+each of stages 1 to 14 (an input buffer and its wire) and 27 to 29 fF at
+stage 0 (two clock-tree buffers and 13.4 fF of wire), read at the kit's
+nominal RC rules with the tt library's pin capacitances from the routed
+design of the ``flow`` bench (``signoff sim`` on commit 2596aea, whose
+readout RTL is the present one). With that readout, each of stages 1 to 14
+has less than 10 fF left for its route, 12 fF less its port load, that is
+7.3 to 9.7 fF, and stage 0 about 11 fF. Longer routes load the rings more
+than the power figure assumes and take the supply power over its limit.
+Stages 1 to 14 must reach their sampling flops in line with each other,
+within about a ring step (0.11 ns at 300 MHz, 0.05 ns at 625 MHz). The decoder reads the half
 cycle from stages 1 to 14 and takes stage 0 only where they cannot tell, so
 stage 0, which reaches its flop through the ring clock's tree, may be sampled
 up to six ring steps after the other phases: 0.66 ns with rings up to

@@ -1,5 +1,6 @@
-* Phase loads of ring P as the readout gives them: a flop pin and 10 fF of route on every
-* phase, and stage 0 also clocks the two 8-flop Johnson counters
+* Phase loads of ring P, the readout's port load and the route together: 12 fF on each of
+* stages 1 to 14, which go to sampling flops, and 40 fF on stage 0, which also clocks the
+* two 8-flop Johnson counters; the supply power figure assumes these loads
 cload_php_0 php_0 0 40f
 cload_php_1 php_1 0 12f
 cload_php_2 php_2 0 12f

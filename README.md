@@ -83,7 +83,7 @@ The `power_split` bench (`signoff sim signoff/hurla.toml power_split --corner tt
 | The two rings with their phase loads | 813 uW |
 | Total | 1.598 mW |
 
-The bias's supply now carries the filter's drive through vfb, which the driver's supply carried before, and its PTAT core runs at 3.8 uA for vfb's noise; the total is 2 uW under the limit of 1.6 mW. The power-down current at ff_hot is 1.20 uA, against the limit of 2 uA and over the 1 uA of leakage that the plan budgets (pending powerdown_leakage).
+The rings' phase loads are the total on each phase, the readout's own port load included: 12 fF on each of stages 1 to 14 and 40 fF on stage 0. The project's routed readout presents 2.3 to 4.7 fF at each of stages 1 to 14 and 27 to 29 fF at stage 0 (`doc/datasheet.rst`, Layout), so less than 10 fF of route is left on each of stages 1 to 14; longer routes take the supply power over its limit. The bias's supply now carries the filter's drive through vfb, which the driver's supply carried before, and its PTAT core runs at 3.8 uA for vfb's noise; the total is 2 uW under the limit of 1.6 mW. The power-down current at ff_hot is 1.20 uA, against the limit of 2 uA and over the 1 uA of leakage that the plan budgets (pending powerdown_leakage).
 
 ## Tools
 
@@ -105,7 +105,7 @@ The testbench circuits are plain ngspice files in `benches/tb`, with their codes
 | File | Circuit |
 |---|---|
 | `asdm.cir` | Bias and ASDM at a DC input, loaded by both VCO input networks (trim and corner runs of the ASDM); the bias is enabled from the start at its operating point, so the loop starts on a settled vfb |
-| `vco.cir` | VCO P held at f1 or f2 by ftest, pwm toggling at 80 MHz through 100 ohm, phases loaded as the readout loads them |
+| `vco.cir` | VCO P held at f1 or f2 by ftest, pwm toggling at 80 MHz through 100 ohm, each phase loaded with the total that the power figure assumes (12 fF, 40 fF on stage 0) |
 | `converter.cir` | The whole converter with its phase loads |
 | `converter_split.cir` | The same converter with each block on its own supply, for the power breakdown |
 | `readout.cir` | The readout in Icarus through d_cosim, on the converter's phases; its outputs stay event nodes, written by `eprvcd` and read from the VCD file |
