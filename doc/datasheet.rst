@@ -218,15 +218,14 @@ With the codes held, the ASDM frequency stays within 73.4 to 86.7 MHz at
 the twelve ends of the supply and temperature range (three processes, 1.62
 and 1.98 V, -40 and 85 C), so it stays clear of the 100 MHz sample clock and
 of 50 MHz; the highest and lowest are both the ss part's, on its end code 0
-(trim bench, ``signoff sim`` on the working tree after commit 2596aea;
-``doc/corners.rst``, The locked row at the ends of the range). With eight
+(the ``.ci/run`` of commit 61ea965; ``doc/corners.rst``, The locked row at
+the ends of the range). With eight
 mismatch samples at each corner, 4 of the 8 ss_cold samples run below
 72 MHz, down to 65.8 MHz: code 0 is the ss part's fastest code, so a slow
 sample has nothing to trim to. The SNDR row is met at the three locked
 corners (worst over fc from 72 to 88 MHz) and also with the codes held at
-the twelve ends, 50.5 to 54.7 dB in the model, the worst for the ss part at
-1.62 V and 85 C (``signoff sim`` of ``sndr_held`` on the same tree;
-``doc/corners.rst``, SNDR with the codes held).
+the twelve ends, 50.5 to 54.8 dB in the model, the worst for the ss part at
+1.62 V and 85 C (same run; ``doc/corners.rst``, SNDR with the codes held).
 
 Layout
 ------

@@ -14,24 +14,24 @@ HURLA is a pseudo-differential VCO ADC for a 2 MHz baseband channel on the SKY13
 
 Every analog block is designed at transistor level. The ASDM core (two preamplifiers, the Schmitt trigger and the driver) is drawn in Magic, is DRC-clean and matches its schematic, and every converter bench simulates its extracted layout. The bias, the filter, the VCO input networks and the rings are schematics with the kit's junction areas and estimated wire loads. The real-number model of the ASDM and the rings, the SNDR bench that stands on it, the readout's self-checking testbench, reset test and OpenROAD flow, and the datasheet (`doc/datasheet.rst`) are built.
 
-Both configurations end in SIGNOFF OPEN. The filter is fed back from two inverters on vfb, a rail of the bias that falls as the supply rises and rises about 0.3%/K, so that the slope of the filter node follows the loop's delay; with codes held, the ASDM then stays within 73.4 to 86.7 MHz at the twelve ends of the supply and temperature range (-8.5 to +8.2% from the trim point, against -18 to +22% with the filter fed from vdd), clear of the 100 MHz sample clock, and the SNDR with held codes is 50.5 to 54.7 dB there (`signoff sim` on the working tree after commit 2596aea). The ss part trims to its fastest code, code 0, at 80.2 MHz, so 4 of the 8 ss_cold mismatch samples, slower than the nominal part and with no faster code, run below 72 MHz; and the converter gain, -3.7 to -4.6% against +-5%, has less than 0.5% to spare at tt and ff_hot, where the loop delay over the filter's time constant takes most of it. The mismatch rows and the loop's budgets stand in `signoff/pending` with their best figures (`doc/failures.rst`, SNDR of 25 to 29 dB with codes held next to the readout clock, The ss part's held code below 72 MHz at 1.62 V, and Held codes out of the window at the ends of the range).
+Both configurations end in SIGNOFF OPEN. The filter is fed back from two inverters on vfb, a rail of the bias that falls as the supply rises and rises about 0.3%/K, so that the slope of the filter node follows the loop's delay; with codes held, the ASDM then stays within 73.4 to 86.7 MHz at the twelve ends of the supply and temperature range (-8.5 to +8.2% from the trim point, against -18 to +22% with the filter fed from vdd), clear of the 100 MHz sample clock, and the SNDR with held codes is 50.5 to 54.8 dB there. The ss part trims to its fastest code, code 0, at 80.2 MHz, so 4 of the 8 ss_cold mismatch samples, slower than the nominal part and with no faster code, run below 72 MHz; and the converter gain, -3.8 to -4.3% against +-5%, has less than 0.8% to spare at tt and ff_hot, where the loop delay over the filter's time constant takes most of it. The mismatch rows and the loop's budgets stand in `signoff/pending` with their best figures (`doc/failures.rst`, SNDR of 25 to 29 dB with codes held next to the readout clock, The ss part's held code below 72 MHz at 1.62 V, and Held codes out of the window at the ends of the range).
 
-The figures below come from one `.ci/run` (which runs `make check`, so `signoff run` on both configurations) on a clean clone of commit 15bdaa6 with an empty HOME, on 2026-12-23 on 8 cores; the run of commit 1720efb gave the same figures. Every transistor figure has the core extracted and every other block as a schematic, and SNDR comes from the model.
+The figures below come from one `.ci/run` (which runs `make check`, so `signoff run` on both configurations) on a clean clone of commit 61ea965 with an empty HOME, on 2026-12-23 on 8 cores. Every transistor figure has the core extracted and every other block as a schematic, and SNDR comes from the model.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Converter gain against the design equation (convert) | within +-5% | -4.55% | -3.66% | -4.40% | met |
-| ASDM frequency at zero input after trim, codes held at 1.62 and 1.98 V and -40 and 85 C (trim) | 72 to 88 MHz | 73.6 to 83.8 (code 2) | 71.4 to 83.4 (code 0), 2 of 4 outside | 75.5 to 84.6 (code 7) | missed at ss |
-| ASDM frequency after trim, eight mismatch samples at each corner | 72 to 88 MHz | 75.6 to 82.4 | 64.3 to 74.1, 6 of 8 outside | 75.8 to 83.3 | missed at ss_cold |
-| Static transfer, best-fit error as a share of f2 - f1 (static) | at most 0.5% | 0.078% | 0.150% | 0.073% | met |
-| Model against transistors on the static transfer (static) | at most 1% | 0.259% | 0.786% | 0.131% | met |
-| The same two rows on the core's own configuration (`signoff run signoff/hurla_asdm_core.toml`) | 72 to 88 MHz | as above | as above | as above | missed at ss and ss_cold |
-| SNDR at -6 dBFS, 200 kHz, in 2 MHz, worst over fc from 72 to 88 MHz (sndr, model) | at least 50 dB | 51.6 dB | 52.8 dB | 51.7 dB | met |
-| SNDR at the held codes with stage 0 late at the readout by six ring steps (sndr, model) | at least 50 dB | 52.1 dB | 52.4 dB | 52.9 dB | met |
-| SNDR with the codes held at 1.62 and 1.98 V and -40 and 85 C (sndr_held, model) | at least 50 dB | 51.0 to 53.8 dB | 50.5 to 53.0 dB | 52.0 to 55.1 dB | met |
-| SNDR, stretch | at least 58 dB | 51.6 dB | 52.8 dB | 51.7 dB | missed |
-| Wake-up to within 1% of the final ring frequency (wakeup) | at most 1000 ns | 106 ns | 265 ns | 87 ns | met |
-| Supply power (power) | at most 1.6 mW | 1.598 mW | | | met |
+| Converter gain against the design equation (convert) | within +-5% | -4.23% | -3.78% | -4.35% | met |
+| ASDM frequency at zero input after trim, codes held at 1.62 and 1.98 V and -40 and 85 C (trim) | 72 to 88 MHz | 73.7 to 83.9 (code 2) | 73.4 to 86.7 (code 0) | 75.5 to 84.6 (code 7) | met |
+| ASDM frequency after trim, eight mismatch samples at each corner | 72 to 88 MHz | 75.7 to 83.4 | 65.8 to 75.9, 4 of 8 outside | 75.9 to 83.3 | missed at ss_cold |
+| Static transfer, best-fit error as a share of f2 - f1 (static) | at most 0.5% | 0.041% | 0.078% | 0.057% | met |
+| Model against transistors on the static transfer (static) | at most 1% | 0.275% | 0.858% | 0.095% | met |
+| The same two rows on the core's own configuration (`signoff run signoff/hurla_asdm_core.toml`) | 72 to 88 MHz | as above | as above | as above | mismatch row missed at ss_cold |
+| SNDR at -6 dBFS, 200 kHz, in 2 MHz, worst over fc from 72 to 88 MHz (sndr, model) | at least 50 dB | 51.9 dB | 52.8 dB | 51.9 dB | met |
+| SNDR at the held codes with stage 0 late at the readout by six ring steps (sndr, model) | at least 50 dB | 51.8 dB | 52.5 dB | 52.6 dB | met |
+| SNDR with the codes held at 1.62 and 1.98 V and -40 and 85 C (sndr_held, model) | at least 50 dB | 50.8 to 53.8 dB | 50.5 to 52.8 dB | 52.2 to 54.8 dB | met |
+| SNDR, stretch | at least 58 dB | 51.9 dB | 52.8 dB | 51.9 dB | missed |
+| Wake-up to within 1% of the final ring frequency (wakeup) | at most 1000 ns | 106 ns | 261 ns | 87 ns | met |
+| Supply power (power) | at most 1.6 mW | 1.599 mW (1.5988) | | | met |
 | Power-down current (powerdown) | at most 2 uA | | | 1.20 uA | met |
 | Readout testbench, failed checks (logic) | 0 | 0 of 444 | | | met |
 | Readout outputs unknown after reset (logic) | 0 | 0 of 2222 samples | | | met |
@@ -41,11 +41,11 @@ The figures below come from one `.ci/run` (which runs `make check`, so `signoff 
 | Readout against ideal rings, accumulated count error (readout_cosim) | at most 2 counts | 1 | | | met |
 | Trimmed f2/f1, stretch | 1.9 to 2.1 | 2.00 | 2.21 | 1.99 | missed at ss_cold |
 
-The supply power sits 2 uW under its limit: the bias's PTAT core runs at 3.8 uA, four times its first current, so that vfb's noise stays under the converter's own (below, Bias).
+The supply power sits 1.2 uW under its limit: the bias's PTAT core runs at 3.8 uA, four times its first current, so that vfb's noise stays under the converter's own (below, Bias).
 
 The drawn core is DRC-clean in KLayout's deck and Magic's full rules and matches its schematic. Its area is 4101 um2 as signoff measures it (98.3 x 41.5 um drawn), and its extracted wiring puts 10 to 16 fF on each preamplifier and Schmitt output, 1 to 10 fF on the driver's nodes, 3.2 fF on each feedback output and 15.2 fF on vfb. Four planted faults are part of the sign-off: the power-down row fails with the bias's follower supply switch left on (103 uA at ff_hot, `signoff sim` of the powerdown bench on a patched copy of the working tree after commit 0a4e3d3), the readout testbench with the coarse count read from the counter of the latest stage 0 edge (93 failed checks), and the SNDR row with the ring's pbias mirror device at a sixteenth of its area (46.9 to 47.1 dB over the three corners in the `.ci/run` of commit 558e55b; main configuration), and LVS fails with the second preamplifier's inputs swapped (the core's configuration).
 
-The gain came within its limit from two changes, and it has less than 0.5% to spare at tt and ff_hot; at ff_hot tau is shortest (about 44 ns) and the loop delay's share, about td/tau, is 4.8 to 5.3%. Each level's gain is read from 30 samples, and the ff_hot figure read -5.24% on the working tree after commit 0a4e3d3 and -4.40% once the readout's decoder took two clk cycles more, which moves that window, so the figure scatters by nearly 1% with it. The loop delay lowers the duty-cycle slope roughly as td/tau, so the filter's capacitors went from 2 to 2.9 pF (tau 57.5 ns at tt, under the 60 ns that keeps the high R and C corner's filter corner at the channel edge). The ring's control node loses gain at every PWM edge, more at a higher fc, so its diode went from 96 to 72 um2 at the same W/L, which took its time constants at tt from 1.3 and 2.2 ns to 1.2 and 1.9 ns. With a fixed-duty PWM at 80 MHz the node's share of the gain is now 1.34% at ff_hot, against 2.37% before (`doc/failures.rst`, Converter gain of -5 to -7%).
+The gain came within its limit from two changes, and it has less than 0.8% to spare at tt and ff_hot; at ff_hot tau is shortest (about 44 ns) and the loop delay's share, about td/tau, is 4.8 to 5.3%. Each level's gain is read from 30 samples, and the ff_hot figure read -5.24% on the working tree after commit 0a4e3d3 and -4.40% once the readout's decoder took two clk cycles more, which moves that window, so the figure scatters by nearly 1% with it. The loop delay lowers the duty-cycle slope roughly as td/tau, so the filter's capacitors went from 2 to 2.9 pF (tau 57.5 ns at tt, under the 60 ns that keeps the high R and C corner's filter corner at the channel edge). The ring's control node loses gain at every PWM edge, more at a higher fc, so its diode went from 96 to 72 um2 at the same W/L, which took its time constants at tt from 1.3 and 2.2 ns to 1.2 and 1.9 ns. With a fixed-duty PWM at 80 MHz the node's share of the gain is now 1.34% at ff_hot, against 2.37% before (`doc/failures.rst`, Converter gain of -5 to -7%).
 
 ## ASDM loop
 
@@ -223,18 +223,19 @@ The shortened benches were run once more at tt at their first-cut lengths, on th
 
 The static figure moves by 0.02% of the span, which is the scatter of a mean over ten ASDM periods, and far from the 0.5% limit. The gain moves by 0.23%.
 
-CPU time of each bench in the `.ci/run` of commit 1720efb, with signoff running the benches side by side on 8 cores (a run whose sign-off failed on a pending row that was no longer needed, after every bench had run).
+CPU time of each bench in the `.ci/run` of commit 61ea965, with signoff running the benches side by side on 8 cores.
 
 | Bench | Corners, points and samples | CPU each | CPU in all |
 |---|---|---|---|
-| trim | tt, ss_cold, ff_hot; the 4 ends of the range at each; 8 samples at each | 1.9 to 2.3 min, samples 0.8 to 1.8 min | 54.5 min |
-| convert | tt, ss_cold, ff_hot | 12.3 to 14.1 min | 39.6 min |
-| static | tt, ss_cold, ff_hot | 42.8 to 49.4 min | 139.2 min |
-| sndr | tt, ss_cold, ff_hot | 6.8 to 8.7 min | 23.5 min |
-| sndr_held | the 4 ends of the range at each of tt, ss_cold, ff_hot | 2.4 to 2.9 min | 30.5 min |
-| wakeup | tt, ss_cold, ff_hot | 7.3 to 7.5 min | 22.2 min |
-| power | tt | 7.1 min | 7.1 min |
-| powerdown | ff_hot | 3.3 min | 3.3 min |
-| planted faults | sndr at three corners, powerdown at ff_hot, logic | as their benches | 21.2 min |
+| trim | tt, ss_cold, ff_hot; the 4 ends of the range at each; 8 samples at each | 1.5 to 1.9 min, samples 0.7 to 1.5 min | 43.8 min |
+| convert | tt, ss_cold, ff_hot | 8.7 to 10.2 min | 28.4 min |
+| static | tt, ss_cold, ff_hot | 33.0 to 37.0 min | 104.9 min |
+| sndr | tt, ss_cold, ff_hot | 5.4 to 7.3 min | 19.0 min |
+| sndr_held | the 4 ends of the range at each of tt, ss_cold, ff_hot | 1.9 to 2.2 min | 24.8 min |
+| wakeup | tt, ss_cold, ff_hot | 5.6 to 5.7 min | 17.1 min |
+| power | tt | 5.1 min | 5.1 min |
+| powerdown | ff_hot | 2.6 min | 2.6 min |
+| planted faults | sndr at three corners, powerdown at ff_hot, logic | as their benches | 20.0 min |
+| core (the core's configuration) | the 4 ends of the range at each corner; 8 samples at each | 0.7 to 1.6 min | 27.9 min |
 
-The static bench is the largest part: nine levels of the whole converter over 440 ns at a 10 ps step, of which the first 300 ns wait for the bias, whose feedback rail now takes up to 320 ns to settle after en, and a shorter run did not hold its figure (`doc/failures.rst`, Static figure twice as large over a shorter run). The same wait took convert from 400 to 600 ns a level and the wake-up runs from 250 to 450 ns, and `sndr_held` adds 30.5 CPU-minutes. The `.ci/run` of commit 15bdaa6 took 49 minutes on 8 cores and about 323 CPU-minutes (the user time of `time` over it) for both configurations, against the 30 minutes on 8 cores and the 200 CPU-minutes that CI aims at (pending ci_time); the `.ci/run` of commit 558e55b took 25 minutes and about 171 CPU-minutes for both configurations. No study of shorter windows with the present bias was run.
+The static bench is the largest part: nine levels of the whole converter over 440 ns at a 10 ps step, of which the first 300 ns wait for the bias, whose feedback rail now takes up to 320 ns to settle after en, and a shorter run did not hold its figure (`doc/failures.rst`, Static figure twice as large over a shorter run). The same wait took convert from 400 to 600 ns a level and the wake-up runs from 250 to 450 ns, and `sndr_held` adds 24.8 CPU-minutes. The `.ci/run` of commit 61ea965 took 46 minutes on 8 cores and about 310 CPU-minutes (the user time of `time` over it) for both configurations, against the 30 minutes on 8 cores and the 200 CPU-minutes that CI aims at (pending ci_time); the `.ci/run` of commit 558e55b took 25 minutes and about 171 CPU-minutes for both configurations. No study of shorter windows with the present bias was run.
