@@ -135,17 +135,8 @@ ss          0.11  0.16  0.22  0.26  0.28  0.31  0.35  0.38
 ff          0.14  0.19  0.24  0.29  0.31  0.36  0.39  0.43
 ==========  ====  ====  ====  ====  ====  ====  ====  ====
 
-Held at the four ends, in MHz with the drift from the trim point in %:
-
-==========  ====  ==========  =============  =============  =============  =============
-Trim point  Code  Trim point  1.62 V, -40 C  1.62 V, 85 C   1.98 V, -40 C  1.98 V, 85 C
-==========  ====  ==========  =============  =============  =============  =============
-tt          2     79.6        77.5 (-2.6)    73.7 (-7.4)    84.0 (+5.5)    78.3 (-1.6)
-ss          0     80.2        73.4 (-8.5)    73.7 (-8.1)    86.7 (+8.1)    82.3 (+2.6)
-ff          7     81.4        82.1 (+0.8)    75.5 (-7.2)    84.6 (+3.9)    77.7 (-4.6)
-==========  ====  ==========  =============  =============  =============  =============
-
-These agree with the trim bench's within 0.1 MHz. The mismatch samples were
+Held at the four ends, the sweep's figures agree with the trim bench's
+(section above) within 0.1 MHz. The mismatch samples were
 not run in this sweep; the trim bench's are in the section above.
 
 With the trim rework

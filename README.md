@@ -238,4 +238,4 @@ CPU time of each bench in the `.ci/run` of commit 61ea965, with signoff running 
 | planted faults | sndr at three corners, powerdown at ff_hot, logic | as their benches | 20.0 min |
 | core (the core's configuration) | the 4 ends of the range at each corner; 8 samples at each | 0.7 to 1.6 min | 27.9 min |
 
-The static bench is the largest part: nine levels of the whole converter over 440 ns at a 10 ps step, of which the first 300 ns wait for the bias, whose feedback rail now takes up to 320 ns to settle after en, and a shorter run did not hold its figure (`doc/failures.rst`, Static figure twice as large over a shorter run). The same wait took convert from 400 to 600 ns a level and the wake-up runs from 250 to 450 ns, and `sndr_held` adds 24.8 CPU-minutes. The `.ci/run` of commit 61ea965 took 46 minutes on 8 cores and about 310 CPU-minutes (the user time of `time` over it) for both configurations, against the 30 minutes on 8 cores and the 200 CPU-minutes that CI aims at (pending ci_time); the `.ci/run` of commit 558e55b took 25 minutes and about 171 CPU-minutes for both configurations. No study of shorter windows with the present bias was run.
+The static bench is the largest part: nine levels of the whole converter over 440 ns at a 10 ps step, of which the first 300 ns wait for the bias, whose feedback rail now takes up to 320 ns to settle after en, and a shorter run did not hold its figure (`doc/failures.rst`, Static figure twice as large over a shorter run). The same wait took convert from 400 to 600 ns a level and the wake-up runs from 250 to 450 ns, and `sndr_held` adds 24.8 CPU-minutes. The `.ci/run` of commit 61ea965 took 46 minutes on 8 cores and about 310 CPU-minutes (the user time of `time` over it) for both configurations, and that of commit fe6fc47 with Debian's python3 first on the path, which installed pytest and matplotlib from apt, 54 minutes and about 360 CPU-minutes, against the 30 minutes on 8 cores and the 200 CPU-minutes that CI aims at (pending ci_time); the `.ci/run` of commit 558e55b took 25 minutes and about 171 CPU-minutes for both configurations. No study of shorter windows with the present bias was run.
