@@ -2,7 +2,8 @@
 
 // Converter model bench: ASDM and ring models with the readout RTL, every parameter
 // from a plusarg. Writes dout for each valid sample and each ring's mean frequency over
-// the whole ASDM periods of the record.
+// the whole ASDM periods of the record. With +pwm=FILE the rings run on PWM edges taken
+// from a transistor run in place of the ASDM model.
 module hurla_model_tb;
   import hurla_model_pkg::*;
 
@@ -15,7 +16,9 @@ module hurla_model_tb;
 
   logic clk = 1'b0, strobe = 1'b0, rst_n = 1'b1, en = 1'b0;
   real vinp, vinn;
-  logic pwmp, pwmn;
+  logic pwmp, pwmn, model_pwmp, model_pwmn, replayed_pwmp = 1'b0, replayed_pwmn = 1'b0;
+  logic replay = 1'b0;
+  string pwm_path;
   logic [14:0] php, phn;
   real cycles_p, cycles_n;
   logic [7:0] dout;
@@ -68,12 +71,37 @@ module hurla_model_tb;
 
   // Converter
   hurla_asdm_model asdm (
-      .en(en), .vinp(vinp), .vinn(vinn), .tau(tau), .input_weight(input_weight),
+      .en(en && !replay), .vinp(vinp), .vinn(vinn), .tau(tau), .input_weight(input_weight),
       .feedback_weight(feedback_weight), .trip_up(trip_up), .trip_down(trip_down),
       .delay_fall(delay_fall), .delay_rise(delay_rise), .fbp_high(fbp_high),
       .fbp_low(fbp_low), .fbn_high(fbn_high), .fbn_low(fbn_low),
       .noise_rms(comparator_noise), .reference_scale(reference_scale), .input_step(input_step), .seed(seed),
-      .pwmp(pwmp), .pwmn(pwmn));
+      .pwmp(model_pwmp), .pwmn(model_pwmn));
+
+  assign pwmp = replay ? replayed_pwmp : model_pwmp;
+  assign pwmn = replay ? replayed_pwmn : model_pwmn;
+
+  // Replayed PWM
+  // Each line is an edge: its time in ns, 0 for pwmp or 1 for pwmn, and the new level.
+  logic replay_spent = 1'b0;
+
+  initial begin : replay_edges
+    integer file, side, level;
+    real at;
+    if ($value$plusargs("pwm=%s", pwm_path)) begin
+      replay = 1'b1;
+      file = $fopen(pwm_path, "r");
+      if (file == 0) $fatal(1, "cannot read %s", pwm_path);
+      while ($fscanf(file, "%f %d %d\n", at, side, level) == 3) begin
+        if (at < $realtime) $fatal(1, "PWM edge at %f ns is out of order", at);
+        #(at - $realtime);
+        if (side == 0) replayed_pwmp = level[0];
+        else replayed_pwmn = level[0];
+      end
+      $fclose(file);
+      replay_spent = 1'b1;
+    end
+  end
 
   // ring P runs on pwmn and ring N on pwmp
   hurla_ring_model ring_p (
@@ -170,6 +198,7 @@ module hurla_model_tb;
     end
     $fclose(out);
 
+    if (replay_spent) $fatal(1, "the record runs past the last replayed PWM edge");
     if (last_edge <= first_edge) $fatal(1, "no whole ASDM period in the record");
     $display("ring_p_hz %.9e", (last_p - first_p) / ((last_edge - first_edge) * 1e-9));
     $display("ring_n_hz %.9e", (last_n - first_n) / ((last_edge - first_edge) * 1e-9));

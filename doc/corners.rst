@@ -106,22 +106,22 @@ With the present Schmitt
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``signoff sim signoff/hurla.toml core_sweep --corner tt,ss_cold,ff_hot
---samples 0`` on the working tree after commit 2596aea, with the filter on
-the feedback rail, the Schmitt's fixed cross-coupled load at 3.25 um over its
-3 um diode, code weights of 0.6, 1.35 and 2.8 um, and the core extracted.
+--samples 0`` on the working tree after commit 1c1c335, with the filter on
+the feedback rail, the Schmitt's fixed cross-coupled load at 3.3 um over its
+3 um diode, code weights of 0.6, 1.3 and 2.8 um, and the core extracted.
 ASDM frequency in MHz at each hys code, at the trim points:
 
 ==========  =====  =====  =====  =====  =====  =====  =====  =====  ======  ===========
 Trim point  0      1      2      3      4      5      6      7      Span    Steps (%)
 ==========  =====  =====  =====  =====  =====  =====  =====  =====  ======  ===========
-tt          104.2  90.0   79.6   71.9   68.9   63.7   59.8   56.4   1.85    4.4 to 15.7
-ss          80.2   68.0   57.9   52.2   49.1   45.4   42.1   39.8   2.02    5.8 to 17.9
-ff          136.6  122.8  111.8  101.5  98.1   91.0   86.4   81.4   1.68    3.4 to 11.3
+tt          103.3  89.3   79.5   71.9   68.6   63.5   59.8   56.4   1.83    4.8 to 15.6
+ss          79.2   67.4   57.9   52.2   48.8   45.3   42.1   39.8   1.99    5.8 to 17.6
+ff          135.9  122.0  111.8  101.4  97.7   90.7   86.4   81.4   1.67    3.8 to 11.4
 ==========  =====  =====  =====  =====  =====  =====  =====  =====  ======  ===========
 
-At one code the ff trim point runs 1.70 (code 0) to 2.05 (code 7) times as
+At one code the ff trim point runs 1.72 (code 0) to 2.05 (code 7) times as
 fast as the ss trim point, against the 1.6 that the trim needs, so the ss
-part takes end code 0 at 80.2 MHz, the tt part code 2 at 79.6 MHz and the ff
+part takes end code 0 at 79.2 MHz, the tt part code 2 at 79.5 MHz and the ff
 part end code 7 at 81.4 MHz. The steps are largest over codes 0 to 2, where
 the Schmitt is nearest its fold.
 
@@ -130,14 +130,16 @@ Slope of sp - sn where it crosses zero, in V/ns, same run:
 ==========  ====  ====  ====  ====  ====  ====  ====  ====
 Trim point  0     1     2     3     4     5     6     7
 ==========  ====  ====  ====  ====  ====  ====  ====  ====
-tt          0.13  0.18  0.24  0.28  0.30  0.34  0.37  0.41
-ss          0.11  0.16  0.22  0.26  0.28  0.31  0.35  0.38
-ff          0.14  0.19  0.24  0.29  0.31  0.36  0.39  0.43
+tt          0.13  0.19  0.24  0.28  0.30  0.34  0.37  0.40
+ss          0.12  0.17  0.22  0.26  0.28  0.32  0.35  0.38
+ff          0.14  0.19  0.24  0.29  0.32  0.36  0.39  0.43
 ==========  ====  ====  ====  ====  ====  ====  ====  ====
 
-Held at the four ends, the sweep's figures agree with the trim bench's
-(section above) within 0.1 MHz. The mismatch samples were
-not run in this sweep; the trim bench's are in the section above.
+Held at the four ends, the ss part's code 0 runs at 72.8 and 72.9 MHz at
+1.62 V (-40 and 85 C) and at 85.7 and 81.2 MHz at 1.98 V, and its slope falls
+to 0.087 V/ns at 1.98 V and -40 C, the lowest of the 12 ends. The mismatch
+samples were not run in this sweep; the trim bench's are in the section
+above.
 
 With the trim rework
 ~~~~~~~~~~~~~~~~~~~~

@@ -653,5 +653,11 @@ samples at each corner on the working tree after commit 05b7911
      - The ss part trims to code 0, 3.4% slow; held, it drifts under
        72 MHz at 1.62 V.
      - moderate
-     - Fixed cross-coupled load 3.25 um, bit 1 1.35 um: code 0 at 80.2 MHz.
+     - Fixed cross-coupled load 3.3 um, bit 1 1.3 um (row 49): code 0 at 79.2 MHz.
      - Trim bench, 12 ends.
+   * - 49
+     - Held at 1.98 V and -40 C, the ss part's code 0 barely regenerates, so
+       the loop delay follows the input and the PWM carries a third harmonic.
+     - serious
+     - Fixed cross-coupled load 3.3 um, bit 1 1.3 um.
+     - ``sndr_loop`` at that end.

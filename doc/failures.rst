@@ -370,7 +370,7 @@ The ss part's held code below 72 MHz at 1.62 V
    the rail, with the load at 3 um, code 0 ran at 87.1 MHz there. The ss part
    drifts by -7.7 to +7.8% at code 0, so its four ends fit in 72 to 88 MHz
    only if code 0 runs at 78.0 to 81.6 MHz at its trim point. The fixed load
-   is now 3.25 um and bit 1 1.35 um, so that code 2, where the tt part trims,
+   went to 3.25 um and bit 1 to 1.35 um, so that code 2, where the tt part trims,
    keeps its 4.6 um and code 7, where the ff part trims, its 8 um. Trim bench
    at the 12 ends with eight samples at each corner, on the drawn and
    extracted core (``signoff sim`` on the working tree after commit 2596aea):
@@ -388,16 +388,76 @@ The ss part's held code below 72 MHz at 1.62 V
       * - 3.3 and 1.3 um (ss and tt only)
         - 79.2 MHz
         - ss 72.8 to 85.6 MHz, tt 73.6 to 83.9 MHz: met, 0.8 MHz above 72 MHz
-      * - 3.25 and 1.35 um, kept
+      * - 3.25 and 1.35 um, taken (then 3.3 and 1.3 um, next entry)
         - 80.2 MHz
         - 73.4 to 86.7 MHz, all met; ss_cold samples 65.8 to 75.9 MHz with 4
           of 8 below 72 MHz, against 64.3 to 74.1 MHz with 6 of 8 before
 
    The tt and ff trim points moved by less than 0.1 MHz at their codes, and
-   the held drift of the ss part grew to -8.5 to +8.2%, because code 0 now
-   sits closer to the Schmitt's fold, where the period is more of the delay.
-   The SNDR with codes held stays 50.5 to 54.7 dB and the supply power at tt
-   1.5988 mW (same tree).
+   the held drift of the ss part grew to -8.5 to +8.2%, because code 0 then
+   sat closer to the Schmitt's fold, where the period is more of the delay.
+   The model's SNDR with codes held stayed 50.5 to 54.7 dB and the supply
+   power at tt 1.5988 mW (same tree).
+
+SNDR of 49 dB with codes held where the ss part's Schmitt regenerates slowest
+   With the fixed cross-coupled load at 3.25 um, 1.08 times the 3 um diode,
+   the ss part's code 0 barely regenerates when held at 1.98 V and -40 C. The
+   loop runs at 86.7 MHz there and the Schmitt's output crosses at 0.08 V/ns,
+   the slowest of the 12 ends, so its delay follows the slope of the filter
+   node, which the input sets, and the PWM carries a third harmonic. The model
+   has a constant delay and cannot show this, and ``sndr_held`` read 52.0 dB
+   at that end.
+
+   The ``sndr_loop`` bench was built to catch it. It runs the ASDM on
+   transistors through five cycles of the -6 dBFS tone and replays the PWM
+   edges into the model's rings and readout, with the comparator's and the
+   rail's noise from the model added as power. Read through the fitted rings
+   the loop gave 51.7 dB, because the rings' unequal rise and fall (1.03 and
+   1.62 ns) cancel about 8 dB of the loop's third harmonic. Read through rings
+   that follow their PWM at once it gave 49.0 dB, with -51.8 dBc of third
+   harmonic. Nothing shows that the transistor rings cancel it as the fitted
+   ones do, so the bench reports the lower figure. The bench's transients
+   came from ``signoff sim`` of ``sndr_loop`` at ss_cold, 1.98 V and -40 C on
+   the working tree after commit 1c1c335 with each size below drawn and
+   extracted. The replay was then redone by hand with the bench's own
+   judging code, because the first runs stopped at a fault in the replay's
+   end check, which is now fixed.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 20 16 16 16 14 18
+
+      * - Fixed load and bit 1
+        - ss code 0 at its trim point
+        - Held at 1.98 V, -40 C
+        - Third harmonic, prompt rings
+        - ``sndr_loop``
+        - ss part at 1.62 V
+      * - 3.25 and 1.35 um
+        - 80.2 MHz
+        - 86.7 MHz
+        - -51.8 dBc
+        - 48.96 dB
+        - 73.4 MHz and up
+      * - 3.3 and 1.3 um, kept
+        - 79.2 MHz
+        - 85.6 MHz
+        - -56.4 dBc
+        - 50.51 dB
+        - 72.8 MHz and up
+      * - 3.4 and 1.2 um
+        - 77.3 MHz
+        - 83.4 MHz
+        - -61.5 dBc
+        - 52.19 dB
+        - 71.6 and 71.4 MHz, missed
+
+   The last column is the trim bench at the 12 ends from the previous entry.
+   The 3.3 um load is the smallest step that brings this end back over
+   50 dB and still holds the ss part above 72 MHz at 1.62 V. Both margins
+   are thin (0.5 dB and 0.8 MHz). A source of 1 kohm with 0.2 pF at each
+   pin, and the top level's wire estimates on pwmp, pwmn, vfb and nbias,
+   moved the noise-free figures by up to 1 dB (scratch decks by hand).
 
 Preamplifier loads of standard PMOS
    Standard-Vt loads at L = 0.15 um with the lvt loads' W/L cut the two

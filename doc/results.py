@@ -22,6 +22,7 @@ SOURCE = {
     "sndr": "model",
     "sndr_stretch": "model",
     "sndr_held": "model",
+    "sndr_held_loop": "extracted loop into the model's rings",
     "sndr_stage0_late": "model",
     "readout_stage0_skew": "RTL",
     "readout_stage0_margin_slow": "routed readout",

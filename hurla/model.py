@@ -79,9 +79,10 @@ def build(folder):
 
 
 def run(program, parameters, folder, level=0.0, amplitude=0.0, tone=0.0, samples=RECORD,
-        settle=SETTLE_SAMPLES, seed=1, stage0_delays=(0.0, 0.0)):
+        settle=SETTLE_SAMPLES, seed=1, stage0_delays=(0.0, 0.0), pwm=None):
     """One model run: dout of each valid sample after settle, and the ring and ASDM means.
-    stage0_delays makes stage 0 of ring P and of ring N late at the readout, in s."""
+    stage0_delays makes stage 0 of ring P and of ring N late at the readout, in s. pwm names
+    a file of PWM edges (write_edges) that drive the rings in place of the ASDM model."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     dout = folder / "dout.txt"
@@ -90,6 +91,8 @@ def run(program, parameters, folder, level=0.0, amplitude=0.0, tone=0.0, samples
                   f"+input_step={INPUT_STEP:g}", f"+seed={seed}", f"+settle={settle}",
                   f"+samples={samples}", f"+dout={dout}",
                   f"+stage0_delay_p={stage0_delays[0]:.6e}", f"+stage0_delay_n={stage0_delays[1]:.6e}"]
+    if pwm is not None:
+        arguments.append(f"+pwm={Path(pwm).resolve()}")
     log_path = folder / "model.log"
     with open(log_path, "w") as log:
         process = subprocess.Popen(["vvp", "-n", str(program)] + arguments, cwd=folder, stdout=log,
@@ -108,6 +111,16 @@ def run(program, parameters, folder, level=0.0, amplitude=0.0, tone=0.0, samples
     if len(values) != samples:
         raise ModelError(f"model wrote {len(values)} samples, not {samples}")
     return values, means
+
+
+def write_edges(path, pwmp, pwmn):
+    """The bench's PWM file: pwmp's and pwmn's edges, each a (time in s, level) pair, in time order."""
+    edges = [(time, 0, level) for time, level in pwmp] + [(time, 1, level) for time, level in pwmn]
+    edges.sort()
+    with open(path, "w") as out:
+        for time, side, level in edges:
+            out.write(f"{time * 1e9:.6f} {side} {int(level)}\n")
+    return path
 
 
 def sndr(program, parameters, folder, seed=1):

@@ -52,10 +52,13 @@ def band_powers(values, sample_hz, tone_cycles, band_hz):
     if abs(peak - tone_cycles) > 1:
         raise SpectrumError(f"largest in-band bin is {peak}, not the tone's {tone_cycles}")
 
+    # a tone within two lobes of DC shares bins with DC's lobe, and those count as neither
     tone = slice(tone_cycles - LOBE_BINS, tone_cycles + LOBE_BINS + 1)
     signal = power[tone].sum()
-    band = power[LOBE_BINS + 1:band_bin + 1].sum()
-    noise = band - signal
+    judged = np.ones(band_bin + 1, dtype=bool)
+    judged[:LOBE_BINS + 1] = False
+    judged[tone] = False
+    noise = power[:band_bin + 1][judged].sum()
     if signal <= 0 or noise <= 0:
         raise SpectrumError("no signal or no noise in the band")
     return float(signal), float(noise)
@@ -76,3 +79,18 @@ def pooled_sndr_db(records, sample_hz, tone_cycles, band_hz):
         raise SpectrumError("no records to pool")
     powers = [band_powers(values, sample_hz, tone_cycles, band_hz) for values in records]
     return 10 * math.log10(sum(signal for signal, _ in powers) / sum(noise for _, noise in powers))
+
+
+def pooled_harmonic_dbc(records, tone_cycles, order):
+    """Power of the tone's harmonic of the given order against the tone, over records pooled in power."""
+    if len(records) < 1:
+        raise SpectrumError("no records to pool")
+    signal = harmonic = 0.0
+    for values in records:
+        power = power_spectrum(values)
+        center = order * tone_cycles
+        if center + LOBE_BINS >= len(power):
+            raise SpectrumError(f"harmonic {order} at bin {center} is past the record's last bin")
+        signal += power[tone_cycles - LOBE_BINS:tone_cycles + LOBE_BINS + 1].sum()
+        harmonic += power[center - LOBE_BINS:center + LOBE_BINS + 1].sum()
+    return 10 * math.log10(harmonic / signal)

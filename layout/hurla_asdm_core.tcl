@@ -12,9 +12,9 @@ set sch_in_w 4;      set sch_in_l 0.15;    set sch_in_fpu 1
 set sch_tail_w 12;   set sch_tail_l 0.5;   set sch_tail_m 3;   set sch_tail_fpu 3
 set sch_deg_l 2
 set sch_diode_w 3;   set sch_diode_l 0.15; set sch_diode_fpu 1
-set sch_cross_w 3.25; set sch_cross_l 0.15; set sch_cross_fpu 1
+set sch_cross_w 3.3; set sch_cross_l 0.15; set sch_cross_fpu 1
 set sch_switch_w {3 6 12}
-set sch_branch_w {0.6 1.35 2.8}
+set sch_branch_w {0.6 1.3 2.8}
 set sch_code_n_w 0.42
 set sch_code_p_w 0.84
 set sch_enable_w 0.42

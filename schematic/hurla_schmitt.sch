@@ -16,8 +16,8 @@ C {devices/iopin.sym} 1240 190 0 0 {name=p3 lab=hys_2}
 C {devices/iopin.sym} 880 190 0 0 {name=p2 lab=hys_1}
 C {devices/iopin.sym} 520 190 0 0 {name=p1 lab=hys_0}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -330 0 0 {name=MA1 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -120 -330 0 0 {name=MB1 W=3.25 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 120 -330 0 1 {name=MB2 W=3.25 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -120 -330 0 0 {name=MB1 W=3.3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 120 -330 0 1 {name=MB2 W=3.3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -330 0 1 {name=MA2 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 -50 0 0 {name=M1 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -50 0 1 {name=M2 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -69,8 +69,8 @@ N 640 280 640 400 {lab=vss}
 T {code inverter} 660 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 920 -450 0 0 {name=MS1N W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 -450 0 1 {name=MS1P W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 920 -350 0 0 {name=MX1N W=1.35 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 -350 0 1 {name=MX1P W=1.35 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 920 -350 0 0 {name=MX1N W=1.3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 -350 0 1 {name=MX1P W=1.3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 940 -450 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1060 -450 0 0 {name=l22 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 940 -350 0 1 {name=l23 sig_type=std_logic lab=vdd}
@@ -86,7 +86,7 @@ N 900 -500 1100 -500 {lab=hys_b1}
 N 1100 -500 1100 -450 {lab=hys_b1}
 C {devices/lab_pin.sym} 1000 -500 0 0 {name=l27 sig_type=std_logic lab=hys_b1}
 T {code switch, wide for a small drop} 880 -620 0 0 0.2 0.2 {}
-T {weight 2.25: with the fixed load, code 2 holds the tt part at 80 MHz} 880 -600 0 0 0.2 0.2 {}
+T {weight 2.17: with the fixed load, code 2 holds the tt part at 80 MHz} 880 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 980 130 0 0 {name=MPH1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 980 250 0 0 {name=MNH1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 100 0 0 {name=l28 sig_type=std_logic lab=vdd}
@@ -242,7 +242,7 @@ N 220 250 220 320 {lab=nbias}
 N -220 320 220 320 {lab=nbias}
 N -440 320 -220 320 {lab=nbias}
 T {diode load A} -560 -360 0 0 0.2 0.2 {}
-T {cross load B 1.08 A: code 0 keeps a little hysteresis, so no step starts at the fold, and runs at 80 MHz at the ss trim point} -150 -400 0 0 0.2 0.2 {}
+T {cross load B 1.1 A: code 0, the ss part's, still regenerates at 1.98 V and -40 C and runs at 79 MHz at the ss trim point} -150 -400 0 0 0.2 0.2 {}
 T {lvt pair, trip points inside its linear range} -460 -110 0 0 0.2 0.2 {}
 T {short degeneration: the pair's overdrive, not I Rdeg, sets most of the trip point} 20 140 0 0 0.2 0.2 {}
 T {tail half, three bias units} -460 200 0 0 0.2 0.2 {}

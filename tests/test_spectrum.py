@@ -103,3 +103,24 @@ def test_pooling_nothing_or_a_garbled_record_fails():
         spectrum.pooled_sndr_db([], SAMPLE_HZ, 9, BAND_HZ)
     with pytest.raises(spectrum.SpectrumError):
         spectrum.pooled_sndr_db([record((9, 8.3), (33, 0.083)), [float("nan")] * SAMPLES], SAMPLE_HZ, 9, BAND_HZ)
+
+
+def test_third_harmonic_reads_its_known_level():
+    records = [record((9, 8.3), (27, 8.3e-3), noise=1e-3, seed=seed) for seed in (11, 12)]
+    assert spectrum.pooled_harmonic_dbc(records, 9, 3) == pytest.approx(-60.0, abs=0.3)
+
+
+def test_harmonic_past_the_record_fails():
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.pooled_harmonic_dbc([record((9, 8.3))], 9, 300)
+
+
+def test_tone_next_to_dc_reads_the_known_sndr():
+    # 5 cycles in 2501 samples: the tone's lobe reaches into DC's, whose bins are judged as neither
+    samples, sigma = 2501, 0.5
+    time = np.arange(samples) / SAMPLE_HZ
+    values = 8.3 * np.sin(2 * np.pi * 5 * SAMPLE_HZ / samples * time + 0.3)
+    values += np.random.default_rng(5).normal(0, sigma, samples)
+    judged = int(BAND_HZ * samples / SAMPLE_HZ) - (5 + spectrum.LOBE_BINS)
+    expected = 10 * math.log10(8.3 ** 2 / 2 / (sigma ** 2 * judged / (samples / 2)))
+    assert spectrum.sndr_db(values, SAMPLE_HZ, 5, BAND_HZ) == pytest.approx(expected, abs=0.5)

@@ -65,7 +65,7 @@ def test_testbench_codes_are_msb_first(tmp_path):
     loads = "".join(f"rload_{node} {node} 0 1k\n" for node in nodes)
     text = (converter.circuit("asdm", hys=6, r1=1, ftest=2).splitlines()[1] + "\n"
             + f".include {converter.TESTBENCHES / 'supplies.sp'}\n" + loads)
-    deck = (f"codes\n.param vdd=1.8 hys=4 r1=4 ftest=0 diff=0 en0=0 ton=1n toff=1 tback=2 rsource=100\n{text}"
+    deck = (f"codes\n.param vdd=1.8 hys=4 r1=4 ftest=0 diff=0 amp=0 tone=200k en0=0 ton=1n toff=1 tback=2 rsource=100\n{text}"
             f".control\nset num_threads=1\nop\nprint {' '.join(f'v({node})' for node in nodes)}\n"
             f"echo hurla_run_complete\nquit\n.endc\n.end\n")
     spice.run(deck, tmp_path / "run")

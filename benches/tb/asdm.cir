@@ -1,5 +1,5 @@
 * HURLA ASDM testbench circuit: bias and ASDM, loaded by both VCO input networks
-.param hys=4 r1=4 ftest=0 diff=0 en0=0 ton=1n toff=1 tback=2 rsource=100
+.param hys=4 r1=4 ftest=0 diff=0 amp=0 tone=200k en0=0 ton=1n toff=1 tback=2 rsource=100
 .include supplies.sp
 
 * the bias is enabled from the start, at its operating point, so that the loop starts on a settled

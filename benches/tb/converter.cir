@@ -1,5 +1,5 @@
 * HURLA converter testbench circuit: bias, ASDM and both VCOs, phases loaded as the readout loads them
-.param hys=4 r1=4 ftest=0 diff=0 en0=0 ton=1n toff=1 tback=2 rsource=100
+.param hys=4 r1=4 ftest=0 diff=0 amp=0 tone=200k en0=0 ton=1n toff=1 tback=2 rsource=100
 .include supplies.sp
 
 xhurla vdd 0 inp inn en hys_2 hys_1 hys_0 r1_2 r1_1 r1_0 ftest_1 ftest_0 pwmp pwmn

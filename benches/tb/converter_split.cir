@@ -1,6 +1,6 @@
 * HURLA converter testbench circuit with each block on its own supply, for the power breakdown;
 * the blocks and wire estimates are those of the hurla and hurla_vco levels
-.param hys=4 r1=4 ftest=0 diff=0 en0=0 ton=1n toff=1 tback=2 rsource=100
+.param hys=4 r1=4 ftest=0 diff=0 amp=0 tone=200k en0=0 ton=1n toff=1 tback=2 rsource=100
 .include supplies.sp
 
 vbias vdd_bias 0 dc {vdd}

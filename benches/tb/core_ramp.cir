@@ -1,7 +1,7 @@
 * HURLA core testbench circuit: bias and core, loaded by the filter, with the core's input driven
 * straight from a slow differential ramp around the loop's common mode, for the Schmitt's trip points and for the
 * core's balanced operating point (rampspan=0, en0=1)
-.param hys=4 r1=4 ftest=0 diff=0 en0=0 ton=1n toff=1 tback=2 rsource=100
+.param hys=4 r1=4 ftest=0 diff=0 amp=0 tone=200k en0=0 ton=1n toff=1 tback=2 rsource=100
 .param rampstart=20n ramptime=200n rampspan=0.3
 .include supplies.sp
 

@@ -1,11 +1,11 @@
 * HURLA testbench sources shared by the circuits in this folder
-* parameters: vdd, hys, r1, ftest (codes), diff (differential input, V), en0, ton, toff, tback (en, s)
+* parameters: vdd, hys, r1, ftest (codes), diff (differential input, V), amp, tone, en0, ton, toff, tback (en, s)
 
 vsupply vdd 0 dc {vdd}
 
-* differential input around vdd/2, through the source resistance
-vinp inp_source 0 dc {vdd/2 + diff/2}
-vinn inn_source 0 dc {vdd/2 - diff/2}
+* differential input around vdd/2, with a tone of amp (V peak, differential) at tone (Hz), through the source resistance
+vinp inp_source 0 dc {vdd/2 + diff/2} sin({vdd/2 + diff/2} {amp/2} {tone})
+vinn inn_source 0 dc {vdd/2 - diff/2} sin({vdd/2 - diff/2} {-amp/2} {tone})
 rsinp inp_source inp {rsource}
 rsinn inn_source inn {rsource}
 

@@ -65,7 +65,7 @@ The driver's first stage is a pair of current mirrors, one for each output. A 1.
 
 The feedback rail vfb comes from the bias. A weak-inversion PTAT core (3.8 uA at tt) and a CTAT branch give a flat current for the tails (18.8 uA into the tail reference) and a reference fb of PTAT and flat currents in a resistor, and an error amplifier with a native follower drives vfb = 2.48 fb - 0.43 Vdd through a divider. vfb is 1.20 V at tt, 0.98 V at ss_cold and 1.41 V at ff_hot; it falls about 0.29 of its level per volt of supply and rises about 0.30%/K (the `bias_block` bench's fit at tt), which cancels most of the delay's drift: the delay shrinks with the supply and grows with temperature, and the filter's slope, proportional to vfb, moves with it. 6.8 pF of gate oxide holds vfb within a few mV through each feedback edge, and 82 fF of compensation keeps it from ringing at start-up. The rail's noise scales the fed-back signal, so the core runs at four times its first current on four times the area, which took vfb's noise over 0.1 to 2 MHz from 2.56 to 1.51 mV rms at tt; the model draws it as the reference noise. The bias takes 69 uW and brings vfb within 0.2% of its level about 190 ns after en at tt and 320 ns at ss_cold (`bias_block` bench at the three corners, working tree after commit 0a4e3d3).
 
-The Schmitt's pair has a 2 um degeneration resistor, so its pair's overdrive sets most of the trip point, and its code weights are 0.6, 1.35 and 2.8 um of cross-coupled PMOS over a 3 um diode with 3.25 um of fixed cross-coupled load, so that code 0 sits just past the fold (1.08 times the diode's weight). The fixed load sets code 0, the ss part's code, at 80.2 MHz at the ss trim point: the ss part drifts by about -8.5 to +8.2% with code 0 held, so its four ends fit in 72 to 88 MHz only with code 0 at 78.0 to 81.6 MHz there (`doc/failures.rst`, The ss part's held code below 72 MHz at 1.62 V). Bit 1 keeps the tt part's code 2 at 4.6 um and the three bits keep code 7, the ff part's, at 8 um. At the trim points the trim bench found 90.0 to 68.9 MHz over codes 1 to 4 at tt, 80.2 to 49.0 MHz over codes 0 to 4 at ss and 98.2 to 81.4 MHz over codes 4 to 7 at ff (table above). The ss part takes end code 0, 0.2% above 80 MHz, and the ff part end code 7, 1.7% above it. The core sweep gives every code's fc and slope on these sizes (`doc/corners.rst`, With the present Schmitt): the codes span 1.85, 2.02 and 1.68:1 at the tt, ss and ff trim points, in steps of up to 17.9% next to code 0, and the ff trim point runs 1.70 to 2.05 times as fast as the ss one at one code, so the trim reaches 80 MHz only with end codes at ss and ff (pending hys_trim_steps). Four recorded attempts at a hysteresis that falls as R rises, and why they failed, are in `doc/failures.rst`.
+The Schmitt's pair has a 2 um degeneration resistor, so its pair's overdrive sets most of the trip point, and its code weights are 0.6, 1.3 and 2.8 um of cross-coupled PMOS over a 3 um diode with 3.3 um of fixed cross-coupled load, so that code 0 sits just past the fold (1.1 times the diode's weight). The fixed load sets code 0, the ss part's code, between two limits. It must run near 80 MHz at the ss trim point, because the ss part drifts by about -8.1 to +8.1% with code 0 held, so its four ends fit in 72 to 88 MHz only with code 0 at 78.0 to 81.6 MHz there (`doc/failures.rst`, The ss part's held code below 72 MHz at 1.62 V). It must also regenerate where the ss part runs fastest, at 1.98 V and -40 C, or the Schmitt's delay follows the input there and the PWM carries a third harmonic that takes the SNDR under 50 dB (`doc/failures.rst`, SNDR of 49 dB with codes held where the ss part's Schmitt regenerates slowest). At 3.3 um code 0 runs at 79.2 MHz at the ss trim point, and the `sndr_loop` bench reads 50.5 dB at that end. Bit 1 keeps the tt part's code 2 at 4.6 um and the three bits keep code 7, the ff part's, at 8 um. The core sweep gives every code's fc and slope on these sizes (`doc/corners.rst`, With the present Schmitt): the codes span 1.83, 1.99 and 1.67:1 at the tt, ss and ff trim points, in steps of up to 17.6% next to code 0, and the ff trim point runs 1.72 to 2.05 times as fast as the ss one at one code, so the trim reaches 80 MHz only with end codes at ss and ff (pending hys_trim_steps). Four recorded attempts at a hysteresis that falls as R rises, and why they failed, are in `doc/failures.rst`.
 
 The driver misses its budget of 0.3 ns at tt and 0.5 ns at ss_cold, and the cause is the Schmitt. Its outputs cross at 0.6 V/ns at best, and the rising one starts to move only at the crossing, so every node of a first stage driven from it has one fast edge and one slow one. The attempts are in `doc/failures.rst` (Driver half of the extracted loop's delay). The delay still drifts with supply and temperature (2.18 to 2.81 ns at tt over the 12 ends), the driver carrying most of the drift with supply and the Schmitt and the preamplifiers most of the drift with temperature, but the feedback rail moves the filter's slope with it, so with codes held fc drifts by -8.5 to +8.2% at the 12 ends, against -18 to +22% with the filter fed from vdd. The trim bench prints td, each stage's share, hs and the Schmitt's output slope at every point (`doc/corners.rst`, The locked row at the ends of the range).
 
@@ -100,11 +100,11 @@ Other targets: `make netlist` (xschem netlists into `build/xschem`, with the pro
 
 ## Testbenches
 
-The testbench circuits are plain ngspice files in `benches/tb`, with their codes and levels as parameters (`hys`, `r1`, `ftest`, `diff` for the differential input in volts, `ton`, `toff` and `tback` for the enable edges). The command benches in `benches/` include them, set the parameters and run the transients. To run one by hand, run `make netlist lvs` and then, in `benches/tb`, `ngspice converter.sp` (or `asdm.sp`, `vco.sp`). Its `.spiceinit` there carries the settings that signoff gives every run (`set ngbehavior=hsa`, `set ng_nomodcheck`, one thread), without which the rings read about 5% slow.
+The testbench circuits are plain ngspice files in `benches/tb`, with their codes and levels as parameters (`hys`, `r1`, `ftest`, `diff` for the differential input in volts, `amp` and `tone` for a differential sine on it, `ton`, `toff` and `tback` for the enable edges). The command benches in `benches/` include them, set the parameters and run the transients. To run one by hand, run `make netlist lvs` and then, in `benches/tb`, `ngspice converter.sp` (or `asdm.sp`, `vco.sp`). Its `.spiceinit` there carries the settings that signoff gives every run (`set ngbehavior=hsa`, `set ng_nomodcheck`, one thread), without which the rings read about 5% slow.
 
 | File | Circuit |
 |---|---|
-| `asdm.cir` | Bias and ASDM at a DC input, loaded by both VCO input networks (trim and corner runs of the ASDM); the bias is enabled from the start at its operating point, so the loop starts on a settled vfb |
+| `asdm.cir` | Bias and ASDM at a DC input or a tone, loaded by both VCO input networks (trim and corner runs of the ASDM, and the `sndr_loop` transient); the bias is enabled from the start at its operating point, so the loop starts on a settled vfb |
 | `vco.cir` | VCO P held at f1 or f2 by ftest, pwm toggling at 80 MHz through 100 ohm, each phase loaded with the total that the power figure assumes (12 fF, 40 fF on stage 0) |
 | `converter.cir` | The whole converter with its phase loads |
 | `converter_split.cir` | The same converter with each block on its own supply, for the power breakdown |
@@ -136,6 +136,8 @@ The `sndr` bench trims the part, measures f1 and f2 at the corner with the held 
 ngspice has no periodic noise analysis and its devices are silent in transient, so both noise figures are estimates from .noise at an operating point, drawn in the model from seeded sequences, and every SNDR figure carries that caveat. The ring FM estimate leaves out the stages' own starving devices, which average over 30 of them, and takes the two starving sides as one coherent sum.
 
 The model then converts a -6 dBFS tone (0.25 V) of 197.8 kHz, 9 whole cycles in 4550 samples, through the 100 ohm source. The SNDR in 2 MHz comes from dout with a 4-term Blackman-Harris window (`hurla/spectrum.py`). Because a part may run anywhere from 72 to 88 MHz, the bench sweeps the model's hysteresis over 43 target frequencies across that window, 0.25 MHz apart around 75, 80 and 83.3 MHz where PWM harmonics fold into the band and 0.5 MHz apart elsewhere, and reads each point from one record. One record's SNDR scatters by 0.5 to 1 dB with its noise draw, so the lowest of 43 reads sits below the points' own SNDR; the bench therefore reads its ten lowest points again from four fresh seeds, pools each point's tone and noise powers over them (`spectrum.pooled_sndr_db`), and reports the worst pooled point (`sndr_db`), with the lowest single read beside it (`sndr_single_read_db`; `doc/failures.rst`, SNDR read 1.3 dB low from the lowest of single records). Where the loop delay alone holds the model below 88 MHz, the sweep takes the trip points past each other, so that the comparator switches ahead of the crossing. The bench also prints the SNDR at the held codes (`sndr_held_db`) and the model's zero-input fc against the transistors' (`model_fc_error_pct`).
+
+The `sndr_held` bench holds the trimmed codes at the four ends of the supply and temperature range and converts the same tone in the model, with the block parameters taken at that end and the model's hysteresis scaled so that its zero-input fc matches the transistors'. The model's loop delay is constant, so it cannot show a delay that moves with the input, as the Schmitt's does where it barely regenerates. The `sndr_loop` bench therefore runs the ASDM itself on transistors (`asdm.cir`, with the extracted core) through 5 whole cycles of a 199.92 kHz tone at -6 dBFS, 2501 samples at 100 MHz after 100 settling samples, for 26.2 us at a 20 ps step, and replays its pwmp and pwmn edges into the model's rings and the readout (the model bench's `+pwm` file), pooled over four noise seeds. A transient has no device noise, so the noise that the comparator and the feedback rail add is taken from the model at the same parameters, as the difference in noise power between a record with all its noise and one with the rings' alone, and is added as power. The fitted rings rise and fall at different rates (1.03 and 1.62 ns at the ss part's fast end), and that cancels part of the loop's third harmonic, which nothing shows the transistor rings to do. The bench therefore also reads the loop through rings that follow their PWM at once, and the lower of the two SNDRs is its figure (`doc/failures.rst`, SNDR of 49 dB with codes held where the ss part's Schmitt regenerates slowest). Its transient costs about 34 CPU-minutes, so it runs at one point, the ss part held at 1.98 V and -40 C, where the Schmitt crosses slowest of the 12 ends (`sndr_held_loop`, a row of the project's own).
 
 The model is event-driven, so it has no time step of its own except the hold of the input tone, 1 ns. At 0.25 ns the SNDR at the held codes at tt moved from 51.15 to 51.21 dB on average over four seeds (the parameters of the `.ci/run` of commit 57476f9, by hand), well inside the 0.6 to 0.8 dB scatter of one record, so 1 ns is kept.
 
