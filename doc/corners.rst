@@ -17,43 +17,44 @@ The ASDM frequency row holds the trimmed codes at 1.62 and 1.98 V and -40 and
 loop delay td with each stage's share, the part of the half period that the
 hysteresis sets (``hs_ns``, 1/(2 fc) - 2 td), the slope of the Schmitt's
 output where it crosses and the first preamplifier's tail headroom.
-``signoff sim signoff/hurla.toml trim`` at its rows' three corners on the
-working tree after commit 2596aea, with the Schmitt's fixed
-cross-coupled load at 3.25 um, the core extracted and the filter fed from the
-bias's rail vfb (ns, except fc in MHz, slope in V/ns and headroom in mV):
+The figures come from the ``.ci/run`` of commit 2946d4f, with the
+Schmitt's fixed cross-coupled load at 3.3 um, the core extracted and the
+filter fed from the bias's rail vfb (ns, except fc in MHz, slope in V/ns and
+headroom in mV):
 
 ========  =============  ====  =====  =====  ====  ========  =======  ======  ====  =====  ========
 Part      Point          Code  fc     td     Pre1  Pre2      Schmitt  Driver  hs    Slope  Headroom
 ========  =============  ====  =====  =====  ====  ========  =======  ======  ====  =====  ========
-tt        1.62 V, -40 C  2     77.5   2.48   0.27  0.21      0.93     1.08    1.49  0.21   22
-tt        1.62 V, 85 C   2     73.7   2.81   0.32  0.28      1.27     0.94    1.16  0.25   166
-tt        1.98 V, -40 C  2     83.9   2.18   0.23  0.19      1.01     0.74    1.59  0.20   89
-tt        1.98 V, 85 C   2     78.3   2.59   0.31  0.26      1.29     0.73    1.21  0.25   238
-ss        1.62 V, -40 C  0     73.4   2.51   0.34  0.23      0.44     1.49    1.80  0.10   -22
-ss        1.62 V, 85 C   0     73.7   2.82   0.32  0.30      0.95     1.25    1.15  0.13   111
-ss        1.98 V, -40 C  0     86.7   2.07   0.23  0.20      0.54     1.10    1.63  0.08   33
-ss        1.98 V, 85 C   0     82.3   2.47   0.30  0.28      0.89     1.00    1.14  0.11   178
+tt        1.62 V, -40 C  2     77.4   2.48   0.27  0.21      0.93     1.08    1.50  0.21   22
+tt        1.62 V, 85 C   2     73.6   2.81   0.32  0.28      1.27     0.94    1.17  0.25   166
+tt        1.98 V, -40 C  2     83.9   2.18   0.23  0.19      1.01     0.74    1.60  0.20   89
+tt        1.98 V, 85 C   2     78.2   2.59   0.31  0.26      1.29     0.73    1.21  0.25   238
+ss        1.62 V, -40 C  0     72.8   2.53   0.34  0.23      0.48     1.48    1.81  0.11   -22
+ss        1.62 V, 85 C   0     72.9   2.84   0.32  0.30      0.99     1.24    1.17  0.13   111
+ss        1.98 V, -40 C  0     85.6   2.09   0.23  0.20      0.58     1.09    1.65  0.09   33
+ss        1.98 V, 85 C   0     81.2   2.50   0.30  0.28      0.93     1.00    1.16  0.12   178
 ff        1.62 V, -40 C  7     82.1   2.13   0.25  0.15      0.94     0.80    1.82  0.38   91
 ff        1.62 V, 85 C   7     75.5   2.47   0.31  0.21      1.23     0.73    1.68  0.43   237
-ff        1.98 V, -40 C  7     84.6   1.88   0.23  0.13      0.99     0.53    2.14  0.39   166
-ff        1.98 V, 85 C   7     77.7   2.30   0.29  0.19      1.25     0.56    1.84  0.44   316
+ff        1.98 V, -40 C  7     84.6   1.88   0.23  0.13      0.99     0.53    2.15  0.39   166
+ff        1.98 V, 85 C   7     77.6   2.30   0.29  0.19      1.25     0.56    1.85  0.44   316
 ========  =============  ====  =====  =====  ====  ========  =======  ======  ====  =====  ========
 
-All twelve points lie inside 72 to 88 MHz, from 73.4 MHz (the ss part at
-1.62 V and -40 C) to 86.7 MHz (the ss part at 1.98 V and -40 C). The trim
-points run at 79.5 MHz (tt, code 2), 80.2 MHz (ss, code 0) and 81.4 MHz (ff,
-code 7). The loop still runs on its delay, 1.88 to 2.82 ns, but the feedback
+All twelve points lie inside 72 to 88 MHz, from 72.8 MHz (the ss part at
+1.62 V and -40 C) to 85.6 MHz (the ss part at 1.98 V and -40 C). The trim
+points run at 79.5 MHz (tt, code 2), 79.2 MHz (ss, code 0) and 81.4 MHz (ff,
+code 7). The loop still runs on its delay, 1.88 to 2.84 ns, but the feedback
 rail vfb falls as the supply rises and rises with temperature, so the
-filter's slope moves with the delay and fc drifts by -8.5 to +8.2% against
-the trim point instead of -18 to +22%; the ss part on code 0 drifts most,
+filter's slope moves with the delay and fc drifts by -8.1 to +8.1% against
+the trim point instead of -18 to +22%. The ss part on code 0 drifts most,
 because code 0 sits near the Schmitt's fold, where the period is more of the
-delay. The first preamplifier's tail has -22 mV of headroom for the ss part
-at 1.62 V and -40 C, and 22 mV for the tt part there, because the filter's
-common mode sits halfway between Vdd/2 and vfb/2. With eight fixed-seed
-samples at each corner (same run), the tt samples run at 75.7 to 83.4 MHz
-and the ff_hot samples at 75.9 to 83.3 MHz, and at ss_cold 4 of the 8 run
-below 72 MHz (65.8 to 75.9 MHz): code 0 is the ss part's fastest code, so a
-slow sample has nothing to trim to.
+delay, and its Schmitt crosses slowest at 1.98 V and -40 C. The first
+preamplifier's tail has -22 mV of headroom for the ss part at 1.62 V and
+-40 C, and 22 mV for the tt part there, because the filter's common mode
+sits halfway between Vdd/2 and vfb/2. With eight fixed-seed samples at each
+corner (same run), the tt samples run at 75.7 to 82.7 MHz and the ff_hot
+samples at 75.8 to 83.3 MHz, and at ss_cold 5 of the 8 run below 72 MHz
+(65.3 to 75.3 MHz): code 0 is the ss part's fastest code, so a slow sample
+has nothing to trim to.
 
 SNDR with the codes held
 ------------------------
@@ -62,34 +63,48 @@ The ``sndr_held`` bench trims each part at 1.8 V and 27 C and holds its codes
 at the four ends of the range. At each end it takes the model's parameters
 from block runs there, scales the model's hysteresis so that its zero-input
 fc matches the transistor loop's (it fails if the unscaled model is more than
-5% off), and pools the SNDR over four seeds. ``signoff sim signoff/hurla.toml
-sndr_held`` at its three corners on the same working tree (dB, fc of the
-transistor loop in MHz):
+5% off), and pools the SNDR over four seeds. The ``.ci/run`` of commit
+2946d4f gave (dB, fc of the transistor loop in MHz):
 
 ========  =============  ====  =====  =====
 Part      Point          Code  fc     SNDR
 ========  =============  ====  =====  =====
-tt        1.62 V, -40 C  2     77.5   53.7
-tt        1.62 V, 85 C   2     73.7   50.8
-tt        1.98 V, -40 C  2     83.9   53.3
-tt        1.98 V, 85 C   2     78.3   51.0
-ss        1.62 V, -40 C  0     73.4   52.8
-ss        1.62 V, 85 C   0     73.7   50.5
-ss        1.98 V, -40 C  0     86.7   52.0
-ss        1.98 V, 85 C   0     82.3   51.4
-ff        1.62 V, -40 C  7     82.1   54.7
-ff        1.62 V, 85 C   7     75.5   52.2
+tt        1.62 V, -40 C  2     77.4   53.5
+tt        1.62 V, 85 C   2     73.6   51.3
+tt        1.98 V, -40 C  2     83.9   53.5
+tt        1.98 V, 85 C   2     78.2   52.3
+ss        1.62 V, -40 C  0     72.8   53.2
+ss        1.62 V, 85 C   0     72.9   50.8
+ss        1.98 V, -40 C  0     85.6   51.9
+ss        1.98 V, 85 C   0     81.2   51.5
+ff        1.62 V, -40 C  7     82.1   54.4
+ff        1.62 V, 85 C   7     75.5   52.6
 ff        1.98 V, -40 C  7     84.6   54.5
-ff        1.98 V, 85 C   7     77.7   52.3
+ff        1.98 V, 85 C   7     77.6   52.5
 ========  =============  ====  =====  =====
 
-Every end meets 50 dB, the worst being the ss part at 1.62 V and 85 C
-(50.45 dB) and the tt part there (50.8 dB), where vfb is highest against the
-supply and the fed-back signal is smallest in counts. The model's fc at the
-unscaled hysteresis was within -0.8 to +1.5% of the transistors'. The landed
-design before the feedback rail gave 25.6 dB for the ff part at 1.98 V and
--40 C (``doc/failures.rst``, SNDR of 25 to 29 dB with codes held next to the
+Every end meets 50 dB in the model, the worst being the ss part at 1.62 V
+and 85 C (50.83 dB), where vfb is highest against the supply and the
+fed-back signal is smallest in counts. The model's fc at the unscaled
+hysteresis was within -0.8 to +1.5% of the transistors'. The landed design
+before the feedback rail gave 25.6 dB for the ff part at 1.98 V and -40 C
+(``doc/failures.rst``, SNDR of 25 to 29 dB with codes held next to the
 readout clock).
+
+The model's loop delay is constant, so it cannot show a Schmitt whose delay
+moves with the input. The ``sndr_loop`` bench runs the loop itself on
+transistors at the end where the Schmitt crosses slowest, the ss part at
+1.98 V and -40 C, and replays its PWM into the model's rings and readout
+(README, Converter model and SNDR). In the ``.ci/run`` of commit 2946d4f it
+gave 50.51 dB, which is the reading through rings that follow their PWM at
+once; the fitted rings gave 51.68 dB. The loop's third harmonic in dout was
+-56.4 and -61.3 dBc through the two, the comparator's and the rail's noise
+alone came to 52.8 dB, and the loop ran at 84.0 MHz with the tone against
+85.6 MHz at zero input. The same transient at a 10 ps step (the bench's
+deck of the kept sizes, stepped by hand and judged with the bench's own
+code) gave 50.70 dB, 51.63 dB through the fitted rings, -56.5 dBc of third
+harmonic and 84.03 MHz, so the 20 ps figure is converged to 0.2 dB and reads
+the lower.
 
 Core sweep
 ----------

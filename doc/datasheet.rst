@@ -170,7 +170,15 @@ reads SNDR with 0.5 to 1 dB of scatter from the noise draw, so the lowest of
 the 43 single records of the sweep over fc reads about 1.5 dB below that
 point's own SNDR. The bench therefore reads the ten lowest points again from
 four fresh seeds, pools their tone and noise powers, and gives the worst of
-those as the SNDR; the lowest single record is listed as well. The ring
+those as the SNDR; the lowest single record is listed as well. One SNDR row
+is judged on the loop itself, at the ss part's fastest end (1.98 V and
+-40 C), where its Schmitt regenerates slowest and its delay moves most with
+the input. There the ASDM on transistors, with the core extracted, converts
+the tone, and its PWM drives the model's rings and readout, with the
+comparator's and the feedback rail's noise from the model added as power.
+The figure is the lower of two readings, one through the fitted rings and
+one through rings that follow the PWM at once, because the fitted rings'
+unequal rise and fall cancel part of the loop's third harmonic. The ring
 noise estimate turns the noise of the bias nodes into frequency noise with
 the gm/I of the ring's bias devices, which stand in for the stages' starving
 devices, and it leaves out the starving devices' own noise.
@@ -214,18 +222,20 @@ when it had to take an end code. The codes are then held over supply and
 temperature. ``python3 -m hurla.trim FILE.json`` picks the codes from a file
 of measured frequencies.
 
-With the codes held, the ASDM frequency stays within 73.4 to 86.7 MHz at
+With the codes held, the ASDM frequency stays within 72.8 to 85.6 MHz at
 the twelve ends of the supply and temperature range (three processes, 1.62
 and 1.98 V, -40 and 85 C), so it stays clear of the 100 MHz sample clock and
 of 50 MHz; the highest and lowest are both the ss part's, on its end code 0
-(the ``.ci/run`` of commit 61ea965; ``doc/corners.rst``, The locked row at
+(the ``.ci/run`` of commit 2946d4f; ``doc/corners.rst``, The locked row at
 the ends of the range). With eight
-mismatch samples at each corner, 4 of the 8 ss_cold samples run below
-72 MHz, down to 65.8 MHz: code 0 is the ss part's fastest code, so a slow
+mismatch samples at each corner, 5 of the 8 ss_cold samples run below
+72 MHz, down to 65.3 MHz: code 0 is the ss part's fastest code, so a slow
 sample has nothing to trim to. The SNDR row is met at the three locked
 corners (worst over fc from 72 to 88 MHz) and also with the codes held at
-the twelve ends, 50.5 to 54.8 dB in the model, the worst for the ss part at
-1.62 V and 85 C (same run; ``doc/corners.rst``, SNDR with the codes held).
+the twelve ends, 50.8 to 54.5 dB in the model, the worst for the ss part at
+1.62 V and 85 C, and 50.5 dB with the loop itself on transistors for the ss
+part at 1.98 V and -40 C, where its Schmitt regenerates slowest (same run;
+``doc/corners.rst``, SNDR with the codes held).
 
 Layout
 ------

@@ -101,7 +101,10 @@ def cell(values):
     for kind in ("samples", "points"):
         if kind in values:
             found = values[kind]
-            parts.append(f"{min(found):.4g} to {max(found):.4g} ({len(found)} {kind})")
+            if len(found) == 1:
+                parts.append(f"{found[0]:.4g} (1 {kind[:-1]})")
+            else:
+                parts.append(f"{min(found):.4g} to {max(found):.4g} ({len(found)} {kind})")
     if "corner" in values or not parts:
         raise SystemExit(f"values.csv: a corner's own value stands beside samples or points: {values}")
     return ", ".join(parts)

@@ -14,24 +14,25 @@ HURLA is a pseudo-differential VCO ADC for a 2 MHz baseband channel on the SKY13
 
 Every analog block is designed at transistor level. The ASDM core (two preamplifiers, the Schmitt trigger and the driver) is drawn in Magic, is DRC-clean and matches its schematic, and every converter bench simulates its extracted layout. The bias, the filter, the VCO input networks and the rings are schematics with the kit's junction areas and estimated wire loads. The real-number model of the ASDM and the rings, the SNDR bench that stands on it, the readout's self-checking testbench, reset test and OpenROAD flow, and the datasheet (`doc/datasheet.rst`) are built.
 
-Both configurations end in SIGNOFF OPEN. The filter is fed back from two inverters on vfb, a rail of the bias that falls as the supply rises and rises about 0.3%/K, so that the slope of the filter node follows the loop's delay; with codes held, the ASDM then stays within 73.4 to 86.7 MHz at the twelve ends of the supply and temperature range (-8.5 to +8.2% from the trim point, against -18 to +22% with the filter fed from vdd), clear of the 100 MHz sample clock, and the SNDR with held codes is 50.5 to 54.8 dB there. The ss part trims to its fastest code, code 0, at 80.2 MHz, so 4 of the 8 ss_cold mismatch samples, slower than the nominal part and with no faster code, run below 72 MHz; and the converter gain, -3.8 to -4.3% against +-5%, has less than 0.8% to spare at tt and ff_hot, where the loop delay over the filter's time constant takes most of it. The mismatch rows and the loop's budgets stand in `signoff/pending` with their best figures (`doc/failures.rst`, SNDR of 25 to 29 dB with codes held next to the readout clock, The ss part's held code below 72 MHz at 1.62 V, and Held codes out of the window at the ends of the range).
+Both configurations end in SIGNOFF OPEN. The filter is fed back from two inverters on vfb, a rail of the bias that falls as the supply rises and rises about 0.3%/K, so that the slope of the filter node follows the loop's delay; with codes held, the ASDM then stays within 72.8 to 85.6 MHz at the twelve ends of the supply and temperature range (-8.1 to +8.1% from the trim point, against -18 to +22% with the filter fed from vdd), clear of the 100 MHz sample clock. The SNDR with held codes is 50.8 to 54.5 dB there in the model, and 50.5 dB with the loop itself on transistors at the end where the ss part's Schmitt regenerates slowest (1.98 V, -40 C). The ss part trims to its fastest code, code 0, at 79.2 MHz, so 5 of the 8 ss_cold mismatch samples, slower than the nominal part and with no faster code, run below 72 MHz; and the converter gain, -3.4 to -4.4% against +-5%, has less than 0.8% to spare at tt and ff_hot, where the loop delay over the filter's time constant takes most of it. The mismatch rows and the loop's budgets stand in `signoff/pending` with their best figures (`doc/failures.rst`, SNDR of 25 to 29 dB with codes held next to the readout clock, The ss part's held code below 72 MHz at 1.62 V, SNDR of 49 dB with codes held where the ss part's Schmitt regenerates slowest, and Held codes out of the window at the ends of the range).
 
-The figures below come from one `.ci/run` (which runs `make check`, so `signoff run` on both configurations) on a clean clone of commit 61ea965 with an empty HOME, on 2026-12-23 on 8 cores. Every transistor figure has the core extracted and every other block as a schematic, and SNDR comes from the model.
+The figures below come from one `.ci/run` (which runs `make check`, so `signoff run` on both configurations) on a clean clone of commit 2946d4f with an empty HOME, on 2026-12-26 on 8 cores. Every transistor figure has the core extracted and every other block as a schematic, and SNDR comes from the model.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Converter gain against the design equation (convert) | within +-5% | -4.23% | -3.78% | -4.35% | met |
-| ASDM frequency at zero input after trim, codes held at 1.62 and 1.98 V and -40 and 85 C (trim) | 72 to 88 MHz | 73.7 to 83.9 (code 2) | 73.4 to 86.7 (code 0) | 75.5 to 84.6 (code 7) | met |
-| ASDM frequency after trim, eight mismatch samples at each corner | 72 to 88 MHz | 75.7 to 83.4 | 65.8 to 75.9, 4 of 8 outside | 75.9 to 83.3 | missed at ss_cold |
-| Static transfer, best-fit error as a share of f2 - f1 (static) | at most 0.5% | 0.041% | 0.078% | 0.057% | met |
-| Model against transistors on the static transfer (static) | at most 1% | 0.275% | 0.858% | 0.095% | met |
+| Converter gain against the design equation (convert) | within +-5% | -4.44% | -3.40% | -4.29% | met |
+| ASDM frequency at zero input after trim, codes held at 1.62 and 1.98 V and -40 and 85 C (trim) | 72 to 88 MHz | 73.6 to 83.9 (code 2) | 72.8 to 85.6 (code 0) | 75.5 to 84.6 (code 7) | met |
+| ASDM frequency after trim, eight mismatch samples at each corner | 72 to 88 MHz | 75.7 to 82.7 | 65.3 to 75.3, 5 of 8 outside | 75.8 to 83.3 | missed at ss_cold |
+| Static transfer, best-fit error as a share of f2 - f1 (static) | at most 0.5% | 0.068% | 0.123% | 0.057% | met |
+| Model against transistors on the static transfer (static) | at most 1% | 0.316% | 0.876% | 0.083% | met |
 | The same two rows on the core's own configuration (`signoff run signoff/hurla_asdm_core.toml`) | 72 to 88 MHz | as above | as above | as above | mismatch row missed at ss_cold |
-| SNDR at -6 dBFS, 200 kHz, in 2 MHz, worst over fc from 72 to 88 MHz (sndr, model) | at least 50 dB | 51.9 dB | 52.8 dB | 51.9 dB | met |
-| SNDR at the held codes with stage 0 late at the readout by six ring steps (sndr, model) | at least 50 dB | 51.8 dB | 52.5 dB | 52.6 dB | met |
-| SNDR with the codes held at 1.62 and 1.98 V and -40 and 85 C (sndr_held, model) | at least 50 dB | 50.8 to 53.8 dB | 50.5 to 52.8 dB | 52.2 to 54.8 dB | met |
-| SNDR, stretch | at least 58 dB | 51.9 dB | 52.8 dB | 51.9 dB | missed |
-| Wake-up to within 1% of the final ring frequency (wakeup) | at most 1000 ns | 106 ns | 261 ns | 87 ns | met |
-| Supply power (power) | at most 1.6 mW | 1.599 mW (1.5988) | | | met |
+| SNDR at -6 dBFS, 200 kHz, in 2 MHz, worst over fc from 72 to 88 MHz (sndr, model) | at least 50 dB | 51.9 dB | 52.8 dB | 52.0 dB | met |
+| SNDR at the held codes with stage 0 late at the readout by six ring steps (sndr, model) | at least 50 dB | 52.4 dB | 53.3 dB | 52.4 dB | met |
+| SNDR with the codes held at 1.62 and 1.98 V and -40 and 85 C (sndr_held, model) | at least 50 dB | 51.3 to 53.5 dB | 50.8 to 53.2 dB | 52.5 to 54.5 dB | met |
+| SNDR with the codes held, ss part at 1.98 V and -40 C, the loop on transistors into the model's rings and readout (sndr_loop, a row of the project's own) | at least 50 dB | | 50.5 dB | | met |
+| SNDR, stretch | at least 58 dB | 51.9 dB | 52.8 dB | 52.0 dB | missed |
+| Wake-up to within 1% of the final ring frequency (wakeup) | at most 1000 ns | 106 ns | 262 ns | 87 ns | met |
+| Supply power (power) | at most 1.6 mW | 1.599 mW (1.5986) | | | met |
 | Power-down current (powerdown) | at most 2 uA | | | 1.20 uA | met |
 | Readout testbench, failed checks (logic) | 0 | 0 of 444 | | | met |
 | Readout outputs unknown after reset (logic) | 0 | 0 of 2222 samples | | | met |
@@ -41,7 +42,7 @@ The figures below come from one `.ci/run` (which runs `make check`, so `signoff 
 | Readout against ideal rings, accumulated count error (readout_cosim) | at most 2 counts | 1 | | | met |
 | Trimmed f2/f1, stretch | 1.9 to 2.1 | 2.00 | 2.21 | 1.99 | missed at ss_cold |
 
-The supply power sits 1.2 uW under its limit: the bias's PTAT core runs at 3.8 uA, four times its first current, so that vfb's noise stays under the converter's own (below, Bias).
+The supply power sits 1.4 uW under its limit: the bias's PTAT core runs at 3.8 uA, four times its first current, so that vfb's noise stays under the converter's own (below, Bias).
 
 The drawn core is DRC-clean in KLayout's deck and Magic's full rules and matches its schematic. Its area is 4101 um2 as signoff measures it (98.3 x 41.5 um drawn), and its extracted wiring puts 10 to 16 fF on each preamplifier and Schmitt output, 1 to 10 fF on the driver's nodes, 3.2 fF on each feedback output and 15.2 fF on vfb. Four planted faults are part of the sign-off: the power-down row fails with the bias's follower supply switch left on (103 uA at ff_hot, `signoff sim` of the powerdown bench on a patched copy of the working tree after commit 0a4e3d3), the readout testbench with the coarse count read from the counter of the latest stage 0 edge (93 failed checks), and the SNDR row with the ring's pbias mirror device at a sixteenth of its area (46.9 to 47.1 dB over the three corners in the `.ci/run` of commit 558e55b; main configuration), and LVS fails with the second preamplifier's inputs swapped (the core's configuration).
 
@@ -49,25 +50,25 @@ The gain came within its limit from two changes, and it has less than 0.8% to sp
 
 ## ASDM loop
 
-The loop's delay sets how far the trim can reach and how much of the converter's gain is lost, so the trim bench breaks it down at every corner with the held code. td runs from the differential filter node crossing the Schmitt's trip point (taken from a slow ramp of the core) to pwmp crossing Vdd/2. Each stage's share runs from its input reaching the level it has at the trip on the slow ramp to its own output reaching its level, and the Schmitt's share ends at sp = sn, so the four shares add up to td. The figures come from the trim bench (`signoff sim`, working tree after commit 2596aea with the present Schmitt), with the core extracted.
+The loop's delay sets how far the trim can reach and how much of the converter's gain is lost, so the trim bench breaks it down at every corner with the held code. td runs from the differential filter node crossing the Schmitt's trip point (taken from a slow ramp of the core) to pwmp crossing Vdd/2. Each stage's share runs from its input reaching the level it has at the trip on the slow ramp to its own output reaching its level, and the Schmitt's share ends at sp = sn, so the four shares add up to td. The figures come from the trim bench in the `.ci/run` of commit 2946d4f, with the core extracted.
 
 | Figure | tt (code 2) | ss_cold (code 0) | ff_hot (code 7) |
 |---|---|---|---|
-| td (`loop_delay_ns`) | 2.49 ns | 2.51 ns | 2.30 ns |
-| First preamplifier | 0.28 ns | 0.34 ns | 0.29 ns |
+| td (`loop_delay_ns`) | 2.49 ns | 2.53 ns | 2.30 ns |
+| First preamplifier | 0.28 ns | 0.35 ns | 0.29 ns |
 | Second preamplifier | 0.24 ns | 0.23 ns | 0.19 ns |
-| Schmitt, to sp = sn | 1.14 ns | 0.44 ns | 1.25 ns |
-| Driver, sp = sn to pwmp at Vdd/2, falling and rising edge of pwmp | 1.00 and 0.66 ns | 1.94 and 1.05 ns | 0.63 and 0.50 ns |
+| Schmitt, to sp = sn | 1.14 ns | 0.48 ns | 1.25 ns |
+| Driver, sp = sn to pwmp at Vdd/2, falling and rising edge of pwmp | 1.00 and 0.66 ns | 1.91 and 1.05 ns | 0.63 and 0.50 ns |
 | Headroom of the two preamplifiers' and the Schmitt's tails | 132, 652, 542 mV | -22, 272, 150 mV | 316, 1040, 928 mV |
-| fc at the codes the trim searched (1.8 V, 27 C) | 90.0, 79.5, 68.9 MHz (codes 1, 2, 4) | 80.2, 68.0, 57.9, 49.0 MHz (codes 0, 1, 2, 4) | 98.2, 86.4, 81.4 MHz (codes 4, 6, 7) |
+| fc at the codes the trim searched (1.8 V, 27 C) | 89.3, 79.5, 68.6 MHz (codes 1, 2, 4) | 79.2, 67.3, 57.9, 48.7 MHz (codes 0, 1, 2, 4) | 97.8, 86.4, 81.4 MHz (codes 4, 6, 7) |
 
 The driver's first stage is a pair of current mirrors, one for each output. A 1.5 um PMOS leg on one Schmitt output feeds an NMOS diode whose mirror, four times wider, pulls the stage's node down, and a 7 um PMOS on the other Schmitt output pulls it up, so that the two pulls are about equal at sp = sn. The leg on the low Schmitt output carries the driver's only static current. An inverter, a nand and a nor that put the outputs at high impedance when en is low follow, and then two pairs of inverters on each side: the PWM inverters (3 and 1.5 um) drive only the VCO input networks, and the feedback inverters drive the filter. Each feedback inverter has a 16/0.35 um lvt PMOS whose source and body sit on vfb, in an n-well of its own, and a 4 um NMOS, so the feedback switches between vss and vfb; standard PMOS were too weak at the cold rail of about 0.95 V. Rin and Rfb are 40 kohm with 2.9 pF on each side, so tau is about 58 ns at tt, and the filter's drive current is half what 20 kohm would take.
 
 The feedback rail vfb comes from the bias. A weak-inversion PTAT core (3.8 uA at tt) and a CTAT branch give a flat current for the tails (18.8 uA into the tail reference) and a reference fb of PTAT and flat currents in a resistor, and an error amplifier with a native follower drives vfb = 2.48 fb - 0.43 Vdd through a divider. vfb is 1.20 V at tt, 0.98 V at ss_cold and 1.41 V at ff_hot; it falls about 0.29 of its level per volt of supply and rises about 0.30%/K (the `bias_block` bench's fit at tt), which cancels most of the delay's drift: the delay shrinks with the supply and grows with temperature, and the filter's slope, proportional to vfb, moves with it. 6.8 pF of gate oxide holds vfb within a few mV through each feedback edge, and 82 fF of compensation keeps it from ringing at start-up. The rail's noise scales the fed-back signal, so the core runs at four times its first current on four times the area, which took vfb's noise over 0.1 to 2 MHz from 2.56 to 1.51 mV rms at tt; the model draws it as the reference noise. The bias takes 69 uW and brings vfb within 0.2% of its level about 190 ns after en at tt and 320 ns at ss_cold (`bias_block` bench at the three corners, working tree after commit 0a4e3d3).
 
-The Schmitt's pair has a 2 um degeneration resistor, so its pair's overdrive sets most of the trip point, and its code weights are 0.6, 1.3 and 2.8 um of cross-coupled PMOS over a 3 um diode with 3.3 um of fixed cross-coupled load, so that code 0 sits just past the fold (1.1 times the diode's weight). The fixed load sets code 0, the ss part's code, between two limits. It must run near 80 MHz at the ss trim point, because the ss part drifts by about -8.1 to +8.1% with code 0 held, so its four ends fit in 72 to 88 MHz only with code 0 at 78.0 to 81.6 MHz there (`doc/failures.rst`, The ss part's held code below 72 MHz at 1.62 V). It must also regenerate where the ss part runs fastest, at 1.98 V and -40 C, or the Schmitt's delay follows the input there and the PWM carries a third harmonic that takes the SNDR under 50 dB (`doc/failures.rst`, SNDR of 49 dB with codes held where the ss part's Schmitt regenerates slowest). At 3.3 um code 0 runs at 79.2 MHz at the ss trim point, and the `sndr_loop` bench reads 50.5 dB at that end. Bit 1 keeps the tt part's code 2 at 4.6 um and the three bits keep code 7, the ff part's, at 8 um. The core sweep gives every code's fc and slope on these sizes (`doc/corners.rst`, With the present Schmitt): the codes span 1.83, 1.99 and 1.67:1 at the tt, ss and ff trim points, in steps of up to 17.6% next to code 0, and the ff trim point runs 1.72 to 2.05 times as fast as the ss one at one code, so the trim reaches 80 MHz only with end codes at ss and ff (pending hys_trim_steps). Four recorded attempts at a hysteresis that falls as R rises, and why they failed, are in `doc/failures.rst`.
+The Schmitt's pair has a 2 um degeneration resistor, so its pair's overdrive sets most of the trip point, and its code weights are 0.6, 1.3 and 2.8 um of cross-coupled PMOS over a 3 um diode with 3.3 um of fixed cross-coupled load, so that code 0 sits just past the fold (1.1 times the diode's weight). The fixed load sets code 0, the ss part's code, between two limits. It must run near 80 MHz at the ss trim point, because the ss part drifts by about -8.1 to +8.1% with code 0 held, so its four ends fit in 72 to 88 MHz only with code 0 at about 78.3 to 81.4 MHz there (`doc/failures.rst`, The ss part's held code below 72 MHz at 1.62 V). It must also regenerate where the ss part runs fastest, at 1.98 V and -40 C, or the Schmitt's delay follows the input there and the PWM carries a third harmonic that takes the SNDR under 50 dB (`doc/failures.rst`, SNDR of 49 dB with codes held where the ss part's Schmitt regenerates slowest). At 3.3 um code 0 runs at 79.2 MHz at the ss trim point, and the `sndr_loop` bench reads 50.5 dB at that end. Bit 1 keeps the tt part's code 2 at 4.6 um and the three bits keep code 7, the ff part's, at 8 um. The core sweep gives every code's fc and slope on these sizes (`doc/corners.rst`, With the present Schmitt): the codes span 1.83, 1.99 and 1.67:1 at the tt, ss and ff trim points, in steps of up to 17.6% next to code 0, and the ff trim point runs 1.72 to 2.05 times as fast as the ss one at one code, so the trim reaches 80 MHz only with end codes at ss and ff (pending hys_trim_steps). Four recorded attempts at a hysteresis that falls as R rises, and why they failed, are in `doc/failures.rst`.
 
-The driver misses its budget of 0.3 ns at tt and 0.5 ns at ss_cold, and the cause is the Schmitt. Its outputs cross at 0.6 V/ns at best, and the rising one starts to move only at the crossing, so every node of a first stage driven from it has one fast edge and one slow one. The attempts are in `doc/failures.rst` (Driver half of the extracted loop's delay). The delay still drifts with supply and temperature (2.18 to 2.81 ns at tt over the 12 ends), the driver carrying most of the drift with supply and the Schmitt and the preamplifiers most of the drift with temperature, but the feedback rail moves the filter's slope with it, so with codes held fc drifts by -8.5 to +8.2% at the 12 ends, against -18 to +22% with the filter fed from vdd. The trim bench prints td, each stage's share, hs and the Schmitt's output slope at every point (`doc/corners.rst`, The locked row at the ends of the range).
+The driver misses its budget of 0.3 ns at tt and 0.5 ns at ss_cold, and the cause is the Schmitt. Its outputs cross at 0.6 V/ns at best, and the rising one starts to move only at the crossing, so every node of a first stage driven from it has one fast edge and one slow one. The attempts are in `doc/failures.rst` (Driver half of the extracted loop's delay). The delay still drifts with supply and temperature (2.18 to 2.81 ns at tt over the 12 ends), the driver carrying most of the drift with supply and the Schmitt and the preamplifiers most of the drift with temperature, but the feedback rail moves the filter's slope with it, so with codes held fc drifts by -8.1 to +8.1% at the 12 ends, against -18 to +22% with the filter fed from vdd. The trim bench prints td, each stage's share, hs and the Schmitt's output slope at every point (`doc/corners.rst`, The locked row at the ends of the range).
 
 The `core_wired` bench (`signoff sim signoff/hurla.toml core_wired --corner tt --schematic`) adds the drawn core's extracted wiring, net by net, to the schematic core and runs the loop at every code at the trim point. It read about 6% fast on the previous Schmitt, but on the present one it reads up to 13% fast on the fast codes (92.2 against 80.0 MHz on code 0 at the ss trim point), because the extraction also couples the two sides of each differential node. The Schmitt's sizes were therefore chosen on the drawn core itself, by running the Magic script with changed parameters and extracting it as signoff does.
 
@@ -209,7 +210,7 @@ A simulated ring frequency depends on the maximum time step, so the step was cho
 
 At 20 ps the span from the ring runs reads 0.65% low while the converter's own P minus N hardly moves, so the gain against the design equation read about 0.75% high. The static figure depends on the step too: on the resized ASDM with the first-cut VCO (commit 1b265b4, schematic core, `signoff sim ... static --corner tt --schematic`), it was 0.078% at 20 ps and 0.038% at 10 ps. Every run whose ring frequencies are compared therefore steps at 10 ps. The ASDM alone is within 0.01% at 20 ps, so its trim runs step at 20 ps, and so do the wake-up and power benches, whose figures compare a ring only with its own final value or hardly depend on its frequency.
 
-The trim bench's breakdown of the loop delay steps at 20 ps, as the ASDM runs do. Its closed loop and slow ramp at tt with the held code, repeated by hand at 5 ps with signoff's ngspice settings on the header and netlist of the `.ci/run` of commit d337276, gave td = 2.8192 ns against 2.8195 ns at 20 ps, the driver's share 0.7585 against 0.7587 ns (0.9001 and 0.6168 ns on its two edges against 0.9002 and 0.6171 ns), the other shares to within 0.1 ps, and fc 78.420 against 78.411 MHz. The core sweep's slope of the Schmitt's output at its crossing is converged at 20 ps as well: on code 3 at tt the loop gave 0.4027 V/ns and 75.493 MHz at 20 ps and 0.4022 V/ns and 75.503 MHz at 5 ps (the sweep's run deck on the working tree of commit 1e816e4, stepped by hand).
+The trim bench's breakdown of the loop delay steps at 20 ps, as the ASDM runs do. Its closed loop and slow ramp at tt with the held code, repeated by hand at 5 ps with signoff's ngspice settings on the header and netlist of the `.ci/run` of commit d337276, gave td = 2.8192 ns against 2.8195 ns at 20 ps, the driver's share 0.7585 against 0.7587 ns (0.9001 and 0.6168 ns on its two edges against 0.9002 and 0.6171 ns), the other shares to within 0.1 ps, and fc 78.420 against 78.411 MHz. The `sndr_loop` transient also steps at 20 ps: at 10 ps its SNDR moved from 50.51 to 50.70 dB, the third harmonic through prompt rings from -56.4 to -56.5 dBc and the loop's fc with the tone from 84.04 to 84.03 MHz (its deck on the kept sizes, stepped by hand; `doc/corners.rst`, SNDR with the codes held). The core sweep's slope of the Schmitt's output at its crossing is converged at 20 ps as well: on code 3 at tt the loop gave 0.4027 V/ns and 75.493 MHz at 20 ps and 0.4022 V/ns and 75.503 MHz at 5 ps (the sweep's run deck on the working tree of commit 1e816e4, stepped by hand).
 
 ### Benches
 
@@ -225,19 +226,20 @@ The shortened benches were run once more at tt at their first-cut lengths, on th
 
 The static figure moves by 0.02% of the span, which is the scatter of a mean over ten ASDM periods, and far from the 0.5% limit. The gain moves by 0.23%.
 
-CPU time of each bench in the `.ci/run` of commit 61ea965, with signoff running the benches side by side on 8 cores.
+CPU time of each bench in the `.ci/run` of commit 2946d4f, with signoff running the benches side by side on 8 cores and one single-thread simulation of the time-step check running beside it on the machine.
 
 | Bench | Corners, points and samples | CPU each | CPU in all |
 |---|---|---|---|
-| trim | tt, ss_cold, ff_hot; the 4 ends of the range at each; 8 samples at each | 1.5 to 1.9 min, samples 0.7 to 1.5 min | 43.8 min |
-| convert | tt, ss_cold, ff_hot | 8.7 to 10.2 min | 28.4 min |
-| static | tt, ss_cold, ff_hot | 33.0 to 37.0 min | 104.9 min |
-| sndr | tt, ss_cold, ff_hot | 5.4 to 7.3 min | 19.0 min |
-| sndr_held | the 4 ends of the range at each of tt, ss_cold, ff_hot | 1.9 to 2.2 min | 24.8 min |
-| wakeup | tt, ss_cold, ff_hot | 5.6 to 5.7 min | 17.1 min |
-| power | tt | 5.1 min | 5.1 min |
-| powerdown | ff_hot | 2.6 min | 2.6 min |
-| planted faults | sndr at three corners, powerdown at ff_hot, logic | as their benches | 20.0 min |
-| core (the core's configuration) | the 4 ends of the range at each corner; 8 samples at each | 0.7 to 1.6 min | 27.9 min |
+| trim | tt, ss_cold, ff_hot; the 4 ends of the range at each; 8 samples at each | 1.7 to 2.2 min, samples 0.8 to 1.9 min | 52.1 min |
+| convert | tt, ss_cold, ff_hot | 11.4 to 13.5 min | 37.0 min |
+| static | tt, ss_cold, ff_hot | 35.6 to 41.2 min | 115.9 min |
+| sndr | tt, ss_cold, ff_hot | 5.7 to 8.3 min | 20.5 min |
+| sndr_held | the 4 ends of the range at each of tt, ss_cold, ff_hot | 2.0 to 2.5 min | 27.5 min |
+| sndr_loop | ss_cold at 1.98 V and -40 C | 37.4 min | 37.4 min |
+| wakeup | tt, ss_cold, ff_hot | 5.9 to 6.5 min | 18.5 min |
+| power | tt | 5.6 min | 5.6 min |
+| powerdown | ff_hot | 2.4 min | 2.4 min |
+| planted faults | sndr at three corners, powerdown at ff_hot, logic | as their benches | 21.8 min |
+| core (the core's configuration) | the 4 ends of the range at each corner; 8 samples at each | 0.7 to 1.6 min | 29.5 min |
 
-The static bench is the largest part: nine levels of the whole converter over 440 ns at a 10 ps step, of which the first 300 ns wait for the bias, whose feedback rail now takes up to 320 ns to settle after en, and a shorter run did not hold its figure (`doc/failures.rst`, Static figure twice as large over a shorter run). The same wait took convert from 400 to 600 ns a level and the wake-up runs from 250 to 450 ns, and `sndr_held` adds 24.8 CPU-minutes. The `.ci/run` of commit 61ea965 took 46 minutes on 8 cores and about 310 CPU-minutes (the user time of `time` over it) for both configurations, and that of commit fe6fc47 with Debian's python3 first on the path, which installed pytest and matplotlib from apt, 54 minutes and about 360 CPU-minutes, against the 30 minutes on 8 cores and the 200 CPU-minutes that CI aims at (pending ci_time); the `.ci/run` of commit 558e55b took 25 minutes and about 171 CPU-minutes for both configurations. No study of shorter windows with the present bias was run.
+The static bench is the largest part: nine levels of the whole converter over 440 ns at a 10 ps step, of which the first 300 ns wait for the bias, whose feedback rail now takes up to 320 ns to settle after en, and a shorter run did not hold its figure (`doc/failures.rst`, Static figure twice as large over a shorter run). The same wait took convert from 400 to 600 ns a level and the wake-up runs from 250 to 450 ns, `sndr_held` adds 27.5 CPU-minutes and `sndr_loop` 37.4 in one thread. The `.ci/run` of commit 2946d4f took 86 minutes on 8 cores and about 386 CPU-minutes (the user time of `time` over it) for both configurations, with the time-step check beside it; `sndr_loop` started about 40 minutes into the run and set its end. The run of commit 61ea965 took 46 minutes and about 310 CPU-minutes, and that of commit fe6fc47 with Debian's python3 first on the path, which installed pytest and matplotlib from apt, 54 minutes and about 360 CPU-minutes, against the 30 minutes on 8 cores and the 200 CPU-minutes that CI aims at (pending ci_time); the `.ci/run` of commit 558e55b took 25 minutes and about 171 CPU-minutes for both configurations. No study of shorter windows with the present bias was run.
