@@ -47,13 +47,10 @@ def noise_to_signal(sndr_db):
 
 def replayed(program, parameters, pwm, folder):
     """SNDR and third harmonic of the replayed PWM over the seeds, rings with their noise."""
-    cycles, _ = spectrum.coherent_tone(TONE_HZ, model.SAMPLE_HZ, RECORD)
-    if cycles != TONE_CYCLES:
-        raise converter.DeadCircuit(f"the record holds {cycles} cycles of the tone, not {TONE_CYCLES}")
     records = [model.run(program, parameters, folder / f"seed_{seed}", samples=RECORD, seed=seed, pwm=pwm)[0]
                for seed in SEEDS]
-    return (spectrum.pooled_sndr_db(records, model.SAMPLE_HZ, cycles, model.BAND_HZ),
-            spectrum.pooled_harmonic_dbc(records, cycles, 3))
+    return (spectrum.pooled_sndr_db(records, model.SAMPLE_HZ, TONE_CYCLES, model.BAND_HZ),
+            spectrum.pooled_harmonic_dbc(records, TONE_CYCLES, 3))
 
 
 def judge(program, parameters, details, pwm, folder):
@@ -93,6 +90,8 @@ def judge(program, parameters, details, pwm, folder):
 
 def main():
     corner = spice.Corner.from_environment()
+    if spectrum.coherent_tone(TONE_HZ, model.SAMPLE_HZ, RECORD)[0] != TONE_CYCLES:
+        raise converter.DeadCircuit(f"the record does not hold {TONE_CYCLES} whole cycles of the tone prime to it")
     codes, parameters, details = characterise.trimmed_parameters(corner)
     folder = corner.directory / "model"
     program = model.build(folder)
