@@ -944,3 +944,20 @@ VCO idle current read from the tail of its stop
    and the operating point with en low gives 0.23 nA. The bench now names
    its figure the stop's tail (stop_tail_ua); the steady idle current of
    the whole converter is the powerdown bench's.
+
+SNDR estimator refused a tone five bins from DC
+   The ``sndr_loop`` record holds 5 cycles of the tone, the most that a
+   transient of the loop affords. The estimator accepted any tone more than
+   4 bins from DC, but counted the noise as the band from bin 5 less the
+   tone's 9 bins. A tone nearer than bin 9 puts part of its lobe below bin
+   5, so the noise came out negative and the first replay stopped with "no
+   signal or no noise in the band". Bins that DC's lobe and the tone's share
+   are now counted as neither, and a test checks a tone at bin 5 against
+   white noise. At 9 cycles, as the other benches use, the figures are the
+   same as before.
+
+Replayed PWM judged exhausted at the record's end
+   The model bench's first check that the replayed edges outlast the record
+   compared the end of the record with the last edge already applied, which
+   always lies before it, so every replay stopped at the end. The bench now
+   fails only if the file of edges has run out before the record ends.
