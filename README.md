@@ -138,7 +138,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 The model then converts a -6 dBFS tone (0.25 V) of 197.8 kHz, 9 whole cycles in 4550 samples, through the 100 ohm source. The SNDR in 2 MHz comes from dout with a 4-term Blackman-Harris window (`hurla/spectrum.py`). Because a part may run anywhere from 72 to 88 MHz, the bench sweeps the model's hysteresis over 43 target frequencies across that window, 0.25 MHz apart around 75, 80 and 83.3 MHz where PWM harmonics fold into the band and 0.5 MHz apart elsewhere, and reads each point from one record. One record's SNDR scatters by 0.5 to 1 dB with its noise draw, so the lowest of 43 reads sits below the points' own SNDR; the bench therefore reads its ten lowest points again from four fresh seeds, pools each point's tone and noise powers over them (`spectrum.pooled_sndr_db`), and reports the worst pooled point (`sndr_db`), with the lowest single read beside it (`sndr_single_read_db`; `doc/failures.rst`, SNDR read 1.3 dB low from the lowest of single records). Where the loop delay alone holds the model below 88 MHz, the sweep takes the trip points past each other, so that the comparator switches ahead of the crossing. The bench also prints the SNDR at the held codes (`sndr_held_db`) and the model's zero-input fc against the transistors' (`model_fc_error_pct`).
 
-The `sndr_held` bench holds the trimmed codes at the four ends of the supply and temperature range and converts the same tone in the model, with the block parameters taken at that end and the model's hysteresis scaled so that its zero-input fc matches the transistors'. The model's loop delay is constant, so it cannot show a delay that moves with the input, as the Schmitt's does where it barely regenerates. The `sndr_loop` bench therefore runs the ASDM itself on transistors (`asdm.cir`, with the extracted core) through 5 whole cycles of a 199.92 kHz tone at -6 dBFS, 2501 samples at 100 MHz after 100 settling samples, for 26.2 us at a 20 ps step, and replays its pwmp and pwmn edges into the model's rings and the readout (the model bench's `+pwm` file), pooled over four noise seeds. A transient has no device noise, so the noise that the comparator and the feedback rail add is taken from the model at the same parameters, as the difference in noise power between a record with all its noise and one with the rings' alone, and is added as power. The fitted rings rise and fall at different rates (1.03 and 1.62 ns at the ss part's fast end), and that cancels part of the loop's third harmonic, which nothing shows the transistor rings to do. The bench therefore also reads the loop through rings that follow their PWM at once, and the lower of the two SNDRs is its figure (`doc/failures.rst`, SNDR of 49 dB with codes held where the ss part's Schmitt regenerates slowest). Its transient costs about 34 CPU-minutes, so it runs at one point, the ss part held at 1.98 V and -40 C, where the Schmitt crosses slowest of the 12 ends (`sndr_held_loop`, a row of the project's own).
+The `sndr_held` bench holds the trimmed codes at the four ends of the supply and temperature range and converts the same tone in the model, with the block parameters taken at that end and the model's hysteresis scaled so that its zero-input fc matches the transistors'. The model's loop delay is constant, so it cannot show a delay that moves with the input, as the Schmitt's does where it barely regenerates. The `sndr_loop` bench therefore runs the ASDM itself on transistors (`asdm.cir`, with the extracted core) through 5 whole cycles of a 199.92 kHz tone at -6 dBFS, 2501 samples at 100 MHz after 100 settling samples, for 26.2 us at a 20 ps step, and replays its pwmp and pwmn edges into the model's rings and the readout (the model bench's `+pwm` file), pooled over four noise seeds. A transient has no device noise, so the noise that the comparator and the feedback rail add is taken from the model at the same parameters, as the difference in noise power between a record with all its noise and one with the rings' alone, and is added as power. The fitted rings rise and fall at different rates (1.03 and 1.62 ns at the ss part's fast end), and that cancels part of the loop's third harmonic, which nothing shows the transistor rings to do. The bench therefore also reads the loop through rings that follow their PWM at once, and the lower of the two SNDRs is its figure (`doc/failures.rst`, SNDR of 49 dB with codes held where the ss part's Schmitt regenerates slowest). The bench costs 37.4 CPU-minutes, nearly all of it the transient (the `.ci/run` of commit 2946d4f), so it runs at one point, the ss part held at 1.98 V and -40 C, where the Schmitt crosses slowest of the 12 ends (`sndr_held_loop`, a row of the project's own).
 
 The model is event-driven, so it has no time step of its own except the hold of the input tone, 1 ns. At 0.25 ns the SNDR at the held codes at tt moved from 51.15 to 51.21 dB on average over four seeds (the parameters of the `.ci/run` of commit 57476f9, by hand), well inside the 0.6 to 0.8 dB scatter of one record, so 1 ns is kept.
 
